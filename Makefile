@@ -1,0 +1,60 @@
+# iccarry build
+
+CELLS := icc_fa_mirror
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+BUILD := build
+
+# Stop early on a missing source
+$(foreach cell,$(CELLS),$(if $(wildcard cells/$(cell)/$(cell).tcl),,$(error missing layout source cells/$(cell)/$(cell).tcl)))
+$(foreach cell,$(CELLS),$(if $(wildcard cells/$(cell)/$(cell).cdl),,$(error missing schematic cells/$(cell)/$(cell).cdl)))
+
+GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
+LEF := $(CELLS:%=$(BUILD)/lef/%.lef)
+LAYOUT_SOURCES := layout/template.tcl layout/template_read.tcl layout/slice.tcl layout/build.tcl
+LEF_SOURCES := layout/template.tcl layout/template_read.tcl layout/lef.tcl layout/lef_magic.tcl
+
+.SECONDEXPANSION:
+
+.PHONY: all views update-views unit signoff test clean check-pdk
+
+all: views
+
+views: $(GDS) $(LEF)
+
+check-pdk:
+	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT is not set"; exit 1; }
+	@test -f "$(MAGICRC)" || { echo "make: no Magic set-up at $(MAGICRC)"; exit 1; }
+
+# Draw each cell
+$(BUILD)/gds/%.gds: cells/$$*/$$*.tcl $(LAYOUT_SOURCES) | check-pdk
+	@mkdir -p $(@D) $(BUILD)/magic
+	@echo "layout: $*"
+	@cd $(BUILD)/magic && ICC_CELL=$* ICC_OUT=$(abspath $@) $(MAGIC) $(abspath layout/build.tcl) > $*.build.log 2>&1 \
+	    || { tail -n 20 $*.build.log; exit 1; }
+	@grep -h "^build:" $(BUILD)/magic/$*.build.log
+	@test -s $@ || { echo "layout: $* wrote no GDS"; exit 1; }
+
+# Abstract each cell
+$(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds cells/$$*/$$*.cdl $(LEF_SOURCES) | check-pdk
+	@mkdir -p $(@D) $(BUILD)/magic
+	@echo "lef: $*"
+	@cd $(BUILD)/magic && ICC_CELL=$* ICC_GDS=$(abspath $<) ICC_LEF=$(abspath $@) $(MAGIC) $(abspath layout/lef_magic.tcl) > $*.lef.log 2>&1 \
+	    || { tail -n 20 $*.lef.log; exit 1; }
+	@grep -h "^lef:" $(BUILD)/magic/$*.lef.log
+	@test -s $@ || { echo "lef: $* wrote no LEF"; exit 1; }
+
+# Copy rebuilt views over the committed ones
+update-views: views
+	cp $(LEF) lef/
+
+unit:
+	tclsh tests/run.tcl
+
+signoff: views
+	signoff run signoff/iccarry.toml
+
+test: unit signoff
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,230 @@
+Design review
+=============
+
+This page records the review of the iccarry architecture and two cases found
+later, with the fix for each and the test or run that covers it. Where that
+test is not built yet, you will find the row of the sign-off pending list that
+stands in for it.
+
+Review of the plan
+------------------
+
+The plan was reviewed before any design work, with only the specification and
+the plan as input. Each finding below was shown with a failing case worked
+through the plan, and the plan was corrected afterwards. The numbering follows
+Design review of the plan, sections 1 to 13.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 32 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - One, two and three stacked lv devices swept from 0.15 V to 1.2 V at
+       ``mos_tt`` cannot be fitted within 10%, because with VT fixed the log
+       of equation 2 is a quadratic in VDD whose best worst point is 37% to
+       42%. A least-squares fit in log current misses at about 90 of 106
+       points, by up to 52.9% for the NMOS 2-stack at W = 1 um.
+     - serious
+     - The model is fitted in a near-threshold window that contains the
+       chosen near-threshold supply and in a strong-inversion window from
+       0.7 V to 1.2 V, each in log current with its misses printed. Windows
+       of 0.15 V to 0.40 V and 0.7 V to 1.2 V fit within 3.4% and 4.3%. The
+       whole-sweep fit is printed as a result and is not held to a limit.
+     - Pending row ``study:sizing/fit_windows``, because the sizing step is
+       not built.
+   * - 2
+     - With the carry precharge PMOS of ``icc_fa_dmla`` gated from ``A`` in
+       static mode and A=0, B=1, CI=1, the carry-bar node sits at 0.16 V to
+       0.33 V while ``CO`` stays at 1.1997 V (tt) and 1.080 V (ss). Every
+       output stays within 10% of a rail, so ``logic`` passes, although the
+       supply current rises from 18 pA to 45 uA at tt and from 0.14 nA to
+       22.5 uA at ss.
+     - serious
+     - An ``iddq`` testbench runs every input state of each DML cell and
+       array in static mode against a maximum written in the specification,
+       and the fault entry names that row. The design is not weakened for
+       the sake of ``logic``.
+     - Pending rows ``bench:iddq`` and
+       ``fault:data_gated_precharge``.
+   * - 3
+     - When the clock of a dynamic array is stopped low and ``DYN`` is then
+       lowered, the latch (open only while ``CK`` is high) holds
+       ``DYNq = 1``, so ``KA`` stays at 0 and ``KB`` at 1. A Type B majority
+       stage held in discharge with A=0, B=0, CI=1 then drives ``CO`` to
+       1.20 V, and each contending Type A gate draws 22 uA to 45 uA. Power-up
+       with ``CK`` low and the latch set fails in the same way.
+     - serious
+     - The driver computes ``KA = CK | !(DYN & DYNq)`` and ``KSA`` in the same
+       form, so leaving dynamic mode takes effect at once. The mode driver
+       testbench gains a stopped-clock case and a power-up case with the
+       latch set by ``.ic``.
+     - Pending row ``bench:modedrv``, because the mode driver and its
+       testbench are not built.
+   * - 4
+     - The platform's power grid has only Metal1 followpins and top-metal
+       stripes, and its rows are cut 40 um around each macro, so nothing
+       reaches the Metal1 rails of the arrays. Each array's NWell floats and
+       the block fails LVS, and a macro grid alone cannot land because the
+       slices fill Metal2 over their rails.
+     - serious
+     - The template reserves two Metal2 supply tracks per slice, strapped to
+       the rails through Via1. The block has its own grid script with a
+       macro grid, and the pin-access checker keeps the supply tracks free.
+     - Pending row ``block:routed``.
+   * - 5
+     - The planned 22 minutes on 8 cores before ``signoff`` amount to 176
+       core-minutes. Arcs, side states, a 7 by 7 grid and two corners come to
+       12,800 to 25,200 ngspice points (86 to 155 core-minutes at 0.4 s a
+       point), which with the 18 testbench runs and DRC of ``signoff`` gives
+       about 95 to 100 minutes on 2 cores.
+     - serious
+     - The budget is set at 110 core-minutes. Each arc grid runs in one
+       ngspice process, side states are screened at the grid corners, and
+       the testbenches run only inside ``signoff``.
+     - ``.ci/run``, which prints the run count, wall time and CPU time of
+       every step. The characterisation budget stays open as pending row
+       ``char:budget``.
+   * - 6
+     - On a static 8-bit array with 64 seeded vectors the testbench gives
+       235 fJ per addition against about 127 fJ of Liberty internal energy
+       (ratio 1.85, from glitches and load), and a Liberty with doubled
+       energy gives 0.93, so no tolerance separates the right view from the
+       wrong one. Area against pitch times height compares the template with
+       itself, and a mean of rise and fall delay passes a Liberty whose edges
+       are swapped.
+     - serious
+     - Energy is compared on one glitch-free event with Liberty internal
+       energy plus load CV² within 25%. Area is compared with a hand count
+       of poly columns, and rising and falling delay are compared apart.
+     - Pending row ``bench:second_sources``.
+   * - 7
+     - The kit's 8-bit all-propagate ripple takes 1.60 ns rising and 2.35 ns
+       falling at ss, so even an array twice as fast needs a ``CKd`` delay of
+       at least 1.56 ns. That delay needs about 38 ``sg13g2_inv_1`` stages or
+       four long-channel stages (60 or more devices with the latch, against
+       20 planned), and four long-channel stages cost 174 fJ a cycle at tt,
+       about 74% of a static addition. A symmetric chain also forces a clock
+       period of at least twice its delay.
+     - serious
+     - The delay chain resets promptly when ``CK`` falls and is sized from
+       the measured slow-corner ripple plus 30%. The mode driver has its own
+       width and its energy is reported apart from the slices, and
+       ``min_period_ps`` is reported beside delay per bit.
+     - Pending rows ``bench:add8/sum_margin_ps`` and
+       ``bench:add8/min_period_ps``.
+   * - 8
+     - A cell LEF whose pin ``A`` names ``LAYER Metal9`` raises only warning
+       ODB-0176 in OpenROAD, and ``read_lef`` returns with pin ``A`` present
+       but without shapes, so every shape rule passes it. A pin left out of
+       the LEF passes as well.
+     - serious
+     - The checker fails on any OpenDB warning or error while reading. It
+       requires every pin that the template lists, with a shape on its
+       layer, and fails any signal pin without a shape.
+     - Pending row ``check:pinaccess``.
+   * - 9
+     - A patch that swaps ``KA`` and ``A`` in the ``.subckt`` line of
+       ``icc_fa_domino`` leaves the layout unchanged. The array testbenches
+       simulate the netlist extracted from that layout, so they pass.
+     - minor
+     - The fault names LVS of ``icc_add8_domino``, whose schematic places the
+       slices by position and is written once by hand.
+     - Pending row ``fault:clock_a_swap``, which is covered by LVS
+       of ``icc_add8_domino`` once that array is built.
+   * - 10
+     - ``CI``, ``CO`` and the four clocks are Metal1 edge stubs and
+       feed-throughs without a Metal2 track, so a Metal2 reach rule fails
+       every slice and invites a quiet exemption.
+     - minor
+     - Abutment pins have a rule of their own. Each must be on Metal1, touch
+       its edge at the template's ``carry_y`` or ``clock_y`` and be free of
+       obstruction.
+     - Pending row ``check:pinaccess``.
+   * - 11
+     - Bit 0 of the mirror array takes true operands and returns ``SN0``,
+       while bit 1 takes ``AN1``, ``BN1`` and the complemented carry and
+       returns true ``S1``, so the sums run ``SN0 S1 SN2 … S7``, the opposite
+       of the operands. A structural model agrees with the netlist whichever
+       way the ports are named.
+     - minor
+     - The array ports are stated explicitly in the iccarry architecture,
+       section Cells. Every array testbench takes its expected values from a
+       behavioural 8-bit adder written apart from the slice models.
+     - Pending row ``array:icc_add8_mirror``, because the array is not
+       built.
+   * - 12
+     - The kit centres its rails on the row boundary (VSS at -0.22 um to
+       0.22 um), while the template keeps them inside it (0 to 0.44 um), so
+       the plan's claim that the rails equal two kit rows was false.
+     - minor
+     - The claim is dropped. The template keeps its rails inside the
+       boundary, and the template check compares the drawn rails and well
+       with the numbers in the template.
+     - Pending row ``check:template``, because the template check is
+       not built.
+   * - 13
+     - The planned 7.56 um slice leaves each row a Metal1 band of about
+       2.76 um, which with two clock tracks between the diffusions was
+       expected to leave 1.28 um for NMOS and PMOS against 1.86 um in the
+       kit's x1 cells. The first slice (``icc_fa_mirror``) needs six Metal1
+       levels in that gap at a 0.40 um pitch with 0.22 um lines, for three
+       input links or pads and the ``CON`` pad in the sum row, the carry
+       stubs in the carry row and two clock feed-throughs in each row, which
+       would leave only about 0.66 um.
+     - minor
+     - Fixed by the first slice layout. The template height was raised to
+       9.24 um (rows of 4.62 um) with an NMOS band of 0.50 um, a PMOS band
+       of 0.70 um and NWell from 3.10 um to 6.14 um. The rails lie at 0 to
+       0.44 um (VSS), 4.40 to 4.84 um (VDD) and 8.80 to 9.24 um (VSS). The
+       bit pitch is 15 Metal2 tracks (7.20 um), and the drawn devices of
+       ``icc_fa_mirror`` span x from 2.37 um to 6.75 um.
+     - DRC and LVS of ``icc_fa_mirror`` in ``signoff run``, both passing.
+
+Second review
+-------------
+
+The two cases below were found later by reading the iccarry architecture.
+Neither was simulated, and neither fix is built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 32 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A
+     - Entering dynamic mode can start a precharge in mid-phase and cut it
+       short. With ``DYN`` from a rising-edge flip-flop rising 0.2 ns after
+       ``CK`` rises, the open latch gives ``DYNq = 1`` while ``CKd`` is still
+       low, so ``KSA`` falls for about 2 ns in the middle of a static
+       addition. With ``CK`` stopped low, lowering and raising ``DYN`` sets
+       ``KA`` low at once, and the next rising ``CK`` finds the carry nodes
+       not precharged.
+     - serious
+     - Planned. The latch of the iccarry architecture, section Mode driver,
+       is replaced by a flip-flop clocked on the falling edge of ``CK`` and
+       cleared asynchronously while ``DYN`` is low. Both sequences are added
+       to the mode driver testbench.
+     - Pending row ``bench:modedrv``, because the mode driver is not
+       built.
+   * - B
+     - The Verilog models of the arrays are never compared with the
+       extracted arrays. The iccarry architecture, section Modes as condition
+       sets, lets testbench rows stand in for ``logic`` and ``arcs`` of all
+       six arrays, although every one of them has logic, so a model with the
+       sum polarity reversed (``S0 SN1 …`` in place of ``SN0 S1 …``) would
+       pass.
+     - serious
+     - Planned. ``logic`` stays enabled for every array on a bounded vector
+       set that includes full ripples. Each array gets a Liberty view with a
+       reduced table grid, so ``arcs`` stays enabled as well.
+     - Pending row ``array:icc_add8_mirror`` and the rows of the other
+       arrays, because the arrays are not built.
