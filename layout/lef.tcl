@@ -18,12 +18,19 @@ proc lefout::read_pininfo {path cell} {
     set ports {}
     set info {}
     set inside 0
+    set continued 0
     foreach line $lines {
         if {[regexp -nocase "^\\.subckt\\s+$cell\\s+(.*)$" $line - rest]} {
             set ports [string trim $rest]
             set inside 1
+            set continued 1
             continue
         }
+        if {$continued && [regexp {^\+\s*(.*)$} $line - rest]} {
+            lappend ports {*}[string trim $rest]
+            continue
+        }
+        set continued 0
         if {$inside && [regexp {^\*\.PININFO\s+(.*)$} $line - rest]} {
             foreach item $rest {
                 if {![regexp {^([^:]+):([IOB])$} $item - name kind]} {

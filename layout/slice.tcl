@@ -243,7 +243,7 @@ proc slice::frame_ports {} {
     set half [expr {[dict get $t level_width] / 2.0}]
     foreach name {KA KSA KB KSB} {
         set y [dict get $t clock_y $name]
-        pin $name m1 0 [expr {$y - $half}] $width [expr {$y + $half}] input
+        pin $name m1 0 [expr {$y - $half}] $width [expr {$y + $half}] inout
     }
 }
 

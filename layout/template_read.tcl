@@ -113,7 +113,16 @@ proc template::load {path} {
         }
         set previous $y
     }
-    if {[dict get $t carry_y] ni [dict get $t levels]} {
+    set found 0
+    foreach y [dict get $t levels] {
+        if {abs($y - [dict get $t carry_y]) < 1e-6} {
+            set found 1
+        }
+        if {$y <= 0 || $y >= $height / 2.0} {
+            fail $path "level $y lies outside the lower row"
+        }
+    }
+    if {!$found} {
         fail $path "carry_y [dict get $t carry_y] is not one of the levels"
     }
 
