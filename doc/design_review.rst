@@ -9,10 +9,10 @@ stands in for it.
 Review of the plan
 ------------------
 
-The plan was reviewed before any design work, with only the specification and
-the plan as input. Each finding below was shown with a failing case worked
-through the plan, and the plan was corrected afterwards. The numbering follows
-Design review of the plan, sections 1 to 13.
+The findings below are taken from Design review of the plan, sections 1 to 13,
+whose reviewers were given only the specification and the plan. Each finding
+comes with a failing case worked through the plan, and the plan was corrected
+afterwards.
 
 .. list-table::
    :header-rows: 1

@@ -8,7 +8,7 @@ Every slice is drawn from hand-written SPICE netlists with the kit's `sg13_lv_nm
 
 | Cell | Function | Devices | State |
 |---|---|---|---|
-| `icc_fa_mirror` | `SN = !(A^B^CI)`, `CON = !maj(A,B,CI)` | 24 | drawn, DRC, LVS, extraction and LEF pass |
+| `icc_fa_mirror` | `SN = !(A^B^CI)`, `CON = !maj(A,B,CI)` | 24 | drawn; `drc`, `lvs`, `pex`, `lef` and `original` pass in `signoff run signoff/iccarry.toml` as `.ci/run` calls it |
 
 Everything else of the first release is listed in `signoff/pending`, one row per missing cell, array, bench, study part, view and fault, with its reason.
 
