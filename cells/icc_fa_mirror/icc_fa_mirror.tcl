@@ -72,19 +72,11 @@ foreach k {0 5 7} {
     slice::rect m1 [expr {$x - 0.13}] $vdd_top [expr {$x + 0.13}] [expr {$up_bottom + $strip_inset}]
 }
 
-# Jump n2 and p2 over the supply contact
-foreach y [list $n_mid $p_mid] {
-    set x1 [slice::contact_x $lower_x0 0]
-    set x2 [slice::contact_x $lower_x0 2]
-    slice::via1 $x1 $y
-    slice::via1 $x2 $y
-    slice::hwire $y $x1 $x2
-}
-
-# Jump m3 and its PMOS twin over the supply contact
-foreach y [list $un_mid $up_mid] {
-    set x1 [slice::contact_x $upper_x0 4]
-    set x2 [slice::contact_x $upper_x0 6]
+# Jump n2, p2, m3 and q3 over their supply contacts
+foreach {x0 first y} [list $lower_x0 0 $n_mid $lower_x0 0 $p_mid \
+                           $upper_x0 4 $un_mid $upper_x0 4 $up_mid] {
+    set x1 [slice::contact_x $x0 $first]
+    set x2 [slice::contact_x $x0 [expr {$first + 2}]]
     slice::via1 $x1 $y
     slice::via1 $x2 $y
     slice::hwire $y $x1 $x2
