@@ -1,6 +1,8 @@
 # iccarry build
 
-CELLS := icc_fa_mirror
+SLICES := icc_fa_mirror icc_add8_mirror
+PAIRS := icc_flip2_mirror
+CELLS := $(SLICES) $(PAIRS)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 BUILD := build
@@ -11,12 +13,12 @@ $(foreach cell,$(CELLS),$(if $(wildcard cells/$(cell)/$(cell).cdl),,$(error miss
 
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 LEF := $(CELLS:%=$(BUILD)/lef/%.lef)
-LAYOUT_SOURCES := layout/template.tcl layout/template_read.tcl layout/slice.tcl layout/build.tcl
+LAYOUT_SOURCES := layout/template.tcl layout/template_read.tcl layout/slice.tcl layout/array.tcl layout/build.tcl
 LEF_SOURCES := layout/template.tcl layout/template_read.tcl layout/lef.tcl layout/lef_magic.tcl
 
 .SECONDEXPANSION:
 
-.PHONY: all views update-views unit signoff test clean check-pdk
+.PHONY: all views update-views unit template-check signoff test clean check-pdk print-cells
 
 all: views
 
@@ -25,6 +27,9 @@ views: $(GDS) $(LEF)
 check-pdk:
 	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT is not set"; exit 1; }
 	@test -f "$(MAGICRC)" || { echo "make: no Magic set-up at $(MAGICRC)"; exit 1; }
+
+# Rebuild each array when its slice changes
+$(BUILD)/gds/icc_add8_mirror.gds $(BUILD)/gds/icc_flip2_mirror.gds: cells/icc_fa_mirror/icc_fa_mirror.tcl
 
 # Draw each cell
 $(BUILD)/gds/%.gds: cells/$$*/$$*.tcl $(LAYOUT_SOURCES) | check-pdk
@@ -45,16 +50,32 @@ $(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds cells/$$*/$$*.cdl $(LEF_SOURCES) | check-
 	@test -s $@ || { echo "lef: $* wrote no LEF"; exit 1; }
 
 # Copy rebuilt views over the committed ones
+#
+# Magic's raw abstract of the mirror slice is the LEF writer's round-trip
+# test case, so it is renewed with the view.
 update-views: views
 	cp $(LEF) lef/
+	cp $(BUILD)/magic/icc_fa_mirror.magic.lef tests/cases/
 
 unit:
 	tclsh tests/run.tcl
 
+# Check each slice's and array's side edges against the template
+#
+# The flipped pairs are left out, because their second bit is mirrored on
+# purpose. The loop keeps going past a failure.
+template-check: views
+	@status=0; for cell in $(SLICES); do \
+	    tclsh layout/template_check.tcl layout/template.tcl $$cell $(BUILD)/gds/$$cell.gds || status=1; \
+	done; exit $$status
+
 signoff: views
 	signoff run signoff/iccarry.toml
 
-test: unit signoff
+test: unit template-check signoff
 
 clean:
 	rm -rf $(BUILD)
+
+print-cells:
+	@echo $(CELLS)

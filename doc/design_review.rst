@@ -155,8 +155,8 @@ afterwards.
      - The array ports are stated explicitly in the iccarry architecture,
        section Cells. Every array testbench takes its expected values from a
        behavioural 8-bit adder written apart from the slice models.
-     - Pending row ``array:icc_add8_mirror``, because the array is not
-       built.
+     - Pending row ``array:icc_add8_mirror``. The array is built and its
+       ports are those above, but its testbench is not written.
    * - 12
      - The kit centres its rails on the row boundary (VSS at -0.22 um to
        0.22 um), while the template keeps them inside it (0 to 0.44 um), so
@@ -165,8 +165,9 @@ afterwards.
      - The claim is dropped. The template keeps its rails inside the
        boundary, and the template check compares the drawn rails and well
        with the numbers in the template.
-     - Pending row ``check:template``, because the template check is
-       not built.
+     - The template check (``layout/template_check.tcl``), which
+       ``make test`` runs on ``icc_fa_mirror`` and ``icc_add8_mirror`` in
+       CI, and its unit tests in ``tests/test_template_check.tcl``.
    * - 13
      - The planned 7.56 um slice leaves each row a Metal1 band of about
        2.76 um, which with two clock tracks between the diffusions was
@@ -177,13 +178,15 @@ afterwards.
        stubs in the carry row and two clock feed-throughs in each row, which
        would leave only about 0.66 um.
      - minor
-     - Fixed by the first slice layout. The template height was raised to
-       9.24 um (rows of 4.62 um) with an NMOS band of 0.50 um, a PMOS band
-       of 0.70 um and NWell from 3.10 um to 6.14 um. The rails lie at 0 to
-       0.44 um (VSS), 4.40 to 4.84 um (VDD) and 8.80 to 9.24 um (VSS). The
-       bit pitch is 15 Metal2 tracks (7.20 um), and the drawn devices of
-       ``icc_fa_mirror`` span x from 2.37 um to 6.75 um.
-     - DRC and LVS of ``icc_fa_mirror`` in ``signoff run``, both passing.
+     - The first slice layout raised the height to 9.24 um with six levels
+       per row gap. The template was then set again from a column budget
+       (third review, T1). It now has three levels per gap, 0.74 um and
+       1.12 um device bands and a height of 8.16 um, because Metal2
+       jumpers, Metal2 verticals and poly that runs through both rows
+       replace most Metal1 links. The NWell band (2.25 um to 5.91 um)
+       still does not match two kit rows.
+     - DRC and LVS of ``icc_fa_mirror`` and ``icc_add8_mirror`` in
+       ``signoff run``, and the template check, all passing.
 
 Second review
 -------------
@@ -228,3 +231,85 @@ Neither was simulated, and neither fix is built yet.
        reduced table grid, so ``arcs`` stays enabled as well.
      - Pending row ``array:icc_add8_mirror`` and the rows of the other
        arrays, because the arrays are not built.
+
+Third review
+------------
+
+The findings below are taken from Design review of the plan, section Third
+review, whose reviewer was given the specification and the changed plan. It
+covers two clock levels, the mode driver's polarity input, the width floor
+and the area reference.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 32 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The DML and domino sum rows have nine gate columns at the
+       generator's contacted pitch of 0.51 um and need five Metal1 levels,
+       so with trunks and straps beside the chains a DML slice needs 17
+       tracks and 9.76 um (79.6 um²), and the mirror slice 70.3 um². A
+       59.9 um² bound as a goal would fail all six slices and block every
+       release.
+     - serious
+     - The kit-cell full adder's 59.9 um² is a stretch ``[[spec]]`` row on
+       each adder slice's area, printed and gating nothing. The column
+       budget in ``doc/template.md`` uses poly that runs through both rows,
+       Metal2 jumpers over the diffusion and Metal2 verticals in the gaps,
+       which bring every slice to three levels per gap and the template to
+       13 by 17 tracks (6.24 um by 8.16 um, 50.9 um²).
+     - Row ``mirror_area`` in ``signoff run`` (50.918 um² for the redrawn
+       ``icc_fa_mirror``). The budget of the five undrawn slices is a
+       draft on paper, so their pending rows stand in until each is drawn.
+   * - T2
+     - With ``DYN`` on both the data and the clear of the driver's
+       falling-edge flip-flop, lowering ``DYN`` 200 ps or 20 ps before or
+       after the falling edge of ``CK`` always gives ``DYNq = 0``. A setup
+       or hold value for a falling ``DYN`` has no observable effect, so the
+       ``arcs`` and ``liberty`` checks cannot both pass.
+     - serious
+     - The flip-flop's data is tied high and ``DYN`` is its clear only. Its
+       Liberty gives recovery and removal of ``DYN`` against the falling
+       edge of ``CK``.
+     - Pending rows ``library:icc_modedrv`` and ``bench:modedrv``, because
+       the mode driver is not built.
+   * - T3
+     - With ``DYN`` raised during a high phase, ``K`` fell 642 ps after the
+       next falling edge of ``CK``, against 234 ps one cycle later, so the
+       first precharge is 0.41 ns shorter at the slow corner.
+     - minor
+     - The plan's claim that the first precharge is never cut short is
+       withdrawn. The ``modedrv`` testbench prints the first low time of
+       ``K`` and ``KS`` against a stated minimum, and the low phase of
+       ``CK`` is sized to cover it.
+     - Pending row ``bench:modedrv``.
+   * - T4
+     - With the polarity input high the driver's ``KS`` output is ``KSB``,
+       so ``sum_margin_ps``, defined up to ``KSA`` rising, has no net to
+       measure in ``icc_add8_dmlb``.
+     - minor
+     - ``sum_margin_ps`` is measured to the evaluating edge of ``KS``
+       (``KSA`` rising or ``KSB`` falling).
+     - Pending row ``bench:add8/sum_margin_ps``.
+   * - T5
+     - A template row naming ``K`` and ``KS`` makes the rule "a pin that the
+       template lists but the LEF lacks" fail the redrawn mirror slice,
+       which has no clock pins, and every slice whose pins are ``KA``,
+       ``KSA``, ``KB`` or ``KSB``. The template reader also still demanded
+       exactly ``KA KB KSA KSB``.
+     - minor
+     - The template has two clock levels (``K`` and ``KS``) and a
+       ``clocks`` map of pin names per slice type. The reader refuses a
+       third or a missing level and a map entry that names an unknown
+       level. The template check tests each cell against its own entry, so
+       a clock that a cell carries is never skipped and one that it lacks
+       is never demanded.
+     - Unit tests ``template.clock_y.*`` and ``template.clocks.*``, and the
+       template check's tests ``template_check.clock_y.*`` of a missing
+       and an unexpected clock track.
+       The pin-access side stands in pending row ``check:pinaccess``.

@@ -26,6 +26,8 @@ if {![file readable $source]} {
 # Load template and procedures
 source [file join $root layout template_read.tcl]
 source [file join $root layout slice.tcl]
+source [file join $root layout array.tcl]
+set bits 1
 if {[catch {template::load [file join $root layout template.tcl]} template]} {
     build_fail $template
 }
@@ -33,7 +35,7 @@ if {[catch {template::load [file join $root layout template.tcl]} template]} {
 # Draw the cell
 puts "build: drawing $cell"
 if {[catch {
-    slice::begin ${cell}_draw $template
+    slice::begin ${cell}_draw $template $cell
     source $source
 } message]} {
     build_fail "$cell: $message"
@@ -45,6 +47,6 @@ select top cell
 flatten $cell
 load $cell
 select top cell
-slice::finish $out
+slice::finish $out $bits
 puts "build: wrote $out"
 quit -noprompt

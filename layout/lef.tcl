@@ -86,11 +86,12 @@ proc lefout::rewrite {text cell template pininfo note} {
 
         # Check the size against the template
         if {[regexp {^SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $trimmed - w h]} {
-            if {abs($w - $width) > 1e-6 || abs($h - $height) > 1e-6} {
-                error "lef: $cell is $w by $h, the template gives $width by $height"
+            set bits [expr {max(1, round($w / $width))}]
+            if {abs($w - $bits * $width) > 1e-6 || abs($h - $height) > 1e-6} {
+                error "lef: $cell is $w by $h, the template gives [format %.3f $width] by $height"
             }
             set size_ok 1
-            lappend out "  SIZE [format %.3f $width] BY [format %.3f $height] ;"
+            lappend out "  SIZE [format %.3f [expr {$bits * $width}]] BY [format %.3f $height] ;"
             continue
         }
 

@@ -41,13 +41,15 @@ load $cell
 select top cell
 
 # Write Magic's abstract, then rewrite it
-set raw [file rootname $lef].magic.lef
-file mkdir [file dirname $lef]
+#
+# Magic's own abstract stays in build/magic, because the LEF writer's
+# round-trip test takes its case from there.
+set raw [file join [file dirname [file dirname $lef]] magic $cell.magic.lef]
+file mkdir [file dirname $lef] [file dirname $raw]
 lef write $raw
 set handle [open $raw r]
 set text [read $handle]
 close $handle
-file delete $raw
 set note "Written by layout/lef_magic.tcl from the layout of $cell and layout/template.tcl."
 if {[catch {lefout::rewrite $text $cell $template $pininfo $note} result]} {
     lef_fail $result

@@ -6,6 +6,7 @@
 namespace eval slice {
     variable t {}
     variable cell {}
+    variable drawing {}
     variable ports {}
 
     # Magic device offsets: generated cell origin to the left end of the first
@@ -17,6 +18,7 @@ namespace eval slice {
     variable contact_m1 0.26
     variable via_m1 0.29
     variable via_size 0.20
+    variable strip_inset 0.07
 }
 
 proc slice::snap {value} {
@@ -40,12 +42,17 @@ proc slice::rect {layer x1 y1 x2 y2} {
 }
 
 # Start a new slice cell
-proc slice::begin {name template} {
+#
+# The layout is drawn into a scratch cell and flattened later, so the cell's
+# own name, which sets its slice type, is given apart.
+proc slice::begin {name template cell_name} {
     variable t
     variable cell
+    variable drawing
     variable ports
     set t $template
-    set cell $name
+    set cell $cell_name
+    set drawing $name
     set ports {}
     load $name -silent
     select top cell
@@ -174,6 +181,61 @@ proc slice::gate_x {x0 k} {
     expr {$x0 + ($k + 0.5) * $contact_pitch}
 }
 
+# Band edges of both rows
+#
+# Returns nmos and pmos bands as {bottom top} for the lower and upper row,
+# and the middle height of each band.
+proc slice::bands {} {
+    variable t
+    set bands {}
+    foreach key {nmos_band pmos_band} {
+        lassign [dict get $t $key] low high
+        set name [lindex [split $key _] 0]
+        dict set bands lower $name [list $low $high]
+        dict set bands upper $name [list [up $high] [up $low]]
+    }
+    dict for {row devices} $bands {
+        dict for {name band} $devices {
+            lassign $band low high
+            dict set bands $row ${name}_mid [expr {($low + $high) / 2.0}]
+        }
+    }
+    return $bands
+}
+
+# Tie a diffusion contact column to the rail beside its band
+proc slice::tie {row type x} {
+    variable t
+    variable strip_inset
+    set band [dict get [bands] $row $type]
+    lassign $band low high
+    if {$row eq "lower" && $type eq "nmos"} {
+        set rail_edge [lindex [dict get $t vss_rail] 1]
+        rect m1 [expr {$x - 0.13}] $rail_edge [expr {$x + 0.13}] [expr {$low + $strip_inset}]
+    } elseif {$row eq "lower"} {
+        set rail_edge [lindex [dict get $t vdd_rail] 0]
+        rect m1 [expr {$x - 0.13}] [expr {$high - $strip_inset}] [expr {$x + 0.13}] $rail_edge
+    } elseif {$type eq "pmos"} {
+        set rail_edge [lindex [dict get $t vdd_rail] 1]
+        rect m1 [expr {$x - 0.13}] $rail_edge [expr {$x + 0.13}] [expr {$low + $strip_inset}]
+    } else {
+        set rail_edge [lindex [dict get $t vss_rail_top] 0]
+        rect m1 [expr {$x - 0.13}] [expr {$high - $strip_inset}] [expr {$x + 0.13}] $rail_edge
+    }
+}
+
+# Metal2 jumper across a diffusion between two contact columns
+proc slice::jumper {x1 x2 y} {
+    via1 $x1 $y
+    via1 $x2 $y
+    hwire $y $x1 $x2
+}
+
+# Vertical poly between two heights in a gate column
+proc slice::gate_poly {x y1 y2} {
+    rect poly [expr {$x - 0.065}] $y1 [expr {$x + 0.065}] $y2
+}
+
 # Tap diffusion with a row of contacts
 proc slice::tap {diffusion contact x1 x2 y height} {
     rect $diffusion $x1 [expr {$y - $height / 2.0}] $x2 [expr {$y + $height / 2.0}]
@@ -183,30 +245,35 @@ proc slice::tap {diffusion contact x1 x2 y height} {
 # Rails, taps, well, supply straps and clock feed-throughs
 proc slice::frame {} {
     variable t
+    variable cell
     set width [width]
-    set tap [dict get $t tap_height]
+    set height [dict get $t height]
+    set keepout [dict get $t edge_keepout]
 
     # Draw rails
-    foreach {key net} {vss_rail VSS vdd_rail VDD vss_rail_top VSS} {
+    foreach key {vss_rail vdd_rail vss_rail_top} {
         lassign [dict get $t $key] low high
         rect m1 0 $low $width $high
     }
 
     # Draw substrate taps under the VSS rails
-    lassign [dict get $t tap_x] tap_left tap_right
-    foreach key {vss_rail vss_rail_top} {
-        lassign [dict get $t $key] low high
-        tap psd psc $tap_left $tap_right [expr {($low + $high) / 2.0}] $tap
-    }
+    #
+    # Each keeps edge_keepout from the top or bottom edge, so that arrays
+    # can be stacked with their VSS rails together.
+    lassign [dict get $t taps VSS] tap_left tap_right tap
+    lassign [dict get $t vss_rail] low high
+    tap psd psc $tap_left $tap_right [expr {max(($low + $high) / 2.0, $keepout + $tap / 2.0)}] $tap
+    lassign [dict get $t vss_rail_top] low high
+    tap psd psc $tap_left $tap_right [expr {min(($low + $high) / 2.0, $height - $keepout - $tap / 2.0)}] $tap
 
     # Draw the NWell band and its tap under the VDD rail
     lassign [dict get $t nwell] low high
     rect nwell 0 $low $width $high
+    lassign [dict get $t taps VDD] tap_left tap_right tap
     lassign [dict get $t vdd_rail] low high
     tap nsd nsc $tap_left $tap_right [expr {($low + $high) / 2.0}] $tap
 
     # Draw the supply straps with Via1 onto their rails
-    set height [dict get $t height]
     dict for {net k} [dict get $t supply_tracks] {
         set x [track $k]
         vwire $x 0 $height
@@ -217,33 +284,32 @@ proc slice::frame {} {
         }
         foreach key $rails {
             lassign [dict get $t $key] low high
-            set mid [expr {($low + $high) / 2.0}]
-            via1 $x $mid
+            via1 $x [expr {($low + $high) / 2.0}]
         }
     }
 
-    # Draw clock feed-throughs
+    # Draw the clock feed-throughs this slice type carries
     set half [expr {[dict get $t level_width] / 2.0}]
-    dict for {name y} [dict get $t clock_y] {
+    dict for {level name} [template::cell_clocks $t $cell] {
+        set y [dict get $t clock_y $level]
         rect m1 0 [expr {$y - $half}] $width [expr {$y + $half}]
     }
 }
 
-# Label rails, straps and clocks as ports
+# Label rails and clocks as ports
 proc slice::frame_ports {} {
     variable t
+    variable cell
     set width [width]
-    set height [dict get $t height]
+    set label_x [expr {$width / 2.0 - 0.5}]
     lassign [dict get $t vss_rail] low high
-    lassign [dict get $t tap_x] - tap_right
-    set label_x [expr {$tap_right + 0.3}]
     pin VSS m1 $label_x $low [expr {$label_x + 1.0}] $high inout ground
     lassign [dict get $t vdd_rail] low high
     pin VDD m1 $label_x $low [expr {$label_x + 1.0}] $high inout power
     set half [expr {[dict get $t level_width] / 2.0}]
-    foreach name {KA KSA KB KSB} {
-        set y [dict get $t clock_y $name]
-        pin $name m1 0 [expr {$y - $half}] $width [expr {$y + $half}] inout
+    dict for {level name} [template::cell_clocks $t $cell] {
+        set y [dict get $t clock_y $level]
+        pin $name m1 0 [expr {$y - $half}] $width [expr {$y + $half}] input
     }
 }
 
@@ -259,10 +325,10 @@ proc slice::carry {in_name in_end out_name out_start} {
 }
 
 # Finish the cell: fix its abutment box and write GDS
-proc slice::finish {gds_path} {
+proc slice::finish {gds_path {bits 1}} {
     variable t
     variable cell
-    set width [format %.3f [width]]
+    set width [format %.3f [expr {$bits * [width]}]]
     set height [format %.3f [dict get $t height]]
     select top cell
     property FIXED_BBOX "0 0 $width $height"

@@ -1,28 +1,29 @@
 # Slice template
 #
-# Every slice, the mode driver and every array are drawn from these numbers.
 # Lengths are in microns from the slice origin (lower left corner). The upper
 # row is the lower row mirrored about the VDD rail centre, so row-local values
-# are given for the lower row only.
+# are given for the lower row only. doc/template.md gives the column budget
+# that these numbers were chosen from.
 
 dict create \
-    height          9.24 \
+    height          8.16 \
     track_pitch     0.48 \
     track_offset    0.24 \
-    pitch_tracks    15 \
+    pitch_tracks    13 \
     rail_width      0.44 \
     vss_rail        {0.00 0.44} \
-    vdd_rail        {4.40 4.84} \
-    vss_rail_top    {8.80 9.24} \
-    nwell           {3.10 6.14} \
-    tap_height      0.30 \
-    tap_x           {0.30 1.90} \
-    nmos_band       {0.58 1.08} \
-    pmos_band       {3.52 4.22} \
-    levels          {1.30 1.70 2.10 2.50 2.90 3.30} \
+    vdd_rail        {3.86 4.30} \
+    vss_rail_top    {7.72 8.16} \
+    nwell           {2.25 5.91} \
+    taps            {VSS {5.42 6.10 0.30} VDD {5.67 6.00 0.40}} \
+    nmos_band       {0.58 1.32} \
+    pmos_band       {2.60 3.72} \
+    levels          {1.54 1.96 2.38} \
     level_width     0.22 \
-    carry_y         2.10 \
-    clock_y         {KA 2.90 KB 3.30 KSA 6.34 KSB 5.94} \
-    supply_tracks   {VSS 0 VDD 14} \
-    pin_tracks      {A 1 B 2 S 9} \
+    carry_y         1.96 \
+    clock_y         {K 2.38 KS 5.78} \
+    clocks          {mirror {} domino {K KA KS KSA} dmla {K KA KS KSA}
+                     dmlb {K KB KS KSB} maj_dmla {K KA} maj_dmlb {K KB}} \
+    supply_tracks   {VSS 0 VDD 12} \
+    pin_tracks      {A 3 B 7 S 1} \
     edge_keepout    0.14

@@ -7,18 +7,17 @@ MACRO icc_fa_mirror
   CLASS BLOCK ;
   FOREIGN icc_fa_mirror ;
   ORIGIN 0.000 0.000 ;
-  SIZE 7.200 BY 9.240 ;
+  SIZE 6.240 BY 8.160 ;
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.575 7.830 5.455 8.050 ;
-        RECT 0.575 1.190 4.435 1.410 ;
+        RECT 0.845 1.430 3.145 1.650 ;
       LAYER Metal2 ;
-        RECT 0.575 7.840 0.865 8.040 ;
-        RECT 0.620 1.400 0.820 7.840 ;
-        RECT 0.575 1.200 0.865 1.400 ;
+        RECT 1.580 1.640 1.780 2.060 ;
+        RECT 1.535 1.440 1.825 1.640 ;
+        RECT 1.580 1.340 1.780 1.440 ;
     END
   END A
   PIN B
@@ -26,12 +25,11 @@ MACRO icc_fa_mirror
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.055 7.430 5.965 7.650 ;
-        RECT 1.055 1.590 4.945 1.810 ;
+        RECT 1.355 2.270 3.745 2.490 ;
       LAYER Metal2 ;
-        RECT 1.055 7.440 1.345 7.640 ;
-        RECT 1.100 1.800 1.300 7.440 ;
-        RECT 1.055 1.600 1.345 1.800 ;
+        RECT 3.500 2.480 3.700 2.620 ;
+        RECT 3.455 2.280 3.745 2.480 ;
+        RECT 3.500 1.900 3.700 2.280 ;
     END
   END B
   PIN CI
@@ -39,12 +37,8 @@ MACRO icc_fa_mirror
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.535 7.030 6.475 7.250 ;
-        RECT 0.000 1.990 3.925 2.210 ;
-      LAYER Metal2 ;
-        RECT 1.535 7.040 1.825 7.240 ;
-        RECT 1.580 2.200 1.780 7.040 ;
-        RECT 1.535 2.000 1.825 2.200 ;
+        RECT 1.865 6.510 4.165 6.730 ;
+        RECT 0.000 1.850 2.125 2.070 ;
     END
   END CI
   PIN SN
@@ -52,10 +46,16 @@ MACRO icc_fa_mirror
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.430 8.230 4.690 8.590 ;
-        RECT 4.430 5.090 4.690 5.650 ;
+        RECT 2.120 6.910 2.380 7.510 ;
+        RECT 0.575 5.670 2.395 5.890 ;
+        RECT 2.120 4.510 2.380 5.490 ;
       LAYER Metal2 ;
-        RECT 4.460 5.225 4.660 8.555 ;
+        RECT 0.620 5.880 0.820 6.140 ;
+        RECT 2.150 5.880 2.350 7.200 ;
+        RECT 0.575 5.680 0.865 5.880 ;
+        RECT 2.105 5.680 2.395 5.880 ;
+        RECT 0.620 5.420 0.820 5.680 ;
+        RECT 2.150 5.200 2.350 5.680 ;
     END
   END SN
   PIN CON
@@ -63,62 +63,32 @@ MACRO icc_fa_mirror
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.905 6.630 4.945 6.850 ;
-        RECT 3.920 3.590 4.180 4.150 ;
-        RECT 4.925 1.990 7.200 2.210 ;
-        RECT 3.920 0.650 4.180 1.010 ;
+        RECT 2.375 6.090 4.945 6.310 ;
+        RECT 2.120 2.670 2.890 3.650 ;
+        RECT 2.360 1.850 6.240 2.070 ;
+        RECT 2.120 0.650 2.890 1.250 ;
       LAYER Metal2 ;
-        RECT 3.905 6.640 4.195 6.840 ;
-        RECT 3.950 2.200 4.150 6.640 ;
-        RECT 3.950 2.000 5.215 2.200 ;
-        RECT 3.950 0.685 4.150 2.000 ;
+        RECT 4.655 6.100 4.945 6.300 ;
+        RECT 2.405 2.060 2.605 2.960 ;
+        RECT 4.700 2.060 4.900 6.100 ;
+        RECT 2.360 1.860 2.650 2.060 ;
+        RECT 4.655 1.860 4.945 2.060 ;
+        RECT 2.405 0.960 2.605 1.860 ;
     END
   END CON
-  PIN KA
-    DIRECTION INOUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.000 2.790 7.200 3.010 ;
-    END
-  END KA
-  PIN KSA
-    DIRECTION INOUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.000 6.230 7.200 6.450 ;
-    END
-  END KSA
-  PIN KB
-    DIRECTION INOUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.000 3.190 7.200 3.410 ;
-    END
-  END KB
-  PIN KSB
-    DIRECTION INOUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.000 5.830 7.200 6.050 ;
-    END
-  END KSB
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;
     PORT
       LAYER Metal1 ;
-        RECT 2.900 4.840 3.160 5.650 ;
-        RECT 5.450 4.840 5.710 5.650 ;
-        RECT 6.470 4.840 6.730 5.650 ;
-        RECT 0.000 4.400 7.200 4.840 ;
-        RECT 2.900 3.590 3.160 4.400 ;
-        RECT 4.940 3.590 5.200 4.400 ;
+        RECT 0.590 4.300 0.850 5.490 ;
+        RECT 3.140 4.300 3.400 5.490 ;
+        RECT 4.160 4.300 4.420 5.490 ;
+        RECT 0.000 3.860 6.240 4.300 ;
+        RECT 1.100 2.670 1.360 3.860 ;
+        RECT 3.650 2.670 3.910 3.860 ;
       LAYER Metal2 ;
-        RECT 6.860 0.000 7.060 9.240 ;
+        RECT 5.900 0.000 6.100 8.160 ;
     END
   END VDD
   PIN VSS
@@ -126,54 +96,54 @@ MACRO icc_fa_mirror
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 8.800 7.200 9.240 ;
-        RECT 2.900 8.230 3.160 8.800 ;
-        RECT 5.450 8.230 5.710 8.800 ;
-        RECT 6.470 8.230 6.730 8.800 ;
-        RECT 2.900 0.440 3.160 1.010 ;
-        RECT 4.940 0.440 5.200 1.010 ;
-        RECT 0.000 0.000 7.200 0.440 ;
+        RECT 0.000 7.720 6.240 8.160 ;
+        RECT 0.590 6.910 0.850 7.720 ;
+        RECT 3.140 6.910 3.400 7.720 ;
+        RECT 4.160 6.910 4.420 7.720 ;
+        RECT 1.100 0.440 1.360 1.250 ;
+        RECT 3.650 0.440 3.910 1.250 ;
+        RECT 0.000 0.000 6.240 0.440 ;
       LAYER Metal2 ;
-        RECT 0.140 0.000 0.340 9.240 ;
+        RECT 0.140 0.000 0.340 8.160 ;
     END
   END VSS
   OBS
       LAYER Metal1 ;
-        RECT 3.410 8.230 3.670 8.590 ;
-        RECT 3.920 8.230 4.180 8.590 ;
-        RECT 4.940 8.230 5.200 8.590 ;
-        RECT 5.960 8.230 6.220 8.590 ;
-        RECT 3.410 5.090 3.670 5.650 ;
-        RECT 3.920 5.090 4.180 5.650 ;
-        RECT 4.940 5.090 5.200 5.650 ;
-        RECT 5.960 5.090 6.220 5.650 ;
-        RECT 2.390 3.590 2.650 4.150 ;
-        RECT 3.410 3.590 3.670 4.150 ;
-        RECT 4.430 3.590 4.690 4.150 ;
-        RECT 2.390 0.650 2.650 1.010 ;
-        RECT 3.410 0.650 3.670 1.010 ;
-        RECT 4.430 0.650 4.690 1.010 ;
+        RECT 1.100 6.910 1.360 7.510 ;
+        RECT 1.610 6.910 1.870 7.510 ;
+        RECT 2.630 6.910 2.890 7.510 ;
+        RECT 3.650 6.910 3.910 7.510 ;
+        RECT 1.100 4.510 1.360 5.490 ;
+        RECT 1.610 4.510 1.870 5.490 ;
+        RECT 2.630 4.510 2.890 5.490 ;
+        RECT 3.650 4.510 3.910 5.490 ;
+        RECT 0.590 2.670 0.850 3.650 ;
+        RECT 1.610 2.670 1.870 3.650 ;
+        RECT 3.140 2.670 3.400 3.650 ;
+        RECT 0.590 0.650 0.850 1.250 ;
+        RECT 1.610 0.650 1.870 1.250 ;
+        RECT 3.140 0.650 3.400 1.250 ;
       LAYER Metal2 ;
-        RECT 4.970 8.510 5.170 8.555 ;
-        RECT 5.990 8.510 6.190 8.555 ;
-        RECT 4.970 8.310 6.190 8.510 ;
-        RECT 4.970 8.265 5.170 8.310 ;
-        RECT 5.990 8.265 6.190 8.310 ;
-        RECT 4.970 5.470 5.170 5.515 ;
-        RECT 5.990 5.470 6.190 5.515 ;
-        RECT 4.970 5.270 6.190 5.470 ;
-        RECT 4.970 5.225 5.170 5.270 ;
-        RECT 5.990 5.225 6.190 5.270 ;
-        RECT 2.420 3.970 2.620 4.015 ;
-        RECT 3.440 3.970 3.640 4.015 ;
-        RECT 2.420 3.770 3.640 3.970 ;
-        RECT 2.420 3.725 2.620 3.770 ;
-        RECT 3.440 3.725 3.640 3.770 ;
-        RECT 2.420 0.930 2.620 0.975 ;
-        RECT 3.440 0.930 3.640 0.975 ;
-        RECT 2.420 0.730 3.640 0.930 ;
-        RECT 2.420 0.685 2.620 0.730 ;
-        RECT 3.440 0.685 3.640 0.730 ;
+        RECT 2.660 7.310 2.860 7.355 ;
+        RECT 3.680 7.310 3.880 7.355 ;
+        RECT 2.660 7.110 3.880 7.310 ;
+        RECT 2.660 7.065 2.860 7.110 ;
+        RECT 3.680 7.065 3.880 7.110 ;
+        RECT 2.660 5.100 2.860 5.145 ;
+        RECT 3.680 5.100 3.880 5.145 ;
+        RECT 2.660 4.900 3.880 5.100 ;
+        RECT 2.660 4.855 2.860 4.900 ;
+        RECT 3.680 4.855 3.880 4.900 ;
+        RECT 0.620 3.260 0.820 3.305 ;
+        RECT 1.640 3.260 1.840 3.305 ;
+        RECT 0.620 3.060 1.840 3.260 ;
+        RECT 0.620 3.015 0.820 3.060 ;
+        RECT 1.640 3.015 1.840 3.060 ;
+        RECT 0.620 1.050 0.820 1.095 ;
+        RECT 1.640 1.050 1.840 1.095 ;
+        RECT 0.620 0.850 1.840 1.050 ;
+        RECT 0.620 0.805 0.820 0.850 ;
+        RECT 1.640 0.805 1.840 0.850 ;
   END
 END icc_fa_mirror
 END LIBRARY

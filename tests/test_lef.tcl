@@ -97,7 +97,7 @@ namespace eval lef_tests {
     # Read the real schematic
     test pininfo.real_ports {
         lassign [lefout::read_pininfo $real_cdl icc_fa_mirror] ports directions
-        check_equal $ports {A B CI SN CON KA KSA KB KSB VDD VSS}
+        check_equal $ports {A B CI SN CON VDD VSS}
     } ok
 
     test pininfo.real_directions {
@@ -109,7 +109,7 @@ namespace eval lef_tests {
             check_true {[dict exists $directions $name]} "port $name has no direction"
         }
         check_equal [dict get $directions CON] OUTPUT
-        check_equal [dict get $directions KSB] INOUT
+        check_equal [dict get $directions VSS] INOUT
     } ok
 
     test pininfo.probe {
@@ -216,7 +216,7 @@ namespace eval lef_tests {
         check_equal [lrange $lines 0 9] [list \
             "# Probe abstract" "VERSION 5.7 ;" "BUSBITCHARS \"\[\]\" ;" "DIVIDERCHAR \"/\" ;" "" \
             "MACRO icc_probe" "  CLASS BLOCK ;" "  FOREIGN icc_probe ;" "  ORIGIN 0.000 0.000 ;" \
-            "  SIZE 7.200 BY 9.240 ;"]
+            "  SIZE 6.240 BY 8.160 ;"]
     } ok
 
     test rewrite.tail {
@@ -233,21 +233,29 @@ namespace eval lef_tests {
         rewrite_probe [probe_text]
     } ok
 
+    test rewrite.size.eight_bits {
+        rewrite_probe [replace_line [probe_text] "  SIZE 6.240 BY 8.160 ;" "  SIZE 49.920 BY 8.160 ;"]
+    } ok
+
+    test rewrite.size.eight_bits_wide {
+        rewrite_probe [replace_line [probe_text] "  SIZE 6.240 BY 8.160 ;" "  SIZE 49.925 BY 8.160 ;"]
+    } error "lef: icc_probe is 49.925 by 8.160, the template gives * by 8.16"
+
     test rewrite.size.wide {
-        rewrite_probe [replace_line [probe_text] "  SIZE 7.200 BY 9.240 ;" "  SIZE 7.205 BY 9.240 ;"]
-    } error "lef: icc_probe is 7.205 by 9.240, the template gives * by 9.24"
+        rewrite_probe [replace_line [probe_text] "  SIZE 6.240 BY 8.160 ;" "  SIZE 6.245 BY 8.160 ;"]
+    } error "lef: icc_probe is 6.245 by 8.160, the template gives * by 8.16"
 
     test rewrite.size.narrow {
-        rewrite_probe [replace_line [probe_text] "  SIZE 7.200 BY 9.240 ;" "  SIZE 7.195 BY 9.240 ;"]
-    } error "lef: icc_probe is 7.195 by 9.240, the template gives * by 9.24"
+        rewrite_probe [replace_line [probe_text] "  SIZE 6.240 BY 8.160 ;" "  SIZE 6.235 BY 8.160 ;"]
+    } error "lef: icc_probe is 6.235 by 8.160, the template gives * by 8.16"
 
     test rewrite.size.tall {
-        rewrite_probe [replace_line [probe_text] "  SIZE 7.200 BY 9.240 ;" "  SIZE 7.200 BY 9.245 ;"]
-    } error "lef: icc_probe is 7.200 by 9.245, the template gives * by 9.24"
+        rewrite_probe [replace_line [probe_text] "  SIZE 6.240 BY 8.160 ;" "  SIZE 6.240 BY 8.165 ;"]
+    } error "lef: icc_probe is 6.240 by 8.165, the template gives * by 8.16"
 
     test rewrite.size.short {
-        rewrite_probe [replace_line [probe_text] "  SIZE 7.200 BY 9.240 ;" "  SIZE 7.200 BY 9.235 ;"]
-    } error "lef: icc_probe is 7.200 by 9.235, the template gives * by 9.24"
+        rewrite_probe [replace_line [probe_text] "  SIZE 6.240 BY 8.160 ;" "  SIZE 6.240 BY 8.155 ;"]
+    } error "lef: icc_probe is 6.240 by 8.155, the template gives * by 8.16"
 
     # Reject pins that do not match the schematic
     test rewrite.pin_not_port {
@@ -276,6 +284,6 @@ namespace eval lef_tests {
     } error "lef: Magic wrote no macro icc_probe"
 
     test rewrite.no_size {
-        rewrite_probe [replace_line [probe_text] "  SIZE 7.200 BY 9.240 ;"]
+        rewrite_probe [replace_line [probe_text] "  SIZE 6.240 BY 8.160 ;"]
     } error "lef: Magic wrote no SIZE for icc_probe"
 }

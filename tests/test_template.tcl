@@ -69,8 +69,8 @@ namespace eval template_tests {
     test template.real_loads {
         set t [template::load $real_path]
         check_equal [lsort [dict keys $t]] [lsort $template::required]
-        check_near [dict get $t height] 9.24
-        check_equal [dict get $t pitch_tracks] 15
+        check_near [dict get $t height] 8.16
+        check_equal [dict get $t pitch_tracks] 13
     } ok
 
     test template.copy_loads {
@@ -93,7 +93,7 @@ namespace eval template_tests {
     } error "template */garbled.tcl: does not evaluate: *"
 
     test template.not_a_dict {
-        template::load [write_text not_dict "list height 9.24 track_pitch\n"]
+        template::load [write_text not_dict "list height 8.16 track_pitch\n"]
     } error "template */not_dict.tcl: does not return a dict"
 
     test template.missing_file {
@@ -113,47 +113,55 @@ namespace eval template_tests {
         load_with height_word height tall
     } error "template */height_word.tcl: height is not a number: 'tall'"
 
+    test template.garbled_number.height {
+        load_with height_dots height 8.16.0
+    } error "template */height_dots.tcl: height is not a number: '8.16.0'"
+
     test template.non_numeric.nwell {
-        load_with nwell_word nwell {3.10 top}
+        load_with nwell_word nwell {2.25 top}
     } error "template */nwell_word.tcl: nwell is not a number: 'top'"
 
-    test template.non_numeric.level {
-        load_with level_word levels {1.30 1.70 2.10 2.50 mid 3.30}
-    } error "template */level_word.tcl: levels is not a number: 'mid'"
+    test template.garbled_number.level {
+        load_with level_comma levels {1.54 1,96 2.38}
+    } error "template */level_comma.tcl: levels is not a number: '1,96'"
 
-    test template.non_numeric.clock {
-        load_with clock_word clock_y {KA 2.90 KB high KSA 6.34 KSB 5.94}
-    } error "template */clock_word.tcl: clock_y KB is not a number: 'high'"
+    test template.garbled_number.clock {
+        load_with clock_garbled clock_y {K 2.3x KS 5.78}
+    } error "template */clock_garbled.tcl: clock_y K is not a number: '2.3x'"
+
+    test template.garbled_number.tap {
+        load_with tap_garbled taps {VSS {5.42 6.10 0.30} VDD {5.67 6.00 0.4o}}
+    } error "template */tap_garbled.tcl: taps VDD is not a number: '0.4o'"
 
     test template.fractional_pitch_tracks {
-        load_with pitch_half pitch_tracks 15.5
-    } error "template */pitch_half.tcl: pitch_tracks must be a whole number of tracks, got '15.5'"
+        load_with pitch_half pitch_tracks 13.5
+    } error "template */pitch_half.tcl: pitch_tracks must be a whole number of tracks, got '13.5'"
 
     # Check pin tracks at the edges of the slice
     test template.pin_track.last {
-        set t [load_with pin_last supply_tracks {VSS 0 VDD 13} pin_tracks {A 1 B 2 S 14}]
-        check_equal [dict get $t pin_tracks] {A 1 B 2 S 14}
+        set t [load_with pin_last supply_tracks {VSS 0 VDD 11} pin_tracks {A 3 B 7 S 12}]
+        check_equal [dict get $t pin_tracks] {A 3 B 7 S 12}
     } ok
 
     test template.pin_track.past {
-        load_with pin_past pin_tracks {A 1 B 2 S 15}
-    } error "template */pin_past.tcl: pin_tracks S on track '15' is outside 0 to 14"
+        load_with pin_past pin_tracks {A 3 B 7 S 13}
+    } error "template */pin_past.tcl: pin_tracks S on track '13' is outside 0 to 12"
 
     test template.pin_track.negative {
-        load_with pin_negative pin_tracks {A -1 B 2 S 9}
-    } error "template */pin_negative.tcl: pin_tracks A on track '-1' is outside 0 to 14"
+        load_with pin_negative pin_tracks {A -1 B 7 S 1}
+    } error "template */pin_negative.tcl: pin_tracks A on track '-1' is outside 0 to 12"
 
     test template.supply_track.past {
-        load_with supply_past supply_tracks {VSS 0 VDD 15}
-    } error "template */supply_past.tcl: supply_tracks VDD on track '15' is outside 0 to 14"
+        load_with supply_past supply_tracks {VSS 0 VDD 13}
+    } error "template */supply_past.tcl: supply_tracks VDD on track '13' is outside 0 to 12"
 
     # Check rail widths
     test template.rail_width.exact {
-        load_with rail_exact vdd_rail {4.41 4.85}
+        load_with rail_exact vdd_rail {3.87 4.31}
     } ok
 
     test template.rail_width.wide {
-        load_with rail_wide vdd_rail {4.40 4.845}
+        load_with rail_wide vdd_rail {3.86 4.305}
     } error "template */rail_wide.tcl: vdd_rail is * wide, not rail_width"
 
     test template.rail_width.narrow {
@@ -162,82 +170,162 @@ namespace eval template_tests {
 
     # Check bands against the slice height
     test template.band.at_height {
-        load_with band_at nwell {3.10 9.24}
+        load_with band_at nwell {2.25 8.16}
     } ok
 
     test template.band.past_height.nwell {
-        load_with nwell_past nwell {3.10 9.245}
-    } error "template */nwell_past.tcl: nwell (3.10 to 9.245) lies outside the slice height 9.24"
+        load_with nwell_past nwell {2.25 8.165}
+    } error "template */nwell_past.tcl: nwell (2.25 to 8.165) lies outside the slice height 8.16"
 
     test template.band.past_height.pmos_band {
-        load_with pmos_past pmos_band {3.52 9.245}
-    } error "template */pmos_past.tcl: pmos_band (3.52 to 9.245) lies outside the slice height 9.24"
+        load_with pmos_past pmos_band {2.60 8.165}
+    } error "template */pmos_past.tcl: pmos_band (2.60 to 8.165) lies outside the slice height 8.16"
 
     test template.band.below_zero {
-        load_with nmos_below nmos_band {-0.005 1.08}
-    } error "template */nmos_below.tcl: nmos_band (-0.005 to 1.08) lies outside the slice height 9.24"
+        load_with nmos_below nmos_band {-0.005 0.74}
+    } error "template */nmos_below.tcl: nmos_band (-0.005 to 0.74) lies outside the slice height 8.16"
 
     test template.band.reversed {
-        load_with pmos_reversed pmos_band {4.22 3.52}
-    } error "template */pmos_reversed.tcl: pmos_band runs from 4.22 to 3.52, not upwards"
+        load_with pmos_reversed pmos_band {3.72 2.60}
+    } error "template */pmos_reversed.tcl: pmos_band runs from 3.72 to 2.60, not upwards"
+
+    # Hold device bands to the width floor
+    test template.floor.nmos_at_floor {
+        load_with nmos_floor nmos_band {0.58 1.32}
+    } ok
+
+    test template.floor.nmos_narrow {
+        load_with nmos_narrow nmos_band {0.58 1.319}
+    } error "template */nmos_narrow.tcl: nmos_band (0.58 to 1.319) is narrower than the width floor 0.74"
+
+    test template.floor.pmos_at_floor {
+        load_with pmos_floor pmos_band {2.61 3.73}
+    } ok
+
+    test template.floor.pmos_narrow {
+        load_with pmos_narrow pmos_band {2.601 3.72}
+    } error "template */pmos_narrow.tcl: pmos_band (2.601 to 3.72) is narrower than the width floor 1.12"
 
     # Check levels and the carry level
     test template.levels.falling {
-        load_with levels_falling levels {1.30 1.70 2.10 2.50 3.30 2.90}
-    } error "template */levels_falling.tcl: levels must rise, 2.90 follows 3.30"
+        load_with levels_falling levels {1.54 2.38 1.96}
+    } error "template */levels_falling.tcl: levels must rise, 1.96 follows 2.38"
 
     test template.levels.repeated {
-        load_with levels_repeated levels {1.30 1.70 2.10 2.10 2.90 3.30}
-    } error "template */levels_repeated.tcl: levels must rise, 2.10 follows 2.10"
+        load_with levels_repeated levels {1.54 1.54 1.96 2.38}
+    } error "template */levels_repeated.tcl: levels must rise, 1.54 follows 1.54"
 
     test template.carry_y.not_a_level {
-        load_with carry_off carry_y 2.15
-    } error "template */carry_off.tcl: carry_y 2.15 is not one of the levels"
+        load_with carry_off carry_y 1.97
+    } error "template */carry_off.tcl: carry_y 1.97 is not one of the levels"
 
     test template.carry_y.same_number {
-        load_with carry_short carry_y 2.1
+        load_with carry_long carry_y 1.960
     } ok
 
-    # Remove each clock in turn
-    foreach clock {KA KB KSA KSB} {
-        test template.clock_y.missing.$clock {
-            load_with clock_no_$clock clock_y [dict remove [dict get $real clock_y] $clock]
-        } error "template */clock_no_$clock.tcl: clock_y must give exactly KA KB KSA KSB"
+    # Accept two clock levels and refuse any other set
+    test template.clock_y.two_levels {
+        check_equal [lsort [dict keys [dict get [template::load $real_path] clock_y]]] {K KS}
+    } ok
+
+    test template.clock_y.third_level {
+        load_with clock_third clock_y {K 2.38 KS 5.78 KX 1.54}
+    } error "template */clock_third.tcl: clock_y must give exactly the levels K KS"
+
+    foreach level {K KS} {
+        test template.clock_y.missing.$level {
+            load_with clock_no_$level clock_y [dict remove [dict get $real clock_y] $level]
+        } error "template */clock_no_$level.tcl: clock_y must give exactly the levels K KS"
     }
 
-    test template.clock_y.outside {
-        load_with clock_outside clock_y {KA 2.90 KB 3.30 KSA 6.34 KSB 9.24}
-    } error "template */clock_outside.tcl: clock KSB at 9.24 lies outside the slice"
+    test template.clock_y.old_names {
+        load_with clock_old clock_y {KA 2.38 KB 1.54 KSA 5.78 KSB 6.62}
+    } error "template */clock_old.tcl: clock_y must give exactly the levels K KS"
+
+    test template.clock_y.lower_off_level {
+        load_with clock_lower_off clock_y {K 2.379 KS 5.78}
+    } error "template */clock_lower_off.tcl: clock K at 2.379 is not on a level of its row"
+
+    test template.clock_y.upper_off_level {
+        load_with clock_upper_off clock_y {K 2.38 KS 5.781}
+    } error "template */clock_upper_off.tcl: clock KS at 5.781 is not on a level of its row"
+
+    test template.clock_y.upper_in_lower_row {
+        load_with clock_upper_low clock_y {K 2.38 KS 2.38}
+    } error "template */clock_upper_low.tcl: clock KS at 2.38 is not on a level of its row"
+
+    test template.clock_y.on_carry_level {
+        load_with clock_on_carry clock_y {K 1.96 KS 5.78}
+    } error "template */clock_on_carry.tcl: a clock level is the carry level"
+
+    # Check the clocks map of slice types
+    test template.clocks.unknown_level {
+        load_with clocks_unknown clocks [dict replace [dict get $real clocks] dmla {K KA KX KSA}]
+    } error "template */clocks_unknown.tcl: clocks of dmla names an unknown level 'KX'"
+
+    test template.clocks.repeated_pin {
+        load_with clocks_repeated clocks [dict replace [dict get $real clocks] dmlb {K KB KS KB}]
+    } error "template */clocks_repeated.tcl: clocks of dmlb gives a bad or repeated pin name 'KB'"
+
+    test template.clocks.odd_entry {
+        load_with clocks_odd clocks [dict replace [dict get $real clocks] domino {K KA KS}]
+    } error "template */clocks_odd.tcl: clocks of domino is not a list of levels and pin names"
+
+    test template.clocks.by_cell {
+        set t [template::load $real_path]
+        check_equal [template::cell_clocks $t icc_fa_mirror] {}
+        check_equal [template::cell_clocks $t icc_add8_mirror] {}
+        check_equal [template::cell_clocks $t icc_fa_dmla] {K KA KS KSA}
+        check_equal [template::cell_clocks $t icc_add8_dmlb] {K KB KS KSB}
+        check_equal [template::cell_clocks $t icc_maj_dmla] {K KA}
+        check_equal [template::cell_clocks $t icc_carry8_dmlb] {K KB}
+    } ok
+
+    test template.clocks.row_cell {
+        template::cell_clocks $real icc_nand3_dmlb_1
+    } error "template: icc_nand3_dmlb_1 is not a slice or an array of slices"
+
+    test template.clocks.type_without_entry {
+        template::cell_clocks [dict replace $real clocks {mirror {}}] icc_fa_domino
+    } error "template: no clocks entry for slice type domino of icc_fa_domino"
+
+    # Check the taps against the edge keepout
+    test template.taps.left.at_keepout {
+        load_with tap_left_at taps {VSS {0.14 0.82 0.30} VDD {5.67 6.00 0.40}}
+    } ok
+
+    test template.taps.left.inside {
+        load_with tap_left_in taps {VSS {0.139 0.82 0.30} VDD {5.67 6.00 0.40}}
+    } error "template */tap_left_in.tcl: taps VSS (0.139 to 0.82) comes closer than edge_keepout to a side"
+
+    test template.taps.right.at_keepout {
+        load_with tap_right_at taps {VSS {5.42 6.10 0.30} VDD {5.67 6.10 0.40}}
+    } ok
+
+    test template.taps.right.inside {
+        load_with tap_right_in taps {VSS {5.42 6.101 0.30} VDD {5.67 6.00 0.40}}
+    } error "template */tap_right_in.tcl: taps VSS (5.42 to 6.101) comes closer than edge_keepout to a side"
+
+    test template.taps.one_net {
+        load_with taps_one taps {VSS {5.42 6.10 0.30}}
+    } error "template */taps_one.tcl: taps must give exactly VDD and VSS"
+
+    test template.taps.no_height {
+        load_with taps_short taps {VSS {5.42 6.10} VDD {5.67 6.00 0.40}}
+    } error "template */taps_short.tcl: taps VSS needs left, right and height, got '5.42 6.10'"
 
     # Reject a track used twice
     test template.tracks.pins_twice {
-        load_with pins_twice pin_tracks {A 1 B 1 S 9}
-    } error "template */pins_twice.tcl: track 1 is given twice"
+        load_with pins_twice pin_tracks {A 3 B 3 S 1}
+    } error "template */pins_twice.tcl: track 3 is given twice"
 
     test template.tracks.pin_on_supply {
-        load_with pin_on_supply pin_tracks {A 1 B 2 S 14}
-    } error "template */pin_on_supply.tcl: track 14 is given twice"
-
-    # Check the tap against the edge keepout
-    test template.tap_x.left.at_keepout {
-        load_with tap_left_at tap_x {0.14 1.90}
-    } ok
-
-    test template.tap_x.left.inside {
-        load_with tap_left_in tap_x {0.135 1.90}
-    } error "template */tap_left_in.tcl: tap_x (0.135 to 1.90) comes closer than edge_keepout to a side"
-
-    test template.tap_x.right.at_keepout {
-        load_with tap_right_at tap_x {5.30 7.06}
-    } ok
-
-    test template.tap_x.right.inside {
-        load_with tap_right_in tap_x {5.30 7.065}
-    } error "template */tap_right_in.tcl: tap_x (5.30 to 7.065) comes closer than edge_keepout to a side"
+        load_with pin_on_supply pin_tracks {A 3 B 7 S 12}
+    } error "template */pin_on_supply.tcl: track 12 is given twice"
 
     # Check geometry helpers against hand values
     test template.width {
-        check_near [template::width $real] 7.20
+        check_near [template::width $real] 6.24
     } ok
 
     test template.track_x.first {
@@ -249,10 +337,10 @@ namespace eval template_tests {
     } ok
 
     test template.upper {
-        check_near [template::upper $real 2.90] 6.34
+        check_near [template::upper $real 2.38] 5.78
     } ok
 
     test template.upper.clock {
-        check_near [template::upper $real [dict get $real clock_y KA]] [dict get $real clock_y KSA]
+        check_near [template::upper $real [dict get $real clock_y K]] [dict get $real clock_y KS]
     } ok
 }
