@@ -313,3 +313,59 @@ and the area reference.
        template check's tests ``template_check.clock_y.*`` of a missing
        and an unexpected clock track.
        The pin-access side stands in pending row ``check:pinaccess``.
+
+Found while drafting the column budget
+--------------------------------------
+
+The cases below were found while the five undrawn slices were drafted and
+placed on paper for the column budget in ``doc/template.md``. Each was
+shown by a Magic probe of the kit's device generator, by the bounded
+search over Euler paths and levels, or by an ngspice run of a drafted
+netlist at the typical corner, as the row says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 32 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - A 0.30 um PMOS chain abutting a 1.12 um PMOS at one shared contact
+       fails Gat.d by 0.03 um (Magic probe), so every DML row needs a
+       diffusion break before its inverter and the DML sum rows need ten
+       gate columns. Their diffusion then ends at 5.97 um, where the taps
+       of the 13-track template sit.
+     - serious
+     - Ten columns fit between the straps when the last contact column
+       carries no Metal2. The taps of such rows move where the row leaves
+       room, or the bit pitch grows to 14 tracks, on which the mirror
+       slice, array and pair were rebuilt unchanged and passed DRC, LVS
+       and the template check in a scratch run.
+     - Pending row ``template:taps_full_rows``, until the first DML slice
+       is drawn.
+   * - C2
+     - In the drafted domino sum row the foot node and ``m3`` alternate
+       along the diffusion, and the bounded search (one jumper per band)
+       found no plan on three levels. It routed 80 of 90 row pairs with
+       two more levels, which would make the template 10.08 um tall and
+       every slice 62.9 um².
+     - serious
+     - Not fixed. Two jumpers at different heights across the NMOS band
+       and links inside the domino's empty PMOS band were not searched
+       and may avoid the extra levels. The template is kept at three
+       levels for the five slices whose fit is shown.
+     - Pending row ``template:domino_fit``.
+   * - C3
+     - With the inputs held through precharge, the 0.30 um precharge or
+       discharge device of a drafted DML slice loses to its sized network.
+       The carry-bar node of ``icc_fa_dmlb`` reached 0.92 V and 1.05 V
+       instead of 0 V in two of eight states. Every evaluation still gave
+       the right outputs in that run.
+     - serious
+     - Not fixed. The contention current and the evaluation after it must
+       be measured in the dynamic condition set and the dynamic array
+       testbench before the DML sizing is settled.
+     - Pending row ``dml:precharge_contention``.

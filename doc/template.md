@@ -1,0 +1,144 @@
+# Slice template and column budget
+
+Every slice of iccarry is drawn on one template, `layout/template.tcl`, so that slices of any type abut and tile into arrays. This page shows how its height and bit pitch were chosen from the needs of all six slices, and what limits them. You need it when you draw a new slice, or when a slice does not fit.
+
+## How a slice is built
+
+A slice has two rows. The lower row holds the carry gate (and, in the DML and domino slices, the carry inverter). The upper row holds the sum gate and its inverter, mirrored about the VDD rail. Each row has an NMOS band by its VSS rail, a PMOS band by the VDD rail, and a gap between them with three Metal1 levels. The lowest level of the lower gap (L1) lies next to the NMOS band, the middle one (L2) is the carry level, and the top one (L3) carries the clock `K` in clocked slices. The upper gap mirrors these, with `KS` on its L3.
+
+Devices come from Magic's generator as chains at the contacted poly pitch of 0.51 um. A chain of n gates has n + 1 contact columns, all contacted. The layout follows five rules:
+
+1. The NMOS and PMOS of one input in one row share a gate column and one poly line across the gap. A column may hold a PMOS gate only (a precharge device) or an NMOS gate only (a discharge device).
+2. A column that carries the same input in both rows has one poly line from the lower NMOS, under the VDD rail, to the upper NMOS. That input then needs a single poly contact and at most one Metal1 link for both rows.
+3. A node that appears at two contact columns with another contact between them is joined by a Metal2 jumper across the middle of its diffusion. No other Metal2 crosses that diffusion in the jumper's x range.
+4. The NMOS and PMOS drains of one node meet on a Metal2 vertical in the gap. A Metal1 vertical there would block every level.
+5. An input whose gates sit in two columns is linked on one Metal1 level of one gap, and links on one level do not overlap in x.
+
+Metal2 pins sit on track centres (`A` on track 3, `B` on track 7, `S` on track 1), and the full-height supply straps take tracks 0 and 12.
+
+## Height
+
+The height is the sum of the items below for the lower row, doubled. Each item is set by a rule of the kit or by the width floor of the kit's `_1` cells.
+
+| Item | Height | Set by |
+|---|---|---|
+| VSS rail | 0.44 um | `rail_width`, as the kit's rails |
+| rail to NMOS diffusion | 0.14 um | Metal1 space of 0.18 um from the rail to the drain strips, which start 0.07 um inside the diffusion, and the substrate tap's diffusion under the rail |
+| NMOS band | 0.74 um | width floor (the kit's `sg13g2_inv_1` NMOS) |
+| diffusion to L1 | 0.22 um | poly contact 0.14 um from diffusion (Cnt on GatPoly to Activ) |
+| L1 to L3 | 2 x 0.42 um | 0.22 um lines at the kit's Metal1 pitch of 0.42 um |
+| L3 to PMOS diffusion | 0.22 um | as diffusion to L1 |
+| PMOS band | 1.12 um | width floor (the kit's `sg13g2_inv_1` PMOS) |
+| PMOS diffusion to VDD rail | 0.14 um | 0.21 um diffusion space to the NWell tap under the rail |
+| half VDD rail | 0.22 um | `rail_width` |
+| row | 4.08 um | |
+
+With L levels a row is 3.24 um + 0.42 (L - 1) um, and the height is rounded up to whole Metal2 tracks of 0.48 um. Three levels give 8.16 um, exactly 17 tracks.
+
+## Width
+
+The widest rows are the DML and domino sum rows. A row of nine gate columns has ten contact columns, which span 4.89 um of diffusion (9 x 0.51 um + 0.30 um). The first contact column carries a Metal2 vertical (the sum output), so it must lie 0.41 um from the VSS strap on track 0, and it sits on track 1 (x = 0.72 um). The last contact column then lies at x = 5.31 um and its diffusion ends at 5.46 um. The substrate taps need 0.30 um of pSD space from the last NMOS gate (pSD.j) and a pSD area of 0.25 um² (pSD.k), and the NWell tap needs 0.24 um of NWell around it (NW.e), so the taps take x = 5.42 um to 6.10 um and the VDD strap takes track 12. That gives 13 tracks (6.24 um). The drafted DML sum rows need a tenth gate column, which still fits between the straps but not beside the taps (see the end of the column budget).
+
+## Choice of template
+
+The table gives the largest slice's area for the templates that were weighed. The level count comes from the column budget below, and the width from the section above.
+
+| Levels per gap | Height | Bit pitch | Area | Outcome |
+|---|---|---|---|---|
+| 6 | 9.24 um | 15 tracks | 66.5 um² | the first mirror slice, with Metal2 trunks beside the chains and one Metal1 link per input and row |
+| 5 | 9.76 um | 17 tracks | 79.6 um² | the plan's estimate for a DML slice drawn the same way |
+| 4 | 9.12 um | 13 tracks | 56.9 um² | fits, but none of the slices whose fit is shown needs the fourth level |
+| 3 | 8.16 um | 12 tracks | 47.0 um² | ten contact columns, both straps and the taps do not fit in 5.76 um |
+| 5 | 10.08 um | 13 tracks | 62.9 um² | what the domino needs in the search's plans, not adopted while its fit is open |
+| 3 | 8.16 um | 13 tracks | 50.9 um² | chosen; 14 tracks (54.8 um²) if a ten-column row cannot place its taps |
+| 2 | 7.68 um | 13 tracks | 47.9 um² | the DML carry gap needs the clock, the carry level and the `A` link on three levels |
+
+The chosen template is limited in width by the nine to ten gate columns of the DML and domino sum rows with their taps, and in height by the three levels that the DML carry gap needs. Note that its device bands hold only the width floor, so the carry stacks cannot take the sizing step's stack ratios (about 1.9 and 2.8 for NMOS at 1.2 V) without taller bands or a second finger per device, which would cost a track of height or about five gate columns.
+
+## Column budget
+
+Columns are numbered from the left: gate column gk lies between contact columns ck and ck+1, and ck lies at x = 0.72 + 0.51 k um. "Through" marks gate columns whose poly runs through both rows.
+
+### `icc_fa_mirror` (drawn)
+
+| Row | Gate columns | Contacts | Jumpers | Metal1 levels | Metal2 |
+|---|---|---|---|---|---|
+| carry | g0 A, g1 B, g2 CI, g3 none, g4 A, g5 B | NMOS n2 VSS n2 CON, CON n1 VSS (c0 to c6; c3 and c4 joined on Metal1); PMOS the same with p2, p1, VDD | n2 and p2, c0 to c2 | L1 `A` link g0 to g4 and pin; L2 `CI` stub from the edge to g2, `CON` stub from g3 to the edge; L3 `B` link g1 to g5 and pin | `CON` drains at g3; `CON` up to the sum gap at c8 |
+| sum | g0 A, g1 B, g2 CI, g3 CON, g4 A, g5 B, g6 CI | NMOS VSS m1 m2 SN m3 VSS m3 VSS (c0 to c7); PMOS the same with q1, q2, q3, VDD | m3 and q3, c4 to c6 | L1 `CI` link g2 to g6; L2 `CON` link c8 to g3; L3 `SN` to the pin on track 1 | `SN` drains at c3; `SN` pin on track 1 |
+
+Through columns: g0, g1, g2, g4 and g5. The row uses eight contact columns of ten and three levels in each gap. Its devices span x = 0.57 um to 4.44 um, and its wiring reaches x = 4.90 um, so 4.3 um of the 6.24 um pitch is used.
+
+### Levels beyond the template
+
+The drafted plans use two more kinds of level where the gap's three run out. Both cost no height.
+
+| Level | Lower-row y | Where it exists |
+|---|---|---|
+| B1 | 2.80 um | inside the PMOS band, beside 0.30 um PMOS devices drawn against the rail edge of the band |
+| N1 | 1.10 um | inside the NMOS band, beside 0.30 um NMOS devices drawn against the rail edge of the band |
+
+They are blocked over the inverters (full-width devices) and one spacing beyond them. B1 keeps 0.18 um from the contact Metal1 of a 0.30 um PMOS and 0.20 um from L3, and a poly contact on B1 keeps 0.14 um from the diffusion. A second band level (B2 at 3.20 um) also fits beside 0.30 um devices. The domino rows name two extra gap levels, X1 and X2, that would each move the PMOS band and everything above it by 0.42 um.
+
+Note that a chain cannot change width at a shared contact. A 0.30 um PMOS chain abutting a 1.12 um PMOS at one shared contact fails Gat.d by 0.03 um, because the wide diffusion comes within 0.04 um of the narrow chain's last gate. Every DML row therefore has a diffusion break between its 0.30 um network and its inverter, and in the sum rows that break is a tenth gate column.
+
+### `icc_fa_dmla` (drafted)
+
+| Row | Gate columns | Contacts | Breaks | Jumpers | Metal1 levels | Metal2 verticals | Fits |
+|---|---|---|---|---|---|---|---|
+| carry | g1 A, g2 B, g3 CI, g4 -/KA, g5 A, g6 B, g7 none, g8 CON (inverter) | N: c1 n2, c2 VSS, c3 n2, c4 CON, c5 VSS, c6 n1, c7 CON, c8 VSS, c9 CO. P: c1 p2, c2 VDD, c3 p2, c4 CON, c5 VDD, c6 p1, c7 CON (0.30 um), c8 VDD, c9 CO (1.12 um) | NMOS at g4 and g7, PMOS at g7 (width step) | n2 c1-c3 (N), p2 c1-c3 (P), CON c4-c7 (N and P) | L1: A g1-g5 with the `A` pin, CON c7-g8. L2: CI edge-g3, CO c9-edge. L3: KA (contact at g4). B1: B g2-g6 with the `B` pin | CON join c7, CO join c9 | 8 columns. Needs B1, one level beyond the template |
+| sum | g0 SN (inverter), g1 none, g2 B, g3 CI, g4 A, g5 A, g6 B, g7 CI, g8 CON, g9 -/KSA | N: c0 S, c1 VSS, c2 SN, c3 m1, c4 m2, c5 VSS, c6 m3, c7 VSS, c8 m3, c9 SN. P: c0 S, c1 VDD (1.12 um), c2 SN, c3 q1, c4 q2, c5 VDD, c6 q3, c7 VDD, c8 q3, c9 SN, c10 VDD (0.30 um) | g1 in both bands, NMOS ends at c9 | m3 c6-c8 (N), q3 c6-c8 (P) | L1: SN g0-c9. L2: CI g3-g7. L3: KSA (contact at g9). B1: A g4-g5 | S join c0 (the `S` pin), SN joins c2 and c9 | 10 columns, one over. Needs B1 |
+
+Through-poly joins g2 (B), g3 (CI), g5 (A), g6 (B) and g8 (CON), so the carry inverter's gate and the sum gate's CON input share one poly line and CON needs no Metal2 crossing. SN cannot use a jumper because its contacts straddle m3 and q3, so its two joins land on one L1 segment that also feeds the sum inverter gate. Among 57,464 row pairs with at least five through-poly columns, 823 routed with B1 available, and this one had the lowest cost (shortest CI stub, fewest band-level segments). With no band level the search routed none of 67,640 pairs, but that run used an earlier, stricter jumper rule and was not repeated. The smallest fix is therefore B1 in both rows at no height cost, and the tenth column, which fits between the 13-track straps as the last section shows.
+
+### `icc_fa_dmlb` (drafted)
+
+| Row | Gate columns | Contacts | Breaks | Jumpers | Metal1 levels | Metal2 verticals | Fits |
+|---|---|---|---|---|---|---|---|
+| carry | g2 A, g3 B, g4 CI, g5 A, g6 B, g7 KB/-, g8 -/CON, g9 CON/- (inverter split over g8 and g9) | N: c2 n2, c3 VSS, c4 n2, c5 CON, c6 n1, c7 VSS, c8 CON (0.30 um), c9 CO, c10 VSS (0.74 um). P: c2 p2, c3 VDD, c4 p2, c5 CON, c6 p1, c7 VDD, c8 VDD, c9 CO (1.12 um) | NMOS at g8 (width step), PMOS at g7 | n2 c2-c4 (N), p2 c2-c4 (P), CON c5-c8 (N) | L1: A track 3-g5 with the `A` pin, CON c8-g9 (contacts at g8 and g9). L2: CI edge-g4, CO c9-edge. L3: KB (contact at g7) | CON join c5, CON drop c8 (NMOS to L1), CO join c9 | Yes: 8 columns, three levels |
+| sum | g0 SN (inverter), g1 none, g2 A, g3 B, g4 CI, g5 A, g6 B, g7 CI, g8 CON, g9 KSB/- | N: c0 S, c1 VSS (0.74 um), c2 SN, c3 m1, c4 m2, c5 VSS, c6 m3, c7 VSS, c8 m3, c9 SN, c10 VSS (0.30 um). P: c0 S, c1 VDD, c2 SN, c3 q1, c4 q2, c5 VDD, c6 q3, c7 VDD, c8 q3, c9 SN (1.12 um) | g1 in both bands, PMOS ends at c9 | m3 c6-c8 (N), q3 c6-c8 (P) | L1: SN g0-c9. L2: B g3-g6 with the `B` pin. L3: KSB (contact at g9). N1: CI g4-g7 | S join c0 (the `S` pin), SN joins c2 and c9 | 10 columns, one over. Needs N1 |
+
+Through-poly joins g2 to g6 and g8, so every input except the second CI reaches the sum row on poly. The carry inverter is split. Its PMOS sits in g8, which is also the NMOS break between the 0.30 um network and the 0.74 um inverter NMOS, and its NMOS sits in g9, so the break costs no column. Both inverter gates sit on the CON segment in L1. 38 of 58,920 row pairs routed with N1 available. The search was not run without N1, so whether the sum row could do without it is not established. The smallest fix is N1 in the sum row at no height cost, plus the tenth column.
+
+### `icc_fa_domino` (drafted)
+
+| Row | Gate columns | Contacts | Breaks | Jumpers | Metal1 levels | Metal2 verticals | Fits |
+|---|---|---|---|---|---|---|---|
+| carry | g0 KA (foot and precharge), g1 B/-, g2 A/-, g3 CI/-, g4 A/-, g5 B/-, g6 none, g7 CON (inverter) | N: c0 VSS, c1 fc, c2 n1, c3 CON, c4 n2, c5 fc, c6 n2, c7 CO, c8 VSS. P: c0 CON, c1 VDD (0.74 um), c7 CO, c8 VDD (1.12 um) | NMOS at g6, PMOS over g1 to g6 (empty) | none: fc (c1, c5) and n2 (c4, c6) interleave | L1: CON c0-g7. L2: CI edge-g3, CO c7-edge. L3: KA (contact at g0). X1: n2 c4-c6. X2: B g1-g5 | CON drops c0 (P) and c3 (N) to L1, CO join c7, n2 drops c4 and c6, fc risers at c1 and c5 joined by a Metal2 run over the empty PMOS band | 8 columns. Needs X1 and X2, two levels beyond the template |
+| sum | g0 SN (inverter), g1 KSA/-, g2 A/-, g3 CI/-, g4 A/-, g5 B/-, g6 CI/-, g7 CON/-, g8 B/-, g9 -/KSA | N: c0 S, c1 VSS, c2 fs, c3 m3, c4 fs, c5 m2, c6 m1, c7 SN, c8 m3, c9 fs. P: c0 S, c1 VDD (1.12 um), c9 SN, c10 VDD (0.74 um) | PMOS over g1 to g8 (empty), NMOS ends at c9 | none: fs (c2, c4, c9) and m3 (c3, c8) interleave | L1: fs c2-c9. L2: m3 c3-c8. L3: KSA (contacts at g1 and g9). X1: SN g0-c9. X2: A track 3-g4 with the `A` pin, B g5-g8 with the `B` pin. B1: CI g3-g6 | S join c0 (the `S` pin), SN drops c7 (N) and c9 (P) to X1, fs drops c2, c4, c9, m3 drops c3, c8 | 10 columns, one over. Needs X1, X2 and B1 |
+
+The domino sum network is the hard case. Its foot node fs and its node m3 alternate along the diffusion, so neither can take a jumper, and no ten-column Euler path puts SN on both bands at one contact column (none of 4,752 sum rows does), so SN needs two drops as well. At c9 the fs drop from the NMOS and the SN drop from the precharge PMOS share one x, and with levels 0.42 um apart they only clear M2.b when one of them lands two levels away from the other. The search routed none of 63,808 row pairs with the template levels, B1, B2 and a Metal2 run over the empty PMOS band. With one extra gap level it routed none of the first 16,064 of those pairs (the run was stopped there) and none of 240 pairs taken from the 40 best through-poly matches. With two extra levels it routed 80 of 90 pairs. The smallest fix found is two more gap levels in each row, 0.84 um per row and 9.84 um in all, together with the tenth column. A precharge drawn at 1.12 um saves the tenth column, but by reasoning (not searched) not the levels: the foot and the precharge then share g1, so fs and SN meet at c2 in the same way.
+
+### `icc_maj_dmla` (drafted)
+
+| Row | Gate columns | Contacts | Breaks | Jumpers | Metal1 levels | Metal2 verticals | Fits |
+|---|---|---|---|---|---|---|---|
+| carry | as the carry row of icc_fa_dmla | as icc_fa_dmla | as icc_fa_dmla | as icc_fa_dmla | L1: A g1-g5 with the `A` pin, CON c7-g8. L2: CI edge-g3, CO c9-edge. L3: KA (contact at g4). B1: B g2-g6 with the `B` pin | CON join c7, CO join c9 | 8 columns. Needs B1 |
+| sum | empty | | | | | | |
+
+The carry row is the same as the adder's, so the two slices share one carry layout. Without a band level none of 16,668 carry rows routed in the carry gap alone. The smallest fix is B1, at no height cost. The empty upper row would also serve, as it does for icc_maj_dmlb.
+
+### `icc_maj_dmlb` (drafted)
+
+| Row | Gate columns | Contacts | Breaks | Jumpers | Metal1 levels | Metal2 verticals | Fits |
+|---|---|---|---|---|---|---|---|
+| carry | g1 A, g2 B, g3 CI, g4 KB/-, g5 A, g6 B, g7 none, g8 CON (inverter) | N: c1 n2, c2 VSS, c3 n2, c4 CON, c5 VSS, c6 n1, c7 CON (0.30 um), c8 VSS, c9 CO (0.74 um). P: c1 p2, c2 VDD, c3 p2, c4 CON, c5 VDD, c6 p1, c7 CON, c8 VDD, c9 CO (1.12 um) | NMOS at g7 (width step), PMOS at g4 and g7 | n2 c1-c3 (N), p2 c1-c3 (P), CON c4-c7 (N and P) | L1: CON c7-g8. L2: CI edge-g3, CO c9-edge. L3: KB (contact at g4) | CON join c7, CO join c9 | 8 columns. Needs the upper gap |
+| sum | no devices. The poly of g1, g2, g5 and g6 runs on across the VDD rail into the upper gap | | | | L1: A g1-g5 with the `A` pin. L2: B g2-g6 with the `B` pin | | Yes |
+
+The carry gap alone does not hold the A and B links. None of 16,668 carry rows routed there without a band level, and none of 19,872 with N1 under an earlier, stricter jumper rule. Running the input poly on into the empty upper row gives two more levels with no area cost, so the slice fits the template as it stands. CI does not run on, to keep its gate load small.
+
+### What the drafts mean for the template
+
+The drafts were placed and routed on paper by a search over Euler paths and level assignments under the rules above, and each plan was compared device by device with its netlist. No layout of them has been drawn, so none has been through the kit's DRC or LVS. The search was bounded, so a plan with fewer resources may exist outside it.
+
+| Slice | Gate columns | Levels per gap | Fits the template |
+|---|---|---|---|
+| `icc_fa_mirror` | 8 | 3 | yes, drawn |
+| `icc_fa_dmla` | 10 in the sum row | 3 and B1 | in height; see the taps below |
+| `icc_fa_dmlb` | 10 in the sum row | 3 and N1 | in height; see the taps below |
+| `icc_maj_dmla` | 8 | 3 and B1 | yes |
+| `icc_maj_dmlb` | 8 | 3, with the A and B links in the empty upper gap | yes |
+| `icc_fa_domino` | 10 in the sum row (9 with a 1.12 um precharge) | 5 in the search's plans | not shown |
+
+Ten gate columns fit between the straps of the 13-track template when the last contact column (c10, at x = 5.82 um) carries no Metal2, which holds in every plan. They do not leave room for the taps at x = 5.42 um to 6.10 um, because the row's diffusion then ends at 5.97 um. The DML carry rows leave contact column c0 free, where a substrate tap fits under the lower VSS rail, but no place for the NWell tap has been found in a ten-column row. If none is found when the first such slice is drawn, the bit pitch grows to 14 tracks (6.72 um, 54.8 um²), where the right-end taps fit with their pSD drawn apart from the Activ. The mirror slice, its array and the flipped pair were rebuilt on such a 14-track template with no change to their sources and passed DRC, LVS and the template check (a scratch run, not committed), so that step costs no redrawing.
+
+The domino sum row is the hard case. Its foot node `fs` and the node `m3` alternate along the NMOS diffusion, so the search, which allows one jumper across each band, found no plan on three levels and routed 80 of 90 row pairs only with two extra levels (9.84 um of height, 21 tracks or 10.08 um, 62.9 um² at 13 tracks). Two things the search did not use may avoid that: two Metal2 jumpers across the NMOS band at different heights (0.61 um of the 0.74 um band), and poly contacts and links inside the domino's PMOS band, which is empty over eight of its ten columns. Whether they suffice is settled when the domino slice is drawn. Until then the template is chosen for the five slices whose fit is shown, and the domino stands as an open row in `signoff/pending`.
