@@ -369,3 +369,68 @@ netlist at the typical corner, as the row says.
        be measured in the dynamic condition set and the dynamic array
        testbench before the DML sizing is settled.
      - Pending row ``dml:precharge_contention``.
+
+Review of the new template
+--------------------------
+
+The template of ``layout/template.tcl``, its budget in ``doc/template.md``
+and the redrawn mirror slice were reviewed by a reviewer who had no part in
+them and was given the specification, the plan and these files. Each case
+below was shown by the kit's DRC on a probe layout in a scratch copy, except
+where the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 32 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A row whose diffusion runs to contact column c9 (5.46 um), as the
+       drafted DML carry rows and majority slices do, met the substrate
+       taps at x = 5.42 um: 8 errors (Act.b 0.14 um, pSD.d 0.11 um, pSD.j
+       0.27 um, because Magic draws the pSD 0.03 um wider than the tap).
+       The height table also gave a wrong reason for the space between the
+       PMOS diffusion and the VDD rail.
+     - serious
+     - The substrate taps move to x = 5.67 um to 6.05 um, 0.21 um from
+       such a row, and grow to 0.52 um tall beside the chains with their
+       contacts under the rail. The height table is corrected.
+     - DRC of the three built cells in ``signoff run``; the probe row was
+       clean after the fix in the review's scratch run. Ten-column rows
+       stay in pending row ``template:taps_full_rows``.
+   * - R2
+     - Two ``icc_add8_mirror`` stacked with their VSS rails together, and
+       two ``icc_fa_mirror`` placed as instances side by side with the
+       second flipped, failed pSD.b (0.22 um against 0.31 um), because the
+       tap pSD came 0.11 um from the edge. ``icc_flip2_mirror`` passed only
+       because Magic redraws the implants when it flattens the pair.
+     - minor
+     - The substrate taps keep ``tap_edge`` (0.19 um) from the top and
+       bottom edges, so their pSD stays 0.16 um from every edge. Both
+       compositions were clean after the fix in the review's scratch run.
+     - Pending row ``check:instance_abutment``, because no
+       instance-level composition runs in CI.
+   * - R3
+     - Level N1 at 1.10 um leaves a 0.19 um window above the VSS rail
+       where a Via1 landing on a 0.30 um contact needs 0.21 um. The
+       drafted ``icc_fa_dmlb`` sum row runs N1 over such a contact (node
+       ``m3``, which carries a jumper); the probe failed M1.b at 0.14 um.
+     - minor
+     - N1 moves to 1.14 um with a 0.40 um by 0.23 um pad at such
+       contacts, which the probe passed. ``doc/template.md`` says so.
+     - Pending row ``library:icc_fa_dmlb`` until that slice is drawn.
+   * - R4
+     - The planned pin-access rules fail the drawn views. The template
+       lists pins ``A``, ``B`` and ``S``, while the mirror slice names
+       ``SN`` and ``CON`` and the array indexed pins, and the LEF pins
+       ``SN`` and ``CON`` hold Metal2 off the track centres (x = 2.25 um,
+       2.505 um and 4.80 um). Shown by reading the LEF, not by a run.
+     - minor
+     - The template gains a pin-name map per slice type and bit, as for
+       the clocks, and the LEF writer puts a pin's Metal2 that is off its
+       track under OBS. Not built yet.
+     - Pending row ``check:pinaccess``.

@@ -236,10 +236,10 @@ proc slice::gate_poly {x y1 y2} {
     rect poly [expr {$x - 0.065}] $y1 [expr {$x + 0.065}] $y2
 }
 
-# Tap diffusion with a row of contacts
-proc slice::tap {diffusion contact x1 x2 y height} {
+# Tap diffusion with a row of contacts at contact_y
+proc slice::tap {diffusion contact x1 x2 y height contact_y} {
     rect $diffusion $x1 [expr {$y - $height / 2.0}] $x2 [expr {$y + $height / 2.0}]
-    rect $contact [expr {$x1 + 0.07}] [expr {$y - 0.08}] [expr {$x2 - 0.07}] [expr {$y + 0.08}]
+    rect $contact [expr {$x1 + 0.07}] [expr {$contact_y - 0.08}] [expr {$x2 - 0.07}] [expr {$contact_y + 0.08}]
 }
 
 # Rails, taps, well, supply straps and clock feed-throughs
@@ -248,7 +248,6 @@ proc slice::frame {} {
     variable cell
     set width [width]
     set height [dict get $t height]
-    set keepout [dict get $t edge_keepout]
 
     # Draw rails
     foreach key {vss_rail vdd_rail vss_rail_top} {
@@ -256,22 +255,28 @@ proc slice::frame {} {
         rect m1 0 $low $width $high
     }
 
-    # Draw substrate taps under the VSS rails
+    # Draw substrate taps at the VSS rails
     #
-    # Each keeps edge_keepout from the top or bottom edge, so that arrays
-    # can be stacked with their VSS rails together.
+    # Each tap keeps tap_edge from the top or bottom edge, so that the pSD
+    # of two arrays stacked with their VSS rails together stays apart
+    # (pSD.b). It grows beside the end of the chains to reach the pSD area
+    # (pSD.k), while its contact row stays under the rail.
+    set edge [dict get $t tap_edge]
     lassign [dict get $t taps VSS] tap_left tap_right tap
     lassign [dict get $t vss_rail] low high
-    tap psd psc $tap_left $tap_right [expr {max(($low + $high) / 2.0, $keepout + $tap / 2.0)}] $tap
+    set mid [expr {($low + $high) / 2.0}]
+    tap psd psc $tap_left $tap_right [expr {max($mid, $edge + $tap / 2.0)}] $tap [expr {max($mid, $edge + 0.15)}]
     lassign [dict get $t vss_rail_top] low high
-    tap psd psc $tap_left $tap_right [expr {min(($low + $high) / 2.0, $height - $keepout - $tap / 2.0)}] $tap
+    set mid [expr {($low + $high) / 2.0}]
+    tap psd psc $tap_left $tap_right [expr {min($mid, $height - $edge - $tap / 2.0)}] $tap [expr {min($mid, $height - $edge - 0.15)}]
 
     # Draw the NWell band and its tap under the VDD rail
     lassign [dict get $t nwell] low high
     rect nwell 0 $low $width $high
     lassign [dict get $t taps VDD] tap_left tap_right tap
     lassign [dict get $t vdd_rail] low high
-    tap nsd nsc $tap_left $tap_right [expr {($low + $high) / 2.0}] $tap
+    set mid [expr {($low + $high) / 2.0}]
+    tap nsd nsc $tap_left $tap_right $mid $tap $mid
 
     # Draw the supply straps with Via1 onto their rails
     dict for {net k} [dict get $t supply_tracks] {

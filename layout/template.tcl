@@ -15,7 +15,8 @@ dict create \
     vdd_rail        {3.86 4.30} \
     vss_rail_top    {7.72 8.16} \
     nwell           {2.25 5.91} \
-    taps            {VSS {5.42 6.10 0.30} VDD {5.67 6.00 0.40}} \
+    taps            {VSS {5.67 6.05 0.52} VDD {5.67 6.00 0.40}} \
+    tap_edge        0.19 \
     nmos_band       {0.58 1.32} \
     pmos_band       {2.60 3.72} \
     levels          {1.54 1.96 2.38} \

@@ -3,7 +3,7 @@
 namespace eval template {
     variable required {
         height track_pitch track_offset pitch_tracks rail_width
-        vss_rail vdd_rail vss_rail_top nwell taps
+        vss_rail vdd_rail vss_rail_top nwell taps tap_edge
         nmos_band pmos_band levels level_width carry_y clock_y clocks
         supply_tracks pin_tracks edge_keepout
     }
@@ -74,7 +74,7 @@ proc template::load {path} {
 
     # Check scalars
     foreach key {height track_pitch track_offset rail_width
-                 level_width carry_y edge_keepout} {
+                 level_width carry_y edge_keepout tap_edge} {
         if {[number $path $key [dict get $t $key]] <= 0} {
             fail $path "$key must be positive"
         }

@@ -130,7 +130,7 @@ namespace eval template_tests {
     } error "template */clock_garbled.tcl: clock_y K is not a number: '2.3x'"
 
     test template.garbled_number.tap {
-        load_with tap_garbled taps {VSS {5.42 6.10 0.30} VDD {5.67 6.00 0.4o}}
+        load_with tap_garbled taps {VSS {5.67 6.05 0.52} VDD {5.67 6.00 0.4o}}
     } error "template */tap_garbled.tcl: taps VDD is not a number: '0.4o'"
 
     test template.fractional_pitch_tracks {
@@ -291,28 +291,32 @@ namespace eval template_tests {
 
     # Check the taps against the edge keepout
     test template.taps.left.at_keepout {
-        load_with tap_left_at taps {VSS {0.14 0.82 0.30} VDD {5.67 6.00 0.40}}
+        load_with tap_left_at taps {VSS {0.14 0.82 0.52} VDD {5.67 6.00 0.40}}
     } ok
 
     test template.taps.left.inside {
-        load_with tap_left_in taps {VSS {0.139 0.82 0.30} VDD {5.67 6.00 0.40}}
+        load_with tap_left_in taps {VSS {0.139 0.82 0.52} VDD {5.67 6.00 0.40}}
     } error "template */tap_left_in.tcl: taps VSS (0.139 to 0.82) comes closer than edge_keepout to a side"
 
     test template.taps.right.at_keepout {
-        load_with tap_right_at taps {VSS {5.42 6.10 0.30} VDD {5.67 6.10 0.40}}
+        load_with tap_right_at taps {VSS {5.67 6.10 0.52} VDD {5.67 6.10 0.40}}
     } ok
 
     test template.taps.right.inside {
-        load_with tap_right_in taps {VSS {5.42 6.101 0.30} VDD {5.67 6.00 0.40}}
-    } error "template */tap_right_in.tcl: taps VSS (5.42 to 6.101) comes closer than edge_keepout to a side"
+        load_with tap_right_in taps {VSS {5.67 6.101 0.52} VDD {5.67 6.00 0.40}}
+    } error "template */tap_right_in.tcl: taps VSS (5.67 to 6.101) comes closer than edge_keepout to a side"
+
+    test template.tap_edge.garbled {
+        load_with tap_edge_word tap_edge 0.l9
+    } error "template */tap_edge_word.tcl: tap_edge is not a number: '0.l9'"
 
     test template.taps.one_net {
-        load_with taps_one taps {VSS {5.42 6.10 0.30}}
+        load_with taps_one taps {VSS {5.67 6.05 0.52}}
     } error "template */taps_one.tcl: taps must give exactly VDD and VSS"
 
     test template.taps.no_height {
-        load_with taps_short taps {VSS {5.42 6.10} VDD {5.67 6.00 0.40}}
-    } error "template */taps_short.tcl: taps VSS needs left, right and height, got '5.42 6.10'"
+        load_with taps_short taps {VSS {5.67 6.05} VDD {5.67 6.00 0.40}}
+    } error "template */taps_short.tcl: taps VSS needs left, right and height, got '5.67 6.05'"
 
     # Reject a track used twice
     test template.tracks.pins_twice {

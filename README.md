@@ -62,7 +62,7 @@ All slices share `layout/template.tcl`. It holds every number of the template on
 | `clocks` | per slice type | the clock pins a type carries: domino and Type A `KA KSA`, Type B `KB KSB`, majority slices their carry clock, mirror none |
 | `supply_tracks` | `VSS` 0, `VDD` 12 | full-height Metal2 straps with Via1 onto their rails |
 | `pin_tracks` | `A` 3, `B` 7, `S` 1 | Metal2 pin tracks |
-| `taps` | VSS 5.42 to 6.10 um, VDD 5.67 to 6.00 um | substrate and NWell taps under the rails |
+| `taps`, `tap_edge` | VSS 5.67 to 6.05 um, VDD 5.67 to 6.00 um; 0.19 um | substrate and NWell taps at the rails beside the chains, the substrate taps 0.52 um tall and 0.19 um from the top and bottom edges |
 | `edge_keepout` | 0.14 um | least distance of any other metal, poly or diffusion from a side edge |
 
 The template reader (`layout/template_read.tcl`) refuses a template whose device bands are narrower than 0.74 um (NMOS) or 1.12 um (PMOS), whose clock levels are not exactly `K` and `KS` on levels of their rows, or whose `clocks` map names another level. It also maps a cell name to its slice type (`icc_fa_dmla` and `icc_add8_dmla` are `dmla`, `icc_maj_dmla` and `icc_carry8_dmla` are `maj_dmla`).

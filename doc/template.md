@@ -23,21 +23,21 @@ The height is the sum of the items below for the lower row, doubled. Each item i
 | Item | Height | Set by |
 |---|---|---|
 | VSS rail | 0.44 um | `rail_width`, as the kit's rails |
-| rail to NMOS diffusion | 0.14 um | Metal1 space of 0.18 um from the rail to the drain strips, which start 0.07 um inside the diffusion, and the substrate tap's diffusion under the rail |
+| rail to NMOS diffusion | 0.14 um | Metal1 space of 0.18 um from the rail to the drain strips, which start 0.07 um inside the diffusion (0.11 um at least) |
 | NMOS band | 0.74 um | width floor (the kit's `sg13g2_inv_1` NMOS) |
 | diffusion to L1 | 0.22 um | poly contact 0.14 um from diffusion (Cnt on GatPoly to Activ) |
 | L1 to L3 | 2 x 0.42 um | 0.22 um lines at the kit's Metal1 pitch of 0.42 um |
 | L3 to PMOS diffusion | 0.22 um | as diffusion to L1 |
 | PMOS band | 1.12 um | width floor (the kit's `sg13g2_inv_1` PMOS) |
-| PMOS diffusion to VDD rail | 0.14 um | 0.21 um diffusion space to the NWell tap under the rail |
+| PMOS diffusion to VDD rail | 0.14 um | as rail to NMOS diffusion; the NWell tap sits beside the chains, 0.21 um from their diffusion in x |
 | half VDD rail | 0.22 um | `rail_width` |
 | row | 4.08 um | |
 
-With L levels a row is 3.24 um + 0.42 (L - 1) um, and the height is rounded up to whole Metal2 tracks of 0.48 um. Three levels give 8.16 um, exactly 17 tracks.
+With L levels a row is 3.24 um + 0.42 (L - 1) um, and the height is rounded up to whole Metal2 tracks of 0.48 um. Three levels give 8.16 um, exactly 17 tracks, with 0.03 um to spare at each rail.
 
 ## Width
 
-The widest rows are the DML and domino sum rows. A row of nine gate columns has ten contact columns, which span 4.89 um of diffusion (9 x 0.51 um + 0.30 um). The first contact column carries a Metal2 vertical (the sum output), so it must lie 0.41 um from the VSS strap on track 0, and it sits on track 1 (x = 0.72 um). The last contact column then lies at x = 5.31 um and its diffusion ends at 5.46 um. The substrate taps need 0.30 um of pSD space from the last NMOS gate (pSD.j) and a pSD area of 0.25 um² (pSD.k), and the NWell tap needs 0.24 um of NWell around it (NW.e), so the taps take x = 5.42 um to 6.10 um and the VDD strap takes track 12. That gives 13 tracks (6.24 um). The drafted DML sum rows need a tenth gate column, which still fits between the straps but not beside the taps (see the end of the column budget).
+The widest rows are the DML and domino sum rows. A row of nine gate columns has ten contact columns, which span 4.89 um of diffusion (9 x 0.51 um + 0.30 um). The first contact column carries a Metal2 vertical (the sum output), so it must lie 0.41 um from the VSS strap on track 0, and it sits on track 1 (x = 0.72 um). The last contact column then lies at x = 5.31 um and its diffusion ends at 5.46 um. The taps sit beside the end of the chains, 0.21 um of diffusion space from it (Act.b, and pSD.d for the substrate tap's pSD). The substrate tap's diffusion keeps 0.19 um (`tap_edge`) from the top or bottom edge, so that the pSD of two arrays stacked with their VSS rails together stays 0.31 um apart (pSD.b), and grows to 0.52 um tall beside the chains to reach a pSD area of 0.25 um² (pSD.k). The NWell tap needs 0.24 um of NWell around it (NW.e). So the taps take x = 5.67 um to 6.05 um and the VDD strap takes track 12. That gives 13 tracks (6.24 um). The drafted DML sum rows need a tenth gate column, which still fits between the straps but not beside the taps (see the end of the column budget).
 
 ## Choice of template
 
@@ -77,7 +77,7 @@ The drafted plans use two more kinds of level where the gap's three run out. Bot
 | B1 | 2.80 um | inside the PMOS band, beside 0.30 um PMOS devices drawn against the rail edge of the band |
 | N1 | 1.10 um | inside the NMOS band, beside 0.30 um NMOS devices drawn against the rail edge of the band |
 
-They are blocked over the inverters (full-width devices) and one spacing beyond them. B1 keeps 0.18 um from the contact Metal1 of a 0.30 um PMOS and 0.20 um from L3, and a poly contact on B1 keeps 0.14 um from the diffusion. A second band level (B2 at 3.20 um) also fits beside 0.30 um devices. The domino rows name two extra gap levels, X1 and X2, that would each move the PMOS band and everything above it by 0.42 um.
+They are blocked over the inverters (full-width devices) and one spacing beyond them. Where N1 passes over a 0.30 um contact that carries a Via1 (a jumper), the window between the rail and N1 is too narrow for the via's landing at 1.10 um, so N1 moves to 1.14 um with a Metal1 pad of 0.40 um by 0.23 um at such a contact, which still keeps 0.18 um to L1. B2 has the same narrow window under the VDD rail (shown by arithmetic only). B1 keeps 0.18 um from the contact Metal1 of a 0.30 um PMOS and 0.20 um from L3, and a poly contact on B1 keeps 0.14 um from the diffusion. A second band level (B2 at 3.20 um) also fits beside 0.30 um devices. The domino rows name two extra gap levels, X1 and X2, that would each move the PMOS band and everything above it by 0.42 um.
 
 Note that a chain cannot change width at a shared contact. A 0.30 um PMOS chain abutting a 1.12 um PMOS at one shared contact fails Gat.d by 0.03 um, because the wide diffusion comes within 0.04 um of the narrow chain's last gate. Every DML row therefore has a diffusion break between its 0.30 um network and its inverter, and in the sum rows that break is a tenth gate column.
 
@@ -139,6 +139,6 @@ The drafts were placed and routed on paper by a search over Euler paths and leve
 | `icc_maj_dmlb` | 8 | 3, with the A and B links in the empty upper gap | yes |
 | `icc_fa_domino` | 10 in the sum row (9 with a 1.12 um precharge) | 5 in the search's plans | not shown |
 
-Ten gate columns fit between the straps of the 13-track template when the last contact column (c10, at x = 5.82 um) carries no Metal2, which holds in every plan. They do not leave room for the taps at x = 5.42 um to 6.10 um, because the row's diffusion then ends at 5.97 um. The DML carry rows leave contact column c0 free, where a substrate tap fits under the lower VSS rail, but no place for the NWell tap has been found in a ten-column row. If none is found when the first such slice is drawn, the bit pitch grows to 14 tracks (6.72 um, 54.8 um²), where the right-end taps fit with their pSD drawn apart from the Activ. The mirror slice, its array and the flipped pair were rebuilt on such a 14-track template with no change to their sources and passed DRC, LVS and the template check (a scratch run, not committed), so that step costs no redrawing.
+Ten gate columns fit between the straps of the 13-track template when the last contact column (c10, at x = 5.82 um) carries no Metal2, which holds in every plan. They do not leave room for the taps at x = 5.67 um to 6.05 um, because the row's diffusion then ends at 5.97 um. The DML carry rows leave contact column c0 free, where a substrate tap fits under the lower VSS rail, but no place for the NWell tap has been found in a ten-column row. If none is found when the first such slice is drawn, the bit pitch grows to 14 tracks (6.72 um, 54.8 um²), where the right-end taps fit with their pSD drawn apart from the Activ. The mirror slice, its array and the flipped pair were rebuilt on such a 14-track template with no change to their sources and passed DRC, LVS and the template check (a scratch run, not committed), so that step costs no redrawing.
 
 The domino sum row is the hard case. Its foot node `fs` and the node `m3` alternate along the NMOS diffusion, so the search, which allows one jumper across each band, found no plan on three levels and routed 80 of 90 row pairs only with two extra levels (9.84 um of height, 21 tracks or 10.08 um, 62.9 um² at 13 tracks). Two things the search did not use may avoid that: two Metal2 jumpers across the NMOS band at different heights (0.61 um of the 0.74 um band), and poly contacts and links inside the domino's PMOS band, which is empty over eight of its ten columns. Whether they suffice is settled when the domino slice is drawn. Until then the template is chosen for the five slices whose fit is shown, and the domino stands as an open row in `signoff/pending`.
