@@ -57,7 +57,8 @@ update-views: views
 	cp $(LEF) lef/
 	cp $(BUILD)/magic/icc_fa_mirror.magic.lef tests/cases/
 
-unit:
+# Run the unit tests; one of them reads the built mirror slice
+unit: views
 	tclsh tests/run.tcl
 
 # Check each slice's and array's side edges against the template
@@ -65,6 +66,7 @@ unit:
 # The flipped pairs are left out, because their second bit is mirrored on
 # purpose. The loop keeps going past a failure.
 template-check: views
+	@test -n "$(strip $(SLICES))" || { echo "template check: no slices listed"; exit 1; }
 	@status=0; for cell in $(SLICES); do \
 	    tclsh layout/template_check.tcl layout/template.tcl $$cell $(BUILD)/gds/$$cell.gds || status=1; \
 	done; exit $$status

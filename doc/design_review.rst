@@ -374,10 +374,13 @@ Review of the new template
 --------------------------
 
 The template of ``layout/template.tcl``, its budget in ``doc/template.md``
-and the redrawn mirror slice were reviewed by a reviewer who had no part in
-them and was given the specification, the plan and these files. Each case
-below was shown by the kit's DRC on a probe layout in a scratch copy, except
-where the row says otherwise.
+and the redrawn mirror slice were read by a reviewer who had no part in
+them and was given the specification, the plan and these files. The
+reviewer ran the kit's DRC and LVS on probe layouts and OpenROAD's pin
+access on the slice and the array in a scratch copy, but no ngspice run,
+and did not check the mode driver, the routed block's TopMetal grid or the
+domino's fit. Each case below was shown by the kit's DRC on a probe layout,
+except where the row says otherwise.
 
 .. list-table::
    :header-rows: 1

@@ -31,11 +31,8 @@ proc slice::draw_subcell {name root} {
 # the next is made by the template's carry stubs, clock tracks, rails and well.
 proc slice::tile {subcell count} {
     set pitch [template::width $slice::t]
-    set uses {}
     for {set k 0} {$k < $count} {incr k} {
-        box_um [expr {$k * $pitch}] 0 [expr {$k * $pitch}] 0
-        getcell $subcell child 0 0
-        lappend uses [lindex [select list] end]
+        place $subcell [expr {$k * $pitch}]
     }
     return $pitch
 }

@@ -128,7 +128,7 @@ The carry gap alone does not hold the A and B links. None of 16,668 carry rows r
 
 ### What the drafts mean for the template
 
-The drafts were placed and routed on paper by a search over Euler paths and level assignments under the rules above, and each plan was compared device by device with its netlist. No layout of them has been drawn, so none has been through the kit's DRC or LVS. The search was bounded, so a plan with fewer resources may exist outside it.
+The drafts were placed and routed on paper by a search over Euler paths and level assignments under the rules above, and each plan was compared device by device with its netlist. The search and its counts of row pairs in the sections above come from one scratch run of Python scripts that are not in the repository, so you cannot rerun them from here. No layout of them has been drawn, so none has been through the kit's DRC or LVS. The search was bounded, so a plan with fewer resources may exist outside it.
 
 | Slice | Gate columns | Levels per gap | Fits the template |
 |---|---|---|---|
