@@ -13,16 +13,33 @@ $(foreach cell,$(CELLS),$(if $(wildcard cells/$(cell)/$(cell).cdl),,$(error miss
 
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 LEF := $(CELLS:%=$(BUILD)/lef/%.lef)
+
+# Characterised cells and corners
+CHAR_CELLS := icc_fa_mirror
+CORNERS := tt ss
+WORKERS ?= 2
+EXTRACTED := $(CHAR_CELLS:%=$(BUILD)/extracted/%.spice)
+LIBERTY := $(CORNERS:%=$(BUILD)/liberty/iccarry_%.lib)
+VERILOG := $(CHAR_CELLS:%=$(BUILD)/verilog/%.v)
+CHAR_SOURCES := char/char.tcl char/settings.tcl char/functions.tcl char/corners.tcl char/deck.tcl \
+    char/pool.tcl char/results.tcl char/measure.tcl char/liberty.tcl
+VERILOG_SOURCES := char/verilog.tcl char/settings.tcl char/functions.tcl char/liberty_read.tcl
 LAYOUT_SOURCES := layout/template.tcl layout/template_read.tcl layout/slice.tcl layout/array.tcl layout/build.tcl
 LEF_SOURCES := layout/template.tcl layout/template_read.tcl layout/lef.tcl layout/lef_magic.tcl
 
 .SECONDEXPANSION:
 
-.PHONY: all views update-views unit template-check signoff test clean check-pdk print-cells
+.PHONY: all views extract liberty verilog update-views unit template-check signoff test clean check-pdk print-cells
 
-all: views
+all: views liberty verilog
 
 views: $(GDS) $(LEF)
+
+extract: $(EXTRACTED)
+
+liberty: $(LIBERTY)
+
+verilog: $(VERILOG)
 
 check-pdk:
 	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT is not set"; exit 1; }
@@ -49,13 +66,34 @@ $(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds cells/$$*/$$*.cdl $(LEF_SOURCES) | check-
 	@grep -h "^lef:" $(BUILD)/magic/$*.lef.log
 	@test -s $@ || { echo "lef: $* wrote no LEF"; exit 1; }
 
+# Extract each characterised cell
+$(BUILD)/extracted/%.spice: $(BUILD)/gds/%.gds cells/$$*/$$*.cdl
+	@echo "extract: $*"
+	@signoff extract signoff/iccarry.toml $*
+
+# Characterise every cell at one corner
+$(BUILD)/liberty/iccarry_%.lib: $(EXTRACTED) $(CHAR_CELLS:%=$(BUILD)/lef/%.lef) $(CHAR_SOURCES) signoff/iccarry.limits.toml
+	@mkdir -p $(@D)
+	tclsh char/char.tcl -corner $* -out $@ -work $(BUILD)/char -workers $(WORKERS) $(CHAR_CELLS)
+
+# Write each Verilog model from the committed typical Liberty
+#
+# The committed Liberty is the source, so that a rebuilt model equals the
+# committed one whenever signoff finds the two Liberty files equal.
+$(BUILD)/verilog/%.v: liberty/iccarry_tt.lib $(VERILOG_SOURCES)
+	@mkdir -p $(@D)
+	tclsh char/verilog.tcl $* liberty/iccarry_tt.lib $@
+
 # Copy rebuilt views over the committed ones
 #
 # Magic's raw abstract of the mirror slice is the LEF writer's round-trip
 # test case, so it is renewed with the view.
-update-views: views
+update-views: views liberty
 	cp $(LEF) lef/
 	cp $(BUILD)/magic/icc_fa_mirror.magic.lef tests/cases/
+	cp $(LIBERTY) liberty/
+	$(MAKE) verilog
+	cp $(VERILOG) verilog/
 
 # Run the unit tests; one of them reads the built mirror slice
 unit: views
@@ -71,7 +109,7 @@ template-check: views
 	    tclsh layout/template_check.tcl layout/template.tcl $$cell $(BUILD)/gds/$$cell.gds || status=1; \
 	done; exit $$status
 
-signoff: views
+signoff: views liberty verilog
 	signoff run signoff/iccarry.toml
 
 test: unit template-check signoff

@@ -437,3 +437,67 @@ except where the row says otherwise.
        the clocks, and the LEF writer puts a pin's Metal2 that is off its
        track under OBS. Not built yet.
      - Pending row ``check:pinaccess``.
+
+Found while building the characteriser
+--------------------------------------
+
+The cases below were found by ``signoff run`` on the first Liberty files of
+``icc_fa_mirror`` and by the characteriser's own runs. The ``signoff`` runs
+named here were made on this machine with ``liberty/`` and ``verilog/``
+written by the characteriser as it stood at each step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 32 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - The sum arcs were first grouped by sense, one ``when`` covering two
+       side states, and the state slowest at the grid corners was run over
+       the whole grid. Which state is slowest changes across the grid, and
+       ``arcs`` compares each table with the slowest state at each point.
+       The first ``signoff run`` failed 25 of 128 ``arcs`` items, mostly
+       slews at slow inputs and 1 fF: 125 ps in the table against 58 ps
+       for B to SN at 640.8 ps and ``tt``.
+     - serious
+     - Where an output follows an input in both senses, each side state is
+       an arc of its own with that state as its ``when``. Screening is kept
+       for the carry arcs, whose side states share a sense.
+     - ``arcs`` of ``signoff run``, and unit test
+       ``char/function/mirror_arcs``.
+   * - K2
+     - The largest time step was the larger of a tenth of the input ramp and
+       1/400 of the window, so slow inputs gave steps near 100 ps under
+       output edges of 60 ps to 250 ps. Slews came out 7% to 12% high
+       (A to CON rise, 262 ps against 242 ps at 640.8 ps and ``ss``).
+     - serious
+     - The step follows the fastest output edge at the point's load, with
+       Gear integration and ``trtol=0.1``. A scratch run of one arc (B to SN
+       with A=1, CI=0, seven grid points at ``tt``) against the same deck at
+       ``reltol=1e-6``, ``trtol=0.3`` and 100 steps an edge agreed within
+       1.2% on every delay and slew.
+     - ``arcs`` of ``signoff run``. The scratch comparison is not repeated
+       in CI.
+   * - K3
+     - With every output loaded, as ``arcs`` simulates, the sum arcs whose
+       state also switches the carry took the carry load's C V² as internal
+       energy. The second ``signoff run`` failed four ``energy`` items, for
+       example 460.7 fJ against 27.84 fJ from CI to SN at 300 fF and ``tt``.
+     - serious
+     - The energy of each edge subtracts the C V² of every output that
+       rises in it, counted from the function table.
+     - ``arcs`` of ``signoff run``, and unit tests
+       ``char/figures/two_rising_loads`` and ``char/figures/rising_outputs``.
+   * - K4
+     - Leakage counted the supply only. With all three inputs high, the
+       gate leakage that the inputs drive into the cell made the cell's
+       leakage 440.7 pW at ``tt`` against 175.8 pW in the Liberty. The item
+       passed in the third ``signoff run``, but the Liberty understated what
+       a block draws.
+     - minor
+     - Leakage adds the power from every input held high.
+     - Unit test ``char/figures/leakage``.

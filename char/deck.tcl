@@ -1,0 +1,237 @@
+# ngspice deck writer
+
+namespace eval deck {}
+
+# Read the port order of a subcircuit
+proc deck::ports {netlist cell} {
+    if {![file readable $netlist]} {
+        error "deck: cannot read netlist '$netlist'"
+    }
+    set handle [open $netlist r]
+    set text [read $handle]
+    close $handle
+    foreach line [split $text \n] {
+        if {[regexp -nocase "^\\.subckt\\s+$cell\\s+(.*)$" [string trim $line] - ports]} {
+            return [regexp -all -inline {\S+} $ports]
+        }
+    }
+    error "deck: '$netlist' has no subcircuit '$cell'"
+}
+
+# Give the time allowed for one output edge, ns
+proc deck::times {slew load} {
+    set ramp [expr {$slew / (($char::slew_high_pct - $char::slew_low_pct) / 100.0)}]
+    set half [expr {$char::settle_fixed_ns + $char::settle_ramps * $ramp + $char::settle_kohm * $load}]
+    return [format %.6g $half]
+}
+
+# Give the largest time step for a load, ns
+#
+# The step follows the fastest output edge that the load allows, not the
+# input ramp, because a slow input still gives a sharp output edge.
+proc deck::step {load} {
+    return [format %.4g [expr {($char::edge_fixed_ns + $char::edge_kohm * $load) / $char::edge_steps}]]
+}
+
+# Write the common head of a deck
+proc deck::head {title corner netlist} {
+    set process [dict get $corner process]
+    if {![dict exists $char::sections $process]} {
+        error "deck: no model section for process '$process'"
+    }
+    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models cornerMOSlv.lib]
+    return [list \
+        "* $title" \
+        ".lib $models [dict get $char::sections $process]" \
+        ".include [file normalize $netlist]" \
+        ".temp [dict get $corner temp]" \
+        ".param vdd=[dict get $corner vdd]" \
+        "VVDD VDD 0 {vdd}" \
+        "VVSS VSS 0 0"]
+}
+
+# Instance line of the cell under test
+proc deck::instance {cell ports} {
+    foreach port $ports {
+        if {$port ni {VDD VSS} && $port ni [function::inputs $cell] && $port ni [function::outputs $cell]} {
+            error "deck: port '$port' of '$cell' is neither a supply nor in its function table"
+        }
+    }
+    foreach name [concat [function::inputs $cell] [function::outputs $cell] VDD VSS] {
+        if {$name ni $ports} {
+            error "deck: '$cell' has no port '$name' in its extracted netlist"
+        }
+    }
+    return "XDUT [join $ports] $cell"
+}
+
+# Sources of the inputs held at a side state
+proc deck::side_sources {cell input} {
+    set lines {}
+    foreach name [function::inputs $cell] {
+        if {$name ne $input} {
+            lappend lines ".param level_$name=0" "V$name $name 0 {level_$name}"
+        }
+    }
+    return $lines
+}
+
+# Control lines that set a side state
+proc deck::side_levels {vdd state} {
+    set lines {}
+    dict for {name value} $state {
+        lappend lines "alterparam level_$name=[expr {$value * $vdd}]"
+    }
+    return $lines
+}
+
+# Write an arc deck
+#
+# Each point is a dict of state, slew (ns) and load (pF). The input rises at
+# t0 and falls half a window later, so one transient gives both output edges.
+# Every point prints one RESULT line of raw measures for arcs::read.
+proc deck::arc {cell corner netlist arc points} {
+    set vdd [dict get $corner vdd]
+    set input [dict get $arc input]
+    set output [dict get $arc output]
+    set ports [ports $netlist $cell]
+    set first [expr {[dict get $arc sense] eq "positive_unate" ? "rise" : "fall"}]
+    set second [expr {$first eq "rise" ? "fall" : "rise"}]
+
+    set middle [expr {$vdd * $char::delay_pct / 100.0}]
+    set low [expr {$vdd * $char::slew_low_pct / 100.0}]
+    set high [expr {$vdd * $char::slew_high_pct / 100.0}]
+    set span [expr {($char::slew_high_pct - $char::slew_low_pct) / 100.0}]
+
+    set lines [head "$cell arc $input to $output [dict get $arc sense], [dict get $corner name]" $corner $netlist]
+    lappend lines \
+        ".param slew=1e-11 half=1e-9 cload=1e-15 t0=0.1n" \
+        ".param ramp={slew/$span}" \
+        "V$input $input 0 PWL(0 0 {t0} 0 {t0+ramp} {vdd} {t0+half} {vdd} {t0+half+ramp} 0)"
+    lappend lines {*}[side_sources $cell $input]
+    lappend lines [instance $cell $ports]
+    foreach name [function::outputs $cell] {
+        lappend lines "CLOAD_$name $name 0 {cload}"
+    }
+    lappend lines $char::options "" ".control" "set num_threads=1"
+
+    set index 0
+    foreach point $points {
+        set slew [dict get $point slew]
+        set load [dict get $point load]
+        set half [times $slew $load]
+        set ramp [expr {$slew / $span}]
+        set t0 0.1
+        set stop [format %.6g [expr {$t0 + 2 * $half}]]
+        set step [step $load]
+        set edge2 [format %.6g [expr {$t0 + $half}]]
+        set last [format %.6g [expr {$stop - $step}]]
+
+        lappend lines "" "* point $index"
+        lappend lines "alterparam slew=${slew}n" "alterparam cload=${load}p" "alterparam half=${half}n"
+        lappend lines {*}[side_levels $vdd [dict get $point state]]
+        lappend lines "reset" "tran ${step}n ${stop}n"
+
+        # Measure both edges
+        set out v($output)
+        set in v($input)
+        lappend lines \
+            "meas tran d1 trig $in val=$middle rise=1 targ $out val=$middle $first=1" \
+            "meas tran d2 trig $in val=$middle fall=1 targ $out val=$middle $second=1"
+        foreach {name edge} [list s1 $first s2 $second] {
+            if {$edge eq "rise"} {
+                lappend lines "meas tran $name trig $out val=$low rise=1 targ $out val=$high rise=1"
+            } else {
+                lappend lines "meas tran $name trig $out val=$high fall=1 targ $out val=$low fall=1"
+            }
+        }
+        lappend lines \
+            "meas tran q1 integ i(VVDD) from=${t0}n to=${edge2}n" \
+            "meas tran q2 integ i(VVDD) from=${edge2}n to=${last}n" \
+            "meas tran i0 find i(VVDD) at=[expr {$t0 / 2}]n" \
+            "meas tran v1 find $out at=${edge2}n" \
+            "meas tran v2 find $out at=${last}n"
+        lappend lines "echo RESULT point=$index d1=\$&d1 d2=\$&d2 s1=\$&s1 s2=\$&s2 q1=\$&q1 q2=\$&q2 i0=\$&i0 v1=\$&v1 v2=\$&v2 half=$half"
+        incr index
+    }
+    lappend lines ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+# Write a pin capacitance deck
+#
+# Each input rises and falls at every state of the others, with no load but
+# the cell's own wiring. The charge that its source delivers, over the swing,
+# is the pin's capacitance.
+proc deck::pins {cell corner netlist} {
+    set vdd [dict get $corner vdd]
+    set ports [ports $netlist $cell]
+    set inputs [function::inputs $cell]
+    set span [expr {($char::slew_high_pct - $char::slew_low_pct) / 100.0}]
+    set slew $char::pin_slew
+    set ramp [expr {$slew / $span}]
+    set half [times $slew 0]
+    set t0 0.1
+    set edge2 [format %.6g [expr {$t0 + $half}]]
+    set stop [format %.6g [expr {$t0 + 2 * $half}]]
+    set step [step 0]
+
+    set lines [head "$cell pin capacitance, [dict get $corner name]" $corner $netlist]
+    lappend lines ".param t0=${t0}n half=${half}n ramp=${ramp}n"
+    foreach name $inputs {
+        lappend lines ".param moving_$name=0 level_$name=0" \
+            "V$name $name 0 PWL(0 {level_$name} {t0} {level_$name} {t0+ramp} {level_$name+moving_$name*vdd} {t0+half} {level_$name+moving_$name*vdd} {t0+half+ramp} {level_$name})"
+    }
+    lappend lines [instance $cell $ports] $char::options "" ".control" "set num_threads=1"
+
+    set index 0
+    foreach input $inputs {
+        set others [lsearch -all -inline -exact -not $inputs $input]
+        foreach state [function::states $others] {
+            lappend lines "" "* point $index: $input with $state"
+            foreach name $inputs {
+                lappend lines "alterparam moving_$name=[expr {$name eq $input}]"
+            }
+            lappend lines {*}[side_levels $vdd [dict merge [dict create $input 0] $state]]
+            lappend lines "reset" "tran ${step}n ${stop}n" \
+                "meas tran q1 integ i(V$input) from=${t0}n to=${edge2}n" \
+                "meas tran q2 integ i(V$input) from=${edge2}n to=${stop}n" \
+                "echo RESULT point=$index q1=\$&q1 q2=\$&q2"
+            incr index
+        }
+    }
+    lappend lines ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+# Write a leakage deck, one operating point per input state
+#
+# Each input source's current is printed too, because the gate leakage that
+# a high input drives into the cell is part of the cell's leakage.
+proc deck::leakage {cell corner netlist} {
+    set vdd [dict get $corner vdd]
+    set ports [ports $netlist $cell]
+    set inputs [function::inputs $cell]
+
+    set lines [head "$cell leakage, [dict get $corner name]" $corner $netlist]
+    foreach name $inputs {
+        lappend lines ".param level_$name=0" "V$name $name 0 {level_$name}"
+    }
+    lappend lines [instance $cell $ports] "" ".control" "set num_threads=1"
+
+    set index 0
+    foreach state [function::states $inputs] {
+        lappend lines "" "* point $index: $state"
+        lappend lines {*}[side_levels $vdd $state]
+        set fields "point=$index idd=\$&idd"
+        lappend lines "reset" "op" "let idd = i(VVDD)"
+        foreach name $inputs {
+            lappend lines "let i_$name = i(V$name)"
+            append fields " i_$name=\$&i_$name"
+        }
+        lappend lines "echo RESULT $fields"
+        incr index
+    }
+    lappend lines ".endc" ".end"
+    return [join $lines \n]\n
+}

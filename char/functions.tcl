@@ -1,0 +1,148 @@
+# Cell functions
+
+# Each output is a Liberty expression of the inputs, using ! & | ^ and
+# parentheses. The Liberty writer, the Verilog writer and the arc finder all
+# read this table.
+namespace eval function {
+    variable cells [dict create \
+        icc_fa_mirror {
+            inputs {A B CI}
+            outputs {
+                SN  {!(A^B^CI)}
+                CON {!((A&B)|(A&CI)|(B&CI))}
+            }
+        }]
+}
+
+proc function::cell {name} {
+    variable cells
+    if {![dict exists $cells $name]} {
+        error "function: no function table for cell '$name'"
+    }
+    return [dict get $cells $name]
+}
+
+proc function::inputs {name} {
+    return [dict get [cell $name] inputs]
+}
+
+proc function::outputs {name} {
+    return [dict keys [dict get [cell $name] outputs]]
+}
+
+proc function::expression {name output} {
+    set outputs [dict get [cell $name] outputs]
+    if {![dict exists $outputs $output]} {
+        error "function: cell '$name' has no output '$output'"
+    }
+    return [dict get $outputs $output]
+}
+
+# Check an expression's characters and names
+proc function::check {expression names} {
+    if {![regexp {^[A-Za-z0-9_!&|^() ]+$} $expression]} {
+        error "function: bad character in '$expression'"
+    }
+    foreach word [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $expression] {
+        if {$word ni $names} {
+            error "function: '$word' in '$expression' is not an input"
+        }
+    }
+}
+
+# Evaluate an output for a dict of input values
+proc function::evaluate {name output values} {
+    set inputs [inputs $name]
+    set expression [expression $name $output]
+    check $expression $inputs
+    set map {}
+    foreach input $inputs {
+        if {![dict exists $values $input]} {
+            error "function: no value for input '$input' of '$name'"
+        }
+        set value [dict get $values $input]
+        if {$value ne "0" && $value ne "1"} {
+            error "function: input '$input' is '$value', not 0 or 1"
+        }
+        lappend map $input $value
+    }
+
+    # Read each name as an element of v
+    array set v $map
+    set tcl [regsub -all {[A-Za-z_][A-Za-z0-9_]*} $expression {$v(&)}]
+    return [expr "($tcl) & 1"]
+}
+
+# Every assignment of a list of inputs, first input slowest
+proc function::states {names} {
+    set states [list {}]
+    foreach name $names {
+        set next {}
+        foreach state $states {
+            lappend next [dict merge $state [dict create $name 0]]
+            lappend next [dict merge $state [dict create $name 1]]
+        }
+        set states $next
+    }
+    return $states
+}
+
+# Liberty condition of one state
+proc function::minterm {state} {
+    set terms {}
+    dict for {name value} $state {
+        lappend terms [expr {$value ? $name : "!$name"}]
+    }
+    return [join $terms &]
+}
+
+# Verilog condition of one state
+proc function::verilog_minterm {state} {
+    set terms {}
+    dict for {name value} $state {
+        lappend terms "$name == 1'b$value"
+    }
+    return "([join $terms { && }])"
+}
+
+# Verilog form of a Liberty expression
+proc function::verilog {expression} {
+    return [string map {! ~} $expression]
+}
+
+# Find the arcs of a cell
+#
+# An arc joins one input to one output over side states of the other inputs.
+# Where the output follows the input in both senses, depending on the side
+# state, each state is an arc of its own with that state as its condition.
+# Otherwise one arc with no condition covers every state in which the output
+# follows the input, and the characteriser screens them for the slowest.
+proc function::arcs {name} {
+    set inputs [inputs $name]
+    set arcs {}
+    foreach output [outputs $name] {
+        foreach input $inputs {
+            set others [lsearch -all -inline -exact -not $inputs $input]
+            set found {}
+            foreach state [states $others] {
+                set low [evaluate $name $output [dict merge $state [dict create $input 0]]]
+                set high [evaluate $name $output [dict merge $state [dict create $input 1]]]
+                if {$low != $high} {
+                    lappend found $state [expr {$high > $low ? "positive_unate" : "negative_unate"}]
+                }
+            }
+            set senses [lsort -unique [dict values $found]]
+            if {[llength $senses] > 1} {
+                foreach {state sense} $found {
+                    set label [join [lmap {key value} $state {string cat $key $value}] ""]
+                    lappend arcs [dict create name $input-$output-$label input $input output $output \
+                        sense $sense states [list $state] when [minterm $state] sdf_cond [verilog_minterm $state]]
+                }
+            } elseif {[llength $senses] == 1} {
+                lappend arcs [dict create name $input-$output input $input output $output \
+                    sense [lindex $senses 0] states [dict keys $found] when "" sdf_cond ""]
+            }
+        }
+    }
+    return $arcs
+}

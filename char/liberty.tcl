@@ -1,0 +1,165 @@
+# Liberty writer
+
+namespace eval liberty {}
+
+proc liberty::number {value} {
+    return [format %.6g $value]
+}
+
+proc liberty::index {values} {
+    return "\"[join [lmap value $values {number $value}] {, }]\""
+}
+
+# One table of rows by slew and columns by load
+proc liberty::table {kind template rows indent} {
+    set pad [string repeat " " $indent]
+    if {[llength $rows] != [llength $char::slews]} {
+        error "liberty: $kind has [llength $rows] rows for [llength $char::slews] slews"
+    }
+    set lines [list "$pad$kind ($template) \{" \
+        "$pad  index_1 ([index $char::slews]);" \
+        "$pad  index_2 ([index $char::loads]);" \
+        "$pad  values ( \\"]
+    set last [expr {[llength $rows] - 1}]
+    set k 0
+    foreach row $rows {
+        if {[llength $row] != [llength $char::loads]} {
+            error "liberty: $kind row $k has [llength $row] entries for [llength $char::loads] loads"
+        }
+        set end [expr {$k == $last ? " \\" : ", \\"}]
+        lappend lines "$pad    [index $row]$end"
+        incr k
+    }
+    lappend lines "$pad  );" "$pad\}"
+    return $lines
+}
+
+# Write a library
+#
+# cells is a list of dicts with name, area, pins (input capacitances), outputs
+# (name and function), arcs (with their tables) and leakage (when and pW).
+proc liberty::write {path name corner cells} {
+    set vdd [dict get $corner vdd]
+    set lines [list \
+        "/* $name: Liberty of the iccarry cells at corner [dict get $corner name]." \
+        "   Written by char/char.tcl from ngspice runs on the netlists that" \
+        "   signoff extract wrote. Do not edit; run make liberty. */" \
+        "" \
+        "library ($name) \{" \
+        "  delay_model : table_lookup;" \
+        "  capacitive_load_unit (1,pf);" \
+        "  current_unit : \"1uA\";" \
+        "  leakage_power_unit : \"1pW\";" \
+        "  pulling_resistance_unit : \"1kohm\";" \
+        "  time_unit : \"1ns\";" \
+        "  voltage_unit : \"1V\";" \
+        "  default_cell_leakage_power : 0;" \
+        "  default_fanout_load : 1;" \
+        "  default_inout_pin_cap : 0;" \
+        "  default_input_pin_cap : 0;" \
+        "  default_output_pin_cap : 0;" \
+        "  default_max_transition : [number [lindex $char::slews end]];" \
+        "  input_threshold_pct_fall : $char::delay_pct;" \
+        "  input_threshold_pct_rise : $char::delay_pct;" \
+        "  output_threshold_pct_fall : $char::delay_pct;" \
+        "  output_threshold_pct_rise : $char::delay_pct;" \
+        "  slew_derate_from_library : 1;" \
+        "  slew_lower_threshold_pct_fall : $char::slew_low_pct;" \
+        "  slew_lower_threshold_pct_rise : $char::slew_low_pct;" \
+        "  slew_upper_threshold_pct_fall : $char::slew_high_pct;" \
+        "  slew_upper_threshold_pct_rise : $char::slew_high_pct;" \
+        "  nom_process : 1;" \
+        "  nom_temperature : [dict get $corner temp];" \
+        "  nom_voltage : $vdd;" \
+        "  operating_conditions ($name) \{" \
+        "    process : 1;" \
+        "    temperature : [dict get $corner temp];" \
+        "    voltage : $vdd;" \
+        "  \}" \
+        "  default_operating_conditions : $name;" \
+        "  lu_table_template (delay_7x7) \{" \
+        "    variable_1 : input_net_transition;" \
+        "    variable_2 : total_output_net_capacitance;" \
+        "    index_1 ([index $char::slews]);" \
+        "    index_2 ([index $char::loads]);" \
+        "  \}" \
+        "  power_lut_template (energy_7x7) \{" \
+        "    variable_1 : input_transition_time;" \
+        "    variable_2 : total_output_net_capacitance;" \
+        "    index_1 ([index $char::slews]);" \
+        "    index_2 ([index $char::loads]);" \
+        "  \}"]
+
+    foreach cell $cells {
+        lappend lines {*}[cell_lines $cell]
+    }
+    lappend lines "\}"
+
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+}
+
+proc liberty::cell_lines {cell} {
+    set leakage [dict get $cell leakage]
+    set total 0.0
+    foreach {when power} $leakage {
+        set total [expr {$total + $power}]
+    }
+    set lines [list \
+        "  cell ([dict get $cell name]) \{" \
+        "    area : [number [dict get $cell area]];" \
+        "    cell_leakage_power : [number [expr {$total / ([llength $leakage] / 2)}]];"]
+    foreach {when power} $leakage {
+        lappend lines "    leakage_power () \{" "      value : [number $power];" "      when : \"$when\";" "    \}"
+    }
+
+    # Inputs
+    dict for {pin cap} [dict get $cell pins] {
+        lappend lines \
+            "    pin ($pin) \{" \
+            "      direction : input;" \
+            "      max_transition : [number [lindex $char::slews end]];" \
+            "      capacitance : [number [dict get $cap mean]];" \
+            "      rise_capacitance : [number [dict get $cap rise]];" \
+            "      fall_capacitance : [number [dict get $cap fall]];" \
+            "    \}"
+    }
+
+    # Outputs with their arcs
+    foreach {pin function} [dict get $cell outputs] {
+        lappend lines \
+            "    pin ($pin) \{" \
+            "      direction : output;" \
+            "      function : \"$function\";" \
+            "      min_capacitance : [number [lindex $char::loads 0]];" \
+            "      max_capacitance : [number [lindex $char::loads end]];"
+        foreach arc [dict get $cell arcs] {
+            if {[dict get $arc output] ne $pin} {
+                continue
+            }
+            set tables [dict get $arc tables]
+            lappend lines "      timing () \{" "        related_pin : \"[dict get $arc input]\";"
+            lappend lines "        timing_sense : [dict get $arc sense];" "        timing_type : combinational;"
+            if {[dict get $arc when] ne ""} {
+                lappend lines "        when : \"[dict get $arc when]\";" "        sdf_cond : \"[dict get $arc sdf_cond]\";"
+            }
+            foreach kind {cell_rise rise_transition cell_fall fall_transition} {
+                lappend lines {*}[table $kind delay_7x7 [dict get $tables $kind] 8]
+            }
+            lappend lines "      \}"
+            lappend lines "      internal_power () \{" "        related_pin : \"[dict get $arc input]\";"
+            if {[dict get $arc when] ne ""} {
+                lappend lines "        when : \"[dict get $arc when]\";"
+            }
+            foreach kind {rise_power fall_power} {
+                lappend lines {*}[table $kind energy_7x7 [dict get $tables $kind] 8]
+            }
+            lappend lines "      \}"
+        }
+        lappend lines "    \}"
+    }
+    lappend lines "  \}"
+    return $lines
+}

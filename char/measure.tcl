@@ -1,0 +1,161 @@
+# Arc, pin and leakage figures
+
+namespace eval measure {
+    variable arc_keys {d1 d2 s1 s2 q1 q2 i0 v1 v2 half}
+}
+
+# Grid corners for the side-state screen
+proc measure::grid_corners {} {
+    set points {}
+    foreach slew [list [lindex $char::slews 0] [lindex $char::slews end]] {
+        foreach load [list [lindex $char::loads 0] [lindex $char::loads end]] {
+            lappend points [list $slew $load]
+        }
+    }
+    return $points
+}
+
+# Pick the slowest state from its delays at the grid corners
+#
+# delays is a list with one list of corner delays per state. The state with
+# the greatest sum is the slowest; on a tie the first is kept.
+proc measure::slowest {delays} {
+    if {[llength $delays] == 0} {
+        error "measure: no states to pick from"
+    }
+    set best -1
+    set best_sum 0
+    set index 0
+    foreach list $delays {
+        if {[llength $list] == 0} {
+            error "measure: state $index has no delays"
+        }
+        set sum 0.0
+        foreach value $list {
+            if {![string is double -strict $value]} {
+                error "measure: delay '$value' of state $index is not a number"
+            }
+            set sum [expr {$sum + $value}]
+        }
+        if {$best < 0 || $sum > $best_sum} {
+            set best $index
+            set best_sum $sum
+        }
+        incr index
+    }
+    return $best
+}
+
+# Output edge of each half of an arc run
+proc measure::edges {sense} {
+    if {$sense eq "positive_unate"} {
+        return {rise fall}
+    } elseif {$sense eq "negative_unate"} {
+        return {fall rise}
+    }
+    error "measure: unknown sense '$sense'"
+}
+
+# Count the outputs that rise in each half of an arc run
+#
+# The input rises in the first half and falls in the second. Every output
+# carries the load, so each one that rises takes its C V^2 from the supply.
+proc measure::rising_outputs {cell input state} {
+    set low [dict merge $state [dict create $input 0]]
+    set high [dict merge $state [dict create $input 1]]
+    set first 0
+    set second 0
+    foreach output [function::outputs $cell] {
+        set before [function::evaluate $cell $output $low]
+        set after [function::evaluate $cell $output $high]
+        incr first [expr {!$before && $after}]
+        incr second [expr {$before && !$after}]
+    }
+    return [list $first $second]
+}
+
+# Turn the raw points of one arc run into figures per output edge
+#
+# Times come out in ns and energies in pJ. The supply energy of each half,
+# less the leakage of the starting state over the same time and the C V^2 of
+# every load that rises, is the edge's energy. rises gives the number of
+# rising outputs in each half.
+proc measure::arc_figures {deck sense vdd points loads rises} {
+    lassign [edges $sense] first second
+    set figures [dict create $first {} $second {}]
+    set index 0
+    foreach point $points load $loads {
+        set half [expr {[dict get $point half] * 1e-9}]
+        set leak [expr {[dict get $point i0] * $half}]
+        foreach edge [list $first $second] n {1 2} {
+            set level [dict get $point v$n]
+            set target [expr {$edge eq "rise" ? $vdd : 0.0}]
+            if {abs($level - $target) > 0.1 * $vdd} {
+                error "deck $deck: output at [format %.3f $level] V after the $edge edge at point $index, not settled"
+            }
+            set delay [expr {[dict get $point d$n] * 1e9}]
+            set slew [expr {[dict get $point s$n] * 1e9}]
+            if {$delay <= 0 || $slew <= 0} {
+                error "deck $deck: $edge delay $delay ns or slew $slew ns is not positive at point $index"
+            }
+            set energy [expr {-$vdd * ([dict get $point q$n] - $leak) * 1e12
+                - [lindex $rises [expr {$n - 1}]] * $load * $vdd * $vdd}]
+            dict lappend figures $edge [dict create delay $delay slew $slew energy $energy]
+        }
+        incr index
+    }
+    return $figures
+}
+
+# Pin capacitances in pF from the pin run
+#
+# Points come in the order of deck::pins: each input at every state of the
+# others.
+proc measure::pin_figures {deck inputs vdd points} {
+    set per_input [expr {1 << ([llength $inputs] - 1)}]
+    if {[llength $points] != $per_input * [llength $inputs]} {
+        error "deck $deck: [llength $points] pin points for [llength $inputs] inputs"
+    }
+    set result {}
+    set index 0
+    foreach input $inputs {
+        set rise 0.0
+        set fall 0.0
+        for {set k 0} {$k < $per_input} {incr k} {
+            set point [lindex $points $index]
+            set rise [expr {$rise - [dict get $point q1] / $vdd}]
+            set fall [expr {$fall + [dict get $point q2] / $vdd}]
+            incr index
+        }
+        set rise [expr {$rise / $per_input * 1e12}]
+        set fall [expr {$fall / $per_input * 1e12}]
+        if {$rise <= 0 || $fall <= 0} {
+            error "deck $deck: pin $input has capacitance $rise pF rising, $fall pF falling"
+        }
+        dict set result $input [dict create rise $rise fall $fall mean [expr {($rise + $fall) / 2}]]
+    }
+    return $result
+}
+
+# Leakage in pW per input state, from the supply and every high input
+#
+# Points come in the order of function::states of the inputs.
+proc measure::leakage_figures {deck vdd inputs points} {
+    set states [function::states $inputs]
+    if {[llength $points] != [llength $states]} {
+        error "deck $deck: [llength $points] leakage points for [llength $states] states"
+    }
+    set result {}
+    foreach point $points state $states {
+        set current [dict get $point idd]
+        foreach name $inputs {
+            set current [expr {$current + [dict get $state $name] * [dict get $point i_$name]}]
+        }
+        set power [expr {-$current * $vdd * 1e12}]
+        if {$power < 0} {
+            error "deck $deck: negative leakage $power pW at point [dict get $point point]"
+        }
+        lappend result $power
+    }
+    return $result
+}

@@ -1,0 +1,89 @@
+# Verilog model writer
+
+set verilog_directory [file dirname [file normalize [info script]]]
+foreach verilog_file {settings functions liberty_read} {
+    source [file join $verilog_directory $verilog_file.tcl]
+}
+
+namespace eval verilog {}
+
+# Specify delays of one cell from its Liberty timing groups
+#
+# Each timing group gives one path, with its when condition as the path's
+# condition, and the rise and fall delays at the specify point.
+proc verilog::paths {library cell} {
+    set groups [libread::children $library cell $cell]
+    if {[llength $groups] != 1} {
+        error "verilog: the Liberty holds [llength $groups] cells named '$cell'"
+    }
+    set paths {}
+    foreach pin [libread::children [lindex $groups 0] pin] {
+        set output [lindex [dict get $pin args] 0]
+        foreach timing [libread::children $pin timing] {
+            set input [libread::attribute $timing related_pin]
+            set condition [libread::attribute $timing sdf_cond]
+            set delays {}
+            foreach kind {cell_rise cell_fall} {
+                set tables [libread::children $timing $kind]
+                if {[llength $tables] != 1} {
+                    error "verilog: $cell $input to $output has [llength $tables] $kind tables"
+                }
+                lappend delays [libread::entry [lindex $tables 0] $char::specify_slew $char::specify_load]
+            }
+            lappend paths [dict create input $input output $output condition $condition \
+                rise [lindex $delays 0] fall [lindex $delays 1]]
+        }
+    }
+    if {[llength $paths] == 0} {
+        error "verilog: $cell has no timing groups"
+    }
+    return $paths
+}
+
+proc verilog::write {path cell liberty_path} {
+    set library [libread::read $liberty_path]
+    set inputs [function::inputs $cell]
+    set outputs [function::outputs $cell]
+    set lines [list \
+        "// $cell: Verilog model, written by char/verilog.tcl from the function" \
+        "// table in char/functions.tcl and the delays of [file tail $liberty_path]" \
+        "// at [format %g [expr {$char::specify_slew * 1000}]] ps input slew and [format %g [expr {$char::specify_load * 1000}]] fF load." \
+        "// Do not edit; run make verilog." \
+        "" \
+        "`timescale 1ns / 1ps" \
+        "`celldefine" \
+        "module $cell ([join [concat $inputs $outputs] {, }]);" \
+        "  input [join $inputs {, }];" \
+        "  output [join $outputs {, }];" \
+        ""]
+    foreach output $outputs {
+        lappend lines "  assign $output = [function::verilog [function::expression $cell $output]];"
+    }
+    lappend lines "" "  specify"
+    foreach item [paths $library $cell] {
+        set line "([dict get $item input] => [dict get $item output]) = ([dict get $item rise], [dict get $item fall]);"
+        if {[dict get $item condition] ne ""} {
+            lappend lines "    if ([dict get $item condition]) $line"
+        } else {
+            lappend lines "    $line"
+        }
+    }
+    lappend lines "  endspecify" "endmodule" "`endcelldefine"
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 3} {
+        puts stderr "usage: tclsh char/verilog.tcl CELL LIBERTY OUT"
+        exit 1
+    }
+    lassign $argv cell liberty out
+    if {[catch {verilog::write $out $cell $liberty} message]} {
+        puts stderr "verilog: $message"
+        exit 1
+    }
+    puts "verilog: wrote $out"
+}

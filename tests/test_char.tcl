@@ -1,0 +1,402 @@
+# Characteriser tests
+
+source [file join $harness::root char char.tcl]
+source [file join $harness::root char verilog.tcl]
+
+namespace eval char_tests {
+    variable root $harness::root
+
+    # Make a scratch folder
+    variable base /tmp
+    if {[info exists ::env(TMPDIR)] && $::env(TMPDIR) ne ""} {
+        set base $::env(TMPDIR)
+    }
+    variable scratch [file join $base iccarry-char-tests-[pid]]
+    file delete -force $scratch
+    file mkdir $scratch
+    harness::cleanup [list file delete -force $scratch]
+}
+
+proc char_tests::write {name text} {
+    variable scratch
+    set path [file join $scratch $name]
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+proc char_tests::read_file {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# Function table
+
+test char/function/truth_table {
+    foreach state [function::states {A B CI}] {
+        set ones [expr {[dict get $state A] + [dict get $state B] + [dict get $state CI]}]
+        check_equal [function::evaluate icc_fa_mirror SN $state] [expr {$ones % 2 == 0}]
+        check_equal [function::evaluate icc_fa_mirror CON $state] [expr {$ones < 2}]
+    }
+} ok
+
+test char/function/unknown_cell {
+    function::inputs nokit_cell
+} error {function: no function table for cell 'nokit_cell'}
+
+test char/function/foreign_name {
+    function::check {!(A^Q)} {A B}
+} error {*'Q'*is not an input}
+
+test char/function/bad_character {
+    function::check {A + B} {A B}
+} error {function: bad character*}
+
+test char/function/value_not_binary {
+    function::evaluate icc_fa_mirror SN {A 1 B 2 CI 0}
+} error {*input 'B' is '2', not 0 or 1}
+
+test char/function/mirror_arcs {
+    set arcs [function::arcs icc_fa_mirror]
+    check_equal [llength $arcs] 15
+
+    # Split sum arcs per state, one carry arc per input
+    set sum [lsearch -all -inline -regexp $arcs {output SN }]
+    check_equal [llength $sum] 12
+    foreach arc $sum {
+        check_equal [llength [dict get $arc states]] 1
+        check_true {[dict get $arc when] ne ""} "sum arc [dict get $arc name] has no condition"
+    }
+    foreach input {A B CI} {
+        set arc [lsearch -inline -regexp $arcs "name $input-CON "]
+        check_equal [dict get $arc sense] negative_unate
+        check_equal [dict get $arc when] ""
+        check_equal [llength [dict get $arc states]] 2
+    }
+    set arc [lsearch -inline -regexp $arcs {name A-SN-B0CI0 }]
+    check_equal [dict get $arc sense] negative_unate
+    check_equal [dict get $arc when] {!B&!CI}
+    check_equal [dict get $arc sdf_cond] {(B == 1'b0 && CI == 1'b0)}
+    set arc [lsearch -inline -regexp $arcs {name A-SN-B1CI0 }]
+    check_equal [dict get $arc sense] positive_unate
+} ok
+
+# Corner reader
+
+test char/corners/locked_limits {
+    set corners [corners::read [file join $char_tests::root signoff iccarry.limits.toml]]
+    check_equal [dict keys $corners] {tt ss}
+    check_equal [dict get $corners ss vdd] 1.08
+    check_equal [dict get $corners ss temp] 125
+    check_equal [dict get $corners tt process] tt
+} ok
+
+test char/corners/unknown_name {
+    corners::get [file join $char_tests::root signoff iccarry.limits.toml] nokit
+} error {corners: * has no corner 'nokit'*}
+
+test char/corners/missing_key {
+    corners::read [char_tests::write missing.toml "\[\[corner\]\]\nname = \"tt\"\nprocess = \"tt\"\nvdd = 1.2\n"]
+} error {corners: * has a corner without 'temp'*}
+
+test char/corners/garbled_value {
+    corners::read [char_tests::write garbled.toml "\[\[corner\]\]\nname = \"tt\"\nprocess = \"tt\"\nvdd = 1.2V\ntemp = 25\n"]
+} error {corners: * vdd is neither a string nor a number*}
+
+test char/corners/missing_file {
+    corners::read [file join $char_tests::scratch none.toml]
+} error {corners: cannot read*}
+
+# Side-state screen
+
+test char/screen/second_slower {
+    check_equal [measure::slowest {{0.10 0.20 0.30 0.40} {0.11 0.20 0.30 0.40}}] 1
+} ok
+
+test char/screen/first_slower {
+    check_equal [measure::slowest {{0.11 0.20 0.30 0.40} {0.10 0.20 0.30 0.40}}] 0
+} ok
+
+test char/screen/slower_at_one_corner_only {
+    check_equal [measure::slowest {{0.10 0.20 0.30 0.40} {0.09 0.19 0.29 0.60}}] 1
+    check_equal [measure::slowest {{0.09 0.19 0.29 0.60} {0.10 0.20 0.30 0.40}}] 0
+} ok
+
+test char/screen/tie_keeps_first {
+    check_equal [measure::slowest {{0.1 0.2} {0.2 0.1}}] 0
+} ok
+
+test char/screen/no_states {
+    measure::slowest {}
+} error {measure: no states to pick from}
+
+test char/screen/garbled_delay {
+    measure::slowest {{0.1 0.2} {0.1 n/a}}
+} error {measure: delay 'n/a' of state 1 is not a number}
+
+# Figures from raw points
+
+namespace eval char_tests {
+    # One point: 100 ps and 80 ps delays, supply charges of -20 fC and 5 fC
+    variable point [dict create point 0 d1 1e-10 d2 8e-11 s1 5e-11 s2 4e-11 \
+        q1 -2e-14 q2 5e-15 i0 0 v1 1.2 v2 0.0 half 1.0]
+}
+
+test char/figures/rise_energy_less_load {
+    # Supply gives 1.2 V x 20 fC = 24 fJ, the 10 fF load takes 14.4 fJ
+    set figures [measure::arc_figures deck positive_unate 1.2 [list $char_tests::point] {0.01} {1 0}]
+    set rise [lindex [dict get $figures rise] 0]
+    check_near [dict get $rise energy] [expr {0.024 - 0.0144}] 1e-12
+    check_near [dict get $rise delay] 0.1 1e-12
+    set fall [lindex [dict get $figures fall] 0]
+    check_near [dict get $fall energy] -0.006 1e-12
+    check_near [dict get $fall slew] 0.04 1e-12
+} ok
+
+test char/figures/two_rising_loads {
+    # Both outputs rise in the first half: 24 fJ less two loads of 1.44 fJ
+    set figures [measure::arc_figures deck positive_unate 1.2 [list $char_tests::point] {0.001} {2 0}]
+    check_near [dict get [lindex [dict get $figures rise] 0] energy] [expr {0.024 - 2 * 0.00144}] 1e-12
+} ok
+
+test char/figures/rising_outputs {
+    # A rising with B=1, CI=0 raises SN and lowers CON; falling undoes both
+    check_equal [measure::rising_outputs icc_fa_mirror A {B 1 CI 0}] {1 1}
+    # A rising with B=0, CI=0 lowers SN only
+    check_equal [measure::rising_outputs icc_fa_mirror A {B 0 CI 0}] {0 1}
+} ok
+
+test char/figures/negative_unate_edges {
+    # The first half is the falling output
+    set point [dict merge $char_tests::point {v1 0.0 v2 1.2}]
+    set figures [measure::arc_figures deck negative_unate 1.2 [list $point] {0.001} {0 1}]
+    check_near [dict get [lindex [dict get $figures fall] 0] delay] 0.1 1e-12
+    check_near [dict get [lindex [dict get $figures rise] 0] delay] 0.08 1e-12
+} ok
+
+test char/figures/settle_just_inside {
+    set point [dict merge $char_tests::point {v1 1.0801}]
+    measure::arc_figures deck positive_unate 1.2 [list $point] {0.001} {1 0}
+} ok
+
+test char/figures/settle_just_outside {
+    set point [dict merge $char_tests::point {v1 1.0799}]
+    measure::arc_figures deck7 positive_unate 1.2 [list $point] {0.001} {1 0}
+} error {deck deck7: output at 1.080 V after the rise edge at point 0, not settled}
+
+test char/figures/pin_capacitance {
+    # Two states of 12 fC and 14 fC rising, 11 fC and 13 fC falling, at 1.2 V
+    set points [list {q1 -1.2e-14 q2 1.1e-14} {q1 -1.4e-14 q2 1.3e-14}]
+    set pins [measure::pin_figures deck {A B} 1.2 [concat $points $points]]
+    check_near [dict get $pins A rise] [expr {0.013 / 1.2}] 1e-12
+    check_near [dict get $pins B fall] [expr {0.012 / 1.2}] 1e-12
+    check_near [dict get $pins A mean] [expr {0.0125 / 1.2}] 1e-12
+} ok
+
+test char/figures/pin_count_wrong {
+    measure::pin_figures deck3 {A B} 1.2 {{q1 -1e-14 q2 1e-14}}
+} error {deck deck3: 1 pin points for 2 inputs}
+
+test char/figures/leakage {
+    # State A=0: 200 pA from VDD. State A=1: 100 pA from VDD and 50 pA from A
+    set points {{point 0 idd -2e-10 i_A -3e-11} {point 1 idd -1e-10 i_A -5e-11}}
+    set powers [measure::leakage_figures deck 1.2 {A} $points]
+    check_near [lindex $powers 0] 240 1e-9
+    check_near [lindex $powers 1] 180 1e-9
+} ok
+
+test char/figures/leakage_count_wrong {
+    measure::leakage_figures deck5 1.2 {A B} {{point 0 idd -2e-10 i_A 0 i_B 0}}
+} error {deck deck5: 1 leakage points for 4 states}
+
+# Result reader
+
+namespace eval char_tests {
+    variable good_log "Circuit: test\nRESULT point=0 d1=1.5E-10 d2=2E-10\nRESULT point=1 d1=1.6E-10 d2=2.1E-10\n"
+}
+
+test char/results/good {
+    set log [char_tests::write good.log $char_tests::good_log]
+    set points [results::read deck.sp $log 0 {d1 d2} 2]
+    check_equal [dict get [lindex $points 1] d2] 2.1E-10
+} ok
+
+test char/results/missing_measure {
+    set log [char_tests::write missing.log "RESULT point=0 d1= d2=2E-10\n"]
+    results::read cell/arc/deck.sp $log 0 {d1 d2} 1
+} error {deck cell/arc/deck.sp: measure d1 missing at point 0}
+
+test char/results/garbled_value {
+    set log [char_tests::write garbled.log "RESULT point=0 d1=1.5E-1O d2=2E-10\n"]
+    results::read cell/arc/deck.sp $log 0 {d1 d2} 1
+} error {deck cell/arc/deck.sp: measure d1 is '1.5E-1O' at point 0, not a number}
+
+test char/results/garbled_field {
+    set log [char_tests::write field.log "RESULT point=0 d1 1.5E-10 d2=2E-10\n"]
+    results::read cell/arc/deck.sp $log 0 {d1 d2} 1
+} error {deck cell/arc/deck.sp: garbled field 'd1'*}
+
+test char/results/ngspice_error {
+    set log [char_tests::write error.log "Error: measure  d1  trig(TRIG) : out of interval\n$char_tests::good_log"]
+    results::read cell/arc/deck.sp $log 0 {d1 d2} 2
+} error {deck cell/arc/deck.sp: ngspice error: Error: measure*}
+
+test char/results/exit_status {
+    set log [char_tests::write status.log $char_tests::good_log]
+    results::read cell/arc/deck.sp $log 1 {d1 d2} 2
+} error {deck cell/arc/deck.sp: ngspice exited with an error*}
+
+test char/results/point_missing {
+    set log [char_tests::write short.log "RESULT point=0 d1=1.5E-10 d2=2E-10\n"]
+    results::read cell/arc/deck.sp $log 0 {d1 d2} 2
+} error {deck cell/arc/deck.sp: 1 of 2 points*}
+
+test char/results/point_out_of_order {
+    set log [char_tests::write order.log "RESULT point=1 d1=1.5E-10 d2=2E-10\n"]
+    results::read cell/arc/deck.sp $log 0 {d1 d2} 1
+} error {deck cell/arc/deck.sp: point out of order*}
+
+test char/results/no_log {
+    results::read cell/arc/deck.sp [file join $char_tests::scratch none.log] 0 {d1} 1
+} error {deck cell/arc/deck.sp: no ngspice log*}
+
+# Whole runs through ngspice
+#
+# Each deck is a resistor and capacitor with no kit device, so the runs take
+# a fraction of a second. The characteriser must stop with the deck's name.
+
+namespace eval char_tests {
+    variable rc_head "* rc\nV1 in 0 PWL(0 0 0.1n 0 0.2n 1)\nR1 in out 1k\nC1 out 0 1p\n.control\ntran 1p 5n\n"
+}
+
+proc char_tests::rc_jobs {name measure} {
+    variable rc_head
+    variable scratch
+    set text "$rc_head$measure\n.endc\n.end\n"
+    set job [dict create name rc/$name folder [file join $scratch runs $name] text $text]
+    return [list [list $job] [dict create rc/$name {d1}] [dict create rc/$name 1]]
+}
+
+test char/run/good_rc_delay {
+    # A 1 ns RC behind a 100 ps ramp: a ramp much shorter than RC acts as a
+    # step at its midpoint, so the delay is near RC ln 2
+    lassign [char_tests::rc_jobs good {meas tran d1 trig v(in) val=0.5 rise=1 targ v(out) val=0.5 rise=1
+echo RESULT point=0 d1=$&d1}] jobs keys counts
+    set points [char::run_jobs $jobs $keys $counts]
+    set delay [dict get [lindex [dict get $points rc/good] 0] d1]
+    check_true {abs($delay - 0.693e-9) < 0.01e-9} "RC delay $delay s"
+} ok
+
+test char/run/missing_measure {
+    lassign [char_tests::rc_jobs unmeasured {meas tran d1 trig v(in) val=0.5 rise=3 targ v(out) val=0.5 rise=1
+echo RESULT point=0 d1=$&d1}] jobs keys counts
+    char::run_jobs $jobs $keys $counts
+} error {deck */runs/unmeasured/deck.sp: ngspice error: *d1*}
+
+test char/run/ngspice_error {
+    lassign [char_tests::rc_jobs broken {meas tran d1 trig v(nowhere) val=0.5 rise=1 targ v(out) val=0.5 rise=1
+echo RESULT point=0 d1=$&d1}] jobs keys counts
+    char::run_jobs $jobs $keys $counts
+} error {deck */runs/broken/deck.sp: ngspice error*}
+
+test char/run/garbled_result {
+    lassign [char_tests::rc_jobs garbled {echo RESULT point=0 d1=fast}] jobs keys counts
+    char::run_jobs $jobs $keys $counts
+} error {deck */runs/garbled/deck.sp: measure d1 is 'fast' at point 0, not a number}
+
+# Liberty reader
+
+test char/libread/garbled_group {
+    libread::read [char_tests::write open.lib "library (x) \{\n  cell (y) \{\n    area : 1;\n"]
+} error {liberty: file ends inside a statement}
+
+test char/libread/off_grid {
+    set library [libread::read [file join $char_tests::root liberty iccarry_tt.lib]]
+    set cell [lindex [libread::children $library cell icc_fa_mirror] 0]
+    set pin [lindex [libread::children $cell pin SN] 0]
+    set timing [lindex [libread::children $pin timing] 0]
+    libread::entry [lindex [libread::children $timing cell_rise] 0] 0.05 0.0234
+} error {liberty: slew 0.05 or load 0.0234 is not a grid point*}
+
+# Committed views
+
+# Read the specify paths of a Verilog model
+proc char_tests::specify_paths {path} {
+    set paths {}
+    foreach line [split [read_file $path] \n] {
+        if {[regexp {^\s*(?:if \((.*)\) )?\((\w+) => (\w+)\) = \(([^,]+), ([^)]+)\);\s*$} $line - condition input output rise fall]} {
+            lappend paths [list $condition $input $output $rise $fall]
+        }
+    }
+    return $paths
+}
+
+# Compare each specify delay with its Liberty table entry
+proc char_tests::compare_specify {verilog liberty cell} {
+    set library [libread::read $liberty]
+    set cell_group [lindex [libread::children $library cell $cell] 0]
+    set paths [specify_paths $verilog]
+    set groups 0
+    foreach pin [libread::children $cell_group pin] {
+        incr groups [llength [libread::children $pin timing]]
+    }
+    if {[llength $paths] != $groups} {
+        error "[llength $paths] specify paths for $groups timing groups"
+    }
+    foreach path $paths {
+        lassign $path condition input output rise fall
+        set found 0
+        foreach timing [libread::children [lindex [libread::children $cell_group pin $output] 0] timing] {
+            if {[libread::attribute $timing related_pin] ne $input || [libread::attribute $timing sdf_cond] ne $condition} {
+                continue
+            }
+            incr found
+            set table_rise [libread::entry [lindex [libread::children $timing cell_rise] 0] 0.0966 0.0234]
+            set table_fall [libread::entry [lindex [libread::children $timing cell_fall] 0] 0.0966 0.0234]
+            if {$rise != $table_rise || $fall != $table_fall} {
+                error "$input to $output if ($condition): specify ($rise, $fall), Liberty ($table_rise, $table_fall)"
+            }
+        }
+        if {$found != 1} {
+            error "$input to $output if ($condition): $found timing groups"
+        }
+    }
+    return [llength $paths]
+}
+
+test char/views/specify_equals_liberty {
+    set count [char_tests::compare_specify [file join $char_tests::root verilog icc_fa_mirror.v] \
+        [file join $char_tests::root liberty iccarry_tt.lib] icc_fa_mirror]
+    check_equal $count 15
+} ok
+
+test char/views/specify_rise_fall_swapped {
+    # Swap the rise and fall delays of the first path in a copy
+    set text [char_tests::read_file [file join $char_tests::root verilog icc_fa_mirror.v]]
+    set text [regsub {\) = \(([^,]+), ([^)]+)\);} $text {) = (\2, \1);}]
+    char_tests::compare_specify [char_tests::write swapped.v $text] \
+        [file join $char_tests::root liberty iccarry_tt.lib] icc_fa_mirror
+} error {A to SN if (*): specify (*), Liberty (*)}
+
+test char/views/function_in_liberty {
+    foreach corner {tt ss} {
+        set library [libread::read [file join $char_tests::root liberty iccarry_$corner.lib]]
+        set cell [lindex [libread::children $library cell icc_fa_mirror] 0]
+        foreach output [function::outputs icc_fa_mirror] {
+            set pin [lindex [libread::children $cell pin $output] 0]
+            check_equal [libread::attribute $pin function] [function::expression icc_fa_mirror $output]
+        }
+    }
+} ok
+
+test char/views/verilog_rebuilt_from_committed_liberty {
+    set path [file join $char_tests::scratch rebuilt.v]
+    verilog::write $path icc_fa_mirror [file join $char_tests::root liberty iccarry_tt.lib]
+    set rebuilt [char_tests::read_file $path]
+    set committed [char_tests::read_file [file join $char_tests::root verilog icc_fa_mirror.v]]
+    check_true {$rebuilt eq $committed} "verilog/icc_fa_mirror.v differs from a model written from liberty/iccarry_tt.lib"
+} ok

@@ -8,8 +8,8 @@ Every slice is drawn from hand-written SPICE netlists with the kit's `sg13_lv_nm
 
 | Cell | Function | Devices | Size | State |
 |---|---|---|---|---|
-| `icc_fa_mirror` | `SN = !(A^B^CI)`, `CON = !maj(A,B,CI)` | 24 | 6.24 by 8.16 um | drawn at the kit's `_1` drive; `drc`, `lvs`, `pex`, `lef`, `original` and `rebuilt` pass |
-| `icc_add8_mirror` | 8-bit ripple adder of eight mirror slices, operands `A0 AN1 ... AN7`, sums `SN0 S1 ... S7`, true `CO` | 192 | 49.92 by 8.16 um | tiled by abutment; the same checks pass |
+| `icc_fa_mirror` | `SN = !(A^B^CI)`, `CON = !maj(A,B,CI)` | 24 | 6.24 by 8.16 um | drawn at the kit's `_1` drive, characterised at `tt` and `ss`; `drc`, `lvs`, `pex`, `lef`, `original`, `rebuilt`, `logic`, `liberty` and `arcs` pass |
+| `icc_add8_mirror` | 8-bit ripple adder of eight mirror slices, operands `A0 AN1 ... AN7`, sums `SN0 S1 ... S7`, true `CO` | 192 | 49.92 by 8.16 um | tiled by abutment; `drc`, `lvs`, `pex`, `lef`, `original` and `rebuilt` pass, and its model checks wait for its Verilog model |
 | `icc_flip2_mirror` | two mirror slices, the second flipped about its vertical axis | 48 | 12.48 by 8.16 um | layout test of flipped abutment; the same checks pass, and the `flip2` testbench stands in for `logic` |
 
 The states above are those of `signoff run signoff/iccarry.toml` as `.ci/run` calls it. The netlists of the other five slices are drafted in `cells/` for the column budget in `doc/template.md` and are not drawn yet; their function was checked once in ngspice at the typical corner, outside CI. Everything else of the first release is listed in `signoff/pending`, one row per missing cell, array, bench, study part, view and fault, with its reason.
@@ -40,9 +40,9 @@ make          # build every cell's views into build/
 make test     # unit tests, template check, then signoff run signoff/iccarry.toml
 ```
 
-`make` draws each cell into `build/gds/CELL.gds` and writes its abstract to `build/lef/CELL.lef`. The committed abstracts in `lef/` must equal the rebuilt ones, which `signoff` checks. After a change to a layout or the template, run `make update-views` and commit `lef/` and `tests/cases/icc_fa_mirror.magic.lef`, the LEF writer's round-trip case.
+`make` draws each cell into `build/gds/CELL.gds`, writes its abstract to `build/lef/CELL.lef`, characterises the slices into `build/liberty/` and writes their Verilog models into `build/verilog/`. The committed abstracts in `lef/`, Liberty files in `liberty/` and models in `verilog/` must equal the rebuilt ones, which `signoff` checks. After a change to a layout, the template or the characteriser, run `make update-views` and commit `lef/`, `liberty/`, `verilog/` and `tests/cases/icc_fa_mirror.magic.lef`, the LEF writer's round-trip case.
 
-`.ci/run` is what continuous integration runs. It builds the views, calls `make test`, prints `signoff/pending`, and ends with each step's run count, wall time and CPU time and a line `N passed, N failed`.
+`.ci/run` is what continuous integration runs. It builds the views, characterises the slices, calls `make test`, prints `signoff/pending`, and ends with each step's run count, wall time and CPU time and a line `N passed, N failed`.
 
 ## Slice template
 
@@ -84,7 +84,49 @@ The mirror slice places the carry gate in the lower row and the sum gate in the 
 | `tt` | `mos_tt` | 1.20 V | 25 C |
 | `ss` | `mos_ss` | 1.08 V | 125 C |
 
-The stretch row `mirror_area` holds the mirror slice's area against the kit-cell full adder's 59.9 um² (two `sg13g2_xor2_1`, three `sg13g2_nand2_1` and one `sg13g2_nand3_1`). It is printed on every run and gates nothing. The model checks (`logic`, `liberty` and `arcs`) of the slice and the array wait for the characteriser and stand in `signoff/pending`.
+Each corner also names its Liberty file (`liberty/iccarry_tt.lib`, `liberty/iccarry_ss.lib`), and `[library]` names the Verilog models in `verilog/`. The committed Liberty and Verilog files must equal the rebuilt ones in `build/liberty/` and `build/verilog/` (Liberty figures within 1%), which `signoff` checks.
+
+The stretch row `mirror_area` holds the mirror slice's area against the kit-cell full adder's 59.9 um² (two `sg13g2_xor2_1`, three `sg13g2_nand2_1` and one `sg13g2_nand3_1`). It is printed on every run and gates nothing. The model checks (`logic`, `liberty` and `arcs`) of the array wait for its Verilog model and its reduced Liberty, and stand in `signoff/pending`.
+
+## Characterisation
+
+`make liberty` extracts each characterised cell with `signoff extract` into `build/extracted/CELL.spice` and runs `char/char.tcl` once per corner on that netlist, the same one that `signoff` simulates. It writes `build/liberty/iccarry_tt.lib` and `build/liberty/iccarry_ss.lib`. The corners (process, VDD and temperature) are read from `signoff/iccarry.limits.toml`.
+
+The measurement follows the kit's Liberty files:
+
+| Setting | Value |
+|---|---|
+| delay threshold | 50% of VDD on input and output |
+| slew thresholds | 20% and 80% of VDD |
+| input edge | a straight ramp from rail to rail, lasting the slew divided by 0.6 |
+| slew index | 0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074 ns |
+| load index | 0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3 pF |
+| output loads | every output of the cell carries the load of the point |
+| integration | Gear, `reltol=1e-4`, `trtol=0.1`, largest step a quarter of the fastest output edge at the load |
+
+The index grid is the one of the kit's `_1` cells. Every slice is drawn at that drive, so its tables compare point for point with those of `sg13g2_xor2_1` and the other kit cells.
+
+The arcs come from the cell's function table in `char/functions.tcl`. Where an output follows an input in both senses (the sum of an adder), each side state of the other inputs is an arc of its own, with that state as its `when` and `sdf_cond`. Where the output follows the input in one sense only (the carry), one arc with no condition covers every side state in which the output moves. Those side states are first screened at the four corners of the grid (the smallest and largest slew with the smallest and largest load), and the state with the greatest sum of delays is run over the whole grid, once for each output edge.
+
+Each arc's whole grid runs in one ngspice process, with one thread, in its own folder under `build/char/CORNER/CELL/`. `make liberty WORKERS=N` sets the number of processes that run at once (two by default). A deck that ngspice rejects, a measure that is missing or not a number, a missing point or an output that has not settled to within 10% of its rail stops the run, and the message names the deck.
+
+The other figures are measured as follows:
+
+| Figure | Measurement |
+|---|---|
+| pin capacitance | charge delivered by the input's source over one rise and one fall at 96.6 ps, divided by VDD and averaged over the states of the other inputs, with the outputs unloaded |
+| leakage | one operating point per input state, the power from the supply and from every input held high |
+| internal energy | supply energy over each output edge, less the leakage of the starting state and the C V² of every output load that rises |
+
+Note that the internal energy of an arc includes the energy of any other output that moves with it, so the carry's energy appears in the sum arcs of the states where both outputs switch.
+
+One run of the characteriser for `icc_fa_mirror` with two workers took 123 s wall and 233 s CPU at `tt`, and 107 s wall and 205 s CPU at `ss`, with 23 ngspice runs at each corner. `.ci/run` prints the run count and times of its own run.
+
+## Verilog models
+
+`make verilog` writes `verilog/CELL.v` from the function table and the committed `liberty/iccarry_tt.lib`. Each output is a continuous assignment of its function, and each Liberty timing group becomes one `specify` path with the group's `sdf_cond` as its condition. The path delays are the `cell_rise` and `cell_fall` entries at an input slew of 96.6 ps and a load of 23.4 fF, the second point of each index. The model is written from the committed Liberty rather than the rebuilt one, so that it equals the committed model whenever `signoff` finds the two Liberty files equal.
+
+After a change to a cell or to the characteriser, run `make update-views`. It copies the rebuilt LEF and Liberty over the committed ones, writes the Verilog models from the new Liberty, and copies them too.
 
 ## Testbenches
 
@@ -96,6 +138,6 @@ The stretch row `mirror_area` holds the mirror slice's area against the kit-cell
 
 ## Tests
 
-`tclsh tests/run.tcl` (or `make unit`) runs the unit tests of the template reader, the LEF writer, the GDS reader and template check, and the testbench's counting logic. A test that is known to fail is listed in `tests/misses.txt` with its reason, and is reported but does not fail the run.
+`tclsh tests/run.tcl` (or `make unit`) runs the unit tests of the template reader, the LEF writer, the GDS reader and template check, the testbench's counting logic and the characteriser. The characteriser's tests run ngspice on small resistor and capacitor decks to show that an ngspice error, a missing measure and a garbled result each stop a run, and they compare every `specify` delay of the committed model with its Liberty entry. A test that is known to fail is listed in `tests/misses.txt` with its reason, and is reported but does not fail the run.
 
 The design review of the plan, with the failing case, fix and covering test of each finding, is kept in `doc/design_review.rst`.
