@@ -27,11 +27,13 @@ VERILOG_SOURCES := char/verilog.tcl char/settings.tcl char/functions.tcl char/li
 LAYOUT_SOURCES := layout/template.tcl layout/template_read.tcl layout/slice.tcl layout/array.tcl layout/build.tcl
 LEF_SOURCES := layout/template.tcl layout/template_read.tcl layout/lef.tcl layout/lef_magic.tcl
 
+include sizing/Makefile.inc
+
 .SECONDEXPANSION:
 
 .PHONY: all views extract liberty verilog update-views unit template-check signoff test clean check-pdk print-cells
 
-all: views liberty verilog
+all: views liberty verilog sizing
 
 views: $(GDS) $(LEF)
 
@@ -112,7 +114,7 @@ template-check: views
 signoff: views liberty verilog
 	signoff run signoff/iccarry.toml
 
-test: unit template-check signoff
+test: unit sizing-test template-check signoff
 
 clean:
 	rm -rf $(BUILD)

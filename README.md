@@ -25,7 +25,7 @@ You need these on your path:
 | KLayout | the kit's DRC deck, run by `signoff` |
 | OpenROAD | pin access and the routed block |
 | `signoff` | sign-off of every view |
-| tclsh 8.6, make, python3 | build and tests |
+| tclsh 8.6, make, python3 with `venv` | build, tests and the sizing study |
 
 The kit is read from `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`). `.ci/run` installs make, Tcl and Python from Debian's packages where they are missing, and stops with a message when Magic, ngspice, KLayout, `signoff` or the kit is absent, because those come with the machine and not from a package registry.
 
@@ -36,13 +36,13 @@ The kit is read from `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`). `.ci/run` inst
 On a fresh machine two commands do all the work:
 
 ```
-make          # build every cell's views into build/
+make          # build every cell's views into build/ and run the sizing study
 make test     # unit tests, template check, then signoff run signoff/iccarry.toml
 ```
 
 `make` draws each cell into `build/gds/CELL.gds`, writes its abstract to `build/lef/CELL.lef`, characterises the slices into `build/liberty/` and writes their Verilog models into `build/verilog/`. The committed abstracts in `lef/`, Liberty files in `liberty/` and models in `verilog/` must equal the rebuilt ones, which `signoff` checks. After a change to a layout, the template or the characteriser, run `make update-views` and commit `lef/`, `liberty/`, `verilog/` and `tests/cases/icc_fa_mirror.magic.lef`, the LEF writer's round-trip case.
 
-`.ci/run` is what continuous integration runs. It builds the views, characterises the slices, calls `make test`, prints `signoff/pending`, and ends with each step's run count, wall time and CPU time and a line `N passed, N failed`.
+`.ci/run` is what continuous integration runs. It builds the views, characterises the slices, runs the sizing study, calls `make test`, prints `signoff/pending`, and ends with each step's run count, wall time and CPU time and a line `N passed, N failed`.
 
 ## Slice template
 
@@ -128,6 +128,22 @@ One run of the characteriser for `icc_fa_mirror` with two workers took 123 s wal
 
 After a change to a cell or to the characteriser, run `make update-views`. It copies the rebuilt LEF and Liberty over the committed ones, writes the Verilog models from the new Liberty, and copies them too.
 
+## Sizing study
+
+The sizing study in `sizing/` fits the transregional model of Low voltage Dual Mode Logic: model analysis and parameter extraction (section 3.1) to simulated stack currents of `sg13_lv_nmos` and `sg13_lv_pmos`, derives the width ratios of 2-stacks and 3-stacks from its equal-current equation (section 3.2), and recomputes the logical effort of the unfooted Type A NOR3 and Type B NAND3 for SG13G2 (section 3.3). `make sizing` runs it and fails when `sizing/results.md` or `sizing/widths.tcl` would change. `sizing/results.md` holds every figure, and the hand netlists take their stack widths from `sizing/widths.tcl`. After a change, run `make update-sizing` and commit the two files with `sizing/fits.png`.
+
+| Step | Script | Output |
+|---|---|---|
+| stack current sweeps, VT | `sizing/sweep.tcl` | `build/sizing/sweep_*.csv`, `vt.csv` |
+| fits in two windows, ratios | `sizing/fit.py` (scipy) | `build/sizing/fits.json`, `ratios.csv` |
+| direct width search | `sizing/ratio_check.tcl` | `build/sizing/ratio_check.csv` |
+| beta, g and p, delay against fanout | `sizing/logical_effort.tcl` | `build/sizing/logical_effort.md` |
+| results, widths and plot | `sizing/report.py` (matplotlib) | `build/sizing/results.md`, `widths.tcl`, `fits.png` |
+
+The fits must hold every point of each window within 10% of the simulated current, and the ratio check holds equation 3 within 15% of the direct width search. A ratio that misses is listed in `signoff/pending` as `study:sizing/ratio:DEVICE/KEY`, and the check reports it and goes on. Two NMOS ratios at the near-threshold supply are listed so, because the current per micron of `sg13_lv_nmos` grows with width while equation 3 takes it as constant. The logical-effort check holds each simulated `g` and `p` within a factor of 1.5 of the computed value.
+
+The Python parts run in a virtual environment in `build/venv`, which `make` creates from `sizing/requirements.txt` with numpy, scipy and matplotlib from PyPI. It needs the `venv` module of Python 3 (Debian's `python3-venv`), which `.ci/run` installs where it is missing. `make sizing-test` runs the Python unit tests, and `make test` includes them.
+
 ## Testbenches
 
 | Testbench | Cell | Figures | Limit |
@@ -138,6 +154,6 @@ After a change to a cell or to the characteriser, run `make update-views`. It co
 
 ## Tests
 
-`tclsh tests/run.tcl` (or `make unit`) runs the unit tests of the template reader, the LEF writer, the GDS reader and template check, the testbench's counting logic and the characteriser. The characteriser's tests run ngspice on small resistor and capacitor decks to show that an ngspice error, a missing measure and a garbled result each stop a run, and they compare every `specify` delay of the committed model with its Liberty entry. A test that is known to fail is listed in `tests/misses.txt` with its reason, and is reported but does not fail the run.
+`tclsh tests/run.tcl` (or `make unit`) runs the unit tests of the template reader, the LEF writer, the GDS reader and template check, the testbench's counting logic, the characteriser, the ratio check and the logical-effort arithmetic. The characteriser's tests run ngspice on small resistor and capacitor decks to show that an ngspice error, a missing measure and a garbled result each stop a run, and they compare every `specify` delay of the committed model with its Liberty entry. A test that is known to fail is listed in `tests/misses.txt` with its reason, and is reported but does not fail the run.
 
 The design review of the plan, with the failing case, fix and covering test of each finding, is kept in `doc/design_review.rst`.
