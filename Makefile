@@ -1,6 +1,6 @@
 # iccarry build
 
-SLICES := icc_fa_mirror icc_add8_mirror
+SLICES := icc_fa_mirror icc_add8_mirror icc_fa_dmla
 PAIRS := icc_flip2_mirror
 CELLS := $(SLICES) $(PAIRS)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -15,7 +15,7 @@ GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 LEF := $(CELLS:%=$(BUILD)/lef/%.lef)
 
 # Characterised cells and corners
-CHAR_CELLS := icc_fa_mirror
+CHAR_CELLS := icc_fa_mirror icc_fa_dmla
 CORNERS := tt ss
 WORKERS ?= 2
 EXTRACTED := $(CHAR_CELLS:%=$(BUILD)/extracted/%.spice)
@@ -97,8 +97,8 @@ update-views: views liberty
 	$(MAKE) verilog
 	cp $(VERILOG) verilog/
 
-# Run the unit tests; one of them reads the built mirror slice
-unit: views
+# Run the unit tests; some read the built mirror slice and its extraction
+unit: views $(EXTRACTED)
 	tclsh tests/run.tcl
 
 # Check each slice's and array's side edges against the template

@@ -61,9 +61,11 @@ proc char::characterise {options cells} {
     set keys {}
     set counts {}
     set corner_points [measure::grid_corners]
+    set areas {}
     foreach cell $cells {
         set netlist [file join [dict get $options netlists] $cell.spice]
         deck::ports $netlist $cell
+        dict set areas $cell [area [file join [dict get $options lef] $cell.lef] $cell]
 
         # Clear the cell's runs of an earlier characterisation
         file delete -force [file join $work [dict get $corner name] $cell]
@@ -86,7 +88,8 @@ proc char::characterise {options cells} {
         set job [job $work $corner $cell pins [deck::pins $cell $corner $netlist]]
         lappend jobs $job
         dict set keys [dict get $job name] {q1 q2}
-        dict set counts [dict get $job name] [expr {[llength [function::inputs $cell]] << ([llength [function::inputs $cell]] - 1)}]
+        dict set counts [dict get $job name] [expr {([llength [function::inputs $cell]] << ([llength [function::inputs $cell]] - 1))
+            + [dict size [function::ties $cell]]}]
         set job [job $work $corner $cell leakage [deck::leakage $cell $corner $netlist]]
         lappend jobs $job
         dict set keys [dict get $job name] [concat idd [lmap name [function::inputs $cell] {string cat i_ $name}]]
@@ -158,8 +161,9 @@ proc char::characterise {options cells} {
     set library {}
     foreach cell $cells {
         set pins_name $cell/pins
-        set pins [measure::pin_figures $pins_name [function::inputs $cell] $vdd [dict get $first $pins_name]]
-        set powers [measure::leakage_figures $cell/leakage $vdd [function::inputs $cell] [dict get $first $cell/leakage]]
+        set pins [measure::pin_figures [file join $work [dict get $corner name] $pins_name deck.sp] [function::inputs $cell] $vdd [dict get $first $pins_name] \
+            [function::ties $cell]]
+        set powers [measure::leakage_figures [file join $work [dict get $corner name] $cell leakage deck.sp] $vdd [function::inputs $cell] [dict get $first $cell/leakage]]
         set leakage {}
         foreach state [function::states [function::inputs $cell]] power $powers {
             lappend leakage [function::minterm $state] $power
@@ -178,9 +182,10 @@ proc char::characterise {options cells} {
             set tables {}
             dict for {edge index} $chosen {
                 set name $cell/grid-[arc_name $arc]-$index
+                set deck [file join $work [dict get $corner name] $name deck.sp]
                 set state [lindex [dict get $arc states] $index]
                 set rises [measure::rising_outputs $cell [dict get $arc input] $state]
-                set figures [measure::arc_figures $name [dict get $arc sense] $vdd [dict get $second $name] $loads $rises]
+                set figures [measure::arc_figures $deck [dict get $arc sense] $vdd [dict get $second $name] $loads $rises]
                 set values [dict get $figures $edge]
                 foreach {kind key} [list cell_$edge delay ${edge}_transition slew ${edge}_power energy] {
                     set rows {}
@@ -197,7 +202,7 @@ proc char::characterise {options cells} {
             lappend arcs $arc
         }
         lappend library [dict create name $cell \
-            area [area [file join [dict get $options lef] $cell.lef] $cell] \
+            area [dict get $areas $cell] \
             pins $pins outputs $outputs arcs $arcs leakage $leakage]
     }
 

@@ -50,11 +50,22 @@ proc deck::head {title corner netlist} {
         "VVSS VSS 0 0"]
 }
 
-# Instance line of the cell under test
-proc deck::instance {cell ports} {
+# Instance line of the cell under test, with its tied ports
+proc deck::instance {cell ports {tie_sources 1}} {
+    set ties [function::ties $cell]
     foreach port $ports {
-        if {$port ni {VDD VSS} && $port ni [function::inputs $cell] && $port ni [function::outputs $cell]} {
+        if {$port ni {VDD VSS} && $port ni [function::inputs $cell] && $port ni [function::outputs $cell]
+                && ![dict exists $ties $port]} {
             error "deck: port '$port' of '$cell' is neither a supply nor in its function table"
+        }
+    }
+    set lines {}
+    dict for {port level} $ties {
+        if {$port ni $ports} {
+            error "deck: '$cell' has no port '$port' to tie"
+        }
+        if {$tie_sources} {
+            lappend lines "VTIE_$port $port 0 [expr {$level ? {{vdd}} : 0}]"
         }
     }
     foreach name [concat [function::inputs $cell] [function::outputs $cell] VDD VSS] {
@@ -62,7 +73,8 @@ proc deck::instance {cell ports} {
             error "deck: '$cell' has no port '$name' in its extracted netlist"
         }
     }
-    return "XDUT [join $ports] $cell"
+    lappend lines "XDUT [join $ports] $cell"
+    return [join $lines \n]
 }
 
 # Sources of the inputs held at a side state
@@ -182,14 +194,21 @@ proc deck::pins {cell corner netlist} {
         lappend lines ".param moving_$name=0 level_$name=0" \
             "V$name $name 0 PWL(0 {level_$name} {t0} {level_$name} {t0+ramp} {level_$name+moving_$name*vdd} {t0+half} {level_$name+moving_$name*vdd} {t0+half+ramp} {level_$name})"
     }
-    lappend lines [instance $cell $ports] $char::options "" ".control" "set num_threads=1"
+    set ties [function::ties $cell]
+    dict for {name level} $ties {
+        set rest "[expr {$level}]*vdd"
+        set far "$rest+moving_$name*(vdd-2*$rest)"
+        lappend lines ".param moving_$name=0" \
+            "VTIE_$name $name 0 PWL(0 {$rest} {t0} {$rest} {t0+ramp} {$far} {t0+half} {$far} {t0+half+ramp} {$rest})"
+    }
+    lappend lines [instance $cell $ports 0] $char::options "" ".control" "set num_threads=1"
 
     set index 0
     foreach input $inputs {
         set others [lsearch -all -inline -exact -not $inputs $input]
         foreach state [function::states $others] {
             lappend lines "" "* point $index: $input with $state"
-            foreach name $inputs {
+            foreach name [concat $inputs [dict keys $ties]] {
                 lappend lines "alterparam moving_$name=[expr {$name eq $input}]"
             }
             lappend lines {*}[side_levels $vdd [dict merge [dict create $input 0] $state]]
@@ -199,6 +218,20 @@ proc deck::pins {cell corner netlist} {
                 "echo RESULT point=$index q1=\$&q1 q2=\$&q2"
             incr index
         }
+    }
+
+    # Move each tied port away from its rail and back, data inputs low
+    dict for {tie level} $ties {
+        lappend lines "" "* point $index: $tie"
+        foreach name [concat $inputs [dict keys $ties]] {
+            lappend lines "alterparam moving_$name=[expr {$name eq $tie}]"
+        }
+        lappend lines {*}[side_levels $vdd [dict create {*}[concat {*}[lmap name $inputs {list $name 0}]]]]
+        lappend lines "reset" "tran ${step}n ${stop}n" \
+            "meas tran q1 integ i(VTIE_$tie) from=${t0}n to=${edge2}n" \
+            "meas tran q2 integ i(VTIE_$tie) from=${edge2}n to=${stop}n" \
+            "echo RESULT point=$index q1=\$&q1 q2=\$&q2"
+        incr index
     }
     lappend lines ".endc" ".end"
     return [join $lines \n]\n

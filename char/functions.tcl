@@ -3,6 +3,9 @@
 # Each output is a Liberty expression of the inputs, using ! & | ^ and
 # parentheses. The Liberty writer, the Verilog writer and the arc finder all
 # read this table.
+#
+# ties lists the ports held at a rail in this condition set (1 for VDD, 0 for
+# VSS). The static set ties the DML clocks high.
 namespace eval function {
     variable cells [dict create \
         icc_fa_mirror {
@@ -11,6 +14,14 @@ namespace eval function {
                 SN  {!(A^B^CI)}
                 CON {!((A&B)|(A&CI)|(B&CI))}
             }
+        } \
+        icc_fa_dmla {
+            inputs {A B CI}
+            outputs {
+                S  {A^B^CI}
+                CO {(A&B)|(A&CI)|(B&CI)}
+            }
+            ties {KA 1 KSA 1}
         }]
 }
 
@@ -30,6 +41,19 @@ proc function::outputs {name} {
     return [dict keys [dict get [cell $name] outputs]]
 }
 
+proc function::ties {name} {
+    set cell [cell $name]
+    if {![dict exists $cell ties]} {
+        return {}
+    }
+    dict for {port level} [dict get $cell ties] {
+        if {$level ne "0" && $level ne "1"} {
+            error "function: tie of '$port' on '$name' is '$level', not 0 or 1"
+        }
+    }
+    return [dict get $cell ties]
+}
+
 proc function::expression {name output} {
     set outputs [dict get [cell $name] outputs]
     if {![dict exists $outputs $output]} {
@@ -39,9 +63,24 @@ proc function::expression {name output} {
 }
 
 # Check an expression's characters and names
+#
+# Tcl and Verilog bind & tighter than ^, while Yosys reads a Liberty function
+# left to right, so ^ may not share a level of parentheses with & or |.
 proc function::check {expression names} {
     if {![regexp {^[A-Za-z0-9_!&|^() ]+$} $expression]} {
         error "function: bad character in '$expression'"
+    }
+    set text $expression
+    set levels {}
+    while {[regexp {\(([^()]*)\)} $text - inner]} {
+        lappend levels $inner
+        regsub {\([^()]*\)} $text X text
+    }
+    lappend levels $text
+    foreach level $levels {
+        if {[string first ^ $level] >= 0 && [regexp {[&|]} $level]} {
+            error "function: '$expression' mixes ^ with & or | without parentheses"
+        }
     }
     foreach word [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $expression] {
         if {$word ni $names} {

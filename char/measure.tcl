@@ -17,25 +17,38 @@ proc measure::grid_corners {} {
 
 # Pick the slowest state from its delays at the grid corners
 #
-# delays is a list with one list of corner delays per state. The state with
-# the greatest sum is the slowest; on a tie the first is kept.
+# delays is a list with one list of corner delays per state. Each delay is
+# taken over the greatest at its corner, so that the small corners count as
+# much as the large ones, and the state with the greatest sum of these
+# shares is the slowest. On a tie the first is kept.
 proc measure::slowest {delays} {
     if {[llength $delays] == 0} {
         error "measure: no states to pick from"
+    }
+    set corners [llength [lindex $delays 0]]
+    set index 0
+    foreach list $delays {
+        if {[llength $list] == 0 || [llength $list] != $corners} {
+            error "measure: state $index has [llength $list] delays for $corners corners"
+        }
+        foreach value $list {
+            if {![string is double -strict $value] || !($value > 0 && $value < 1e300)} {
+                error "measure: delay '$value' of state $index is not a positive number"
+            }
+        }
+        incr index
+    }
+    set greatest {}
+    for {set k 0} {$k < $corners} {incr k} {
+        lappend greatest [tcl::mathfunc::max {*}[lmap list $delays {lindex $list $k}]]
     }
     set best -1
     set best_sum 0
     set index 0
     foreach list $delays {
-        if {[llength $list] == 0} {
-            error "measure: state $index has no delays"
-        }
         set sum 0.0
-        foreach value $list {
-            if {![string is double -strict $value]} {
-                error "measure: delay '$value' of state $index is not a number"
-            }
-            set sum [expr {$sum + $value}]
+        foreach value $list top $greatest {
+            set sum [expr {$sum + $value / $top}]
         }
         if {$best < 0 || $sum > $best_sum} {
             set best $index
@@ -93,6 +106,11 @@ proc measure::arc_figures {deck sense vdd points loads rises} {
             if {abs($level - $target) > 0.1 * $vdd} {
                 error "deck $deck: output at [format %.3f $level] V after the $edge edge at point $index, not settled"
             }
+            foreach key [list d$n s$n q$n v$n half i0] {
+                if {![results::finite [dict get $point $key]]} {
+                    error "deck $deck: $key is '[dict get $point $key]' at point $index, not a number"
+                }
+            }
             set delay [expr {[dict get $point d$n] * 1e9}]
             set slew [expr {[dict get $point s$n] * 1e9}]
             if {$delay <= 0 || $slew <= 0} {
@@ -110,11 +128,11 @@ proc measure::arc_figures {deck sense vdd points loads rises} {
 # Pin capacitances in pF from the pin run
 #
 # Points come in the order of deck::pins: each input at every state of the
-# others.
-proc measure::pin_figures {deck inputs vdd points} {
+# others, then each tied port, which leaves its rail in the first half.
+proc measure::pin_figures {deck inputs vdd points {ties {}}} {
     set per_input [expr {1 << ([llength $inputs] - 1)}]
-    if {[llength $points] != $per_input * [llength $inputs]} {
-        error "deck $deck: [llength $points] pin points for [llength $inputs] inputs"
+    if {[llength $points] != $per_input * [llength $inputs] + [dict size $ties]} {
+        error "deck $deck: [llength $points] pin points for [llength $inputs] inputs and [dict size $ties] tied ports"
     }
     set result {}
     set index 0
@@ -133,6 +151,21 @@ proc measure::pin_figures {deck inputs vdd points} {
             error "deck $deck: pin $input has capacitance $rise pF rising, $fall pF falling"
         }
         dict set result $input [dict create rise $rise fall $fall mean [expr {($rise + $fall) / 2}]]
+    }
+    dict for {tie level} $ties {
+        set point [lindex $points $index]
+        set away [expr {abs([dict get $point q1]) / $vdd * 1e12}]
+        set back [expr {abs([dict get $point q2]) / $vdd * 1e12}]
+        if {$level} {
+            lassign [list $back $away] rise fall
+        } else {
+            lassign [list $away $back] rise fall
+        }
+        if {$rise <= 0 || $fall <= 0} {
+            error "deck $deck: tied port $tie has capacitance $rise pF rising, $fall pF falling"
+        }
+        dict set result $tie [dict create rise $rise fall $fall mean [expr {($rise + $fall) / 2}]]
+        incr index
     }
     return $result
 }

@@ -1,6 +1,7 @@
 # ngspice worker pool
 
 namespace eval pool {
+    variable workers 1
     variable running 0
     variable queue {}
     variable done {}
@@ -32,12 +33,25 @@ proc pool::prepare {folder name text} {
     close $handle
 }
 
+# Start one job
+#
+# A job that cannot be started is recorded as failed with no log, so that
+# the result reader names its deck.
 proc pool::start {job} {
     variable running
     variable channels
+    variable done
+    variable finished
     set folder [dict get $job folder]
     set script {cd "$1" && OMP_NUM_THREADS=1 PDK=ihp-sg13g2 exec ngspice -b deck.sp > run.log 2>&1}
-    set channel [open |[list sh -c $script sh $folder] r]
+    if {[catch {open |[list sh -c $script sh $folder] r} channel]} {
+        puts "char: [dict get $job name] did not start: $channel"
+        file delete [dict get $job log]
+        dict set job status 1
+        lappend done $job
+        incr finished
+        return
+    }
     fconfigure $channel -blocking 0
     dict set channels $channel $job
     fileevent $channel readable [list pool::reap $channel]
@@ -68,7 +82,15 @@ proc pool::reap {channel} {
     lappend done $job
     puts "char: [format {%3d/%d} $finished $total] [dict get $job name]"
     flush stdout
-    if {[llength $queue] > 0} {
+    start_next
+}
+
+# Start queued jobs up to the worker count
+proc pool::start_next {} {
+    variable running
+    variable queue
+    variable workers
+    while {$running < $workers && [llength $queue] > 0} {
         set next [lindex $queue 0]
         set queue [lrange $queue 1 end]
         start $next
@@ -105,24 +127,22 @@ proc pool::run {jobs workers} {
     foreach job $jobs {
         dict set job log [file join [dict get $job folder] run.log]
         dict set job deck [file join [dict get $job folder] deck.sp]
-        if {$running < $workers} {
-            start $job
-        } else {
-            lappend queue $job
-        }
+        lappend queue $job
     }
+    set pool::workers $workers
+    start_next
     while {$running > 0} {
         vwait pool::running
     }
 
-    # Return in the order given
+    # Return in the order given, every job once
     set result {}
     foreach name $names {
-        foreach job $done {
-            if {[dict get $job name] eq $name} {
-                lappend result $job
-            }
+        set matches [lmap job $done {expr {[dict get $job name] eq $name ? $job : [continue]}}]
+        if {[llength $matches] != 1} {
+            error "pool: job $name came back [llength $matches] times"
         }
+        lappend result [lindex $matches 0]
     }
     return $result
 }

@@ -2,6 +2,17 @@
 
 namespace eval results {}
 
+# Accept only finite numbers, since Tcl reads nan and inf as doubles
+proc results::finite {value} {
+    if {![string is double -strict $value]} {
+        return 0
+    }
+    if {[catch {expr {abs($value) < 1e300}} small]} {
+        return 0
+    }
+    return $small
+}
+
 # Read the RESULT lines of one run
 #
 # Every point must appear once, in order, with every key and a number for
@@ -46,7 +57,7 @@ proc results::read {deck log status keys count} {
                 error "deck $deck: measure $key missing at point [llength $points]"
             }
             set value [dict get $point $key]
-            if {![string is double -strict $value]} {
+            if {![finite $value]} {
                 error "deck $deck: measure $key is '$value' at point [llength $points], not a number"
             }
         }

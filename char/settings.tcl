@@ -22,14 +22,16 @@ namespace eval char {
     variable pin_slew 0.0966
 
     # Time allowed per output edge: fixed part, ramps and load times this
-    # resistance, which is above the weakest stack of a _1 slice at ss
-    variable settle_fixed_ns 0.5
+    # resistance, which is above the weakest stack of a _1 slice at ss. The
+    # fixed part covers the internal node of a DML slice, which rises through
+    # a 0.30 um stack in up to 0.9 ns at ss with no load.
+    variable settle_fixed_ns 2.0
     variable settle_ramps 1.5
     variable settle_kohm 80
 
-    # Largest time step: a quarter of the fastest output edge at a load,
-    # taken as a fixed part plus the load times a resistance below the
-    # strongest stack of a _1 slice at tt
+    # Largest time step: a quarter of an estimate of the fastest output edge
+    # at a load, a fixed part plus the load times a resistance. The estimate
+    # is loose, and the fastest edges at tt come out about 2.5 steps long.
     variable edge_fixed_ns 0.04
     variable edge_kohm 8
     variable edge_steps 4

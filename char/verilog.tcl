@@ -42,7 +42,7 @@ proc verilog::paths {library cell} {
 
 proc verilog::write {path cell liberty_path} {
     set library [libread::read $liberty_path]
-    set inputs [function::inputs $cell]
+    set inputs [concat [function::inputs $cell] [dict keys [function::ties $cell]]]
     set outputs [function::outputs $cell]
     set lines [list \
         "// $cell: Verilog model, written by char/verilog.tcl from the function" \

@@ -344,8 +344,9 @@ netlist at the typical corner, as the row says.
        room, or the bit pitch grows to 14 tracks, on which the mirror
        slice, array and pair were rebuilt unchanged and passed DRC, LVS
        and the template check in a scratch run.
-     - Pending row ``template:taps_full_rows``, until the first DML slice
-       is drawn.
+     - DRC of ``icc_fa_dmla`` in ``signoff run`` and its template check,
+       cases D1 and D2 below. Pending row ``template:taps_full_rows`` for
+       ``icc_fa_dmlb`` and the domino.
    * - C2
      - In the drafted domino sum row the foot node and ``m3`` alternate
        along the diffusion, and the bounded search (one jumper per band)
@@ -437,6 +438,48 @@ except where the row says otherwise.
        the clocks, and the LEF writer puts a pin's Metal2 that is off its
        track under OBS. Not built yet.
      - Pending row ``check:pinaccess``.
+
+Found while drawing the DML Type A slice
+----------------------------------------
+
+The cases below were found while ``icc_fa_dmla`` was drawn, by the template
+check and by the kit's DRC on the built slice and on compositions of it
+placed as instances.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 32 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - With c0 on track 1, the sum row's 0.30 um PMOS reached c10 at
+       5.82 um, across the NWell tap at 5.67 um to 6.00 um. Its NWell (NW.c)
+       ended at 6.28 um, 0.04 um past the right edge, which the template
+       check refused. Drawn against the rail edge of its band, the chain
+       also came 0.16 um from the tap's diffusion (Act.b asks 0.21 um),
+       by arithmetic.
+     - serious
+     - The slice raises that chain to 4.62 um, so that its pSD keeps
+       0.04 um from the tap (pSD.d1), and starts its columns left of
+       track 1. The template and its taps are unchanged.
+     - ``make template-check`` and DRC of ``icc_fa_dmla`` in
+       ``signoff run``.
+   * - D2
+     - With c0 at 0.68 um, which keeps the NWell inside the slice, the pSD
+       around c10 came 0.13 um from the right edge. Two slices placed as
+       instances with the second flipped failed pSD.b at 0.26 um. The
+       flattened slice passed, so neither the template check (which does
+       not judge pSD) nor ``signoff run`` saw it.
+     - minor
+     - The columns start at 0.655 um, so that this pSD keeps 0.155 um from
+       the edge. Three slices in a row, a flipped pair and a stack two high
+       were then clean.
+     - Pending row ``check:instance_abutment``, because no instance-level
+       composition runs in CI.
 
 Found while building the characteriser
 --------------------------------------
@@ -539,3 +582,129 @@ it was written.
      - The window is centred on the chosen supply, 150 mV either side
        (0.31 V to 0.61 V), where every stack fits within 7.15%.
      - ``make sizing`` (fit), which fails on a miss inside a window.
+
+Review of the characteriser
+---------------------------
+
+The characteriser (``char/``), its Liberty and Verilog output and its tests
+were read by a reviewer who had no part in them and was given the
+specification, the plan and these files. The reviewer rebuilt the views in a
+clean clone (byte for byte equal to the committed ones), ran ``signoff run``,
+and ran the cases below. Other ngspice versions, other machines, ``make -j``,
+a real fork failure or ngspice hang, and OpenROAD's use of the Liberty were
+not checked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 32 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K5
+     - Every ``rise_power`` swapped with its ``fall_power`` in both Liberty
+       files passed ``signoff run`` and every unit test, because the
+       energy items of ``arcs`` judge rise plus fall only.
+     - serious
+     - A second simulation, written apart from ``deck.tcl``, moves A once
+       each way with B and CI low and compares each edge's supply energy
+       with the Liberty entry. It gave 15.02 fJ against 14.39 fJ rising and
+       -2.58 fJ against -2.69 fJ falling.
+     - Unit tests ``char/energy/second_simulation_rise`` and ``_fall``.
+   * - K6
+     - Each carry grid simulates what a sum grid of the same input and side
+       state already did (identical charges at all 49 points), so 6 of 18
+       grids and the 3 screens of each corner repeat runs. About 28% of a
+       grid is re-parsing after ``alterparam``. The reviewer estimated 38
+       core-minutes for the static set of ten cells and 60 with the dynamic
+       set, against 40.
+     - serious
+     - Not fixed yet. One run per input and side state that measures every
+       output, carry tables taken as the per-point slowest of their runs,
+       and ``alter`` in place of ``reset``.
+     - Pending row ``char:budget``.
+   * - K7
+     - The sum's energy appears in every carry arc too, since the sum moves
+       on every input edge. OpenSTA's ``report_power`` counted 633 nW with
+       both pins' groups, 366 nW without the carry's and 267 nW without the
+       sum's.
+     - minor
+     - The README says so both ways and asks an energy figure of your own
+       to take one output pin per input edge. ``arcs`` expects the whole
+       event on each pin, so the energy is not split.
+     - README, section Characterisation.
+   * - K8
+     - The screen summed raw delays, so the large loads decided it. For
+       corner delays (60, 1280, 350, 2200 ps) against (70, 1275, 355,
+       2185 ps) it kept the first state, though the second is 17% slower at
+       the smallest corner. Not seen on the mirror slice.
+     - minor
+     - Each corner's delay is taken over the greatest at that corner before
+       the sum.
+     - Unit test ``char/screen/small_corner_counts``.
+   * - K9
+     - ``nan`` and ``inf`` passed the result reader, so an infinite charge
+       reached the Liberty as ``-inf``. Some messages named the job and not
+       the deck, and a missing LEF was found only after every run.
+     - minor
+     - Values must be finite, figures name the deck path, and the LEF is
+       read before the runs.
+     - Unit tests ``char/results/not_finite`` and ``char/results/infinite``.
+   * - K10
+     - A worker that failed to start dropped its job silently.
+     - minor
+     - A job that cannot start is recorded as failed with no log, and the
+       pool fails unless every job comes back once.
+     - Unit test ``char/pool/start_fails``.
+   * - K11
+     - The README said the largest step is a quarter of the fastest output
+       edge. At ``tt`` those edges are 2.5 to 2.7 steps long.
+     - minor
+     - The README and the settings call the step an estimate and give the
+       measured figure. The accuracy check of case K2 stands.
+     - README, section Characterisation.
+   * - K12
+     - Tcl and Verilog bind ``&`` tighter than ``^``, while Yosys reads a
+       Liberty function left to right, so ``A^B&C`` at A=1, B=1, C=0 gives 1
+       in the model and 0 in the Liberty. Every function of the table is
+       fully parenthesised, so no view was wrong.
+     - minor
+     - The function check refuses ``^`` beside ``&`` or ``|`` within one
+       level of parentheses.
+     - Unit tests ``char/function/xor_and_mixed`` and
+       ``xor_and_parenthesised``.
+   * - K13
+     - Tied clock ports could not be characterised, so the static DML cells
+       of the main set had no path.
+     - minor
+     - The function table lists the ports tied in the condition set, the
+       decks hold them at their rail, and their pin capacitance is measured
+       away from the rail and back.
+     - Unit tests ``char/function/ties``, ``char/deck/tied_clocks`` and
+       ``char/figures/tied_port_capacitance``.
+
+Found while characterising the DML Type A slice
+-----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 32 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K14
+     - At ``ss`` the sum of ``icc_fa_dmla`` falls 0.70 ns to 0.89 ns after
+       its input at 1 fF, because the internal node rises through the
+       0.30 um pull-up stack, while each half of an arc run allowed 0.63 ns
+       to 0.82 ns at that load. Seven sum grids stopped with a missing
+       measure (for example ``d2`` of A to S with B=0, CI=0), and the
+       ``ss`` Liberty was not written.
+     - serious
+     - The fixed part of each half grows from 0.5 ns to 2.0 ns.
+     - ``make liberty``, which stops on a missing measure, and ``arcs``
+       of ``signoff run`` at ``ss``.

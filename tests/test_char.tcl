@@ -56,6 +56,16 @@ test char/function/bad_character {
     function::check {A + B} {A B}
 } error {function: bad character*}
 
+test char/function/xor_and_mixed {
+    function::check {A^B&C} {A B C}
+} error {function: 'A^B&C' mixes ^ with & or | without parentheses}
+
+test char/function/xor_and_parenthesised {
+    function::check {(A^B)&C} {A B C}
+    function::check {!((A&B)|(A&C)|(B&C))} {A B C}
+    function::check {!(A^B^C)} {A B C}
+} ok
+
 test char/function/value_not_binary {
     function::evaluate icc_fa_mirror SN {A 1 B 2 CI 0}
 } error {*input 'B' is '2', not 0 or 1}
@@ -126,6 +136,16 @@ test char/screen/slower_at_one_corner_only {
     check_equal [measure::slowest {{0.09 0.19 0.29 0.60} {0.10 0.20 0.30 0.40}}] 0
 } ok
 
+test char/screen/small_corner_counts {
+    # State 1 is 10 ps (17%) slower at the smallest corner and within 1% elsewhere
+    check_equal [measure::slowest {{0.060 1.280 0.350 2.200} {0.070 1.275 0.355 2.185}}] 1
+    check_equal [measure::slowest {{0.070 1.275 0.355 2.185} {0.060 1.280 0.350 2.200}}] 0
+} ok
+
+test char/screen/uneven_lists {
+    measure::slowest {{0.1 0.2} {0.1}}
+} error {measure: state 1 has 1 delays for 2 corners}
+
 test char/screen/tie_keeps_first {
     check_equal [measure::slowest {{0.1 0.2} {0.2 0.1}}] 0
 } ok
@@ -136,7 +156,7 @@ test char/screen/no_states {
 
 test char/screen/garbled_delay {
     measure::slowest {{0.1 0.2} {0.1 n/a}}
-} error {measure: delay 'n/a' of state 1 is not a number}
+} error {measure: delay 'n/a' of state 1 is not a positive number}
 
 # Figures from raw points
 
@@ -199,7 +219,30 @@ test char/figures/pin_capacitance {
 
 test char/figures/pin_count_wrong {
     measure::pin_figures deck3 {A B} 1.2 {{q1 -1e-14 q2 1e-14}}
-} error {deck deck3: 1 pin points for 2 inputs}
+} error {deck deck3: 1 pin points for 2 inputs and 0 tied ports}
+
+test char/figures/tied_port_capacitance {
+    # A port tied high falls first: 6 fC back to its source, then 7.2 fC out
+    set points [list {q1 -1.2e-14 q2 1.2e-14} {q1 6e-15 q2 -7.2e-15}]
+    set pins [measure::pin_figures deck {A} 1.2 $points {KA 1}]
+    check_near [dict get $pins KA fall] 0.005 1e-12
+    check_near [dict get $pins KA rise] 0.006 1e-12
+} ok
+
+test char/function/ties {
+    check_equal [function::ties icc_fa_dmla] {KA 1 KSA 1}
+    check_equal [function::ties icc_fa_mirror] {}
+} ok
+
+test char/deck/tied_clocks {
+    set text [deck::instance icc_fa_dmla {A B CI S CO KA KSA VDD VSS}]
+    check_true {[string match "*VTIE_KA KA 0 {vdd}*" $text]} "no tie of KA in '$text'"
+    check_true {[string match "*XDUT A B CI S CO KA KSA VDD VSS icc_fa_dmla*" $text]} "no instance in '$text'"
+} ok
+
+test char/deck/untied_extra_port {
+    deck::instance icc_fa_mirror {A B CI SN CON KA VDD VSS}
+} error {deck: port 'KA' of 'icc_fa_mirror' is neither a supply nor in its function table}
 
 test char/figures/leakage {
     # State A=0: 200 pA from VDD. State A=1: 100 pA from VDD and 50 pA from A
@@ -259,6 +302,16 @@ test char/results/point_out_of_order {
     set log [char_tests::write order.log "RESULT point=1 d1=1.5E-10 d2=2E-10\n"]
     results::read cell/arc/deck.sp $log 0 {d1 d2} 1
 } error {deck cell/arc/deck.sp: point out of order*}
+
+test char/results/not_finite {
+    set log [char_tests::write nan.log "RESULT point=0 d1=nan d2=2E-10\n"]
+    results::read cell/arc/deck.sp $log 0 {d1 d2} 1
+} error {deck cell/arc/deck.sp: measure d1 is 'nan' at point 0, not a number}
+
+test char/results/infinite {
+    set log [char_tests::write inf.log "RESULT point=0 d1=1E-10 d2=inf\n"]
+    results::read cell/arc/deck.sp $log 0 {d1 d2} 1
+} error {deck cell/arc/deck.sp: measure d2 is 'inf' at point 0, not a number}
 
 test char/results/no_log {
     results::read cell/arc/deck.sp [file join $char_tests::scratch none.log] 0 {d1} 1
@@ -400,3 +453,82 @@ test char/views/verilog_rebuilt_from_committed_liberty {
     set committed [char_tests::read_file [file join $char_tests::root verilog icc_fa_mirror.v]]
     check_true {$rebuilt eq $committed} "verilog/icc_fa_mirror.v differs from a model written from liberty/iccarry_tt.lib"
 } ok
+
+# Pool failures
+
+test char/pool/start_fails {
+    # Make every pipe open fail inside the pool's namespace, then put it back
+    proc ::pool::open {name args} {
+        if {[string index $name 0] eq "|"} {
+            error "no process left"
+        }
+        ::open $name {*}$args
+    }
+    lassign [char_tests::rc_jobs unstarted {echo RESULT point=0 d1=1e-9}] jobs keys counts
+    set code [catch {char::run_jobs $jobs $keys $counts} message]
+    rename ::pool::open {}
+    if {!$code} {
+        error "a job that never started passed"
+    }
+    error $message
+} error {deck */runs/unstarted/deck.sp: no ngspice log*}
+
+# Energy per edge against a second simulation
+#
+# A deck written here, apart from deck.tcl, moves A once each way with B and
+# CI low, so SN falls and then rises while CON stays high. Each edge's supply
+# energy is compared with the committed Liberty's internal_power of A to SN
+# when !B&!CI at 18.6 ps and 1 fF, which catches rise and fall swapped.
+
+proc char_tests::edge_energy {edge} {
+    variable root
+    variable scratch
+    set netlist [file join $root build extracted icc_fa_mirror.spice]
+    if {![file readable $netlist]} {
+        error "no extracted netlist at $netlist, run make extract"
+    }
+    set ramp [expr {0.0186 / 0.6}]
+    if {$edge eq "fall"} {
+        set source "VA A 0 PWL(0 0 0.1n 0 [expr {0.1 + $ramp}]n 1.2)"
+    } else {
+        set source "VA A 0 PWL(0 1.2 0.1n 1.2 [expr {0.1 + $ramp}]n 0)"
+    }
+    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models cornerMOSlv.lib]
+    set text [join [list "* energy of SN $edge" ".lib $models mos_tt" ".include $netlist" ".temp 25" \
+        "VVDD VDD 0 1.2" "VVSS VSS 0 0" $source "VB B 0 0" "VCI CI 0 0" \
+        "XDUT A B CI SN CON VDD VSS icc_fa_mirror" "CSN SN 0 1f" "CCON CON 0 1f" \
+        ".control" "set num_threads=1" "tran 1p 1.6n" \
+        "meas tran q integ i(VVDD) from=0.1n to=1.5n" "meas tran i0 find i(VVDD) at=0.05n" \
+        "echo RESULT point=0 q=\$&q i0=\$&i0" ".endc" ".end"] \n]
+    set job [dict create name energy/$edge folder [file join $scratch energy $edge] text $text]
+    set point [lindex [dict get [char::run_jobs [list $job] [dict create energy/$edge {q i0}] [dict create energy/$edge 1]] energy/$edge] 0]
+    set energy [expr {-1.2 * ([dict get $point q] - [dict get $point i0] * 1.4e-9) * 1e12}]
+    if {$edge eq "rise"} {
+        set energy [expr {$energy - 0.001 * 1.2 * 1.2}]
+    }
+    return $energy
+}
+
+proc char_tests::liberty_energy {edge} {
+    variable root
+    set library [libread::read [file join $root liberty iccarry_tt.lib]]
+    set cell [lindex [libread::children $library cell icc_fa_mirror] 0]
+    set pin [lindex [libread::children $cell pin SN] 0]
+    foreach group [libread::children $pin internal_power] {
+        if {[libread::attribute $group related_pin] eq "A" && [libread::attribute $group when] eq "!B&!CI"} {
+            return [libread::entry [lindex [libread::children $group ${edge}_power] 0] 0.0186 0.001]
+        }
+    }
+    error "no internal_power of A to SN when !B&!CI"
+}
+
+foreach char_tests::edge {rise fall} {
+    test char/energy/second_simulation_$char_tests::edge {
+        set simulated [char_tests::edge_energy $char_tests::edge]
+        set table [char_tests::liberty_energy $char_tests::edge]
+        puts "  $char_tests::edge: second simulation [format %.5f $simulated] pJ, Liberty $table pJ"
+        if {abs($simulated - $table) > 0.15 * abs($table) + 0.0005} {
+            error "$char_tests::edge energy: second simulation $simulated pJ, Liberty $table pJ"
+        }
+    } ok
+}

@@ -1,10 +1,23 @@
 * DML Type A adder slice
-* Draft of the column budget, not drawn yet.
+*
+* S = A ^ B ^ CI, CO = maj(A, B, CI). The carry gate is precharged while KA
+* is low and the sum gate while KSA is low, so with KA = KSA = 1 the slice is
+* a static CMOS adder. The complementary pull-up networks and the two
+* precharge devices are 0.30 um, the least width with a contact. The
+* evaluation networks and both inverters are at the drive of the kit's _1
+* cells (0.74 um NMOS, 1.12 um PMOS). sizing/widths.tcl asks 1.77 times the
+* single device's width for a 2-stack and 2.50 times for a 3-stack at 1.2 V
+* (direct search), that is 1.31 um and 1.85 um against 0.74 um. The template's
+* NMOS band holds 0.74 um only, so the stacks stay at 0.74 um and are slower
+* than the inverter they feed.
+* Device names give the row (C carry, S sum) and the gate column of the
+* layout.
 
 .SUBCKT icc_fa_dmla A B CI S CO KA KSA VDD VSS
 *.PININFO A:I B:I CI:I S:O CO:O KA:I KSA:I VDD:B VSS:B
 
-* CON is the internal carry-bar node, !maj(A, B, CI).
+* CON is the internal carry-bar node, !maj(A, B, CI). It drives the carry
+* inverter and the sum gate on one poly line.
 
 * carry row, pull-down
 MN_C1 n2 A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1

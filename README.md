@@ -11,8 +11,9 @@ Every slice is drawn from hand-written SPICE netlists with the kit's `sg13_lv_nm
 | `icc_fa_mirror` | `SN = !(A^B^CI)`, `CON = !maj(A,B,CI)` | 24 | 6.24 by 8.16 um | drawn at the kit's `_1` drive, characterised at `tt` and `ss`; `drc`, `lvs`, `pex`, `lef`, `original`, `rebuilt`, `logic`, `liberty` and `arcs` pass |
 | `icc_add8_mirror` | 8-bit ripple adder of eight mirror slices, operands `A0 AN1 ... AN7`, sums `SN0 S1 ... S7`, true `CO` | 192 | 49.92 by 8.16 um | tiled by abutment; `drc`, `lvs`, `pex`, `lef`, `original` and `rebuilt` pass, and its model checks wait for its Verilog model |
 | `icc_flip2_mirror` | two mirror slices, the second flipped about its vertical axis | 48 | 12.48 by 8.16 um | layout test of flipped abutment; the same checks pass, and the `flip2` testbench stands in for `logic` |
+| `icc_fa_dmla` | `S = A^B^CI`, `CO = maj(A,B,CI)`, DML Type A, static while `KA` and `KSA` are high | 30 | 6.24 by 8.16 um | drawn and characterised in static mode (`KA` and `KSA` tied high); `drc`, `lvs`, `pex`, `lef`, `original`, `rebuilt`, `logic`, `liberty` and `arcs` pass, and `faults` catches the cut of its carry-bar node |
 
-The states above are those of `signoff run signoff/iccarry.toml` as `.ci/run` calls it. The netlists of the other five slices are drafted in `cells/` for the column budget in `doc/template.md` and are not drawn yet; their function was checked once in ngspice at the typical corner, outside CI. Everything else of the first release is listed in `signoff/pending`, one row per missing cell, array, bench, study part, view and fault, with its reason.
+The states above are those of `signoff run signoff/iccarry.toml` as `.ci/run` calls it. The netlists of the other four slices are drafted in `cells/` for the column budget in `doc/template.md` and are not drawn yet; their function was checked once in ngspice at the typical corner, outside CI. Everything else of the first release is listed in `signoff/pending`, one row per missing cell, array, bench, study part, view and fault, with its reason.
 
 ## Tools
 
@@ -75,6 +76,8 @@ Only the rails, the NWell band, the carry stubs and the clock tracks of the cell
 
 The mirror slice places the carry gate in the lower row and the sum gate in the upper row. Gate columns that carry the same input in both rows (`A`, `B` and `CI`) have one poly line through both rows, so each input needs one contact and one Metal1 link. Diffusion jumpers run on Metal2 across the diffusion, and the drains of `CON` and `SN` meet on Metal2 in the gaps. The carry gate's output `CON` reaches the sum row on a Metal2 vertical beyond the end of both chains. Every device is 0.74 um (NMOS) or 1.12 um (PMOS) wide.
 
+The DML Type A slice follows its plan in `doc/template.md`. Its 0.30 um pull-up networks and precharge devices leave room inside the PMOS band for the band level B1, which carries the `B` link in the carry row and the second `A` link in the sum row. The template has no B1, so these lines are drawn with `slice::rect`. `CON` reaches the carry inverter and the sum gate on one poly line (g8), and `KA` and `KSA` are poly contacts on the clock tracks. The sum row has ten gate columns and keeps clear of the template's taps in two ways. Its columns start at x = 0.655 um, so that contact column c10 keeps its pSD and NWell inside the slice, and its 0.30 um PMOS chain is raised 0.18 um above the rail edge of the band, away from the NWell tap. The raised contacts are tied to the VDD rail by their own Metal1, because `slice::tie` ends at the edge of the band. Every 0.30 um contact that is not tied carries a Metal1 pad of 0.26 um by 0.38 um to meet the Metal1 area rule (M1.d).
+
 ## Sign-off
 
 `signoff/iccarry.toml` configures `signoff` for kind `cells` on kit `ihp-sg13g2`. It includes `signoff/iccarry.limits.toml`, the specification's corners, which is carried unchanged from the project's lock. The corners are:
@@ -86,7 +89,15 @@ The mirror slice places the carry gate in the lower row and the sum gate in the 
 
 Each corner also names its Liberty file (`liberty/iccarry_tt.lib`, `liberty/iccarry_ss.lib`), and `[library]` names the Verilog models in `verilog/`. The committed Liberty and Verilog files must equal the rebuilt ones in `build/liberty/` and `build/verilog/` (Liberty figures within 1%), which `signoff` checks.
 
-The stretch row `mirror_area` holds the mirror slice's area against the kit-cell full adder's 59.9 um² (two `sg13g2_xor2_1`, three `sg13g2_nand2_1` and one `sg13g2_nand3_1`). It is printed on every run and gates nothing. The model checks (`logic`, `liberty` and `arcs`) of the array wait for its Verilog model and its reduced Liberty, and stand in `signoff/pending`.
+The stretch rows `mirror_area` and `dmla_area` hold each slice's area against the kit-cell full adder's 59.9 um² (two `sg13g2_xor2_1`, three `sg13g2_nand2_1` and one `sg13g2_nand3_1`). They are printed on every run and gate nothing. The static DML cells are signed off with their clocks tied high by `bias`, and the characteriser ties them the same way (the `ties` of each cell in `char/functions.tcl`).
+
+## Planted faults
+
+`signoff run` plants each `[[fault]]` of `signoff/iccarry.toml` in a copy of the project, rebuilds it, and fails unless the named check then fails. Each patch lives in `tests/faults/` and says in its first lines that it is a deliberate test bug.
+
+| Fault | Patch | Must fail |
+|---|---|---|
+| `cut_carry_bar` | removes the Metal1 link of `icc_fa_dmla` that joins the carry gate's `CON` drains to the poly of the carry inverter and the sum gate | `lvs` of `icc_fa_dmla` | The model checks (`logic`, `liberty` and `arcs`) of the array wait for its Verilog model and its reduced Liberty, and stand in `signoff/pending`.
 
 ## Characterisation
 
@@ -102,7 +113,7 @@ The measurement follows the kit's Liberty files:
 | slew index | 0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074 ns |
 | load index | 0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3 pF |
 | output loads | every output of the cell carries the load of the point |
-| integration | Gear, `reltol=1e-4`, `trtol=0.1`, largest step a quarter of the fastest output edge at the load |
+| integration | Gear, `reltol=1e-4`, `trtol=0.1`, largest step a quarter of an estimate of the fastest output edge (40 ps plus 8 kΩ times the load) |
 
 The index grid is the one of the kit's `_1` cells. Every slice is drawn at that drive, so its tables compare point for point with those of `sg13g2_xor2_1` and the other kit cells.
 
@@ -118,9 +129,11 @@ The other figures are measured as follows:
 | leakage | one operating point per input state, the power from the supply and from every input held high |
 | internal energy | supply energy over each output edge, less the leakage of the starting state and the C V² of every output load that rises |
 
-Note that the internal energy of an arc includes the energy of any other output that moves with it, so the carry's energy appears in the sum arcs of the states where both outputs switch.
+Note that the internal energy of an arc includes the energy of any other output that moves with it. The carry's energy appears in the sum arcs of the states where both outputs switch, and the sum's energy appears in every carry arc, because the sum moves on every input edge. A power tool that adds the internal energy of every output pin of a cell therefore counts such an event twice, and an energy figure of your own should take one output pin per input edge.
 
-One run of the characteriser for `icc_fa_mirror` with two workers took 123 s wall and 233 s CPU at `tt`, and 107 s wall and 205 s CPU at `ss`, with 23 ngspice runs at each corner. `.ci/run` prints the run count and times of its own run.
+The estimate of the fastest output edge is loose. At `tt` the fastest edges come out 2.5 to 2.7 steps long rather than 4. A scratch run of one arc at seven grid points with a hundred steps an edge and `reltol=1e-6` agreed with these settings within 1.2% on every delay and slew.
+
+One run of `make liberty` for `icc_fa_mirror` and `icc_fa_dmla` with two workers took 10 min 47 s wall and 20.2 min CPU for both corners (86 ngspice runs). `.ci/run` prints the run count and times of its own run.
 
 ## Verilog models
 

@@ -37,7 +37,7 @@ With L levels a row is 3.24 um + 0.42 (L - 1) um, and the height is rounded up t
 
 ## Width
 
-The widest rows are the DML and domino sum rows. A row of nine gate columns has ten contact columns, which span 4.89 um of diffusion (9 x 0.51 um + 0.30 um). The first contact column carries a Metal2 vertical (the sum output), so it must lie 0.41 um from the VSS strap on track 0, and it sits on track 1 (x = 0.72 um). The last contact column then lies at x = 5.31 um and its diffusion ends at 5.46 um. The taps sit beside the end of the chains, 0.21 um of diffusion space from it (Act.b, and pSD.d for the substrate tap's pSD). The substrate tap's diffusion keeps 0.19 um (`tap_edge`) from the top or bottom edge, so that the pSD of two arrays stacked with their VSS rails together stays 0.31 um apart (pSD.b), and grows to 0.52 um tall beside the chains to reach a pSD area of 0.25 um² (pSD.k). The NWell tap needs 0.24 um of NWell around it (NW.e). So the taps take x = 5.67 um to 6.05 um and the VDD strap takes track 12. That gives 13 tracks (6.24 um). The drafted DML sum rows need a tenth gate column, which still fits between the straps but not beside the taps (see the end of the column budget).
+The widest rows are the DML and domino sum rows. A row of nine gate columns has ten contact columns, which span 4.89 um of diffusion (9 x 0.51 um + 0.30 um). The first contact column carries a Metal2 vertical (the sum output), so it must lie 0.41 um from the VSS strap on track 0, and it sits on track 1 (x = 0.72 um). The last contact column then lies at x = 5.31 um and its diffusion ends at 5.46 um. The taps sit beside the end of the chains, 0.21 um of diffusion space from it (Act.b, and pSD.d for the substrate tap's pSD). The substrate tap's diffusion keeps 0.19 um (`tap_edge`) from the top or bottom edge, so that the pSD of two arrays stacked with their VSS rails together stays 0.31 um apart (pSD.b), and grows to 0.52 um tall beside the chains to reach a pSD area of 0.25 um² (pSD.k). The NWell tap needs 0.24 um of NWell around it (NW.e). So the taps take x = 5.67 um to 6.05 um and the VDD strap takes track 12. That gives 13 tracks (6.24 um). The DML sum rows need a tenth gate column. It fits between the straps, and the end of the column budget shows how `icc_fa_dmla` keeps such a row clear of the taps.
 
 ## Choice of template
 
@@ -50,14 +50,14 @@ The table gives the largest slice's area for the templates that were weighed. Th
 | 4 | 9.12 um | 13 tracks | 56.9 um² | fits, but none of the slices whose fit is shown needs the fourth level |
 | 3 | 8.16 um | 12 tracks | 47.0 um² | ten contact columns, both straps and the taps do not fit in 5.76 um |
 | 5 | 10.08 um | 13 tracks | 62.9 um² | what the domino needs in the search's plans, not adopted while its fit is open |
-| 3 | 8.16 um | 13 tracks | 50.9 um² | chosen; 14 tracks (54.8 um²) if a ten-column row cannot place its taps |
+| 3 | 8.16 um | 13 tracks | 50.9 um² | chosen; 14 tracks (54.8 um²) if `icc_fa_dmlb` cannot keep its ten-column rows clear of the taps |
 | 2 | 7.68 um | 13 tracks | 47.9 um² | the DML carry gap needs the clock, the carry level and the `A` link on three levels |
 
 The chosen template is limited in width by the nine to ten gate columns of the DML and domino sum rows with their taps, and in height by the three levels that the DML carry gap needs. Note that its device bands hold only the width floor, so the carry stacks cannot take the sizing step's stack ratios (about 1.9 and 2.8 for NMOS at 1.2 V) without taller bands or a second finger per device, which would cost a track of height or about five gate columns.
 
 ## Column budget
 
-Columns are numbered from the left: gate column gk lies between contact columns ck and ck+1, and ck lies at x = 0.72 + 0.51 k um. "Through" marks gate columns whose poly runs through both rows.
+Columns are numbered from the left: gate column gk lies between contact columns ck and ck+1, and ck lies at x = 0.72 + 0.51 k um (0.655 + 0.51 k um in the drawn `icc_fa_dmla`). "Through" marks gate columns whose poly runs through both rows.
 
 ### `icc_fa_mirror` (drawn)
 
@@ -81,7 +81,7 @@ They are blocked over the inverters (full-width devices) and one spacing beyond 
 
 Note that a chain cannot change width at a shared contact. A 0.30 um PMOS chain abutting a 1.12 um PMOS at one shared contact fails Gat.d by 0.03 um, because the wide diffusion comes within 0.04 um of the narrow chain's last gate. Every DML row therefore has a diffusion break between its 0.30 um network and its inverter, and in the sum rows that break is a tenth gate column.
 
-### `icc_fa_dmla` (drafted)
+### `icc_fa_dmla` (drawn)
 
 | Row | Gate columns | Contacts | Breaks | Jumpers | Metal1 levels | Metal2 verticals | Fits |
 |---|---|---|---|---|---|---|---|
@@ -89,6 +89,15 @@ Note that a chain cannot change width at a shared contact. A 0.30 um PMOS chain 
 | sum | g0 SN (inverter), g1 none, g2 B, g3 CI, g4 A, g5 A, g6 B, g7 CI, g8 CON, g9 -/KSA | N: c0 S, c1 VSS, c2 SN, c3 m1, c4 m2, c5 VSS, c6 m3, c7 VSS, c8 m3, c9 SN. P: c0 S, c1 VDD (1.12 um), c2 SN, c3 q1, c4 q2, c5 VDD, c6 q3, c7 VDD, c8 q3, c9 SN, c10 VDD (0.30 um) | g1 in both bands, NMOS ends at c9 | m3 c6-c8 (N), q3 c6-c8 (P) | L1: SN g0-c9. L2: CI g3-g7. L3: KSA (contact at g9). B1: A g4-g5 | S join c0 (the `S` pin), SN joins c2 and c9 | 10 columns, one over. Needs B1 |
 
 Through-poly joins g2 (B), g3 (CI), g5 (A), g6 (B) and g8 (CON), so the carry inverter's gate and the sum gate's CON input share one poly line and CON needs no Metal2 crossing. SN cannot use a jumper because its contacts straddle m3 and q3, so its two joins land on one L1 segment that also feeds the sum inverter gate. Among 57,464 row pairs with at least five through-poly columns, 823 routed with B1 available, and this one had the lowest cost (shortest CI stub, fewest band-level segments). With no band level the search routed none of 67,640 pairs, but that run used an earlier, stricter jumper rule and was not repeated. The smallest fix is therefore B1 in both rows at no height cost, and the tenth column, which fits between the 13-track straps as the last section shows.
+
+The slice is drawn to this plan in `cells/icc_fa_dmla/icc_fa_dmla.tcl`, with the topology and device names of its netlist, and passes the kit's DRC and LVS. It differs from the plan in four details:
+
+- The columns start at x = 0.655 um. The `S` vertical stays on track 1, 0.065 um to the right of the centre of c0.
+- The sum row's 0.30 um PMOS chain lies at 4.62 um to 4.92 um, 0.18 um above the rail edge of its band, and its supply contacts reach the VDD rail on Metal1 ties of their own. B1 keeps 0.31 um from its contact pads.
+- Every 0.30 um contact that is not tied carries a Metal1 pad of 0.26 um by 0.38 um, because a contact's own Metal1 (0.26 um by 0.16 um) is below the Metal1 area rule (M1.d).
+- The jumper vias on the carry row's 0.30 um PMOS sit 0.04 um below the middle of its diffusion, so that their Metal1 keeps 0.18 um from the VDD rail.
+
+The last section gives the reason for the first two.
 
 ### `icc_fa_dmlb` (drafted)
 
@@ -133,12 +142,19 @@ The drafts were placed and routed on paper by a search over Euler paths and leve
 | Slice | Gate columns | Levels per gap | Fits the template |
 |---|---|---|---|
 | `icc_fa_mirror` | 8 | 3 | yes, drawn |
-| `icc_fa_dmla` | 10 in the sum row | 3 and B1 | in height; see the taps below |
+| `icc_fa_dmla` | 10 in the sum row | 3 and B1 | yes, drawn |
 | `icc_fa_dmlb` | 10 in the sum row | 3 and N1 | in height; see the taps below |
 | `icc_maj_dmla` | 8 | 3 and B1 | yes |
 | `icc_maj_dmlb` | 8 | 3, with the A and B links in the empty upper gap | yes |
 | `icc_fa_domino` | 10 in the sum row (9 with a 1.12 um precharge) | 5 in the search's plans | not shown |
 
-Ten gate columns fit between the straps of the 13-track template when the last contact column (c10, at x = 5.82 um) carries no Metal2, which holds in every plan. They do not leave room for the taps at x = 5.67 um to 6.05 um, because the row's diffusion then ends at 5.97 um. The DML carry rows leave contact column c0 free, where a substrate tap fits under the lower VSS rail, but no place for the NWell tap has been found in a ten-column row. If none is found when the first such slice is drawn, the bit pitch grows to 14 tracks (6.72 um, 54.8 um²), where the right-end taps fit with their pSD drawn apart from the Activ. The mirror slice, its array and the flipped pair were rebuilt on such a 14-track template with no change to their sources and passed DRC, LVS and the template check (a scratch run, not committed), so that step costs no redrawing.
+Ten gate columns fit between the straps of the 13-track template when the last contact column (c10) carries no Metal2, which holds in every plan. Started on track 1, such a row's diffusion ends at 5.97 um, across the taps at x = 5.67 um to 6.05 um. In `icc_fa_dmla` only the sum row's 0.30 um PMOS runs past c9, and the taps keep their place in the template with two measures that the slice takes alone:
+
+- The columns end 0.335 um from the right edge (c10 at 5.755 um, diffusion to 5.905 um). The pSD around c10 then keeps half of pSD.b from the edge, and the NWell around it (NW.c) stays inside the slice. Columns that kept only the NWell inside (c0 at 0.68 um) failed pSD.b at 0.26 um in a flipped pair of instances.
+- The sum row's 0.30 um PMOS chain is raised to 4.62 um. Its pSD reaches 0.30 um beyond the diffusion at every gate (pSD.i), so it keeps 0.04 um from the NWell tap's diffusion, which ends at 4.28 um (pSD.d1 asks 0.03 um). Drawn against the rail edge at 4.44 um, the chain would come 0.16 um from the tap (Act.b asks 0.21 um) and its pSD would cover part of the tap.
+
+With both, the slice is clean in the kit's DRC alone, three in a row, as a flipped pair and stacked two high, all placed as instances (a scratch run, not in CI). The DML carry rows end at c9 and meet the taps as the mirror slice does.
+
+Whether `icc_fa_dmlb` can do the same is not shown and was not tried. Its rows run NMOS to c10 under the substrate taps, whose pSD must keep 0.30 um from an NFET gate (pSD.j) and 0.18 um from N+ diffusion (pSD.d). If it cannot, the bit pitch grows to 14 tracks (6.72 um, 54.8 um²), where the right-end taps fit with their pSD drawn apart from the Activ. The mirror slice, its array and the flipped pair were rebuilt on such a 14-track template with no change to their sources and passed DRC, LVS and the template check (a scratch run, not committed), so that step costs no redrawing.
 
 The domino sum row is the hard case. Its foot node `fs` and the node `m3` alternate along the NMOS diffusion, so the search, which allows one jumper across each band, found no plan on three levels and routed 80 of 90 row pairs only with two extra levels (9.84 um of height, 21 tracks or 10.08 um, 62.9 um² at 13 tracks). Two things the search did not use may avoid that: two Metal2 jumpers across the NMOS band at different heights (0.61 um of the 0.74 um band), and poly contacts and links inside the domino's PMOS band, which is empty over eight of its ten columns. Whether they suffice is settled when the domino slice is drawn. Until then the template is chosen for the five slices whose fit is shown, and the domino stands as an open row in `signoff/pending`.
