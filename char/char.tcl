@@ -29,6 +29,42 @@ proc char::arc_name {arc} {
     return [dict get $arc name]
 }
 
+# Name the grid run of one input and side state
+proc char::run_name {input state} {
+    return "grid-$input-[join [lmap {key value} $state {string cat $key $value}] {}]"
+}
+
+# Add a run of one input and side state once
+proc char::add_run {variable cell input state} {
+    upvar 1 $variable needed
+    if {![has_run $needed $cell $input $state]} {
+        lappend needed [list $cell $input $state]
+    }
+}
+
+proc char::has_run {needed cell input state} {
+    foreach run $needed {
+        lassign $run run_cell run_input run_state
+        if {$run_cell eq $cell && $run_input eq $input && $run_state eq $state} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# Outputs that switch when an input moves in a side state, with their senses
+proc char::switching {cell input state} {
+    set measured [dict create]
+    foreach output [function::outputs $cell] {
+        set low [function::evaluate $cell $output [dict merge $state [dict create $input 0]]]
+        set high [function::evaluate $cell $output [dict merge $state [dict create $input 1]]]
+        if {$low != $high} {
+            dict set measured $output [expr {$high > $low ? "positive_unate" : "negative_unate"}]
+        }
+    }
+    return $measured
+}
+
 # Run jobs and read their points
 proc char::run_jobs {jobs keys_of count_of} {
     set finished [pool::run $jobs $char::workers]
@@ -56,12 +92,14 @@ proc char::characterise {options cells} {
     set work [file normalize [dict get $options work]]
     puts "char: corner [dict get $corner name], $vdd V, [dict get $corner temp] C, [llength $cells] cells"
 
-    # Screen side states, measure pins and leakage
+    # Plan one run per input and side state that a single-state arc needs
     set jobs {}
     set keys {}
     set counts {}
     set corner_points [measure::grid_corners]
     set areas {}
+    set needed {}
+    set plans {}
     foreach cell $cells {
         set netlist [file join [dict get $options netlists] $cell.spice]
         deck::ports $netlist $cell
@@ -69,22 +107,47 @@ proc char::characterise {options cells} {
 
         # Clear the cell's runs of an earlier characterisation
         file delete -force [file join $work [dict get $corner name] $cell]
-        foreach arc [function::arcs $cell] {
-            if {[llength [dict get $arc states]] < 2} {
+        set arcs [function::arcs $cell]
+        foreach arc $arcs {
+            if {[llength [dict get $arc states]] == 1} {
+                add_run needed $cell [dict get $arc input] [lindex [dict get $arc states] 0]
+            }
+        }
+
+        # Screen the side states of arcs that no run covers
+        foreach arc $arcs {
+            set states [dict get $arc states]
+            if {[llength $states] == 1} {
+                lappend plans [dict create cell $cell arc $arc mode single]
+                continue
+            }
+            set covered 1
+            foreach state $states {
+                if {![has_run $needed $cell [dict get $arc input] $state]} {
+                    set covered 0
+                }
+            }
+            if {$covered} {
+                lappend plans [dict create cell $cell arc $arc mode each_point]
                 continue
             }
             set points {}
-            foreach state [dict get $arc states] {
+            foreach state $states {
                 foreach pair $corner_points {
                     lassign $pair slew load
                     lappend points [dict create state $state slew $slew load $load]
                 }
             }
-            set job [job $work $corner $cell screen-[arc_name $arc] [deck::arc $cell $corner $netlist $arc $points]]
+            set output [dict get $arc output]
+            set job [job $work $corner $cell screen-[arc_name $arc] \
+                [deck::arc $cell $corner $netlist [dict get $arc input] [dict create $output [dict get $arc sense]] $points]]
             lappend jobs $job
-            dict set keys [dict get $job name] $measure::arc_keys
+            dict set keys [dict get $job name] [measure::arc_keys $output]
             dict set counts [dict get $job name] [llength $points]
+            lappend plans [dict create cell $cell arc $arc mode screen]
         }
+
+        # Measure pins and leakage
         set job [job $work $corner $cell pins [deck::pins $cell $corner $netlist]]
         lappend jobs $job
         dict set keys [dict get $job name] {q1 q2}
@@ -95,64 +158,65 @@ proc char::characterise {options cells} {
         dict set keys [dict get $job name] [concat idd [lmap name [function::inputs $cell] {string cat i_ $name}]]
         dict set counts [dict get $job name] [expr {1 << [llength [function::inputs $cell]]}]
     }
-    puts "char: screen, pins and leakage, [llength $jobs] runs"
+    puts "char: screens, pins and leakage, [llength $jobs] runs"
     set first [run_jobs $jobs $keys $counts]
 
-    # Pick the slowest state of each arc and edge
-    set plans {}
-    foreach cell $cells {
-        foreach arc [function::arcs $cell] {
-            set states [dict get $arc states]
-            set chosen [dict create]
-            lassign [measure::edges [dict get $arc sense]] edge1 edge2
-            if {[llength $states] == 1} {
-                dict set chosen $edge1 0
-                dict set chosen $edge2 0
-            } else {
-                set points [dict get $first $cell/screen-[arc_name $arc]]
-                set corners [llength $corner_points]
-                foreach edge [list $edge1 $edge2] key {d1 d2} {
-                    set delays {}
-                    for {set s 0} {$s < [llength $states]} {incr s} {
-                        lappend delays [lmap point [lrange $points [expr {$s * $corners}] [expr {($s + 1) * $corners - 1}]] {
-                            dict get $point $key
-                        }]
-                    }
-                    dict set chosen $edge [measure::slowest $delays]
-                }
-            }
-            if {[llength $states] > 1} {
-                dict for {edge index} $chosen {
-                    puts "char: $cell [arc_name $arc] $edge: slowest side state [lindex $states $index]"
-                }
-            }
-            lappend plans [list $cell $arc $chosen]
+    # Pick the slowest screened state of each edge
+    set screened {}
+    foreach plan $plans {
+        if {[dict get $plan mode] ne "screen"} {
+            lappend screened $plan
+            continue
         }
+        set cell [dict get $plan cell]
+        set arc [dict get $plan arc]
+        set states [dict get $arc states]
+        set output [dict get $arc output]
+        set points [dict get $first $cell/screen-[arc_name $arc]]
+        set corners [llength $corner_points]
+        set chosen {}
+        lassign [measure::edges [dict get $arc sense]] edge1 edge2
+        foreach edge [list $edge1 $edge2] key [list d1_$output d2_$output] {
+            set delays {}
+            for {set k 0} {$k < [llength $states]} {incr k} {
+                lappend delays [lmap point [lrange $points [expr {$k * $corners}] [expr {($k + 1) * $corners - 1}]] {
+                    dict get $point $key
+                }]
+            }
+            set index [measure::slowest $delays]
+            dict set chosen $edge [lindex $states $index]
+            add_run needed $cell [dict get $arc input] [lindex $states $index]
+            puts "char: $cell [arc_name $arc] $edge: slowest side state [lindex $states $index]"
+        }
+        dict set plan chosen $chosen
+        lappend screened $plan
     }
+    set plans $screened
 
-    # Run each chosen state over the whole grid
+    # Run each needed input and side state over the whole grid
     set jobs {}
     set keys {}
     set counts {}
-    set grid {}
     set loads {}
     foreach slew $char::slews {
         foreach load $char::loads {
-            lappend grid $slew $load
             lappend loads $load
         }
     }
-    foreach plan $plans {
-        lassign $plan cell arc chosen
+    foreach run $needed {
+        lassign $run cell input state
         set netlist [file join [dict get $options netlists] $cell.spice]
-        foreach index [lsort -unique -integer [dict values $chosen]] {
-            set state [lindex [dict get $arc states] $index]
-            set points [lmap {slew load} $grid {dict create state $state slew $slew load $load}]
-            set job [job $work $corner $cell grid-[arc_name $arc]-$index [deck::arc $cell $corner $netlist $arc $points]]
-            lappend jobs $job
-            dict set keys [dict get $job name] $measure::arc_keys
-            dict set counts [dict get $job name] [llength $points]
+        set measured [switching $cell $input $state]
+        set points {}
+        foreach slew $char::slews {
+            foreach load $char::loads {
+                lappend points [dict create state $state slew $slew load $load]
+            }
         }
+        set job [job $work $corner $cell [run_name $input $state] [deck::arc $cell $corner $netlist $input $measured $points]]
+        lappend jobs $job
+        dict set keys [dict get $job name] [measure::arc_keys [dict keys $measured]]
+        dict set counts [dict get $job name] [llength $points]
     }
     puts "char: grids, [llength $jobs] runs of [llength $loads] points"
     set second [run_jobs $jobs $keys $counts]
@@ -175,18 +239,40 @@ proc char::characterise {options cells} {
 
         set arcs {}
         foreach plan $plans {
-            lassign $plan plan_cell arc chosen
-            if {$plan_cell ne $cell} {
+            if {[dict get $plan cell] ne $cell} {
                 continue
             }
-            set tables {}
-            dict for {edge index} $chosen {
-                set name $cell/grid-[arc_name $arc]-$index
+            set arc [dict get $plan arc]
+            set input [dict get $arc input]
+            set output [dict get $arc output]
+            set figures_of {}
+            foreach state [dict get $arc states] {
+                if {![has_run $needed $cell $input $state]} {
+                    continue
+                }
+                set name $cell/[run_name $input $state]
                 set deck [file join $work [dict get $corner name] $name deck.sp]
-                set state [lindex [dict get $arc states] $index]
-                set rises [measure::rising_outputs $cell [dict get $arc input] $state]
-                set figures [measure::arc_figures $deck [dict get $arc sense] $vdd [dict get $second $name] $loads $rises]
-                set values [dict get $figures $edge]
+                set rises [measure::rising_outputs $cell $input $state]
+                dict set figures_of $state [measure::arc_figures $deck $output [dict get $arc sense] $vdd \
+                    [dict get $second $name] $loads $rises]
+            }
+            switch -- [dict get $plan mode] {
+                single {
+                    set figures [dict get $figures_of [lindex [dict get $arc states] 0]]
+                }
+                each_point {
+                    set figures [measure::slowest_each_point [dict values $figures_of]]
+                }
+                screen {
+                    set figures {}
+                    dict for {edge state} [dict get $plan chosen] {
+                        dict set figures $edge [dict get $figures_of $state $edge]
+                    }
+                }
+            }
+
+            set tables {}
+            dict for {edge values} $figures {
                 foreach {kind key} [list cell_$edge delay ${edge}_transition slew ${edge}_power energy] {
                     set rows {}
                     for {set row 0} {$row < [llength $char::slews]} {incr row} {

@@ -99,23 +99,25 @@ proc deck::side_levels {vdd state} {
 
 # Write an arc deck
 #
-# Each point is a dict of state, slew (ns) and load (pF). The input rises at
-# t0 and falls half a window later, so one transient gives both output edges.
-# Every point prints one RESULT line of raw measures for arcs::read.
-proc deck::arc {cell corner netlist arc points} {
+# One input moves and the others hold a side state. Each point is a dict of
+# state, slew (ns) and load (pF), and every output carries the load. measured
+# maps each output to measure onto its sense in the points' states. The input
+# rises at t0 and falls half a window later, so one transient gives both
+# edges of every measured output. Every point prints one RESULT line.
+proc deck::arc {cell corner netlist input measured points} {
     set vdd [dict get $corner vdd]
-    set input [dict get $arc input]
-    set output [dict get $arc output]
     set ports [ports $netlist $cell]
-    set first [expr {[dict get $arc sense] eq "positive_unate" ? "rise" : "fall"}]
-    set second [expr {$first eq "rise" ? "fall" : "rise"}]
+    if {[dict size $measured] == 0} {
+        error "deck: no output to measure for $input of $cell"
+    }
 
     set middle [expr {$vdd * $char::delay_pct / 100.0}]
     set low [expr {$vdd * $char::slew_low_pct / 100.0}]
     set high [expr {$vdd * $char::slew_high_pct / 100.0}]
     set span [expr {($char::slew_high_pct - $char::slew_low_pct) / 100.0}]
 
-    set lines [head "$cell arc $input to $output [dict get $arc sense], [dict get $corner name]" $corner $netlist]
+    set title [join [lmap {output sense} $measured {string cat $output " " $sense}] {, }]
+    set lines [head "$cell arc from $input to $title, [dict get $corner name]" $corner $netlist]
     lappend lines \
         ".param slew=1e-11 half=1e-9 cload=1e-15 t0=0.1n" \
         ".param ramp={slew/$span}" \
@@ -132,7 +134,6 @@ proc deck::arc {cell corner netlist arc points} {
         set slew [dict get $point slew]
         set load [dict get $point load]
         set half [times $slew $load]
-        set ramp [expr {$slew / $span}]
         set t0 0.1
         set stop [format %.6g [expr {$t0 + 2 * $half}]]
         set step [step $load]
@@ -144,26 +145,36 @@ proc deck::arc {cell corner netlist arc points} {
         lappend lines {*}[side_levels $vdd [dict get $point state]]
         lappend lines "reset" "tran ${step}n ${stop}n"
 
-        # Measure both edges
-        set out v($output)
+        # Measure both edges of each output
         set in v($input)
-        lappend lines \
-            "meas tran d1 trig $in val=$middle rise=1 targ $out val=$middle $first=1" \
-            "meas tran d2 trig $in val=$middle fall=1 targ $out val=$middle $second=1"
-        foreach {name edge} [list s1 $first s2 $second] {
-            if {$edge eq "rise"} {
-                lappend lines "meas tran $name trig $out val=$low rise=1 targ $out val=$high rise=1"
-            } else {
-                lappend lines "meas tran $name trig $out val=$high fall=1 targ $out val=$low fall=1"
+        set fields "point=$index"
+        dict for {output sense} $measured {
+            set first [expr {$sense eq "positive_unate" ? "rise" : "fall"}]
+            set second [expr {$first eq "rise" ? "fall" : "rise"}]
+            set out v($output)
+            set tag [string tolower $output]
+            lappend lines \
+                "meas tran d1_$tag trig $in val=$middle rise=1 targ $out val=$middle $first=1" \
+                "meas tran d2_$tag trig $in val=$middle fall=1 targ $out val=$middle $second=1"
+            foreach {name edge} [list s1_$tag $first s2_$tag $second] {
+                if {$edge eq "rise"} {
+                    lappend lines "meas tran $name trig $out val=$low rise=1 targ $out val=$high rise=1"
+                } else {
+                    lappend lines "meas tran $name trig $out val=$high fall=1 targ $out val=$low fall=1"
+                }
+            }
+            lappend lines \
+                "meas tran v1_$tag find $out at=${edge2}n" \
+                "meas tran v2_$tag find $out at=${last}n"
+            foreach key {d1 d2 s1 s2 v1 v2} {
+                append fields " ${key}_$output=\$&${key}_$tag"
             }
         }
         lappend lines \
             "meas tran q1 integ i(VVDD) from=${t0}n to=${edge2}n" \
             "meas tran q2 integ i(VVDD) from=${edge2}n to=${last}n" \
-            "meas tran i0 find i(VVDD) at=[expr {$t0 / 2}]n" \
-            "meas tran v1 find $out at=${edge2}n" \
-            "meas tran v2 find $out at=${last}n"
-        lappend lines "echo RESULT point=$index d1=\$&d1 d2=\$&d2 s1=\$&s1 s2=\$&s2 q1=\$&q1 q2=\$&q2 i0=\$&i0 v1=\$&v1 v2=\$&v2 half=$half"
+            "meas tran i0 find i(VVDD) at=[expr {$t0 / 2}]n"
+        lappend lines "echo RESULT $fields q1=\$&q1 q2=\$&q2 i0=\$&i0 half=$half"
         incr index
     }
     lappend lines ".endc" ".end"

@@ -1,7 +1,16 @@
 # Arc, pin and leakage figures
 
-namespace eval measure {
-    variable arc_keys {d1 d2 s1 s2 q1 q2 i0 v1 v2 half}
+namespace eval measure {}
+
+# Keys of an arc run that measures the given outputs
+proc measure::arc_keys {outputs} {
+    set keys {q1 q2 i0 half}
+    foreach output $outputs {
+        foreach key {d1 d2 s1 s2 v1 v2} {
+            lappend keys ${key}_$output
+        }
+    }
+    return $keys
 }
 
 # Grid corners for the side-state screen
@@ -93,26 +102,26 @@ proc measure::rising_outputs {cell input state} {
 # less the leakage of the starting state over the same time and the C V^2 of
 # every load that rises, is the edge's energy. rises gives the number of
 # rising outputs in each half.
-proc measure::arc_figures {deck sense vdd points loads rises} {
+proc measure::arc_figures {deck output sense vdd points loads rises} {
     lassign [edges $sense] first second
     set figures [dict create $first {} $second {}]
     set index 0
     foreach point $points load $loads {
+        foreach key [list d1_$output d2_$output s1_$output s2_$output v1_$output v2_$output q1 q2 half i0] {
+            if {![dict exists $point $key] || ![results::finite [dict get $point $key]]} {
+                error "deck $deck: $key is missing or not a number at point $index"
+            }
+        }
         set half [expr {[dict get $point half] * 1e-9}]
         set leak [expr {[dict get $point i0] * $half}]
         foreach edge [list $first $second] n {1 2} {
-            set level [dict get $point v$n]
+            set level [dict get $point v${n}_$output]
             set target [expr {$edge eq "rise" ? $vdd : 0.0}]
             if {abs($level - $target) > 0.1 * $vdd} {
-                error "deck $deck: output at [format %.3f $level] V after the $edge edge at point $index, not settled"
+                error "deck $deck: $output at [format %.3f $level] V after the $edge edge at point $index, not settled"
             }
-            foreach key [list d$n s$n q$n v$n half i0] {
-                if {![results::finite [dict get $point $key]]} {
-                    error "deck $deck: $key is '[dict get $point $key]' at point $index, not a number"
-                }
-            }
-            set delay [expr {[dict get $point d$n] * 1e9}]
-            set slew [expr {[dict get $point s$n] * 1e9}]
+            set delay [expr {[dict get $point d${n}_$output] * 1e9}]
+            set slew [expr {[dict get $point s${n}_$output] * 1e9}]
             if {$delay <= 0 || $slew <= 0} {
                 error "deck $deck: $edge delay $delay ns or slew $slew ns is not positive at point $index"
             }
@@ -123,6 +132,37 @@ proc measure::arc_figures {deck sense vdd points loads rises} {
         incr index
     }
     return $figures
+}
+
+# Take the slowest of several runs at each point
+#
+# figures is a list of arc_figures results, one per side state. For each edge
+# and point the entry of the state with the greatest delay is kept, with its
+# own slew and energy, since that is the state a conditionless arc stands for.
+proc measure::slowest_each_point {figures} {
+    if {[llength $figures] == 0} {
+        error "measure: no runs to take the slowest of"
+    }
+    set result {}
+    foreach edge [dict keys [lindex $figures 0]] {
+        set count [llength [dict get [lindex $figures 0] $edge]]
+        set entries {}
+        for {set k 0} {$k < $count} {incr k} {
+            set best {}
+            foreach run $figures {
+                if {![dict exists $run $edge] || [llength [dict get $run $edge]] != $count} {
+                    error "measure: runs differ in their edges or points"
+                }
+                set entry [lindex [dict get $run $edge] $k]
+                if {$best eq "" || [dict get $entry delay] > [dict get $best delay]} {
+                    set best $entry
+                }
+            }
+            lappend entries $best
+        }
+        dict set result $edge $entries
+    }
+    return $result
 }
 
 # Pin capacitances in pF from the pin run

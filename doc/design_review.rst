@@ -621,10 +621,14 @@ not checked.
        core-minutes for the static set of ten cells and 60 with the dynamic
        set, against 40.
      - serious
-     - Not fixed yet. One run per input and side state that measures every
-       output, carry tables taken as the per-point slowest of their runs,
-       and ``alter`` in place of ``reset``.
-     - Pending row ``char:budget``.
+     - One run per input and side state, which measures every output that
+       moves, and carry tables taken as the slowest state at each point.
+       ``make liberty`` for both slices fell from 86 runs and 20.2 CPU
+       minutes to 56 runs and 13.4 CPU minutes. ``alter`` in place of
+       ``reset`` is not tried yet.
+     - Unit tests ``char/figures/slowest_each_point`` and
+       ``char/plan/*``, ``arcs`` of ``signoff run``, and pending row
+       ``char:budget`` for the ten cells.
    * - K7
      - The sum's energy appears in every carry arc too, since the sum moves
        on every input edge. OpenSTA's ``report_power`` counted 633 nW with

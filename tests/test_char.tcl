@@ -162,13 +162,13 @@ test char/screen/garbled_delay {
 
 namespace eval char_tests {
     # One point: 100 ps and 80 ps delays, supply charges of -20 fC and 5 fC
-    variable point [dict create point 0 d1 1e-10 d2 8e-11 s1 5e-11 s2 4e-11 \
-        q1 -2e-14 q2 5e-15 i0 0 v1 1.2 v2 0.0 half 1.0]
+    variable point [dict create point 0 d1_Y 1e-10 d2_Y 8e-11 s1_Y 5e-11 s2_Y 4e-11 \
+        q1 -2e-14 q2 5e-15 i0 0 v1_Y 1.2 v2_Y 0.0 half 1.0]
 }
 
 test char/figures/rise_energy_less_load {
     # Supply gives 1.2 V x 20 fC = 24 fJ, the 10 fF load takes 14.4 fJ
-    set figures [measure::arc_figures deck positive_unate 1.2 [list $char_tests::point] {0.01} {1 0}]
+    set figures [measure::arc_figures deck Y positive_unate 1.2 [list $char_tests::point] {0.01} {1 0}]
     set rise [lindex [dict get $figures rise] 0]
     check_near [dict get $rise energy] [expr {0.024 - 0.0144}] 1e-12
     check_near [dict get $rise delay] 0.1 1e-12
@@ -179,8 +179,45 @@ test char/figures/rise_energy_less_load {
 
 test char/figures/two_rising_loads {
     # Both outputs rise in the first half: 24 fJ less two loads of 1.44 fJ
-    set figures [measure::arc_figures deck positive_unate 1.2 [list $char_tests::point] {0.001} {2 0}]
+    set figures [measure::arc_figures deck Y positive_unate 1.2 [list $char_tests::point] {0.001} {2 0}]
     check_near [dict get [lindex [dict get $figures rise] 0] energy] [expr {0.024 - 2 * 0.00144}] 1e-12
+} ok
+
+test char/figures/slowest_each_point {
+    # State one is slower at the first point, state two at the second
+    set one [dict create rise [list {delay 0.20 slew 0.1 energy 1} {delay 0.30 slew 0.2 energy 2}]]
+    set two [dict create rise [list {delay 0.25 slew 0.3 energy 3} {delay 0.28 slew 0.4 energy 4}]]
+    set figures [measure::slowest_each_point [list $one $two]]
+    check_equal [dict get $figures rise] [list {delay 0.25 slew 0.3 energy 3} {delay 0.30 slew 0.2 energy 2}]
+    set figures [measure::slowest_each_point [list $two $one]]
+    check_equal [dict get $figures rise] [list {delay 0.25 slew 0.3 energy 3} {delay 0.30 slew 0.2 energy 2}]
+} ok
+
+test char/figures/slowest_each_point_uneven {
+    set one [dict create rise [list {delay 0.2 slew 0.1 energy 1}]]
+    set two [dict create rise [list {delay 0.2 slew 0.1 energy 1} {delay 0.3 slew 0.1 energy 1}]]
+    measure::slowest_each_point [list $one $two]
+} error {measure: runs differ in their edges or points}
+
+test char/figures/missing_output_measure {
+    measure::arc_figures deck9 Z positive_unate 1.2 [list $char_tests::point] {0.001} {1 0}
+} error {deck deck9: d1_Z is missing or not a number at point 0}
+
+test char/plan/switching_outputs {
+    # A with B=1, CI=0 moves both outputs; with B=0, CI=0 only the sum
+    check_equal [char::switching icc_fa_mirror A {B 1 CI 0}] {SN positive_unate CON negative_unate}
+    check_equal [char::switching icc_fa_mirror A {B 0 CI 0}] {SN negative_unate}
+    check_equal [char::run_name A {B 1 CI 0}] grid-A-B1CI0
+} ok
+
+test char/plan/runs_once {
+    set needed {}
+    char::add_run needed icc_fa_mirror A {B 1 CI 0}
+    char::add_run needed icc_fa_mirror A {B 1 CI 0}
+    char::add_run needed icc_fa_mirror B {A 1 CI 0}
+    check_equal [llength $needed] 2
+    check_true {[char::has_run $needed icc_fa_mirror B {A 1 CI 0}]} "run of B not found"
+    check_true {![char::has_run $needed icc_fa_mirror B {A 0 CI 0}]} "a run that was never added is found"
 } ok
 
 test char/figures/rising_outputs {
@@ -192,21 +229,21 @@ test char/figures/rising_outputs {
 
 test char/figures/negative_unate_edges {
     # The first half is the falling output
-    set point [dict merge $char_tests::point {v1 0.0 v2 1.2}]
-    set figures [measure::arc_figures deck negative_unate 1.2 [list $point] {0.001} {0 1}]
+    set point [dict merge $char_tests::point {v1_Y 0.0 v2_Y 1.2}]
+    set figures [measure::arc_figures deck Y negative_unate 1.2 [list $point] {0.001} {0 1}]
     check_near [dict get [lindex [dict get $figures fall] 0] delay] 0.1 1e-12
     check_near [dict get [lindex [dict get $figures rise] 0] delay] 0.08 1e-12
 } ok
 
 test char/figures/settle_just_inside {
-    set point [dict merge $char_tests::point {v1 1.0801}]
-    measure::arc_figures deck positive_unate 1.2 [list $point] {0.001} {1 0}
+    set point [dict merge $char_tests::point {v1_Y 1.0801}]
+    measure::arc_figures deck Y positive_unate 1.2 [list $point] {0.001} {1 0}
 } ok
 
 test char/figures/settle_just_outside {
-    set point [dict merge $char_tests::point {v1 1.0799}]
-    measure::arc_figures deck7 positive_unate 1.2 [list $point] {0.001} {1 0}
-} error {deck deck7: output at 1.080 V after the rise edge at point 0, not settled}
+    set point [dict merge $char_tests::point {v1_Y 1.0799}]
+    measure::arc_figures deck7 Y positive_unate 1.2 [list $point] {0.001} {1 0}
+} error {deck deck7: Y at 1.080 V after the rise edge at point 0, not settled}
 
 test char/figures/pin_capacitance {
     # Two states of 12 fC and 14 fC rising, 11 fC and 13 fC falling, at 1.2 V
