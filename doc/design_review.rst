@@ -561,20 +561,21 @@ it was written.
      - Fix
      - Covered by
    * - S1
-     - Equation 3 takes the on-current as proportional to W. The direct
-       width search gives 2.22 and 3.22 for the NMOS 2-stack and 3-stack at
-       the near-threshold supply of 0.46 V, against 2.82 and 4.67 from the
-       fits (+27% and +45%), because the current per micron of
-       ``sg13_lv_nmos`` rises with width (2.27 to 2.78 uA/um from 1 um to
-       2 um at 0.46 V, a scratch run). The PMOS ratios and the NMOS ratios
-       at 1.2 V agree within 10.2%.
+     - The first direct width search drew each stack device as one finger
+       of the full width. It gave 2.22 and 3.22 for the NMOS 2-stack and
+       3-stack at the near-threshold supply of 0.46 V, against 2.82 and
+       4.67 from equation 3 (+27% and +45%), and the two cases were first
+       listed as misses blamed on equation 3. An independent review showed
+       that the current per micron of ``sg13_lv_nmos`` follows the finger
+       width (2.27 uA/um for 1 um and for 2 um in two fingers, 2.78 uA/um
+       for one 2 um finger, at 0.46 V), so the search measured the width
+       effect and not the fit.
      - serious
-     - No change to the method. ``sizing/widths.tcl`` carries the
-       direct-search ratios beside the fitted ones, and the netlists take
-       the direct ones. The two cases stay as listed misses.
-     - ``make sizing`` (ratio check), pending rows
-       ``study:sizing/ratio:nmos/stack2_nt`` and ``stack3_nt``, and unit
-       tests ``ratio/*``.
+     - The search splits each stack device into as many fingers as the
+       equation 3 ratio rounds to. Every ratio then agrees within 1.9%, and
+       the listed misses are gone. ``results.md`` tells you to draw widened
+       stack devices as fingers no wider than the reference.
+     - ``make sizing`` (ratio check) and unit tests ``ratio/*``.
    * - S2
      - The plan's near-threshold window of 0.2 V to 0.5 V missed 10% for
        the single NMOS (12.4% worst, a scratch fit).
@@ -712,3 +713,78 @@ Found while characterising the DML Type A slice
      - The fixed part of each half grows from 0.5 ns to 2.0 ns.
      - ``make liberty``, which stops on a missing measure, and ``arcs``
        of ``signoff run`` at ``ss``.
+
+Review of the DML Type A slice and the sizing study
+---------------------------------------------------
+
+``icc_fa_dmla`` and the sizing study were read by a reviewer who had no part
+in them and was given the specification, the plan and these files. The
+reviewer rebuilt the views and ran ``make sizing`` in a clean clone, placed
+the DML and mirror slices as instances in 144 compositions under the kit's
+DRC decks (all clean), and ran the extracted slice in ngspice in both modes.
+Liberty arcs against fresh runs, the ``ss`` tables, a single shared clock
+and routed pin access were not checked. Case S1 above is one of this
+review's findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 32 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D3
+     - In dynamic mode (KA and KSA low from 0.25 ns to 2 ns, 5 fF on each
+       output, ``tt``) the precharged ``CON`` drives the sum gate's
+       ``MN_S8``, a Type A stage feeding a Type A stage with no foot. With
+       the inputs held, ``SN`` stays at 0.14 V to 0.22 V in states 001, 010,
+       100 and 111, and ``CON`` at 0.14 V in 011, 101 and 110, with
+       62.8 uA per fighting node (34.9 uA at ``ss``) and 0.50 mA for an
+       8-bit all-propagate chain through the whole precharge. Every
+       evaluation still lands right, and static mode is not affected.
+     - serious
+     - Not fixed. The issue fixes the slice at 30 devices, and the dynamic
+       condition set is a later step. A KSA foot on the sum gate, and a KA
+       foot on the carry gate, are to be weighed before it.
+     - Pending row ``dml:precharge_contention``.
+   * - D4
+     - The logical effort put the complementary stack and the clock device
+       at the 0.74 um unit, while the drawn cells use 0.30 um. At the drawn
+       widths the same formulas give g 0.482 and p 1.306 for the NOR3 and
+       g 0.796 and p 2.250 for the NAND3, which the factor of 1.5 of the
+       simulated check cannot tell apart.
+     - minor
+     - ``results.md`` gives both, and says which the check covers.
+     - Unit test ``le/drawn_widths``.
+   * - D5
+     - The netlist called 0.30 um the least width with a contact. The
+       generator draws 0.15 um and 0.20 um devices with dogbone contacts at
+       a 0.57 um pitch, clean in the kit's DRC. The README and a pending row
+       also said that the netlists take their widths from
+       ``sizing/widths.tcl``, which no drawn netlist can.
+     - minor
+     - The netlist gives the real reason (the chains' 0.51 um contacted
+       pitch), and the README and the pending rows are reworded.
+     - None beyond reading.
+   * - D6
+     - The pin ``CO`` of ``icc_fa_dmla`` holds Metal2 at x = 5.245 um,
+       between tracks 10 and 11, as in case R4.
+     - minor
+     - Not fixed.
+     - Pending row ``check:pinaccess``.
+   * - D7
+     - A column origin of 0.68 um, which case D2 rejected, passes every
+       check of CI and fails pSD.b 25 times in flipped and stacked instance
+       compositions.
+     - minor
+     - Not fixed.
+     - Pending row ``check:instance_abutment``.
+   * - D8
+     - The reader of ``ratios.csv`` in ``ratio_check.tcl`` and the reader
+       of ``ratio_check.csv`` in ``report.py`` had no unit tests. A garbled
+       file does stop the check.
+     - minor
+     - Tests added.
+     - Unit tests ``ratio/reader_*`` and ``ReadChecks``.

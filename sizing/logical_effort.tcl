@@ -16,8 +16,10 @@ namespace eval le {
     variable temp 25
     variable length 0.13
 
-    # Unit width, um, the NMOS width of the kit's _1 cells
+    # Unit width, um, the NMOS width of the kit's _1 cells, and the drawn
+    # width of the DML cells' complementary stacks and clock devices
     variable unit 0.74
+    variable drawn_least 0.30
 
     # PMOS width bracket of the beta search, um, and its step count
     variable beta_low 0.5
@@ -58,14 +60,28 @@ namespace eval le {
 # parallel devices, the complementary stack puts one drain on the output and
 # so does the clock device. Diffusion and gate capacitance per width are taken
 # as equal, so p is the output drain width over the inverter's input width.
-proc le::nor3_dmla {beta {stack 1.0}} {
-    set widths [dict create nmos 1.0 pmos [expr {double($stack)}] clock 1.0]
+proc le::nor3_dmla {beta {stack 1.0} {clock 1.0}} {
+    set widths [dict create nmos 1.0 pmos [expr {double($stack)}] clock [expr {double($clock)}]]
     return [le::effort $widths $beta nmos pmos]
 }
 
-proc le::nand3_dmlb {beta {stack 1.0}} {
-    set widths [dict create nmos [expr {double($stack)}] pmos [expr {double($beta)}] clock 1.0]
+proc le::nand3_dmlb {beta {stack 1.0} {clock 1.0}} {
+    set widths [dict create nmos [expr {double($stack)}] pmos [expr {double($beta)}] clock [expr {double($clock)}]]
     return [le::effort $widths $beta pmos nmos]
+}
+
+# Give g and p at the widths the library draws
+#
+# The drawn DML cells put the complementary stack and the clock device at
+# 0.30 um, the least width at the chains' 0.51 um contacted pitch, against
+# 0.74 um for the evaluation NMOS, so these take 0.30/0.74 of the unit.
+proc le::drawn {beta} {
+    variable unit
+    variable drawn_least
+    set least [expr {$drawn_least / $unit}]
+    return [dict create least $least \
+        nor3_dmla [nor3_dmla $beta $least $least] \
+        nand3_dmlb [nand3_dmlb $beta $least $least]]
 }
 
 proc le::effort {widths beta parallel series} {
@@ -475,7 +491,7 @@ proc le::check {computed fits} {
 }
 
 # Write the results page
-proc le::write_report {path beta computed static rows} {
+proc le::write_report {path beta computed static rows {drawn {}}} {
     variable paper
     variable unit
     variable fanouts
@@ -539,6 +555,22 @@ proc le::write_report {path beta computed static rows} {
             "|---|---|---|---|---|---|"
         foreach kind {nor3_dmla nand3_dmlb} {
             set gate [dict get $static $kind]
+            set cells [list [string totitle [dict get $titles $kind] 0 0]]
+            foreach key {pmos nmos clock g p} {
+                lappend cells [format %.3f [dict get $gate $key]]
+            }
+            lappend lines "| [join $cells " | "] |"
+        }
+    }
+
+    if {[dict size $drawn] > 0} {
+        lappend lines "" \
+            "The paper puts the complementary stack and the clock device at the least width, which is the unit in its sizing. The drawn DML cells of this library keep them at 0.30 um against 0.74 um for the evaluation NMOS ([format %.3f [dict get $drawn least]] of the unit). At those widths the same formulas give the values below. These are computed only, and the factor of 1.5 of the simulated check does not tell them apart from the values above." \
+            "" \
+            "| Gate | PMOS | NMOS | Clock | g | p |" \
+            "|---|---|---|---|---|---|"
+        foreach kind {nor3_dmla nand3_dmlb} {
+            set gate [dict get $drawn $kind]
             set cells [list [string totitle [dict get $titles $kind] 0 0]]
             foreach key {pmos nmos clock g p} {
                 lappend cells [format %.3f [dict get $gate $key]]
@@ -628,7 +660,13 @@ proc le::main {arguments} {
         }
     }
 
-    write_report $report $beta $computed $static $rows
+    set drawn [drawn $beta]
+    foreach kind {nor3_dmla nand3_dmlb} {
+        set gate [dict get $drawn $kind]
+        puts [format "drawn: %-10s PMOS %.3f NMOS %.3f clock %.3f g %.3f p %.3f" $kind \
+            [dict get $gate pmos] [dict get $gate nmos] [dict get $gate clock] [dict get $gate g] [dict get $gate p]]
+    }
+    write_report $report $beta $computed $static $rows $drawn
     puts "report: $report"
     puts [format "sizing: logical effort done in %.1f s, %d of 4 checks failed" \
         [expr {([clock milliseconds] - $started) / 1000.0}] $failures]

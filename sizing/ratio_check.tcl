@@ -18,12 +18,15 @@ set bound 0.15
 # Write the equal-current deck of one stack width
 #
 # The single reference device and the stack hang on the same rail, each with
-# its own meter, so one operating point gives both currents.
-proc equal_deck {type depth supply width} {
-    set lines [stack::head "$type $depth-stack at [format %.6f $width] um against one 1 um device, $supply V"]
+# its own meter, so one operating point gives both currents. Each stack
+# device is split into fingers near the reference's width, because the
+# current per micron of sg13_lv_nmos follows the finger width, and a widened
+# stack is drawn that way.
+proc equal_deck {type depth supply width fingers} {
+    set lines [stack::head "$type $depth-stack at [format %.6f $width] um in $fingers fingers against one 1 um device, $supply V"]
     lappend lines "VSUP rail 0 $supply"
     lappend lines {*}[stack::circuit $type 1 $stack::width_um r rail]
-    lappend lines {*}[stack::circuit $type $depth $width s rail]
+    lappend lines {*}[stack::circuit $type $depth $width s rail $fingers]
     lappend lines "" ".control" "set num_threads=1" "op" \
         "let reference = i(VrM)" \
         "let stacked = i(VsM)" \
@@ -33,8 +36,8 @@ proc equal_deck {type depth supply width} {
 }
 
 # Give the reference and stack currents at one width
-proc currents {folder type depth supply width} {
-    set point [lindex [stack::run $folder [equal_deck $type $depth $supply $width] {reference stacked} 1] 0]
+proc currents {folder type depth supply width fingers} {
+    set point [lindex [stack::run $folder [equal_deck $type $depth $supply $width $fingers] {reference stacked} 1] 0]
     set reference [dict get $point reference]
     set stacked [dict get $point stacked]
     if {$reference <= 0 || $stacked <= 0} {
@@ -84,6 +87,7 @@ set number 0
 foreach case $cases {
     lassign $case type depth supply key fitted
     set name ratio_${type}_${depth}_$key
+    set fingers [expr {max(1, round($fitted))}]
     incr number
 
     # Bracket the width
@@ -92,7 +96,7 @@ foreach case $cases {
     set run 0
     foreach width [list $low $high] side {low high} {
         set folder [file join $runs $name [format step_%02d $run]]
-        lassign [currents $folder $type $depth $supply $width] reference stacked
+        lassign [currents $folder $type $depth $supply $width $fingers] reference stacked
         if {($side eq "low") != ($stacked < $reference)} {
             error "deck [file join $folder deck.sp]: $width um does not bound the equal-current width ($stacked A against $reference A)"
         }
@@ -103,7 +107,7 @@ foreach case $cases {
     for {set step 0} {$step < $steps} {incr step} {
         set width [expr {($low + $high) / 2.0}]
         set folder [file join $runs $name [format step_%02d $run]]
-        lassign [currents $folder $type $depth $supply $width] reference stacked
+        lassign [currents $folder $type $depth $supply $width $fingers] reference stacked
         if {$stacked < $reference} {
             set low $width
         } else {
@@ -120,8 +124,8 @@ foreach case $cases {
         incr failed
     }
     lappend rows [list $type $depth $supply $key [format %.4f $direct] [format %.4f $fitted] [format %.4f $difference] $verdict]
-    puts [format "ratio check: %d/%d %s %d-stack at %s V  direct %.4f  fitted %.4f  difference %+.2f%%  %s" \
-        $number [llength $cases] $type $depth $supply $direct $fitted [expr {100 * $difference}] $verdict]
+    puts [format "ratio check: %d/%d %s %d-stack at %s V, %d fingers  direct %.4f  fitted %.4f  difference %+.2f%%  %s" \
+        $number [llength $cases] $type $depth $supply $fingers $direct $fitted [expr {100 * $difference}] $verdict]
     flush stdout
 }
 

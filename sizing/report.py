@@ -155,9 +155,11 @@ def results_text(fits, checks, logical_effort):
     add("")
     add("Equation 3 gives W'/W from the single-device and stack fits of the same window. Each ratio is "
         "checked by a direct ngspice search, a bisection of the stack width (16 steps from 1 um to 8 um) for "
-        "the width at which the stack carries the current of one 1 um device at the same supply. The two "
-        "must agree within 15%, where the difference is the equation 3 ratio over the direct-search ratio, "
-        "less one. The current ratio of the 1 um sweeps at that supply is listed beside them.")
+        "the width at which the stack carries the current of one 1 um device at the same supply. Each stack "
+        "device is split into as many fingers as the equation 3 ratio rounds to, so that its fingers stay "
+        "near the reference's 1 um width. The two must agree within 15%, where the difference is the "
+        "equation 3 ratio over the direct-search ratio, less one. The current ratio of the 1 um sweeps at "
+        "that supply is listed beside them.")
     add("")
     add("| Device | Stack | VDD | Equation 3 | Current ratio at 1 um | Direct search | Difference | Check |")
     add("|---|---|---|---|---|---|---|---|")
@@ -182,11 +184,8 @@ def results_text(fits, checks, logical_effort):
         verdict = ("Each of these is listed as a miss in `signoff/pending`, so `make sizing` reports it and "
                    "goes on. " if listed else "")
         add(f"Equation 3 and the direct search differ by more than 15% for the {cases}. {verdict}"
-            f"In these cases equation 3 agrees with the current ratio of "
-            f"the 1 um sweeps within {percent(worst_fit)}, so the fit is not the cause. Equation 3 takes the "
-            "current to be proportional to W, and the direct search shows that the current per micron of the "
-            "wider stack devices is higher than at 1 um. For these cases, you should draw the direct-search "
-            "width. Devices split into fingers of another width were not simulated.")
+            f"In these cases equation 3 agrees with the current ratio of the 1 um sweeps within "
+            f"{percent(worst_fit)}, so the fit is not the cause.")
     else:
         add("Every ratio agrees with its direct search within 15%.")
     add("")
@@ -197,8 +196,11 @@ def results_text(fits, checks, logical_effort):
         "`direct` entry holds the direct-search ratios under the same keys. A key names the stack depth and "
         "the supply, `1p2` for 1.2 V and `nt` for the near-threshold supply, which is given as "
         "`near_threshold_v`. Multiply a ratio by the width of the single device whose current the stack must "
-        "match. The ratios hold for a 1 um reference device. The NMOS current per micron depends on the "
-        "device width, so a reference device of another width can need another ratio. For example:")
+        "match. The ratios hold for a 1 um reference device. Draw a widened stack device as fingers no "
+        "wider than the reference device, because the current per micron of `sg13_lv_nmos` follows the "
+        "finger width. A single wide finger carries more current per micron than the reference (at 0.46 V "
+        "a 2 um finger carries 2.78 uA/um against 2.27 uA/um at 1 um, a scratch run), so the ratio would "
+        "overstate its width. For example:")
     add("")
     add("```tcl")
     add("set widths [source sizing/widths.tcl]")
@@ -231,8 +233,7 @@ def widths_text(fits, checks):
         "# every device of a 2-stack or 3-stack over the width of one device with the same",
         "# on-current, at 1.2 V (_1p2) and at the near-threshold supply (_nt). The nmos and",
         "# pmos entries come from equation 3 of the fitted transregional model, the direct",
-        "# entries from the ngspice width search. See sizing/results.md for where the two",
-        "# disagree.",
+        "# entries from the ngspice width search with fingers near the reference width.",
         "return [dict create \\",
     ]
     for device in fit.DEVICES:

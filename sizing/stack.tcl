@@ -54,11 +54,14 @@ proc stack::head {title} {
 # and every gate on the rail, the bottom source and every bulk at 0. PMOS is
 # the mirror image: the top source and every bulk on the rail, every gate and
 # the bottom drain at 0. The meter is V<prefix>M and reads positive.
-proc stack::circuit {type depth width prefix rail} {
+proc stack::circuit {type depth width prefix rail {fingers 1}} {
     variable models
     variable length_um
     set model [dict get $models $type]
-    set size "w=[format %.6f $width]u l=${length_um}u ng=1"
+    if {![string is integer -strict $fingers] || $fingers < 1} {
+        error "stack: $fingers fingers"
+    }
+    set size "w=[format %.6f $width]u l=${length_um}u ng=$fingers"
     set lines [list "V${prefix}M $rail ${prefix}0 0"]
     for {set index 1} {$index <= $depth} {incr index} {
         set upper ${prefix}[expr {$index - 1}]

@@ -258,3 +258,12 @@ test le/deck/instance_count {
 test le/deck/unknown_gate {
     le::fanout_deck nand2 1.9
 } error {le: no testbench for gate 'nand2'}
+
+test le/drawn_widths {
+    # Stack and clock at 0.30 um of a 0.74 um unit, beta 2: NOR3 input 1 + 0.405
+    set drawn [le::drawn 2.0]
+    set least [expr {0.30 / 0.74}]
+    check_near [dict get $drawn nor3_dmla g] [expr {(1 + $least) / 3.0}] 1e-9
+    check_near [dict get $drawn nor3_dmla p] [expr {(3 + 2 * $least) / 3.0}] 1e-9
+    check_near [dict get $drawn nand3_dmlb g] [expr {(2 + $least) / 3.0}] 1e-9
+} ok

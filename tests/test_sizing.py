@@ -158,5 +158,53 @@ class ListedMisses(unittest.TestCase):
             fit.listed_misses("/nonexistent/iccarry/pending")
 
 
+class ReadChecks(unittest.TestCase):
+    HEADER = "device,depth,supply_v,supply,direct_ratio,fitted_ratio,difference,result"
+
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.path = os.path.join(self.folder.name, "ratio_check.csv")
+        sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "sizing"))
+        import report
+        self.report = report
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def write(self, rows):
+        with open(self.path, "w") as handle:
+            handle.write("\n".join([self.HEADER] + rows) + "\n")
+
+    def rows(self):
+        rows = []
+        for device in ("nmos", "pmos"):
+            for depth in (2, 3):
+                for key, vdd in (("1p2", "1.20"), ("nt", "0.46")):
+                    rows.append(f"{device},{depth},{vdd},{key},1.9,1.87,-0.01,ok")
+        return rows
+
+    def test_good_file_reads(self):
+        self.write(self.rows())
+        checks = self.report.read_checks(self.path)
+        self.assertEqual(len(checks), 8)
+        self.assertAlmostEqual(checks[("pmos", 3, "nt")]["direct"], 1.9)
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(fit.SweepError):
+            self.report.read_checks(os.path.join(self.folder.name, "none.csv"))
+
+    def test_short_file_fails(self):
+        self.write(self.rows()[:7])
+        with self.assertRaises(fit.SweepError):
+            self.report.read_checks(self.path)
+
+    def test_garbled_value_fails(self):
+        rows = self.rows()
+        rows[3] = rows[3].replace("1.9,", "1.9x,", 1)
+        self.write(rows)
+        with self.assertRaises(fit.SweepError):
+            self.report.read_checks(self.path)
+
+
 if __name__ == "__main__":
     unittest.main(verbosity=2)

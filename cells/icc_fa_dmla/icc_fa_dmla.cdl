@@ -3,13 +3,15 @@
 * S = A ^ B ^ CI, CO = maj(A, B, CI). The carry gate is precharged while KA
 * is low and the sum gate while KSA is low, so with KA = KSA = 1 the slice is
 * a static CMOS adder. The complementary pull-up networks and the two
-* precharge devices are 0.30 um, the least width with a contact. The
+* precharge devices are 0.30 um, the least width that keeps the chains'
+* 0.51 um contacted pitch (the generator draws narrower devices with dogbone
+* contacts at a 0.57 um pitch), rather than the kit's least width. The
 * evaluation networks and both inverters are at the drive of the kit's _1
-* cells (0.74 um NMOS, 1.12 um PMOS). sizing/widths.tcl asks 1.77 times the
-* single device's width for a 2-stack and 2.50 times for a 3-stack at 1.2 V
-* (direct search), that is 1.31 um and 1.85 um against 0.74 um. The template's
-* NMOS band holds 0.74 um only, so the stacks stay at 0.74 um and are slower
-* than the inverter they feed.
+* cells (0.74 um NMOS, 1.12 um PMOS). sizing/widths.tcl asks 1.87 times the
+* single device's width for a 2-stack and 2.76 times for a 3-stack at 1.2 V,
+* that is 1.39 um and 2.04 um against 0.74 um. The template's NMOS band holds
+* 0.74 um only, so the stacks stay at 0.74 um and are slower than the
+* inverter they feed.
 * Device names give the row (C carry, S sum) and the gate column of the
 * layout.
 

@@ -145,7 +145,7 @@ After a change to a cell or to the characteriser, run `make update-views`. It co
 
 ## Sizing study
 
-The sizing study in `sizing/` fits the transregional model of Low voltage Dual Mode Logic: model analysis and parameter extraction (section 3.1) to simulated stack currents of `sg13_lv_nmos` and `sg13_lv_pmos`, derives the width ratios of 2-stacks and 3-stacks from its equal-current equation (section 3.2), and recomputes the logical effort of the unfooted Type A NOR3 and Type B NAND3 for SG13G2 (section 3.3). `make sizing` runs it and fails when `sizing/results.md` or `sizing/widths.tcl` would change. `sizing/results.md` holds every figure, and the hand netlists take their stack widths from `sizing/widths.tcl`. After a change, run `make update-sizing` and commit the two files with `sizing/fits.png`.
+The sizing study in `sizing/` fits the transregional model of Low voltage Dual Mode Logic: model analysis and parameter extraction (section 3.1) to simulated stack currents of `sg13_lv_nmos` and `sg13_lv_pmos`, derives the width ratios of 2-stacks and 3-stacks from its equal-current equation (section 3.2), and recomputes the logical effort of the unfooted Type A NOR3 and Type B NAND3 for SG13G2 (section 3.3). `make sizing` runs it and fails when `sizing/results.md` or `sizing/widths.tcl` would change. `sizing/results.md` holds every figure, and `sizing/widths.tcl` holds the ratios for the hand netlists. Note that the drawn slices cannot take them yet, because the template's device bands hold only the `_1` widths, and `icc_fa_dmla` cites them with that reason. After a change, run `make update-sizing` and commit the two files with `sizing/fits.png`.
 
 | Step | Script | Output |
 |---|---|---|
@@ -155,7 +155,7 @@ The sizing study in `sizing/` fits the transregional model of Low voltage Dual M
 | beta, g and p, delay against fanout | `sizing/logical_effort.tcl` | `build/sizing/logical_effort.md` |
 | results, widths and plot | `sizing/report.py` (matplotlib) | `build/sizing/results.md`, `widths.tcl`, `fits.png` |
 
-The fits must hold every point of each window within 10% of the simulated current, and the ratio check holds equation 3 within 15% of the direct width search. A ratio that misses is listed in `signoff/pending` as `study:sizing/ratio:DEVICE/KEY`, and the check reports it and goes on. Two NMOS ratios at the near-threshold supply are listed so, because the current per micron of `sg13_lv_nmos` grows with width while equation 3 takes it as constant. The logical-effort check holds each simulated `g` and `p` within a factor of 1.5 of the computed value.
+The fits must hold every point of each window within 10% of the simulated current, and the ratio check holds equation 3 within 15% of the direct width search, which splits each stack device into fingers near the reference's width. A ratio that misses would be listed in `signoff/pending` as `study:sizing/ratio:DEVICE/KEY`, and a window that misses as `study:sizing/fit:STACK/WINDOW`; the checks then report it and go on. None is listed now. The logical-effort check holds each simulated `g` and `p` within a factor of 1.5 of the computed value.
 
 The Python parts run in a virtual environment in `build/venv`, which `make` creates from `sizing/requirements.txt` with numpy, scipy and matplotlib from PyPI. It needs the `venv` module of Python 3 (Debian's `python3-venv`), which `.ci/run` installs where it is missing. `make sizing-test` runs the Python unit tests, and `make test` includes them.
 

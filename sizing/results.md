@@ -64,24 +64,24 @@ The same model fitted once over the whole sweep is shown below as a result, not 
 
 ## Width ratios
 
-Equation 3 gives W'/W from the single-device and stack fits of the same window. Each ratio is checked by a direct ngspice search, a bisection of the stack width (16 steps from 1 um to 8 um) for the width at which the stack carries the current of one 1 um device at the same supply. The two must agree within 15%, where the difference is the equation 3 ratio over the direct-search ratio, less one. The current ratio of the 1 um sweeps at that supply is listed beside them.
+Equation 3 gives W'/W from the single-device and stack fits of the same window. Each ratio is checked by a direct ngspice search, a bisection of the stack width (16 steps from 1 um to 8 um) for the width at which the stack carries the current of one 1 um device at the same supply. Each stack device is split into as many fingers as the equation 3 ratio rounds to, so that its fingers stay near the reference's 1 um width. The two must agree within 15%, where the difference is the equation 3 ratio over the direct-search ratio, less one. The current ratio of the 1 um sweeps at that supply is listed beside them.
 
 | Device | Stack | VDD | Equation 3 | Current ratio at 1 um | Direct search | Difference | Check |
 |---|---|---|---|---|---|---|---|
-| NMOS | 2 | 1.20 V | 1.875 | 1.875 | 1.770 | +5.9% | ok |
-| NMOS | 2 | 0.46 V | 2.815 | 2.826 | 2.216 | +27.0% | listed miss |
-| NMOS | 3 | 1.20 V | 2.757 | 2.756 | 2.501 | +10.2% | ok |
-| NMOS | 3 | 0.46 V | 4.673 | 4.703 | 3.218 | +45.2% | listed miss |
-| PMOS | 2 | 1.20 V | 2.153 | 2.150 | 2.183 | -1.4% | ok |
-| PMOS | 2 | 0.46 V | 2.464 | 2.474 | 2.374 | +3.8% | ok |
-| PMOS | 3 | 1.20 V | 3.314 | 3.309 | 3.396 | -2.4% | ok |
-| PMOS | 3 | 0.46 V | 3.919 | 3.937 | 3.784 | +3.5% | ok |
+| NMOS | 2 | 1.20 V | 1.875 | 1.875 | 1.886 | -0.6% | ok |
+| NMOS | 2 | 0.46 V | 2.815 | 2.826 | 2.862 | -1.7% | ok |
+| NMOS | 3 | 1.20 V | 2.757 | 2.756 | 2.779 | -0.8% | ok |
+| NMOS | 3 | 0.46 V | 4.673 | 4.703 | 4.763 | -1.9% | ok |
+| PMOS | 2 | 1.20 V | 2.153 | 2.150 | 2.153 | +0.0% | ok |
+| PMOS | 2 | 0.46 V | 2.464 | 2.474 | 2.435 | +1.2% | ok |
+| PMOS | 3 | 1.20 V | 3.314 | 3.309 | 3.315 | -0.0% | ok |
+| PMOS | 3 | 0.46 V | 3.919 | 3.937 | 3.943 | -0.6% | ok |
 
-Equation 3 and the direct search differ by more than 15% for the NMOS 2-stack at 0.46 V and NMOS 3-stack at 0.46 V. Each of these is listed as a miss in `signoff/pending`, so `make sizing` reports it and goes on. In these cases equation 3 agrees with the current ratio of the 1 um sweeps within 0.62%, so the fit is not the cause. Equation 3 takes the current to be proportional to W, and the direct search shows that the current per micron of the wider stack devices is higher than at 1 um. For these cases, you should draw the direct-search width. Devices split into fingers of another width were not simulated.
+Every ratio agrees with its direct search within 15%.
 
 ## Using the widths
 
-`sizing/widths.tcl` returns a dict. The `nmos` and `pmos` entries hold the equation 3 ratios, and the `direct` entry holds the direct-search ratios under the same keys. A key names the stack depth and the supply, `1p2` for 1.2 V and `nt` for the near-threshold supply, which is given as `near_threshold_v`. Multiply a ratio by the width of the single device whose current the stack must match. The ratios hold for a 1 um reference device. The NMOS current per micron depends on the device width, so a reference device of another width can need another ratio. For example:
+`sizing/widths.tcl` returns a dict. The `nmos` and `pmos` entries hold the equation 3 ratios, and the `direct` entry holds the direct-search ratios under the same keys. A key names the stack depth and the supply, `1p2` for 1.2 V and `nt` for the near-threshold supply, which is given as `near_threshold_v`. Multiply a ratio by the width of the single device whose current the stack must match. The ratios hold for a 1 um reference device. Draw a widened stack device as fingers no wider than the reference device, because the current per micron of `sg13_lv_nmos` follows the finger width. A single wide finger carries more current per micron than the reference (at 0.46 V a 2 um finger carries 2.78 uA/um against 2.27 uA/um at 1 um, a scratch run), so the ratio would overstate its width. For example:
 
 ```tcl
 set widths [source sizing/widths.tcl]
@@ -117,3 +117,10 @@ In static mode the complementary stack is sized by its own ratio at 1.2 V from `
 |---|---|---|---|---|---|
 | Unfooted Type A NOR3 | 6.346 | 1.000 | 1.000 | 2.518 | 3.547 |
 | Unfooted Type B NAND3 | 1.917 | 2.760 | 1.000 | 1.603 | 3.261 |
+
+The paper puts the complementary stack and the clock device at the least width, which is the unit in its sizing. The drawn DML cells of this library keep them at 0.30 um against 0.74 um for the evaluation NMOS (0.405 of the unit). At those widths the same formulas give the values below. These are computed only, and the factor of 1.5 of the simulated check does not tell them apart from the values above.
+
+| Gate | PMOS | NMOS | Clock | g | p |
+|---|---|---|---|---|---|
+| Unfooted Type A NOR3 | 0.405 | 1.000 | 0.405 | 0.482 | 1.306 |
+| Unfooted Type B NAND3 | 1.917 | 0.405 | 0.405 | 0.796 | 2.250 |
