@@ -627,9 +627,11 @@ not checked.
        ``make liberty`` for both slices fell from 86 runs and 20.2 CPU
        minutes to 56 runs and 13.4 CPU minutes. ``alter`` in place of
        ``reset`` is not tried yet.
-     - Unit tests ``char/figures/slowest_each_point`` and
-       ``char/plan/*``, ``arcs`` of ``signoff run``, and pending row
-       ``char:budget`` for the ten cells.
+     - Unit tests ``char/figures/slowest_each_point``, ``char/plan/*``
+       and ``char/screen/whole_run`` (a carry gate alone, whose arcs no
+       other run covers, so that the screen still runs end to end),
+       ``arcs`` of ``signoff run``, and pending row ``char:budget`` for the
+       ten cells.
    * - K7
      - The sum's energy appears in every carry arc too, since the sum moves
        on every input edge. OpenSTA's ``report_power`` counted 633 nW with

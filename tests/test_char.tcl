@@ -464,6 +464,12 @@ test char/views/specify_equals_liberty {
     check_equal $count 15
 } ok
 
+test char/views/specify_equals_liberty_dmla {
+    set count [char_tests::compare_specify [file join $char_tests::root verilog icc_fa_dmla.v] \
+        [file join $char_tests::root liberty iccarry_tt.lib] icc_fa_dmla]
+    check_equal $count 15
+} ok
+
 test char/views/specify_rise_fall_swapped {
     # Swap the rise and fall delays of the first path in a copy
     set text [char_tests::read_file [file join $char_tests::root verilog icc_fa_mirror.v]]
@@ -569,3 +575,41 @@ foreach char_tests::edge {rise fall} {
         }
     } ok
 }
+
+# Screened arcs through ngspice
+#
+# The probe cell is the mirror slice's carry gate alone, so every carry arc
+# has two side states that no other arc runs, and the characteriser must
+# screen them. A grid of two slews and two loads keeps the runs short.
+
+test char/screen/whole_run {
+    set saved [list $char::slews $char::loads $char::specify_slew $char::specify_load]
+    set char::slews {0.0186 0.3294}
+    set char::loads {0.001 0.0234}
+    dict set function::cells icc_probe_maj {inputs {A B CI} outputs {CON {!((A&B)|(A&CI)|(B&CI))}}}
+    set out [file join $char_tests::scratch probe.lib]
+    set options [dict create config [file join $char_tests::root signoff iccarry.limits.toml] \
+        netlists [file join $char_tests::root tests cases] lef [file join $char_tests::root tests cases] \
+        work [file join $char_tests::scratch probe] corner tt out $out]
+    set code [catch {char::characterise $options icc_probe_maj} message]
+    lassign $saved char::slews char::loads char::specify_slew char::specify_load
+    dict unset function::cells icc_probe_maj
+    if {$code} {
+        error $message
+    }
+
+    # Check the screens ran and each arc has its tables
+    foreach input {A B CI} {
+        set folder [file join $char_tests::scratch probe tt icc_probe_maj screen-$input-CON]
+        check_true {[file exists [file join $folder run.log]]} "no screen run of $input"
+    }
+    set library [libread::read $out]
+    set cell [lindex [libread::children $library cell icc_probe_maj] 0]
+    set pin [lindex [libread::children $cell pin CON] 0]
+    check_equal [llength [libread::children $pin timing]] 3
+    foreach timing [libread::children $pin timing] {
+        check_equal [libread::attribute $timing timing_sense] negative_unate
+        set rise [libread::entry [lindex [libread::children $timing cell_rise] 0] 0.0186 0.001]
+        check_true {$rise > 0.005 && $rise < 0.5} "carry rise delay $rise ns"
+    }
+} ok

@@ -169,6 +169,6 @@ The Python parts run in a virtual environment in `build/venv`, which `make` crea
 
 ## Tests
 
-`tclsh tests/run.tcl` (or `make unit`) runs the unit tests of the template reader, the LEF writer, the GDS reader and template check, the testbench's counting logic, the characteriser, the ratio check and the logical-effort arithmetic. The characteriser's tests run ngspice on small resistor and capacitor decks to show that an ngspice error, a missing measure and a garbled result each stop a run, and they compare every `specify` delay of the committed model with its Liberty entry. A test that is known to fail is listed in `tests/misses.txt` with its reason, and is reported but does not fail the run.
+`tclsh tests/run.tcl` (or `make unit`) runs the unit tests of the template reader, the LEF writer, the GDS reader and template check, the testbench's counting logic, the characteriser, the ratio check and the logical-effort arithmetic. The characteriser's tests run ngspice on small resistor and capacitor decks to show that an ngspice error, a missing measure and a garbled result each stop a run, characterise a carry gate alone on a two-by-two grid so that the side-state screen runs end to end, check each edge's energy against a second simulation, and compare every `specify` delay of the committed models with its Liberty entry. A test that is known to fail is listed in `tests/misses.txt` with its reason, and is reported but does not fail the run.
 
 The design review of the plan, with the failing case, fix and covering test of each finding, is kept in `doc/design_review.rst`.
