@@ -77,17 +77,6 @@ proc deck::instance {cell ports {tie_sources 1}} {
     return [join $lines \n]
 }
 
-# Sources of the inputs held at a side state
-proc deck::side_sources {cell input} {
-    set lines {}
-    foreach name [function::inputs $cell] {
-        if {$name ne $input} {
-            lappend lines ".param level_$name=0" "V$name $name 0 {level_$name}"
-        }
-    }
-    return $lines
-}
-
 # Control lines that set a side state
 proc deck::side_levels {vdd state} {
     set lines {}
@@ -116,16 +105,21 @@ proc deck::arc {cell corner netlist input measured points} {
     set high [expr {$vdd * $char::slew_high_pct / 100.0}]
     set span [expr {($char::slew_high_pct - $char::slew_low_pct) / 100.0}]
 
+    # Write the sources and loads that each point alters
+    #
+    # Each point changes them with alter rather than alterparam and reset,
+    # because a reset parses the whole netlist again, about a quarter of a
+    # run's time.
     set title [join [lmap {output sense} $measured {string cat $output " " $sense}] {, }]
     set lines [head "$cell arc from $input to $title, [dict get $corner name]" $corner $netlist]
-    lappend lines \
-        ".param slew=1e-11 half=1e-9 cload=1e-15 t0=0.1n" \
-        ".param ramp={slew/$span}" \
-        "V$input $input 0 PWL(0 0 {t0} 0 {t0+ramp} {vdd} {t0+half} {vdd} {t0+half+ramp} 0)"
-    lappend lines {*}[side_sources $cell $input]
+    lappend lines "V$input $input 0 PWL(0 0 1e-9 0)"
+    set others [lsearch -all -inline -exact -not [function::inputs $cell] $input]
+    foreach name $others {
+        lappend lines "V$name $name 0 0"
+    }
     lappend lines [instance $cell $ports]
     foreach name [function::outputs $cell] {
-        lappend lines "CLOAD_$name $name 0 {cload}"
+        lappend lines "CLOAD_$name $name 0 1e-15"
     }
     lappend lines $char::options "" ".control" "set num_threads=1"
 
@@ -140,10 +134,24 @@ proc deck::arc {cell corner netlist input measured points} {
         set edge2 [format %.6g [expr {$t0 + $half}]]
         set last [format %.6g [expr {$stop - $step}]]
 
+        set ramp [expr {$slew / $span}]
+        set times [list 0 $t0 [expr {$t0 + $ramp}] [expr {$t0 + $half}] [expr {$t0 + $half + $ramp}]]
+        set levels [list 0 0 $vdd $vdd 0]
+        set wave [join [lmap time $times level $levels {format "%.6g %.6g" [expr {$time * 1e-9}] $level}]]
+
         lappend lines "" "* point $index"
-        lappend lines "alterparam slew=${slew}n" "alterparam cload=${load}p" "alterparam half=${half}n"
-        lappend lines {*}[side_levels $vdd [dict get $point state]]
-        lappend lines "reset" "tran ${step}n ${stop}n"
+        lappend lines "alter @V$input\[pwl\] = \[ $wave \]"
+        foreach name [function::outputs $cell] {
+            lappend lines "alter CLOAD_$name = [format %.6g [expr {$load * 1e-12}]]"
+        }
+        set state [dict get $point state]
+        foreach name $others {
+            if {![dict exists $state $name]} {
+                error "deck: point $index sets no level for $name"
+            }
+            lappend lines "alter V$name = [expr {[dict get $state $name] * $vdd}]"
+        }
+        lappend lines "tran ${step}n ${stop}n"
 
         # Measure both edges of each output
         set in v($input)
@@ -174,7 +182,7 @@ proc deck::arc {cell corner netlist input measured points} {
             "meas tran q1 integ i(VVDD) from=${t0}n to=${edge2}n" \
             "meas tran q2 integ i(VVDD) from=${edge2}n to=${last}n" \
             "meas tran i0 find i(VVDD) at=[expr {$t0 / 2}]n"
-        lappend lines "echo RESULT $fields q1=\$&q1 q2=\$&q2 i0=\$&i0 half=$half"
+        lappend lines "echo RESULT $fields q1=\$&q1 q2=\$&q2 i0=\$&i0 half=$half" "destroy all"
         incr index
     }
     lappend lines ".endc" ".end"

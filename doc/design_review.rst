@@ -625,8 +625,11 @@ not checked.
      - One run per input and side state, which measures every output that
        moves, and carry tables taken as the slowest state at each point.
        ``make liberty`` for both slices fell from 86 runs and 20.2 CPU
-       minutes to 56 runs and 13.4 CPU minutes. ``alter`` in place of
-       ``reset`` is not tried yet.
+       minutes to 56 runs and 13.4 CPU minutes. Each point then changes
+       its sources and loads with ``alter`` in place of ``alterparam`` and
+       ``reset``, which brought the same run to 8.0 CPU minutes. The delays
+       and slews stayed the same to six digits, and some energies moved in
+       the fourth.
      - Unit tests ``char/figures/slowest_each_point``, ``char/plan/*``
        and ``char/screen/whole_run`` (a carry gate alone, whose arcs no
        other run covers, so that the screen still runs end to end),

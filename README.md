@@ -121,7 +121,7 @@ The arcs come from the cell's function table in `char/functions.tcl`. Where an o
 
 The characteriser runs each input once for each side state that such an arc needs, over the whole grid, and measures every output that moves in that run. The sum arcs of an adder need every side state, so the carry tables come from the same runs. Where a conditionless arc has side states that no run covers, they are first screened at the four corners of the grid (the smallest and largest slew with the smallest and largest load). Each corner's delay is taken over the greatest at that corner, and the state with the greatest sum of these shares is then run over the whole grid, once for each output edge.
 
-Each run's whole grid runs in one ngspice process, with one thread, in its own folder under `build/char/CORNER/CELL/`. `make liberty WORKERS=N` sets the number of processes that run at once (two by default). A deck that ngspice rejects, a measure that is missing or not a number, a missing point or an output that has not settled to within 10% of its rail stops the run, and the message names the deck.
+Each run's whole grid runs in one ngspice process, with one thread, in its own folder under `build/char/CORNER/CELL/`, and each point changes the input's ramp, the loads and the side state with `alter`, so that the netlist is parsed once. `make liberty WORKERS=N` sets the number of processes that run at once (two by default). A deck that ngspice rejects, a measure that is missing or not a number, a missing point or an output that has not settled to within 10% of its rail stops the run, and the message names the deck.
 
 The other figures are measured as follows:
 
@@ -135,7 +135,7 @@ Note that the internal energy of an arc includes the energy of any other output 
 
 The estimate of the fastest output edge is loose. At `tt` the fastest edges come out 2.5 to 2.7 steps long rather than 4. A scratch run of one arc at seven grid points with a hundred steps an edge and `reltol=1e-6` agreed with these settings within 1.2% on every delay and slew.
 
-One run of `make liberty` for `icc_fa_mirror` and `icc_fa_dmla` with two workers took 7 min 17 s wall and 13.4 min CPU for both corners (56 ngspice runs). `.ci/run` prints the run count and times of its own run.
+One run of `make liberty` for `icc_fa_mirror` and `icc_fa_dmla` with two workers took 4 min 25 s wall and 8.0 min CPU for both corners (56 ngspice runs). `.ci/run` prints the run count and times of its own run.
 
 ## Verilog models
 
