@@ -89,7 +89,7 @@ The DML Type A slice follows its plan in `doc/template.md`. Its 0.30 um pull-up 
 
 Each corner also names its Liberty file (`liberty/iccarry_tt.lib`, `liberty/iccarry_ss.lib`), and `[library]` names the Verilog models in `verilog/`. The committed Liberty and Verilog files must equal the rebuilt ones in `build/liberty/` and `build/verilog/` (Liberty figures within 1%), which `signoff` checks.
 
-The stretch rows `mirror_area` and `dmla_area` hold each slice's area against the kit-cell full adder's 59.9 um² (two `sg13g2_xor2_1`, three `sg13g2_nand2_1` and one `sg13g2_nand3_1`). They are printed on every run and gate nothing. The static DML cells are signed off with their clocks tied high by `bias`, and the characteriser ties them the same way (the `ties` of each cell in `char/functions.tcl`).
+The stretch rows `mirror_area` and `dmla_area` hold each slice's area against the kit-cell full adder's 59.9 um² (two `sg13g2_xor2_1`, three `sg13g2_nand2_1` and one `sg13g2_nand3_1`). They are printed on every run and gate nothing. The static DML cells are signed off with their clocks tied high by `bias`, and the characteriser ties them the same way (the `ties` of each cell in `char/functions.tcl`). The model checks (`logic`, `liberty` and `arcs`) of the array wait for its Verilog model and its reduced Liberty, and stand in `signoff/pending`.
 
 ## Planted faults
 
@@ -97,7 +97,7 @@ The stretch rows `mirror_area` and `dmla_area` hold each slice's area against th
 
 | Fault | Patch | Must fail |
 |---|---|---|
-| `cut_carry_bar` | removes the Metal1 link of `icc_fa_dmla` that joins the carry gate's `CON` drains to the poly of the carry inverter and the sum gate | `lvs` of `icc_fa_dmla` | The model checks (`logic`, `liberty` and `arcs`) of the array wait for its Verilog model and its reduced Liberty, and stand in `signoff/pending`.
+| `cut_carry_bar` | removes the Metal1 link of `icc_fa_dmla` that joins the carry gate's `CON` drains to the poly of the carry inverter and the sum gate | `lvs` of `icc_fa_dmla` |
 
 ## Characterisation
 
