@@ -1,10 +1,10 @@
 Design review
 =============
 
-This page records the review of the iccarry architecture and two cases found
-later, with the fix for each and the test or run that covers it. Where that
-test is not built yet, you will find the row of the sign-off pending list that
-stands in for it.
+This page records the reviews of the iccarry architecture and of the parts
+built on it, and the cases found while they were built, with the fix for each
+and the test or run that covers it. Where that test is not built yet, you will
+find the row of the sign-off pending list that stands in for it.
 
 Review of the plan
 ------------------
