@@ -571,11 +571,14 @@ it was written.
        for one 2 um finger, at 0.46 V), so the search measured the width
        effect and not the fit.
      - serious
-     - The search splits each stack device into as many fingers as the
-       equation 3 ratio rounds to. Every ratio then agrees within 1.9%, and
-       the listed misses are gone. ``results.md`` tells you to draw widened
-       stack devices as fingers no wider than the reference.
-     - ``make sizing`` (ratio check) and unit tests ``ratio/*``.
+     - The search that gates splits each stack device into as many fingers
+       as the equation 3 ratio rounds to, and every ratio then agrees
+       within 1.9%. The one-finger search still runs beside it, and its two
+       misses stay listed. ``results.md`` tells you to draw widened stack
+       devices as fingers no wider than the reference.
+     - ``make sizing`` (ratio check), unit tests ``ratio/*``, and pending
+       rows ``study:sizing/ratio:nmos/stack2_nt/one_finger`` and
+       ``stack3_nt/one_finger``.
    * - S2
      - The plan's near-threshold window of 0.2 V to 0.5 V missed 10% for
        the single NMOS (12.4% worst, a scratch fit).

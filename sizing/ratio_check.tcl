@@ -48,8 +48,8 @@ proc currents {folder type depth supply width fingers} {
 
 set misses [stack::listed_misses [file join [file dirname [file dirname [file normalize [info script]]]] signoff pending]]
 
-# Clear the last result, so that a failed run leaves none behind
-file delete [file join $output ratio_check.csv]
+# Clear the last results, so that a failed run leaves none behind
+file delete [file join $output ratio_check.csv] [file join $output ratio_check_one_finger.csv]
 
 # Read the fitted ratios
 set path [file join $output ratios.csv]
@@ -81,14 +81,9 @@ if {[llength $cases] != 8} {
 puts "ratio check: [llength $cases] cases, bisection of the stack width from $low_width um to $high_width um in $steps steps"
 flush stdout
 
-set rows {}
-set failed 0
-set number 0
-foreach case $cases {
-    lassign $case type depth supply key fitted
-    set name ratio_${type}_${depth}_$key
-    set fingers [expr {max(1, round($fitted))}]
-    incr number
+# Search the equal-current width of one stack, um over the reference's
+proc search {runs name type depth supply fingers} {
+    global low_width high_width steps
 
     # Bracket the width
     set low $low_width
@@ -115,25 +110,50 @@ foreach case $cases {
         }
         incr run
     }
-    set direct [expr {($low + $high) / 2.0 / $stack::width_um}]
-
-    # Compare with the fit
-    set difference [expr {($fitted - $direct) / $direct}]
-    set verdict [stack::verdict $difference $bound [expr {"$type/stack${depth}_$key" in $misses}]]
-    if {[string match FAILED* $verdict]} {
-        incr failed
-    }
-    lappend rows [list $type $depth $supply $key [format %.4f $direct] [format %.4f $fitted] [format %.4f $difference] $verdict]
-    puts [format "ratio check: %d/%d %s %d-stack at %s V, %d fingers  direct %.4f  fitted %.4f  difference %+.2f%%  %s" \
-        $number [llength $cases] $type $depth $supply $fingers $direct $fitted [expr {100 * $difference}] $verdict]
-    flush stdout
+    return [expr {($low + $high) / 2.0 / $stack::width_um}]
 }
 
-stack::write_csv [file join $output ratio_check.csv] \
-    {device depth supply_v supply direct_ratio fitted_ratio difference result} $rows
-puts "ratio check: wrote [file join $output ratio_check.csv]"
+# Search each case twice
+#
+# The fingered search, with fingers near the reference's width, is the check.
+# The search with one wide finger per device shows where equation 3 does not
+# hold for a device drawn that way, and its misses are listed apart.
+set rows {}
+set single_rows {}
+set failed 0
+set number 0
+foreach case $cases {
+    lassign $case type depth supply key fitted
+    set name ratio_${type}_${depth}_$key
+    set fingers [expr {max(1, round($fitted))}]
+    incr number
+
+    foreach drawing {fingered single} count [list $fingers 1] suffix {"" /one_finger} {
+        set direct [search $runs $name$suffix $type $depth $supply $count]
+        set difference [expr {($fitted - $direct) / $direct}]
+        set listed [expr {"$type/stack${depth}_$key$suffix" in $misses}]
+        set verdict [stack::verdict $difference $bound $listed]
+        if {[string match FAILED* $verdict]} {
+            incr failed
+        }
+        set row [list $type $depth $supply $key [format %.4f $direct] [format %.4f $fitted] [format %.4f $difference] $verdict]
+        if {$drawing eq "fingered"} {
+            lappend rows $row
+        } else {
+            lappend single_rows $row
+        }
+        puts [format "ratio check: %d/%d %s %d-stack at %s V, %d fingers  direct %.4f  fitted %.4f  difference %+.2f%%  %s" \
+            $number [llength $cases] $type $depth $supply $count $direct $fitted [expr {100 * $difference}] $verdict]
+        flush stdout
+    }
+}
+
+set header {device depth supply_v supply direct_ratio fitted_ratio difference result}
+stack::write_csv [file join $output ratio_check.csv] $header $rows
+stack::write_csv [file join $output ratio_check_one_finger.csv] $header $single_rows
+puts "ratio check: wrote [file join $output ratio_check.csv] and ratio_check_one_finger.csv"
 if {$failed > 0} {
-    puts "ratio check: FAILED, $failed of [llength $cases] ratios differ from the direct search by more than [expr {round(100 * $bound)}]% without a listed miss, or agree with one"
+    puts "ratio check: FAILED, $failed of [expr {2 * [llength $cases]}] direct searches differ from equation 3 by more than [expr {round(100 * $bound)}]% without a listed miss, or agree with one"
     exit 1
 }
-puts "ratio check: every ratio within [expr {round(100 * $bound)}]% of the direct search or a listed miss"
+puts "ratio check: every direct search within [expr {round(100 * $bound)}]% of equation 3 or a listed miss"

@@ -55,7 +55,7 @@ def percent(value):
 
 
 # Write results.md
-def results_text(fits, checks, logical_effort):
+def results_text(fits, checks, logical_effort, single=None):
     thresholds = fits["thresholds_v"]
     supply = fits["near_threshold_v"]
     low, high = fits["windows_v"]["near_threshold"]
@@ -189,6 +189,21 @@ def results_text(fits, checks, logical_effort):
     else:
         add("Every ratio agrees with its direct search within 15%.")
     add("")
+    if single is not None:
+        add("The same search with every stack device drawn as one wide finger is run beside it. Where it "
+            "misses 15%, equation 3 does not hold for a device drawn that way, and the case is listed in "
+            "`signoff/pending` with `/one_finger` after its key.")
+        add("")
+        add("| Device | Stack | VDD | Equation 3 | One wide finger | Difference | Check |")
+        add("|---|---|---|---|---|---|---|")
+        for device in fit.DEVICES:
+            for depth in fit.DEPTHS[1:]:
+                for key in SUPPLY_KEYS:
+                    check = single[(device, depth, key)]
+                    ratio = fits["ratios"][device][f"stack{depth}_{key}"]
+                    add(f"| {device.upper()} | {depth} | {check['supply_v']:.2f} V | {ratio:.3f} | "
+                        f"{check['direct']:.3f} | {100 * check['difference']:+.1f}% | {check['result']} |")
+        add("")
 
     add("## Using the widths")
     add("")
@@ -290,6 +305,7 @@ def main(arguments):
     with open(path) as handle:
         fits = json.load(handle)
     checks = read_checks(os.path.join(folder, "ratio_check.csv"))
+    single = read_checks(os.path.join(folder, "ratio_check_one_finger.csv"))
     logical_effort = None
     effort_path = os.path.join(folder, "logical_effort.md")
     if os.path.isfile(effort_path):
@@ -301,7 +317,7 @@ def main(arguments):
 
     # Write the outputs
     with open(os.path.join(folder, "results.md"), "w") as handle:
-        handle.write(results_text(fits, checks, logical_effort))
+        handle.write(results_text(fits, checks, logical_effort, single))
     print(f"report: wrote {os.path.join(folder, 'results.md')}")
     with open(os.path.join(folder, "widths.tcl"), "w") as handle:
         handle.write(widths_text(fits, checks))

@@ -155,7 +155,7 @@ The sizing study in `sizing/` fits the transregional model of Low voltage Dual M
 | beta, g and p, delay against fanout | `sizing/logical_effort.tcl` | `build/sizing/logical_effort.md` |
 | results, widths and plot | `sizing/report.py` (matplotlib) | `build/sizing/results.md`, `widths.tcl`, `fits.png` |
 
-The fits must hold every point of each window within 10% of the simulated current, and the ratio check holds equation 3 within 15% of the direct width search, which splits each stack device into fingers near the reference's width. A ratio that misses would be listed in `signoff/pending` as `study:sizing/ratio:DEVICE/KEY`, and a window that misses as `study:sizing/fit:STACK/WINDOW`; the checks then report it and go on. None is listed now. The logical-effort check holds each simulated `g` and `p` within a factor of 1.5 of the computed value.
+The fits must hold every point of each window within 10% of the simulated current, and the ratio check holds equation 3 within 15% of the direct width search, which splits each stack device into fingers near the reference's width. The same search with one wide finger per device runs beside it. A ratio that misses is listed in `signoff/pending` as `study:sizing/ratio:DEVICE/KEY` (with `/one_finger` for the second search), and a window that misses as `study:sizing/fit:STACK/WINDOW`. The checks then report it and go on. Two NMOS ratios at the near-threshold supply miss in the one-finger search and are listed, because the current per micron of `sg13_lv_nmos` follows the finger width. The logical-effort check holds each simulated `g` and `p` within a factor of 1.5 of the computed value.
 
 The Python parts run in a virtual environment in `build/venv`, which `make` creates from `sizing/requirements.txt` with numpy, scipy and matplotlib from PyPI. It needs the `venv` module of Python 3 (Debian's `python3-venv`), which `.ci/run` installs where it is missing. `make sizing-test` runs the Python unit tests, and `make test` includes them.
 

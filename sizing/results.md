@@ -79,6 +79,19 @@ Equation 3 gives W'/W from the single-device and stack fits of the same window. 
 
 Every ratio agrees with its direct search within 15%.
 
+The same search with every stack device drawn as one wide finger is run beside it. Where it misses 15%, equation 3 does not hold for a device drawn that way, and the case is listed in `signoff/pending` with `/one_finger` after its key.
+
+| Device | Stack | VDD | Equation 3 | One wide finger | Difference | Check |
+|---|---|---|---|---|---|---|
+| NMOS | 2 | 1.20 V | 1.875 | 1.770 | +5.9% | ok |
+| NMOS | 2 | 0.46 V | 2.815 | 2.216 | +27.0% | listed miss |
+| NMOS | 3 | 1.20 V | 2.757 | 2.501 | +10.2% | ok |
+| NMOS | 3 | 0.46 V | 4.673 | 3.218 | +45.2% | listed miss |
+| PMOS | 2 | 1.20 V | 2.153 | 2.183 | -1.4% | ok |
+| PMOS | 2 | 0.46 V | 2.464 | 2.374 | +3.8% | ok |
+| PMOS | 3 | 1.20 V | 3.314 | 3.396 | -2.4% | ok |
+| PMOS | 3 | 0.46 V | 3.919 | 3.784 | +3.5% | ok |
+
 ## Using the widths
 
 `sizing/widths.tcl` returns a dict. The `nmos` and `pmos` entries hold the equation 3 ratios, and the `direct` entry holds the direct-search ratios under the same keys. A key names the stack depth and the supply, `1p2` for 1.2 V and `nt` for the near-threshold supply, which is given as `near_threshold_v`. Multiply a ratio by the width of the single device whose current the stack must match. The ratios hold for a 1 um reference device. Draw a widened stack device as fingers no wider than the reference device, because the current per micron of `sg13_lv_nmos` follows the finger width. A single wide finger carries more current per micron than the reference (at 0.46 V a 2 um finger carries 2.78 uA/um against 2.27 uA/um at 1 um, a scratch run), so the ratio would overstate its width. For example:
