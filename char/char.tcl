@@ -56,10 +56,9 @@ proc char::has_run {needed cell input state} {
 proc char::switching {cell input state} {
     set measured [dict create]
     foreach output [function::outputs $cell] {
-        set low [function::evaluate $cell $output [dict merge $state [dict create $input 0]]]
-        set high [function::evaluate $cell $output [dict merge $state [dict create $input 1]]]
-        if {$low != $high} {
-            dict set measured $output [expr {$high > $low ? "positive_unate" : "negative_unate"}]
+        set sense [function::sense $cell $output $input $state]
+        if {$sense ne ""} {
+            dict set measured $output $sense
         }
     }
     return $measured

@@ -149,6 +149,18 @@ proc function::verilog {expression} {
     return [string map {! ~} $expression]
 }
 
+# Sense in which an output follows an input in one side state
+#
+# Gives positive_unate or negative_unate, or nothing where the output holds.
+proc function::sense {name output input state} {
+    set low [evaluate $name $output [dict merge $state [dict create $input 0]]]
+    set high [evaluate $name $output [dict merge $state [dict create $input 1]]]
+    if {$low == $high} {
+        return ""
+    }
+    return [expr {$high > $low ? "positive_unate" : "negative_unate"}]
+}
+
 # Find the arcs of a cell
 #
 # An arc joins one input to one output over side states of the other inputs.
@@ -164,10 +176,9 @@ proc function::arcs {name} {
             set others [lsearch -all -inline -exact -not $inputs $input]
             set found {}
             foreach state [states $others] {
-                set low [evaluate $name $output [dict merge $state [dict create $input 0]]]
-                set high [evaluate $name $output [dict merge $state [dict create $input 1]]]
-                if {$low != $high} {
-                    lappend found $state [expr {$high > $low ? "positive_unate" : "negative_unate"}]
+                set sense [sense $name $output $input $state]
+                if {$sense ne ""} {
+                    lappend found $state $sense
                 }
             }
             set senses [lsort -unique [dict values $found]]

@@ -83,15 +83,13 @@ proc measure::edges {sense} {
 # The input rises in the first half and falls in the second. Every output
 # carries the load, so each one that rises takes its C V^2 from the supply.
 proc measure::rising_outputs {cell input state} {
-    set low [dict merge $state [dict create $input 0]]
-    set high [dict merge $state [dict create $input 1]]
     set first 0
     set second 0
     foreach output [function::outputs $cell] {
-        set before [function::evaluate $cell $output $low]
-        set after [function::evaluate $cell $output $high]
-        incr first [expr {!$before && $after}]
-        incr second [expr {$before && !$after}]
+        switch -- [function::sense $cell $output $input $state] {
+            positive_unate { incr first }
+            negative_unate { incr second }
+        }
     }
     return [list $first $second]
 }
