@@ -192,12 +192,17 @@ proc measure::pin_figures {deck inputs vdd points {ties {}}} {
     }
     dict for {tie level} $ties {
         set point [lindex $points $index]
-        set away [expr {abs([dict get $point q1]) / $vdd * 1e12}]
-        set back [expr {abs([dict get $point q2]) / $vdd * 1e12}]
+        set q1 [dict get $point q1]
+        set q2 [dict get $point q2]
+
+        # Take each half's charge with its sign, so that a source that gives
+        # charge where it should take it back is refused
         if {$level} {
-            lassign [list $back $away] rise fall
+            set fall [expr {$q1 / $vdd * 1e12}]
+            set rise [expr {-$q2 / $vdd * 1e12}]
         } else {
-            lassign [list $away $back] rise fall
+            set rise [expr {-$q1 / $vdd * 1e12}]
+            set fall [expr {$q2 / $vdd * 1e12}]
         }
         if {$rise <= 0 || $fall <= 0} {
             error "deck $deck: tied port $tie has capacitance $rise pF rising, $fall pF falling"

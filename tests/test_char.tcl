@@ -266,6 +266,12 @@ test char/figures/tied_port_capacitance {
     check_near [dict get $pins KA rise] 0.006 1e-12
 } ok
 
+test char/figures/tied_port_wrong_sign {
+    # A port tied high whose source gives charge as it falls
+    set points [list {q1 -1.2e-14 q2 1.2e-14} {q1 -6e-15 q2 -7.2e-15}]
+    measure::pin_figures deck4 {A} 1.2 $points {KA 1}
+} error {deck deck4: tied port KA has capacitance * pF rising, -0.005 pF falling}
+
 test char/function/ties {
     check_equal [function::ties icc_fa_dmla] {KA 1 KSA 1}
     check_equal [function::ties icc_fa_mirror] {}
