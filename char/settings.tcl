@@ -31,7 +31,8 @@ namespace eval char {
 
     # Largest time step: a quarter of an estimate of the fastest output edge
     # at a load, a fixed part plus the load times a resistance. The estimate
-    # is loose, and the fastest edges at tt come out about 2.5 steps long.
+    # is loose: the fastest edges at tt came out about 2.5 steps long in the
+    # review's runs.
     variable edge_fixed_ns 0.04
     variable edge_kohm 8
     variable edge_steps 4

@@ -133,7 +133,7 @@ The other figures are measured as follows:
 
 Note that the internal energy of an arc includes the energy of any other output that moves with it. The carry's energy appears in the sum arcs of the states where both outputs switch, and the sum's energy appears in every carry arc, because the sum moves on every input edge. A power tool that adds the internal energy of every output pin of a cell therefore counts such an event twice, and an energy figure of your own should take one output pin per input edge.
 
-The estimate of the fastest output edge is loose. At `tt` the fastest edges come out 2.5 to 2.7 steps long rather than 4. A scratch run of one arc at seven grid points with a hundred steps an edge and `reltol=1e-6` agreed with these settings within 1.2% on every delay and slew.
+The estimate of the fastest output edge is loose. In the characteriser review's runs at `tt` (design review, case K11) the fastest edges came out 2.5 to 2.7 steps long rather than 4. A scratch run of one arc at seven grid points with a hundred steps an edge and `reltol=1e-6` agreed with these settings within 1.2% on every delay and slew.
 
 One run of `make liberty` for `icc_fa_mirror` and `icc_fa_dmla` with two workers took 4 min 25 s wall and 8.0 min CPU for both corners (56 ngspice runs). `.ci/run` prints the run count and times of its own run.
 
