@@ -160,10 +160,6 @@ def fit_window(voltages, currents, vt, low, high):
     }
 
 
-def fitted_current(fit, vdd, vt):
-    return float(model(vdd - vt, fit["i0_a_per_um"], fit["alpha_per_v"], fit["n"]))
-
-
 # Width ratio of equation 3, from section 3.2 of the same paper
 #
 # Every stack of one device type shares its VT, so VDT is the same on both
