@@ -3,6 +3,9 @@
 SLICES := icc_fa_mirror icc_add8_mirror icc_fa_dmla
 PAIRS := icc_flip2_mirror
 CELLS := $(SLICES) $(PAIRS)
+# Read the kit from /opt/pdk unless PDK_ROOT names another place
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 BUILD := build
@@ -27,13 +30,14 @@ VERILOG_SOURCES := char/verilog.tcl char/settings.tcl char/functions.tcl char/li
 LAYOUT_SOURCES := layout/template.tcl layout/template_read.tcl layout/slice.tcl layout/array.tcl layout/build.tcl
 LEF_SOURCES := layout/template.tcl layout/template_read.tcl layout/lef.tcl layout/lef_magic.tcl
 
+# Build everything by default; the sizing rules below would otherwise come first
+all: views liberty verilog sizing
+
 include sizing/Makefile.inc
 
 .SECONDEXPANSION:
 
 .PHONY: all views extract liberty verilog update-views unit template-check signoff test clean check-pdk print-cells
-
-all: views liberty verilog sizing
 
 views: $(GDS) $(LEF)
 
@@ -44,8 +48,7 @@ liberty: $(LIBERTY)
 verilog: $(VERILOG)
 
 check-pdk:
-	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT is not set"; exit 1; }
-	@test -f "$(MAGICRC)" || { echo "make: no Magic set-up at $(MAGICRC)"; exit 1; }
+	@test -f "$(MAGICRC)" || { echo "make: no ihp-sg13g2 kit under $(PDK_ROOT) (no $(MAGICRC)); set PDK_ROOT"; exit 1; }
 
 # Rebuild each array when its slice changes
 $(BUILD)/gds/icc_add8_mirror.gds $(BUILD)/gds/icc_flip2_mirror.gds: cells/icc_fa_mirror/icc_fa_mirror.tcl

@@ -28,7 +28,7 @@ You need these on your path:
 | `signoff` | sign-off of every view |
 | tclsh 8.6, make, python3 with `venv` | build, tests and the sizing study |
 
-The kit is read from `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`). `.ci/run` installs make, Tcl and Python from Debian's packages where they are missing, and stops with a message when Magic, ngspice, KLayout, `signoff` or the kit is absent, because those come with the machine and not from a package registry.
+The kit is read from `$PDK_ROOT/ihp-sg13g2`. When `PDK_ROOT` is not set, the Makefile and `.ci/run` both take `/opt/pdk`, and both stop with a message when no kit lies there. `.ci/run` installs make, Tcl and Python from Debian's packages where they are missing, and stops with a message when Magic, ngspice, KLayout, `signoff` or the kit is absent, because those come with the machine and not from a package registry.
 
 `signoff` is the project's sign-off. Its last line decides: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
 
@@ -43,7 +43,7 @@ make test     # unit tests, template check, then signoff run signoff/iccarry.tom
 
 `make` draws each cell into `build/gds/CELL.gds`, writes its abstract to `build/lef/CELL.lef`, characterises the slices into `build/liberty/` and writes their Verilog models into `build/verilog/`. The committed abstracts in `lef/`, Liberty files in `liberty/` and models in `verilog/` must equal the rebuilt ones, which `signoff` checks. After a change to a layout, the template or the characteriser, run `make update-views` and commit `lef/`, `liberty/`, `verilog/` and `tests/cases/icc_fa_mirror.magic.lef`, the LEF writer's round-trip case.
 
-`.ci/run` is what continuous integration runs. It builds the views, characterises the slices, runs the sizing study, calls `make test`, prints `signoff/pending`, and ends with each step's run count, wall time and CPU time and a line `N passed, N failed`.
+`.ci/run` is what continuous integration runs. It installs what is missing, runs `make` and then `make test` exactly as above, prints `signoff/pending`, and ends with each step's run count, wall time and CPU time and a line `N passed, N failed`. Under the `make` step it also gives the run count and wall time of each part of the build (Magic runs for the views, ngspice runs for the characterisation and for the sizing study), each time taken from that part's newest output file.
 
 ## Slice template
 
