@@ -1,6 +1,6 @@
 # iccarry build
 
-SLICES := icc_fa_mirror icc_add8_mirror icc_fa_dmla
+SLICES := icc_fa_mirror icc_add8_mirror icc_fa_dmla icc_add8_dmla
 PAIRS := icc_flip2_mirror
 CELLS := $(SLICES) $(PAIRS)
 # Read the kit from /opt/pdk unless PDK_ROOT names another place
@@ -30,14 +30,18 @@ VERILOG_SOURCES := char/verilog.tcl char/settings.tcl char/functions.tcl char/li
 LAYOUT_SOURCES := layout/template.tcl layout/template_read.tcl layout/slice.tcl layout/array.tcl layout/build.tcl
 LEF_SOURCES := layout/template.tcl layout/template_read.tcl layout/lef.tcl layout/lef_magic.tcl
 
+# Ripple bench decks, vectors and expected outputs
+BENCH_OUT := $(BUILD)/benches
+ARRAY_MODELS := verilog/icc_add8_mirror.v verilog/icc_add8_dmla.v verilog/icc_fa_mirror.v verilog/icc_fa_dmla.v
+
 # Build everything by default; the sizing rules below would otherwise come first
-all: views liberty verilog sizing
+all: views liberty verilog benches sizing
 
 include sizing/Makefile.inc
 
 .SECONDEXPANSION:
 
-.PHONY: all views extract liberty verilog update-views unit template-check signoff test clean check-pdk print-cells
+.PHONY: all views extract liberty verilog benches update-views update-benches unit template-check signoff bench-check test clean check-pdk print-cells
 
 views: $(GDS) $(LEF)
 
@@ -52,6 +56,7 @@ check-pdk:
 
 # Rebuild each array when its slice changes
 $(BUILD)/gds/icc_add8_mirror.gds $(BUILD)/gds/icc_flip2_mirror.gds: cells/icc_fa_mirror/icc_fa_mirror.tcl
+$(BUILD)/gds/icc_add8_dmla.gds: cells/icc_fa_dmla/icc_fa_dmla.tcl
 
 # Draw each cell
 $(BUILD)/gds/%.gds: cells/$$*/$$*.tcl $(LAYOUT_SOURCES) | check-pdk
@@ -89,6 +94,20 @@ $(BUILD)/verilog/%.v: liberty/iccarry_tt.lib $(VERILOG_SOURCES)
 	@mkdir -p $(@D)
 	tclsh char/verilog.tcl $* liberty/iccarry_tt.lib $@
 
+# Write the ripple benches from the seed and the arrays' models
+benches: $(BENCH_OUT)/.done
+
+$(BENCH_OUT)/.done: benches/add8.tcl $(ARRAY_MODELS) cells/icc_add8_mirror/icc_add8_mirror.cdl cells/icc_add8_dmla/icc_add8_dmla.cdl
+	rm -rf $(BENCH_OUT)
+	tclsh benches/add8.tcl $(BENCH_OUT)
+	@touch $@
+
+# Copy rebuilt benches over the committed ones
+update-benches: benches
+	cp $(BENCH_OUT)/*.sp benches/
+	cp $(BENCH_OUT)/*.txt tests/cases/
+	cp $(BENCH_OUT)/iccarry.vectors.toml signoff/
+
 # Copy rebuilt views over the committed ones
 #
 # Magic's raw abstract of the mirror slice is the LEF writer's round-trip
@@ -114,10 +133,14 @@ template-check: views
 	    tclsh layout/template_check.tcl layout/template.tcl $$cell $(BUILD)/gds/$$cell.gds || status=1; \
 	done; exit $$status
 
-signoff: views liberty verilog
+signoff: views liberty verilog benches
 	signoff run signoff/iccarry.toml
 
-test: unit sizing-test template-check signoff
+# Check the ripple benches' second sources and the kit ripples' errors
+bench-check: signoff
+	tclsh benches/add8_check.tcl $(BUILD)/signoff/iccarry/spec
+
+test: unit sizing-test template-check signoff bench-check
 
 clean:
 	rm -rf $(BUILD)

@@ -201,3 +201,40 @@ proc libread::entry {table slew load} {
     }
     return [lindex $values $row $column]
 }
+
+# Interpolate a table between its grid points
+#
+# The table is read bilinearly between the two index points on each side of
+# slew and load. A point outside the grid is refused, because extrapolated
+# figures would not be the table's.
+proc libread::lookup {table slew load} {
+    set index_1 [lindex [numbers $table index_1] 0]
+    set index_2 [lindex [numbers $table index_2] 0]
+    set values [numbers $table values]
+    if {[llength $values] != [llength $index_1] || [llength [lindex $values 0]] != [llength $index_2]} {
+        error "liberty: [dict get $table type] does not match its indices"
+    }
+    lassign [bracket $index_1 $slew slew] i fi
+    lassign [bracket $index_2 $load load] j fj
+    set v00 [lindex $values $i $j]
+    set v01 [lindex $values $i [expr {$j + 1}]]
+    set v10 [lindex $values [expr {$i + 1}] $j]
+    set v11 [lindex $values [expr {$i + 1}] [expr {$j + 1}]]
+    expr {(1 - $fi) * ((1 - $fj) * $v00 + $fj * $v01) + $fi * ((1 - $fj) * $v10 + $fj * $v11)}
+}
+
+# Find the grid interval that holds a value, and the value's share of it
+proc libread::bracket {index value what} {
+    set last [expr {[llength $index] - 1}]
+    if {$last < 1 || $value < [lindex $index 0] || $value > [lindex $index $last]} {
+        error "liberty: $what $value lies outside the table's index ([lindex $index 0] to [lindex $index $last])"
+    }
+    for {set i 0} {$i < $last - 1} {incr i} {
+        if {$value <= [lindex $index [expr {$i + 1}]]} {
+            break
+        }
+    }
+    set low [lindex $index $i]
+    set high [lindex $index [expr {$i + 1}]]
+    list $i [expr {($value - $low) / ($high - $low)}]
+}

@@ -226,11 +226,11 @@ Neither was simulated, and neither fix is built yet.
        sum polarity reversed (``S0 SN1 …`` in place of ``SN0 S1 …``) would
        pass.
      - serious
-     - Planned. ``logic`` stays enabled for every array on a bounded vector
-       set that includes full ripples. Each array gets a Liberty view with a
-       reduced table grid, so ``arcs`` stays enabled as well.
-     - Pending row ``array:icc_add8_mirror`` and the rows of the other
-       arrays, because the arrays are not built.
+     - ``logic`` is enabled for every array on a bounded vector set that
+       includes full ripples. The reduced-grid Liberty was dropped for its
+       cost (fourth review, finding F1), so an array has no ``arcs``.
+     - ``logic`` of ``signoff run`` on ``icc_add8_mirror`` and
+       ``icc_add8_dmla``, and the pending rows of the arrays not built.
 
 Third review
 ------------
@@ -796,3 +796,112 @@ review's findings.
      - minor
      - Tests added.
      - Unit tests ``ratio/reader_*`` and ``ReadChecks``.
+
+Fourth review
+-------------
+
+The findings below are taken from Design review of the plan, section Fourth
+review, whose reviewer was given the specification and the changed plan and
+ran five short ngspice jobs on the ``icc_fa_dmla`` netlist. Only the findings
+whose parts are built are listed here. F2 to F7 belong to the dynamic set,
+the domino slice and the stack widths, and their parts stand in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 32 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - A reduced-grid Liberty of each array needs about 97 runs of the whole
+       8-bit ripple per adder array and corner. One 14 ns ripple transient
+       took 5.0 s at ``ss``, so five arrays at two corners take 27 to 54
+       core-minutes at a single grid point, against 40 for all
+       characterisation.
+     - serious
+     - An array has no Liberty. Its Verilog model instantiates the slice's
+       model per bit, and ``logic`` compares the extracted array with that
+       model at both corners on the 49 bench vectors, which hold full
+       ripples in both senses.
+     - ``logic`` and ``liberty`` of ``signoff run`` on ``icc_add8_mirror``
+       and ``icc_add8_dmla`` (``liberty`` notes the arrays as blocks
+       without Liberty).
+   * - F8
+     - ``add8_kit`` was to print the arrays' clocked figures
+       (``sum_margin_ps``, ``min_period_ps``), which a ripple of kit cells
+       with no clock cannot give, and a failed measure voids a ``signoff``
+       bench run.
+     - minor
+     - The kit decks print ``errors``, the carry delay per bit of each
+       sense and the energy per addition, and also ``ci_to_s7_ps`` and the
+       unplaced area per bit, which need no clock, so that the comparison
+       holds the same static figures for all four ripples.
+     - Spec rows ``add8_kit_fa_errors`` and ``add8_kit_aoi_errors`` and
+       ``benches/add8_check.tcl`` in ``make test``.
+
+Found while building the arrays and their benches
+--------------------------------------------------
+
+The cases below were found by ``signoff run`` and ``signoff sim`` on the
+first versions of ``icc_add8_dmla``, the array models and the ripple
+benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 32 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - ``signoff`` compiles each cell's Verilog on its own, so the array
+       models failed ``logic`` and ``liberty`` with ``Unknown module type:
+       icc_fa_mirror``.
+     - minor
+     - The ``verilog`` key of each array lists the array's model and its
+       slice's model.
+     - ``logic`` and ``liberty`` of ``signoff run``.
+   * - A2
+     - ``signoff``'s own sample of 225 random steps per array rarely
+       ripples a carry through all eight bits, so a wrong carry model at
+       the top bits could pass, and the sample cost 10.7 CPU minutes of
+       ``logic`` for the two arrays at both corners.
+     - minor
+     - ``logic`` runs on the 49 bench vectors, written into
+       ``signoff/iccarry.vectors.toml``, which ``signoff`` reports as
+       configured vectors.
+     - ``logic`` of ``signoff run`` and ``[[rebuilt]]`` of the vector
+       file.
+   * - A3
+     - A binding spec row on a bench that holds only kit cells fails
+       (``bench add8_kit_fa holds only kit cells``), so ``signoff`` cannot
+       hold the kit ripples to zero errors.
+     - minor
+     - Their rows are printed as stretch rows, and
+       ``benches/add8_check.tcl`` fails when either kit ripple has an
+       error at either corner.
+     - Unit test ``add8_check.kit_errors``.
+   * - A4
+     - The decks stopped at the end of the last vector, and the end of the
+       energy window, computed as 295 ns in floating point, fell
+       0.3 attoseconds past the last time point, so every measurement
+       stopped with ``time 2.9500000000000003e-7 s is past the end``.
+     - minor
+     - Each deck runs 0.1 ns past its last vector. A window past the end
+       still stops the measurement.
+     - Unit tests ``add8.run.*``, whose waveforms also end 0.1 ns past the
+       last vector.
+   * - A5
+     - With 5 ns vectors, the falling ripple of ``icc_add8_dmla`` at
+       ``ss`` reached ``S7`` 4.54 ns after ``CI``, 0.44 ns before the
+       sample.
+     - minor
+     - Vectors last 6 ns, the default step of ``logic`` for a cell with no
+       Liberty.
+     - Spec row ``add8_static_dmla_errors``.

@@ -1,10 +1,15 @@
 # Slice tiling procedures
 
 # Draw a slice into its own cell and return to the current one
+#
+# The slice's pin boxes are kept in tile_pins, so that an array can label
+# each bit on the slice's own pin metal.
 proc slice::draw_subcell {name root} {
     variable cell
     variable drawing
     variable ports
+    variable pin_boxes
+    variable tile_pins
     set outer $cell
     set outer_drawing $drawing
     set outer_ports $ports
@@ -18,6 +23,8 @@ proc slice::draw_subcell {name root} {
     # Drop the slice's own labels so that only the array's ports remain
     select top cell
     erase labels
+    set tile_pins $pin_boxes
+    set pin_boxes {}
     set cell $outer
     set drawing $outer_drawing
     set ports $outer_ports
@@ -45,4 +52,19 @@ proc slice::place {subcell x {flip 0}} {
         sideways
     }
     select clear
+}
+
+# Label one bit's pin on the tiled slice's pin metal
+#
+# The label is a 0.2 um square at the centre of the slice's pin box, moved
+# by the bit's x offset.
+proc slice::bit_pin {slice_pin label x0 class} {
+    variable tile_pins
+    if {![dict exists $tile_pins $slice_pin]} {
+        error "the tiled slice has no pin $slice_pin"
+    }
+    lassign [dict get $tile_pins $slice_pin] layer x1 y1 x2 y2
+    set x [expr {$x0 + ($x1 + $x2) / 2.0}]
+    set y [expr {($y1 + $y2) / 2.0}]
+    pin $label $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}] $class
 }

@@ -8,6 +8,7 @@ namespace eval slice {
     variable cell {}
     variable drawing {}
     variable ports {}
+    variable pin_boxes {}
 
     # Magic device offsets: generated cell origin to the left end of the first
     # diffusion contact centre and to the bottom of the diffusion
@@ -54,6 +55,7 @@ proc slice::begin {name template cell_name} {
     set cell $cell_name
     set drawing $name
     set ports {}
+    set pin_boxes {}
     load $name -silent
     select top cell
     erase *
@@ -135,6 +137,8 @@ proc slice::polycontact {x y} {
 # Label a port on a rectangle of metal
 proc slice::pin {name layer x1 y1 x2 y2 {class inout} {use signal}} {
     variable ports
+    variable pin_boxes
+    dict set pin_boxes $name [list $layer $x1 $y1 $x2 $y2]
     box_um $x1 $y1 $x2 $y2
     label $name c $layer
     select area label

@@ -1,0 +1,168 @@
+# Ripple bench check tests
+
+source [file join $harness::root benches add8_check.tcl]
+
+namespace eval add8_check_tests {
+    variable probe [file join $harness::root tests cases add8_check]
+
+    # Pick the scratch folder
+    variable base /tmp
+    if {[info exists ::env(TMPDIR)] && $::env(TMPDIR) ne ""} {
+        set base $::env(TMPDIR)
+    }
+    variable folder [file join $base iccarry-add8-check-tests-[pid]]
+    file delete -force $folder
+    harness::cleanup [list file delete -force $folder]
+
+    # Give the probe library's predictions, worked by hand from its tables:
+    # rising delay at slew 0.05 ns and load 0.005 pF is
+    # 0.104 + 0.2 * 0.04 / 0.99 ns, falling is 0.3 ns, and the negative-unate
+    # mirror carry takes the mean of the two. The event is
+    # 0.010 + 0.002 pJ plus 5 fF times 1.2 V squared.
+    variable rise [expr {(0.104 + 0.2 * 0.04 / 0.99) * 1000.0}]
+    variable fall 300.0
+    variable mean [expr {($rise + $fall) / 2.0}]
+    variable event 19.2
+}
+
+# Write one run's post.log for every array at tt
+#
+# changes is a dict of array and a dict of figures that replace the probe's
+# predictions; a figure given as "drop" is left out.
+proc add8_check_tests::runs {name changes} {
+    variable folder
+    variable rise
+    variable fall
+    variable mean
+    variable event
+    set top [file join $folder $name]
+    file delete -force $top
+    dict for {array settings} $add8::arrays {
+        set figures [dict create errors 0 energy_fj_per_add 100]
+        switch -- $array {
+            mirror { dict set figures rise_ps_per_bit $mean; dict set figures fall_ps_per_bit $mean }
+            default { dict set figures rise_ps_per_bit $rise; dict set figures fall_ps_per_bit $fall }
+        }
+        dict set figures ci_to_s7_ps 1000
+        dict set figures area_um2_per_bit 50.9184
+        if {[dict get $settings kind] eq "static"} {
+            dict set figures event_fj $event
+        }
+        if {[dict exists $changes $array]} {
+            dict for {key value} [dict get $changes $array] {
+                if {$value eq "drop"} {
+                    dict unset figures $key
+                } else {
+                    dict set figures $key $value
+                }
+            }
+        }
+        set run [file join $top [dict get $settings deck] tt]
+        file mkdir $run
+        set handle [open [file join $run post.log] w]
+        puts $handle "measure: reading add8.data for $array"
+        dict for {key value} $figures {
+            puts $handle "$key = $value"
+        }
+        close $handle
+    }
+    return $top
+}
+
+# Run the check on written runs and return its failure count
+proc add8_check_tests::failures {name {changes {}}} {
+    variable probe
+    lindex [check::run [runs $name $changes] $probe tt 1.2] 0
+}
+
+namespace eval add8_check_tests {
+
+    # Predict from the probe library as worked by hand
+    test add8_check.predict.rise {
+        set library [libread::read [file join $probe iccarry_tt.lib]]
+        check_near [check::predicted_per_bit $library icc_fa_dmla rise] $rise 1e-9
+    } ok
+
+    test add8_check.predict.fall {
+        set library [libread::read [file join $probe iccarry_tt.lib]]
+        check_near [check::predicted_per_bit $library icc_fa_dmla fall] $fall 1e-9
+    } ok
+
+    test add8_check.predict.negative_unate {
+        set library [libread::read [file join $probe iccarry_tt.lib]]
+        check_near [check::predicted_per_bit $library icc_fa_mirror rise] $mean 1e-9
+        check_near [check::predicted_per_bit $library icc_fa_mirror fall] $mean 1e-9
+    } ok
+
+    test add8_check.predict.event {
+        set library [libread::read [file join $probe iccarry_tt.lib]]
+        check_near [check::predicted_event $library icc_fa_dmla 1.2 0.005] $event 1e-9
+    } ok
+
+    # Pass figures equal to the second sources
+    test add8_check.equal {
+        check_equal [failures equal] 0
+    } ok
+
+    # Hold the delay at 30% on both sides
+    test add8_check.delay.past_above {
+        check_equal [failures past_above [dict create dmla [dict create rise_ps_per_bit [expr {$rise * 1.31}]]]] 1
+    } ok
+
+    test add8_check.delay.within_above {
+        check_equal [failures within_above [dict create dmla [dict create rise_ps_per_bit [expr {$rise * 1.29}]]]] 0
+    } ok
+
+    test add8_check.delay.past_below {
+        check_equal [failures past_below [dict create mirror [dict create fall_ps_per_bit [expr {$mean * 0.69}]]]] 1
+    } ok
+
+    # Catch rising and falling delays swapped
+    test add8_check.delay.swapped {
+        check_equal [failures swapped [dict create dmla [dict create rise_ps_per_bit $fall fall_ps_per_bit $rise]]] 2
+    } ok
+
+    # Hold the event energy at 25% on both sides, and catch a factor of 2
+    test add8_check.event.past_above {
+        check_equal [failures event_above [dict create mirror [dict create event_fj [expr {$event * 1.26}]]]] 1
+    } ok
+
+    test add8_check.event.within_below {
+        check_equal [failures event_within [dict create mirror [dict create event_fj [expr {$event * 0.76}]]]] 0
+    } ok
+
+    test add8_check.event.half {
+        check_equal [failures event_half [dict create dmla [dict create event_fj [expr {$event / 2}]]]] 1
+    } ok
+
+    # Fail a kit ripple that adds wrong
+    test add8_check.kit_errors {
+        check_equal [failures kit_errors [dict create kit_aoi [dict create errors 1]]] 1
+    } ok
+
+    # Refuse missing and garbled runs
+    test add8_check.missing_figure {
+        failures missing_figure [dict create dmla [dict create event_fj drop]]
+    } error "check: * has no event_fj"
+
+    test add8_check.garbled_figure {
+        failures garbled_figure [dict create kit_fa [dict create energy_fj_per_add 1.2.3]]
+    } error "check: * gives energy_fj_per_add as '1.2.3', which is not a number"
+
+    test add8_check.missing_run {
+        set top [runs missing_run {}]
+        file delete -force [file join $top add8_kit_fa tt]
+        check::run $top $probe tt 1.2
+    } error "check: no bench log *add8_kit_fa*"
+
+    test add8_check.missing_liberty {
+        check::run [runs missing_liberty {}] [file join $folder none] tt 1.2
+    } error "liberty: cannot read *"
+
+    # Refuse a lookup outside the grid
+    test add8_check.lookup.outside {
+        set library [libread::read [file join $probe iccarry_tt.lib]]
+        lassign [check::carry_arc $library icc_fa_dmla] group timing
+        libread::lookup [check::table $timing cell_rise] 2.0 0.005
+    } error "liberty: slew 2.0 lies outside the table's index (0.01 to 1.0)"
+}

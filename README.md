@@ -9,9 +9,10 @@ Every slice is drawn from hand-written SPICE netlists with the kit's `sg13_lv_nm
 | Cell | Function | Devices | Size | State |
 |---|---|---|---|---|
 | `icc_fa_mirror` | `SN = !(A^B^CI)`, `CON = !maj(A,B,CI)` | 24 | 6.24 by 8.16 um | drawn at the kit's `_1` drive, characterised at `tt` and `ss`; `drc`, `lvs`, `pex`, `lef`, `original`, `rebuilt`, `logic`, `liberty` and `arcs` pass |
-| `icc_add8_mirror` | 8-bit ripple adder of eight mirror slices, operands `A0 AN1 ... AN7`, sums `SN0 S1 ... S7`, true `CO` | 192 | 49.92 by 8.16 um | tiled by abutment; `drc`, `lvs`, `pex`, `lef`, `original` and `rebuilt` pass, and its model checks wait for its Verilog model |
+| `icc_add8_mirror` | 8-bit ripple adder of eight mirror slices, operands `A0 AN1 ... AN7`, sums `SN0 S1 ... S7`, true `CO` | 192 | 49.92 by 8.16 um | tiled by abutment, with a Verilog model built from the slice's; `drc`, `lvs`, `pex`, `lef`, `original`, `rebuilt`, `logic` and `liberty` pass, and `add8_static_mirror` adds every vector right at both corners |
 | `icc_flip2_mirror` | two mirror slices, the second flipped about its vertical axis | 48 | 12.48 by 8.16 um | layout test of flipped abutment; the same checks pass, and the `flip2` testbench stands in for `logic` |
 | `icc_fa_dmla` | `S = A^B^CI`, `CO = maj(A,B,CI)`, DML Type A, static while `KA` and `KSA` are high | 30 | 6.24 by 8.16 um | drawn and characterised in static mode (`KA` and `KSA` tied high); `drc`, `lvs`, `pex`, `lef`, `original`, `rebuilt`, `logic`, `liberty` and `arcs` pass, and `faults` catches the cut of its carry-bar node |
+| `icc_add8_dmla` | 8-bit ripple adder of eight DML Type A slices, true operands `A0 ... A7`, sums `S0 ... S7` and `CO`, clocks `KA` and `KSA` through every bit | 240 | 49.92 by 8.16 um | tiled by abutment and signed off in static mode (`KA` and `KSA` tied high), with a Verilog model built from the slice's; `drc`, `lvs`, `pex`, `lef`, `original`, `rebuilt`, `logic` and `liberty` pass, and `add8_static_dmla` adds every vector right at both corners |
 
 The states above are those of `signoff run signoff/iccarry.toml` as `.ci/run` calls it. The netlists of the other four slices are drafted in `cells/` for the column budget in `doc/template.md` and are not drawn yet; their function was checked once in ngspice at the typical corner, outside CI. Everything else of the first release is listed in `signoff/pending`, one row per missing cell, array, bench, study part, view and fault, with its reason.
 
@@ -43,7 +44,7 @@ make test     # unit tests, template check, then signoff run signoff/iccarry.tom
 
 `make` draws each cell into `build/gds/CELL.gds`, writes its abstract to `build/lef/CELL.lef`, characterises the slices into `build/liberty/` and writes their Verilog models into `build/verilog/`. The committed abstracts in `lef/`, Liberty files in `liberty/` and models in `verilog/` must equal the rebuilt ones, which `signoff` checks. After a change to a layout, the template or the characteriser, run `make update-views` and commit `lef/`, `liberty/`, `verilog/` and `tests/cases/icc_fa_mirror.magic.lef`, the LEF writer's round-trip case.
 
-`.ci/run` is what continuous integration runs. It installs what is missing, runs `make` and then `make test` exactly as above, prints `signoff/pending`, and ends with each step's run count, wall time and CPU time and a line `N passed, N failed`. Under the `make` step it also gives the run count and wall time of each part of the build (Magic runs for the views, ngspice runs for the characterisation and for the sizing study), each time taken from that part's newest output file.
+`.ci/run` is what continuous integration runs. It installs what is missing, runs `make` and then `make test` exactly as above, prints `signoff/pending`, and ends with each step's run count, wall time and CPU time and a line `N passed, N failed`. Under the `make` step it also gives the run count and wall time of each part of the build (Magic runs for the views, ngspice runs for the characterisation, Icarus runs for the ripple benches' expected outputs and ngspice runs for the sizing study), each time taken from that part's newest output file. The array checks and the ripple benches run inside `signoff run`, so their cost shows in the `test` step.
 
 ## Slice template
 
@@ -74,6 +75,8 @@ Only the rails, the NWell band, the carry stubs and the clock tracks of the cell
 
 `layout/slice.tcl` holds the procedures that every slice uses. `slice::frame` draws rails, taps, the NWell band, supply straps and the clock tracks of the cell's type. `slice::chain` places a transistor chain from `magic::gencell_makecell sg13g2::sg13_lv_nmos` or `sg13_lv_pmos`, and `slice::tie`, `slice::jumper`, `slice::gate_poly`, `slice::via1`, `slice::polycontact`, `slice::carry` and `slice::pin` draw the rest. `layout/array.tcl` adds `slice::draw_subcell`, `slice::tile` and `slice::place`, which place a slice a given number of times at the template pitch, flipped where asked, with no wire between bits. A cell's source `cells/CELL/CELL.tcl` is sourced by `layout/build.tcl`, which flattens the result and writes GDS.
 
+An array's source draws its slice once with `slice::draw_subcell`, tiles it with `slice::tile` and labels each bit's operands and sum with `slice::bit_pin`, which puts the label on the pin metal that the slice's own source drew (`slice::pin` records each pin's box). The carry ends, clock tracks and rails are labelled across the whole array.
+
 The mirror slice places the carry gate in the lower row and the sum gate in the upper row. Gate columns that carry the same input in both rows (`A`, `B` and `CI`) have one poly line through both rows, so each input needs one contact and one Metal1 link. Diffusion jumpers run on Metal2 across the diffusion, and the drains of `CON` and `SN` meet on Metal2 in the gaps. The carry gate's output `CON` reaches the sum row on a Metal2 vertical beyond the end of both chains. Every device is 0.74 um (NMOS) or 1.12 um (PMOS) wide.
 
 The DML Type A slice follows its plan in `doc/template.md`. Its 0.30 um pull-up networks and precharge devices leave room inside the PMOS band for the band level B1, which carries the `B` link in the carry row and the second `A` link in the sum row. The template has no B1, so these lines are drawn with `slice::rect`. `CON` reaches the carry inverter and the sum gate on one poly line (g8), and `KA` and `KSA` are poly contacts on the clock tracks. The sum row has ten gate columns and keeps clear of the template's taps in two ways. Its columns start at x = 0.655 um, so that contact column c10 keeps its pSD and NWell inside the slice, and its 0.30 um PMOS chain is raised 0.18 um above the rail edge of the band, away from the NWell tap. The raised contacts are tied to the VDD rail by their own Metal1, because `slice::tie` ends at the edge of the band. Every 0.30 um contact that is not tied carries a Metal1 pad of 0.26 um by 0.38 um to meet the Metal1 area rule (M1.d).
@@ -87,9 +90,11 @@ The DML Type A slice follows its plan in `doc/template.md`. Its 0.30 um pull-up 
 | `tt` | `mos_tt` | 1.20 V | 25 C |
 | `ss` | `mos_ss` | 1.08 V | 125 C |
 
-Each corner also names its Liberty file (`liberty/iccarry_tt.lib`, `liberty/iccarry_ss.lib`), and `[library]` names the Verilog models in `verilog/`. The committed Liberty and Verilog files must equal the rebuilt ones in `build/liberty/` and `build/verilog/` (Liberty figures within 1%), which `signoff` checks.
+Each corner also names its Liberty file (`liberty/iccarry_tt.lib`, `liberty/iccarry_ss.lib`), and `[library]` names the Verilog models in `verilog/`. The committed Liberty files, slice models, ripple decks, bench vectors, expected outputs and logic vectors must equal the rebuilt ones in `build/` (Liberty figures within 1%), which `signoff` checks.
 
-The stretch rows `mirror_area` and `dmla_area` hold each slice's area against the kit-cell full adder's 59.9 um² (two `sg13g2_xor2_1`, three `sg13g2_nand2_1` and one `sg13g2_nand3_1`). They are printed on every run and gate nothing. The static DML cells are signed off with their clocks tied high by `bias`, and the characteriser ties them the same way (the `ties` of each cell in `char/functions.tcl`). The model checks (`logic`, `liberty` and `arcs`) of the array wait for its Verilog model and its reduced Liberty, and stand in `signoff/pending`.
+The stretch rows `mirror_area` and `dmla_area` hold each slice's area against the kit-cell full adder's 59.9 um² (two `sg13g2_xor2_1`, three `sg13g2_nand2_1` and one `sg13g2_nand3_1`). They are printed on every run and gate nothing. The stretch rows `mirror_*` and `dmla_*` of each corner hold the drawn arrays' carry delay per bit and energy per addition against the kit's a21oi/o21ai ripple, and the configuration names the run that gave their bounds. The static DML cells are signed off with their clocks tied high by `bias`, and the characteriser ties them the same way (the `ties` of each cell in `char/functions.tcl`).
+
+An array is a block (`row = false`) with no Liberty of its own, because a reduced-grid Liberty of each array would need about 97 runs of the whole ripple per array and corner (design review, finding F1). `signoff` notes that it has none, and a block that uses an array times it from the slices' Liberty. The array's Verilog model instantiates its slice's model once per bit, so its delays are the slice's `specify` delays. The `verilog` key of each array lists both files, because `signoff` compiles each cell's model on its own. `logic` compares each extracted array with its model at both corners on the bench vectors (see Testbenches), which hold full ripples in both senses. These vectors are written by `benches/add8.tcl` into `signoff/iccarry.vectors.toml`, which `signoff/iccarry.toml` includes, rather than left to `signoff`'s random sample of 225 steps, in which a carry rarely ripples through all eight bits.
 
 ## Planted faults
 
@@ -139,7 +144,9 @@ One run of `make liberty` for `icc_fa_mirror` and `icc_fa_dmla` with two workers
 
 ## Verilog models
 
-`make verilog` writes `verilog/CELL.v` from the function table and the committed `liberty/iccarry_tt.lib`. Each output is a continuous assignment of its function, and each Liberty timing group becomes one `specify` path with the group's `sdf_cond` as its condition. The path delays are the `cell_rise` and `cell_fall` entries at an input slew of 96.6 ps and a load of 23.4 fF, the second point of each index. The model is written from the committed Liberty rather than the rebuilt one, so that it equals the committed model whenever `signoff` finds the two Liberty files equal.
+The models of the arrays (`verilog/icc_add8_mirror.v`, `verilog/icc_add8_dmla.v`) are written by hand and are not rebuilt. Each holds one instance of the slice's model per bit, connected by name.
+
+`make verilog` writes `verilog/CELL.v` of each slice from the function table and the committed `liberty/iccarry_tt.lib`. Each output is a continuous assignment of its function, and each Liberty timing group becomes one `specify` path with the group's `sdf_cond` as its condition. The path delays are the `cell_rise` and `cell_fall` entries at an input slew of 96.6 ps and a load of 23.4 fF, the second point of each index. The model is written from the committed Liberty rather than the rebuilt one, so that it equals the committed model whenever `signoff` finds the two Liberty files equal.
 
 After a change to a cell or to the characteriser, run `make update-views`. It copies the rebuilt LEF and Liberty over the committed ones, writes the Verilog models from the new Liberty, and copies them too.
 
@@ -164,11 +171,72 @@ The Python parts run in a virtual environment in `build/venv`, which `make` crea
 | Testbench | Cell | Figures | Limit |
 |---|---|---|---|
 | `benches/flip2.sp` | `icc_flip2_mirror` | `errors`, outputs off by more than 10% of VDD over all eight input states with both bits driven alike; `worst_offset_v` | `errors` at most 0 |
+| `benches/add8_static_mirror.sp` | `icc_add8_mirror` | ripple figures below | `errors` at most 0 |
+| `benches/add8_static_dmla.sp` | `icc_add8_dmla`, `KA` and `KSA` tied high | ripple figures below | `errors` at most 0 |
+| `benches/add8_kit_fa.sp` | per bit two `sg13g2_xor2_1`, three `sg13g2_nand2_1` and one `sg13g2_nand3_1` | ripple figures below | `errors` at most 0, held by `benches/add8_check.tcl` |
+| `benches/add8_kit_aoi.sp` | per bit `sg13g2_a21oi_1` (even bits) or `sg13g2_o21ai_1` (odd bits) for the carry, with `sg13g2_xor2_1`, `sg13g2_xnor2_1`, `sg13g2_nor2_1` and `sg13g2_nand2_1` | ripple figures below | `errors` at most 0, held by `benches/add8_check.tcl` |
 
 `signoff` runs each testbench at both corners on the extracted netlist. While you work on one, `signoff sim signoff/iccarry.toml flip2 --corner tt` prints its figures.
 
+### Ripple benches
+
+The four ripple decks form the static array bench (`add8_static`, the two drawn arrays) and the kit bench (`add8_kit`, the two ripples of kit cells). Each deck runs one ripple, and all four share the same drivers, loads and vectors. `benches/add8.tcl` writes the decks, the vectors and the expected outputs, and `make update-benches` copies them into `benches/` and `tests/cases/`. `signoff` compares the committed files with the rebuilt ones.
+
+The kit cells are extracted the same way as the project's cells. `signoff` extracts each kit cell that a deck names from the kit's layout with Magic, which gives the netlist that `signoff extract signoff/iccarry.toml sg13g2_xor2_1` writes to `build/extracted/`. The a21oi/o21ai ripple takes complemented operands on even bits, so that the NAND gives the true OR and the NOR the true AND for its a21oi. Its carry alternates in sense from bit to bit, as the mirror array's does, and every sum is true.
+
+| Setting | Value |
+|---|---|
+| vectors | 49, each held 6 ns after 1 ns of settling: an all-zero start, `A0` rising and falling with every other bit killing the carry, a rising and a falling full ripple for each of `A = 0xFF, B = 0x00` and `A = 0x00, B = 0xFF`, and 40 random additions from a 31-bit linear congruential generator with seed 20261223 |
+| drivers | one `sg13g2_inv_1` per input, on its own supply, driven by a source with 20 ps edges |
+| loads | 5 fF on every sum and on `CO` |
+| sampling | every output 20 ps before the next vector, within 10% of VDD of the expected rail |
+| integration | largest step 10 ps |
+
+The expected outputs of each drawn array come from its own Verilog model, run with its `specify` delays in Icarus (`tests/cases/add8_expected_*.txt`). A unit test holds them against an adder written apart from both, on every vector. The kit ripples are held against a plain sum.
+
+`benches/add8_measure.tcl` runs after each deck (the bench's `post`) and reads the waveforms that the deck writes with `wrdata`:
+
+| Figure | Measurement |
+|---|---|
+| `errors` | sampled outputs that are not within 10% of VDD of the expected rail |
+| `rise_ps_per_bit`, `fall_ps_per_bit` | slope of a least-squares line through the arrival of the carry into bits 1 to 8 against the bit index, for a rising and a falling carry in, the worse of the two patterns; each arrival is the last crossing of VDD/2 in the vector |
+| `ci_to_s7_ps` | from `CI` crossing VDD/2 to the last crossing of `S7`, the worst of the four ripples |
+| `energy_fj_per_add` | energy from the ripple's own supply over the 40 random vectors, divided by 40 |
+| `event_fj` | energy from the ripple's supply over the two event vectors (drawn arrays only) |
+| `area_um2_per_bit` | the array's LEF size over 8, or for the kit ripples the kit's LEF sizes of their cells over 8, unplaced |
+
+The mirror array's carry alternates in sense, so each of its figures per bit is the mean of a falling and a rising stage.
+
+`make test` then runs `benches/add8_check.tcl` on the runs of `signoff run`. It fails when a kit ripple has an error at either corner, because `signoff` holds only rows on the project's own cells, and it holds each drawn array's figures against its slice's Liberty:
+
+| Figure | Second source | Tolerance |
+|---|---|---|
+| carry delay per bit, each sense | the slice's conditionless `CI` to carry arc for the same edge, at the `CI` capacitance of the next slice and the slew that the chain settles to by the arc's own transition tables; the mean of the falling and the rising arc for the mirror | 30% |
+| `event_fj` | the slice's `A` to sum internal energy with `B` and `CI` low, rising plus falling, at an input slew of 96.6 ps and a 5 fF load, plus the load's C V² once | 25% |
+
+### Ripple comparison
+
+The table below is the one that `benches/add8_check.tcl` printed after `signoff run` in `make test` on 2026-12-23, the run that added the ripple benches. A clean-clone `.ci/run` of the same commit gave the same figures. The decks are deterministic, so `make test` prints the same table until a cell, a bench or a model changes.
+
+| Ripple | Corner | Rising carry (ps/bit) | Falling carry (ps/bit) | CI to S7 (ps) | Energy (fJ/addition) | Area (um2/bit) |
+|---|---|---|---|---|---|---|
+| mirror (`icc_add8_mirror`) | tt | 155.5 | 156.2 | 1315 | 115.0 | 50.92 |
+| mirror (`icc_add8_mirror`) | ss | 248.5 | 249.6 | 2101 | 92.6 | 50.92 |
+| DML Type A, static (`icc_add8_dmla`) | tt | 114.6 | 338.5 | 2765 | 133.6 | 50.92 |
+| DML Type A, static (`icc_add8_dmla`) | ss | 185.0 | 556.0 | 4538 | 106.9 | 50.92 |
+| kit full adders (xor2, nand2, nand3) | tt | 117.2 | 169.8 | 1275 | 191.1 | 59.88 |
+| kit full adders (xor2, nand2, nand3) | ss | 188.1 | 277.8 | 2084 | 153.5 | 59.88 |
+| kit a21oi and o21ai | tt | 110.9 | 96.3 | 856 | 157.8 | 52.62 |
+| kit a21oi and o21ai | ss | 174.9 | 155.6 | 1358 | 126.7 | 52.62 |
+
+Every ripple added all 49 vectors right at both corners. The drawn arrays' areas are their bounding boxes, and the kit ripples' areas are the sums of their cells' LEF sizes, unplaced and unrouted.
+
+In static mode neither drawn array beats the kit's a21oi/o21ai ripple in delay. The mirror carry is about 1.4 times slower per bit (155 against 111 and 96 ps at `tt`), because its carry stacks are drawn at the width floor. The DML Type A array rises nearly as fast as the kit chain (115 against 111 ps), but its falling carry goes through the 0.30 um complementary pull-up and takes 339 ps per bit, so its worst ripple is three times the kit chain's. Both drawn arrays use less energy per addition than either kit ripple (115 and 134 fJ against 158 and 191 fJ at `tt`) and less area per bit (50.9 against 52.6 and 59.9 um2). The DML array's dynamic mode, which it exists for, is not measured yet (`bench:add8_dynamic` in `signoff/pending`).
+
+The second sources agreed within 8.3%: every delay per bit was 2.8% to 8.3% above its Liberty prediction, and every event energy 0.6% to 3.2% above.
+
 ## Tests
 
-`tclsh tests/run.tcl` (or `make unit`) runs the unit tests of the template reader, the LEF writer, the GDS reader and template check, the testbench's counting logic, the characteriser, the ratio check and the logical-effort arithmetic. The characteriser's tests run ngspice on small resistor and capacitor decks to show that an ngspice error, a missing measure and a garbled result each stop a run, characterise a carry gate alone on a two-by-two grid so that the side-state screen runs end to end, check each edge's energy against a second simulation, and compare every `specify` delay of the committed models with its Liberty entry. A test that is known to fail is listed in `tests/misses.txt` with its reason, and is reported but does not fail the run.
+`tclsh tests/run.tcl` (or `make unit`) runs the unit tests of the template reader, the LEF writer, the GDS reader and template check, the testbench's counting logic, the ripple benches' vectors, expected outputs, measurement and second-source check, the characteriser, the ratio check and the logical-effort arithmetic. The ripple measurement is run end to end on waveforms of ideal arrays, and the second-source check on a small Liberty file (`tests/cases/add8_check/`) whose predictions are worked by hand in the test. The characteriser's tests run ngspice on small resistor and capacitor decks to show that an ngspice error, a missing measure and a garbled result each stop a run, characterise a carry gate alone on a two-by-two grid so that the side-state screen runs end to end, check each edge's energy against a second simulation, and compare every `specify` delay of the committed models with its Liberty entry. A test that is known to fail is listed in `tests/misses.txt` with its reason, and is reported but does not fail the run.
 
 The design review of the plan, with the failing case, fix and covering test of each finding, is kept in `doc/design_review.rst`.
