@@ -210,10 +210,11 @@ proc add8::output_ports {array} {
 
 # Run the array's own Verilog model in Icarus and write the expected outputs
 #
-# The model is run with its specify delays, and each vector is sampled after
-# ten times the bench's period.
+# The model is run with its specify delays, and each vector is sampled ten
+# bench periods after it is applied.
 proc add8::write_expected {array vectors path work} {
     variable root
+    variable period_ns
     set cell [dict get $add8::arrays $array cell]
     if {$cell eq ""} {
         error "add8: $array has no Verilog model"
@@ -243,7 +244,7 @@ proc add8::write_expected {array vectors path work} {
             lappend assigns "$name = $level;"
         }
         lappend lines "    [join $assigns { }]"
-        lappend lines "    #50 \$display(\"%0d %b\", $index, \{[join $outputs {, }]\});"
+        lappend lines "    #[expr {10 * $period_ns}] \$display(\"%0d %b\", $index, \{[join $outputs {, }]\});"
         incr index
     }
     lappend lines "    \$finish;" "  end" "endmodule"

@@ -899,9 +899,81 @@ benches.
        last vector.
    * - A5
      - With 5 ns vectors, the falling ripple of ``icc_add8_dmla`` at
-       ``ss`` reached ``S7`` 4.54 ns after ``CI``, 0.44 ns before the
-       sample.
+       ``ss`` reached ``S7`` 4.54 ns after ``CI``, which crosses about
+       36 ps into the vector, so about 0.40 ns before the sample.
      - minor
      - Vectors last 6 ns, the default step of ``logic`` for a cell with no
        Liberty.
      - Spec row ``add8_static_dmla_errors``.
+
+Review of the ripple benches
+----------------------------
+
+The ripple benches, their measurement and second-source check, the array
+models and ``icc_add8_dmla`` were read by a reviewer who had no part in them.
+The reviewer ran the unit tests and the check on the runs of ``make test``,
+rebuilt the benches, and applied one change at a time to the measurement
+and the check to see whether a test failed. No ngspice job, ``signoff sim``
+or ``signoff run`` was made in that review. Every finding was minor.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 32 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - Rising and falling figures swapped in ``measure::run`` passed every
+       unit test, because the ideal waveforms gave both senses one delay.
+     - minor
+     - The ideal waveforms give the two senses 100 ps and 150 ps per bit.
+     - Unit tests ``add8.run.*.ideal``.
+   * - B2
+     - Taking the first pattern, not the worse one, passed every test,
+       because both patterns had one delay.
+     - minor
+     - The ideal waveforms make either pattern the slower one.
+     - Unit tests ``add8.run.*.ideal`` and ``add8.run.first_pattern_slower``.
+   * - B3
+     - An energy window one vector early (115.0 to 119.4 fJ for the mirror at
+       ``tt``) or an event window one vector late passed every test, because
+       the ideal supply drew nothing outside the windows.
+     - minor
+     - The ideal supply draws a different current in every kind of vector.
+     - Unit test ``add8.run.energy_windows``.
+   * - B4
+     - Taking the other edge's transition table for the mirror's alternating
+       stages passed, because the probe library's two transitions were equal.
+     - minor
+     - The probe library's rising and falling slews differ, and the hand
+       figures are worked again.
+     - Unit test ``add8_check.predict.negative_unate``.
+   * - B5
+     - The 30% delay limit was tested within it only above, the 25% energy
+       limit only below, and a lookup outside the grid only above in slew.
+     - minor
+     - Cases on both sides of each limit, and on every side of the grid.
+     - Unit tests ``add8_check.delay.*``, ``add8_check.event.*`` and
+       ``add8_check.lookup.*``.
+   * - B6
+     - The README said that every array labels its bits with
+       ``slice::bit_pin``. The mirror array does not.
+     - minor
+     - The README says which array does.
+     - None beyond reading.
+   * - B7
+     - The README called the mirror carry 1.4 times slower than the kit
+       chain; against the chain's falling carry it is 1.6 times.
+     - minor
+     - Both ratios are given.
+     - None beyond reading.
+   * - B8
+     - A comment said that Icarus samples after ten bench periods while the
+       code waited 50 ns, and finding A5 gave 0.44 ns where 0.40 ns is right.
+     - minor
+     - The wait is ten periods, taken from the bench settings, and A5 is
+       corrected.
+     - ``[[rebuilt]]`` of the expected outputs, which did not change.

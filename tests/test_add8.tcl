@@ -89,34 +89,58 @@ proc add8_tests::pwl_at {points t} {
 #
 # Every port settles 0.1 ns after its vector starts. In each ripple the
 # carry in crosses half the supply 50 ps after the vector starts and carry k
-# crosses k times per_bit later, rising or falling as its sense gives. The
-# supply draws current_a in every random vector and event_a in the events.
-# Options change one output of one vector (offset, in V) or skip a carry's
-# move (stuck).
-proc add8_tests::ideal {array vdd per_bit current_a event_a args} {
-    set options [dict merge [dict create offset {} stuck {}] $args]
+# crosses k times the per-bit delay later, rising or falling as its sense
+# gives. The per-bit delay is the option rise or fall, times the option slow
+# in the pattern A = 0x00, B = 0xFF. The supply draws the current that the
+# option currents gives for each kind of vector. Options also change one
+# output of one vector (offset, in V) or skip a carry's move (stuck).
+proc add8_tests::ideal {array vdd args} {
+    set options [dict merge [dict create rise 100e-12 fall 150e-12 slow 1.2 \
+        currents {start 0.3e-3 event 2e-3 setup 0.5e-3 rise 0.7e-3 fall 0.9e-3 random 1e-3} \
+        offset {} stuck {}] $args]
     set vectors [add8::read_vectors [file join $add8_tests::cases add8_vectors.txt]]
     set edge 20e-12
     set waves {}
 
+    # Give every ripple vector its per-bit delay
+    set per_bit {}
+    set index 0
+    foreach vector $vectors {
+        set kind [dict get $vector kind]
+        if {$kind in {rise fall}} {
+            set delay [dict get $options $kind]
+            if {[dict get $vector B] == 255} {
+                set delay [expr {$delay * [dict get $options slow]}]
+            }
+            dict set per_bit $index $delay
+        }
+        incr index
+    }
+
     # Give every output its expected level in each vector
     set outputs [add8::output_ports $array]
     set levels [dict create]
-    set index 0
     foreach vector $vectors {
         set bits [behaviour $array [dict get $vector A] [dict get $vector B] [dict get $vector CI]]
         foreach name $outputs bit [split $bits ""] {
             dict lappend levels $name [expr {$bit * $vdd}]
         }
-        incr index
     }
+
+    # Move each output 0.1 ns into its vector, or in a ripple the carry out
+    # and last sum when the carry reaches bit 8
     lassign [dict get $options offset] offset_vector offset_port offset_volts
+    set late [list CO [lindex [add8::port $array S 7] 0]]
     foreach name $outputs {
         set points [list 0 [lindex [dict get $levels $name] 0]]
         set index 0
         foreach level [dict get $levels $name] {
             set start [expr {[add8::start_ns $index] * 1e-9}]
-            set at [expr {$start + 1e-10}]
+            if {$name in $late && [dict exists $per_bit $index]} {
+                set at [expr {$start + 50e-12 + 8 * [dict get $per_bit $index] - $edge / 2}]
+            } else {
+                set at [expr {$start + 1e-10}]
+            }
             if {$index == $offset_vector && $name eq $offset_port} {
                 set level [expr {$level + $offset_volts}]
             }
@@ -133,7 +157,7 @@ proc add8_tests::ideal {array vdd per_bit current_a event_a args} {
         lassign [add8::port $array C $k] node sense
         dict set carries $k [list 0 [expr {$sense ? 0 : $vdd}]]
     }
-    foreach index [lsort -integer [concat [add8::indices $vectors rise] [add8::indices $vectors fall]]] {
+    dict for {index delay} $per_bit {
         set kind [dict get [lindex $vectors $index] kind]
         set start [expr {[add8::start_ns $index] * 1e-9}]
         set cross [expr {$start + 50e-12}]
@@ -145,7 +169,7 @@ proc add8_tests::ideal {array vdd per_bit current_a event_a args} {
             }
             lassign [add8::port $array C $k] node sense
             set level [expr {$sense ? $to : $vdd - $to}]
-            set t [expr {$cross + $k * $per_bit}]
+            set t [expr {$cross + $k * $delay}]
             set points [dict get $carries $k]
             dict set carries $k [concat $points [list [expr {$t - $edge / 2}] [lindex $points end] [expr {$t + $edge / 2}] $level]]
         }
@@ -155,35 +179,19 @@ proc add8_tests::ideal {array vdd per_bit current_a event_a args} {
         dict set waves v([lindex [add8::port $array C $k] 0]) [dict get $carries $k]
     }
 
-    # Replace the carry out and last sum in each ripple with their arrival
-    foreach name [list CO [lindex [add8::port $array S 7] 0]] {
-        set points [list 0 [lindex [dict get $levels $name] 0]]
-        set index 0
-        foreach level [dict get $levels $name] {
-            set start [expr {[add8::start_ns $index] * 1e-9}]
-            set kind [dict get [lindex $vectors $index] kind]
-            if {$kind in {rise fall}} {
-                set at [expr {$start + 50e-12 + 8 * $per_bit - $edge / 2}]
-            } else {
-                set at [expr {$start + 1e-10}]
-            }
-            lappend points $at [lindex $points end] [expr {$at + $edge}] $level
-            incr index
-        }
-        dict set waves v($name) $points
-    }
-
-    # Draw the supply current
-    set current [list 0 0]
+    # Draw the supply current of each kind of vector, with 1 ps steps
+    set current {}
     set index 0
     foreach vector $vectors {
-        set kind [dict get $vector kind]
-        if {$kind in {random event}} {
-            set amps [expr {$kind eq "random" ? $current_a : $event_a}]
-            set start [expr {[add8::start_ns $index] * 1e-9}]
-            set end [expr {[add8::start_ns [expr {$index + 1}]] * 1e-9}]
-            lappend current $start 0 [expr {$start + 1e-12}] [expr {-$amps}] [expr {$end - 1e-12}] [expr {-$amps}] $end 0
+        set amps [expr {-[dict get $options currents [dict get $vector kind]]}]
+        set start [expr {[add8::start_ns $index] * 1e-9}]
+        set end [expr {[add8::start_ns [expr {$index + 1}]] * 1e-9}]
+        if {$index == 0} {
+            lappend current 0 $amps
+        } else {
+            lappend current [expr {$start + 0.5e-12}] $amps
         }
+        lappend current [expr {$end - 0.5e-12}] $amps
         incr index
     }
     dict set waves i(vdda) $current
@@ -344,40 +352,49 @@ namespace eval add8_tests {
         measure::area_per_bit [write b.lef "MACRO x\nEND x\n"]
     } error "measure: no SIZE in *"
 
-    # Measure an ideal array end to end
+    # Measure an ideal array end to end; each figure is the slower pattern's
     foreach array {mirror dmla kit_aoi} {
         test add8.run.$array.ideal {
-            set path [write ideal_$array.data [ideal $array 1.2 100e-12 1e-3 2e-3]]
-            set figures [measure::run $array $path 1.2]
+            set figures [measure::run $array [write ideal_$array.data [ideal $array 1.2]] 1.2]
             check_equal [dict get $figures errors] 0
-            check_near [dict get $figures rise_ps_per_bit] 100.0 1e-3
-            check_near [dict get $figures fall_ps_per_bit] 100.0 1e-3
-            check_near [dict get $figures energy_fj_per_add] [expr {1.2 * 1e-3 * $add8::period_ns * 1e-9 * 1e15}] 2.0
+            check_near [dict get $figures rise_ps_per_bit] 120.0 1e-3
+            check_near [dict get $figures fall_ps_per_bit] 180.0 1e-3
+            check_near [dict get $figures ci_to_s7_ps] 1440.0 1e-3
         } ok
     }
 
-    test add8.run.dmla.event_and_last_sum {
-        set path [write event.data [ideal dmla 1.2 100e-12 1e-3 2e-3]]
-        set figures [measure::run dmla $path 1.2]
-        check_near [dict get $figures event_fj] [expr {1.2 * 2e-3 * 2 * $add8::period_ns * 1e-9 * 1e15}] 8.0
-        check_near [dict get $figures ci_to_s7_ps] 800.0 1e-3
+    # Take the worse pattern whichever of the two it is
+    test add8.run.first_pattern_slower {
+        set figures [measure::run dmla [write first_slower.data [ideal dmla 1.2 slow 0.5]] 1.2]
+        check_near [dict get $figures rise_ps_per_bit] 100.0 1e-3
+        check_near [dict get $figures fall_ps_per_bit] 150.0 1e-3
+        check_near [dict get $figures ci_to_s7_ps] 1200.0 1e-3
+    } ok
+
+    # Integrate only the random vectors and only the events, which draw
+    # currents unlike every other kind
+    test add8.run.energy_windows {
+        set figures [measure::run dmla [write windows.data [ideal dmla 1.2]] 1.2]
+        set period [expr {$add8::period_ns * 1e-9}]
+        check_near [dict get $figures energy_fj_per_add] [expr {1.2 * 1e-3 * $period * 1e15}] 0.5
+        check_near [dict get $figures event_fj] [expr {1.2 * 2e-3 * 2 * $period * 1e15}] 0.5
         check_near [dict get $figures area_um2_per_bit] 50.9184 1e-9
     } ok
 
     # Count an output just past 10% of the supply, and not one just within
     test add8.run.offset_past_limit {
-        set path [write past.data [ideal dmla 1.2 100e-12 1e-3 2e-3 offset {12 S3 0.121}]]
+        set path [write past.data [ideal dmla 1.2 offset {12 S3 0.121}]]
         check_equal [dict get [measure::run dmla $path 1.2] errors] 1
     } ok
 
     test add8.run.offset_within_limit {
-        set path [write within.data [ideal dmla 1.2 100e-12 1e-3 2e-3 offset {12 S3 0.119}]]
+        set path [write within.data [ideal dmla 1.2 offset {12 S3 0.119}]]
         check_equal [dict get [measure::run dmla $path 1.2] errors] 0
     } ok
 
     # Count every output of a model with the mirror's sums in the wrong sense
     test add8.run.sums_inverted {
-        set path [write swapped.data [ideal dmla 1.2 100e-12 1e-3 2e-3]]
+        set path [write swapped.data [ideal dmla 1.2]]
         set data [measure::read_data $path]
         set vectors [add8::read_vectors [file join $cases add8_vectors.txt]]
         set expected [add8::read_expected [file join $cases add8_expected_dmla.txt] [llength $vectors]]
@@ -387,7 +404,7 @@ namespace eval add8_tests {
 
     # Fail a ripple whose carry never moves
     test add8.run.stuck_carry {
-        set path [write stuck.data [ideal dmla 1.2 100e-12 1e-3 2e-3 stuck 4]]
+        set path [write stuck.data [ideal dmla 1.2 stuck 4]]
         measure::run dmla $path 1.2
     } error "measure: xdut.C4 of vector 4 does not cross *"
 }

@@ -14,14 +14,16 @@ namespace eval add8_check_tests {
     file delete -force $folder
     harness::cleanup [list file delete -force $folder]
 
-    # Give the probe library's predictions, worked by hand from its tables:
-    # rising delay at slew 0.05 ns and load 0.005 pF is
-    # 0.104 + 0.2 * 0.04 / 0.99 ns, falling is 0.3 ns, and the negative-unate
-    # mirror carry takes the mean of the two. The event is
+    # Give the probe library's predictions, worked by hand from its tables.
+    # At a load of 0.005 pF the rising delay is 0.104 + 0.2 * (slew - 0.01)
+    # / 0.99 ns, the falling delay 0.3 ns, the rising slew 0.05 ns and the
+    # falling slew 0.20 ns. A positive-unate carry rises at the rising slew.
+    # A negative-unate carry rises after a falling stage, so at 0.20 ns, and
+    # its figure is the mean of that and the falling delay. The event is
     # 0.010 + 0.002 pJ plus 5 fF times 1.2 V squared.
     variable rise [expr {(0.104 + 0.2 * 0.04 / 0.99) * 1000.0}]
     variable fall 300.0
-    variable mean [expr {($rise + $fall) / 2.0}]
+    variable mean [expr {((0.104 + 0.2 * 0.19 / 0.99) * 1000.0 + $fall) / 2.0}]
     variable event 19.2
 }
 
@@ -113,6 +115,10 @@ namespace eval add8_check_tests {
         check_equal [failures within_above [dict create dmla [dict create rise_ps_per_bit [expr {$rise * 1.29}]]]] 0
     } ok
 
+    test add8_check.delay.within_below {
+        check_equal [failures within_below [dict create mirror [dict create fall_ps_per_bit [expr {$mean * 0.71}]]]] 0
+    } ok
+
     test add8_check.delay.past_below {
         check_equal [failures past_below [dict create mirror [dict create fall_ps_per_bit [expr {$mean * 0.69}]]]] 1
     } ok
@@ -125,6 +131,14 @@ namespace eval add8_check_tests {
     # Hold the event energy at 25% on both sides, and catch a factor of 2
     test add8_check.event.past_above {
         check_equal [failures event_above [dict create mirror [dict create event_fj [expr {$event * 1.26}]]]] 1
+    } ok
+
+    test add8_check.event.within_above {
+        check_equal [failures event_within_above [dict create mirror [dict create event_fj [expr {$event * 1.24}]]]] 0
+    } ok
+
+    test add8_check.event.past_below {
+        check_equal [failures event_below [dict create mirror [dict create event_fj [expr {$event * 0.74}]]]] 1
     } ok
 
     test add8_check.event.within_below {
@@ -159,10 +173,24 @@ namespace eval add8_check_tests {
         check::run [runs missing_liberty {}] [file join $folder none] tt 1.2
     } error "liberty: cannot read *"
 
-    # Refuse a lookup outside the grid
-    test add8_check.lookup.outside {
+    # Refuse a lookup outside the grid on every side
+    foreach {name slew load message} {
+        slew_above 2.0 0.005 "slew 2.0 lies outside the table's index (0.01 to 1.0)"
+        slew_below 0.005 0.005 "slew 0.005 lies outside the table's index (0.01 to 1.0)"
+        load_above 0.05 0.2 "load 0.2 lies outside the table's index (0.001 to 0.101)"
+        load_below 0.05 0.0005 "load 0.0005 lies outside the table's index (0.001 to 0.101)"
+    } {
+        test add8_check.lookup.$name {
+            set library [libread::read [file join $probe iccarry_tt.lib]]
+            lassign [check::carry_arc $library icc_fa_dmla] group timing
+            libread::lookup [check::table $timing cell_rise] $slew $load
+        } error "liberty: $message"
+    }
+
+    # Interpolate inside the grid as worked by hand
+    test add8_check.lookup.inside {
         set library [libread::read [file join $probe iccarry_tt.lib]]
         lassign [check::carry_arc $library icc_fa_dmla] group timing
-        libread::lookup [check::table $timing cell_rise] 2.0 0.005
-    } error "liberty: slew 2.0 lies outside the table's index (0.01 to 1.0)"
+        check_near [libread::lookup [check::table $timing cell_rise] 0.505 0.051] [expr {0.1 + 0.5 * 0.2 + 0.5 * 0.1}] 1e-12
+    } ok
 }

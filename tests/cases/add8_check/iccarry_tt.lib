@@ -39,8 +39,8 @@ library (add8_check_probe) {
         fall_transition (probe_2x2) {
           index_1 ("0.01, 1.0");
           index_2 ("0.001, 0.101");
-          values ("0.05, 0.05", \
-                  "0.05, 0.05");
+          values ("0.20, 0.20", \
+                  "0.20, 0.20");
         }
       }
     }
@@ -116,8 +116,8 @@ library (add8_check_probe) {
         fall_transition (probe_2x2) {
           index_1 ("0.01, 1.0");
           index_2 ("0.001, 0.101");
-          values ("0.05, 0.05", \
-                  "0.05, 0.05");
+          values ("0.20, 0.20", \
+                  "0.20, 0.20");
         }
       }
     }

@@ -75,7 +75,7 @@ Only the rails, the NWell band, the carry stubs and the clock tracks of the cell
 
 `layout/slice.tcl` holds the procedures that every slice uses. `slice::frame` draws rails, taps, the NWell band, supply straps and the clock tracks of the cell's type. `slice::chain` places a transistor chain from `magic::gencell_makecell sg13g2::sg13_lv_nmos` or `sg13_lv_pmos`, and `slice::tie`, `slice::jumper`, `slice::gate_poly`, `slice::via1`, `slice::polycontact`, `slice::carry` and `slice::pin` draw the rest. `layout/array.tcl` adds `slice::draw_subcell`, `slice::tile` and `slice::place`, which place a slice a given number of times at the template pitch, flipped where asked, with no wire between bits. A cell's source `cells/CELL/CELL.tcl` is sourced by `layout/build.tcl`, which flattens the result and writes GDS.
 
-An array's source draws its slice once with `slice::draw_subcell`, tiles it with `slice::tile` and labels each bit's operands and sum with `slice::bit_pin`, which puts the label on the pin metal that the slice's own source drew (`slice::pin` records each pin's box). The carry ends, clock tracks and rails are labelled across the whole array.
+An array's source draws its slice once with `slice::draw_subcell` and tiles it with `slice::tile`. The DML Type A array labels each bit's operands and sum with `slice::bit_pin`, which puts the label on the pin metal that the slice's own source drew (`slice::pin` records each pin's box). The mirror array places its labels at the pin tracks and levels that its slice uses. The carry ends, clock tracks and rails are labelled across the whole array.
 
 The mirror slice places the carry gate in the lower row and the sum gate in the upper row. Gate columns that carry the same input in both rows (`A`, `B` and `CI`) have one poly line through both rows, so each input needs one contact and one Metal1 link. Diffusion jumpers run on Metal2 across the diffusion, and the drains of `CON` and `SN` meet on Metal2 in the gaps. The carry gate's output `CON` reaches the sum row on a Metal2 vertical beyond the end of both chains. Every device is 0.74 um (NMOS) or 1.12 um (PMOS) wide.
 
@@ -231,7 +231,7 @@ The table below is the one that `benches/add8_check.tcl` printed after `signoff 
 
 Every ripple added all 49 vectors right at both corners. The drawn arrays' areas are their bounding boxes, and the kit ripples' areas are the sums of their cells' LEF sizes, unplaced and unrouted.
 
-In static mode neither drawn array beats the kit's a21oi/o21ai ripple in delay. The mirror carry is about 1.4 times slower per bit (155 against 111 and 96 ps at `tt`), because its carry stacks are drawn at the width floor. The DML Type A array rises nearly as fast as the kit chain (115 against 111 ps), but its falling carry goes through the 0.30 um complementary pull-up and takes 339 ps per bit, so its worst ripple is three times the kit chain's. Both drawn arrays use less energy per addition than either kit ripple (115 and 134 fJ against 158 and 191 fJ at `tt`) and less area per bit (50.9 against 52.6 and 59.9 um2). The DML array's dynamic mode, which it exists for, is not measured yet (`bench:add8_dynamic` in `signoff/pending`).
+In static mode neither drawn array beats the kit's a21oi/o21ai ripple in delay. At `tt` the mirror carry is 1.4 times slower per bit than the kit chain's rising carry and 1.6 times slower than its falling carry (155 and 156 ps against 111 and 96 ps). Its carry stacks are drawn at the width floor. The DML Type A array rises nearly as fast as the kit chain (115 against 111 ps), but its falling carry goes through the 0.30 um complementary pull-up and takes 339 ps per bit, so its worst ripple is three times the kit chain's. Both drawn arrays use less energy per addition than either kit ripple (115 and 134 fJ against 158 and 191 fJ at `tt`) and less area per bit (50.9 against 52.6 and 59.9 um2). The DML array's dynamic mode, which it exists for, is not measured yet (`bench:add8_dynamic` in `signoff/pending`).
 
 The second sources agreed within 8.3%: every delay per bit was 2.8% to 8.3% above its Liberty prediction, and every event energy 0.6% to 3.2% above.
 
