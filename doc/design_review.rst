@@ -803,8 +803,8 @@ Fourth review
 The findings below are taken from Design review of the plan, section Fourth
 review, whose reviewer was given the specification and the changed plan and
 ran five short ngspice jobs on the ``icc_fa_dmla`` netlist. Only the findings
-whose parts are built are listed here. F2 to F7 belong to the dynamic set,
-the domino slice and the stack widths, and their parts stand in
+whose parts are built are listed here. F2 to F5 and F7 belong to the
+dynamic set and the domino slice, and their parts stand in
 ``signoff/pending``.
 
 .. list-table::
@@ -830,6 +830,25 @@ the domino slice and the stack widths, and their parts stand in
      - ``logic`` and ``liberty`` of ``signoff run`` on ``icc_add8_mirror``
        and ``icc_add8_dmla`` (``liberty`` notes the arrays as blocks
        without Liberty).
+   * - F6
+     - The static falling carry of ``icc_fa_dmla`` runs through its 0.30 um
+       complementary pull-up whatever the width of its evaluation network,
+       and wider evaluation devices add drain capacitance to ``CON``. In the
+       review's schematic run, 1.87 times the carry NMOS took the rising
+       carry from 94 to 75 ps per bit and slowed the falling one from 279 to
+       304 ps per bit at ``tt``, so stack widths cannot make static DML beat
+       the kit chain.
+     - minor
+     - The stack widths are claimed for the mirror, and the DML slice's are
+       judged on its rising carry, which runs through the evaluation network
+       in both modes. The static falling carry is reported and not targeted.
+       After extraction the fingers took the DML array's rising carry from
+       114.6 to 95.0 ps per bit and its falling carry from 338.5 to
+       395.4 ps per bit at ``tt`` (185.0 to 151.8 and 556.0 to 648.7 at
+       ``ss``).
+     - ``add8_static_dmla`` in ``signoff run`` before and after the stack
+       widths, on the same vectors (README, section Before and after the
+       stack widths).
    * - F8
      - ``add8_kit`` was to print the arrays' clocked figures
        (``sum_margin_ps``, ``min_period_ps``), which a ripple of kit cells
@@ -842,6 +861,151 @@ the domino slice and the stack widths, and their parts stand in
        holds the same static figures for all four ripples.
      - Spec rows ``add8_kit_fa_errors`` and ``add8_kit_aoi_errors`` and
        ``benches/add8_check.tcl`` in ``make test``.
+
+Found while drawing the stack widths
+------------------------------------
+
+The cases below were found by ``signoff run --only drc,lvs`` and by the
+column search while the carry gates of ``icc_fa_mirror`` and ``icc_fa_dmla``
+were redrawn with two fingers per stack device on the 14-track template.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 32 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - Two fingers of each of the mirror's five carry devices need ten gate
+       columns in one row. On 13 tracks such a row's diffusion ends at
+       5.905 um, across the taps at 5.67 um, so the carry stayed at one
+       finger at the floor.
+     - serious
+     - The bit pitch grows to 14 tracks (54.8 um² for every slice, 7.7%
+       more), which the budget weighs against one and two tracks of height
+       (``doc/template.md``, section Stack widths).
+     - DRC and template check of every slice, array and pair in
+       ``make test``.
+   * - W2
+     - The mirror's n2 and p2 jumpers run from c5 to c9 over a third n2
+       contact at c7. With vias at the two ends only, c7 stayed off the
+       net and LVS failed.
+     - minor
+     - A third via at c7 in both bands.
+     - ``lvs`` on ``icc_fa_mirror``.
+   * - W3
+     - The mirror's CON via at c10 on the carry level would land on the
+       Metal1 of the CI poly contact at g9.
+     - minor
+     - The c10 vertical is moved 0.20 um right and joined to c10 by a
+       Metal2 jog at the via heights of the bands.
+     - ``drc`` and ``lvs`` on ``icc_fa_mirror``.
+   * - W4
+     - In the new DML Type A carry row, CON at c6 cannot rise on Metal2,
+       because the ``B`` pin on track 7 lies 0.115 um from c6. Then B's
+       via, drawn along its pin, put its Metal1 0.165 um from the KA track
+       (M1.b at (3.6, 2.572)).
+     - minor
+     - CON drops at c5 from the line over the narrow chain to a Metal2 line
+       in the carry gap, 0.06 um left of the column. B's via lies along B1,
+       and its Metal2 keeps 0.21 um from that drop.
+     - ``drc`` and ``lvs`` on ``icc_fa_dmla`` and ``icc_add8_dmla``.
+   * - W5
+     - The planted fault ``cut_carry_bar`` removed the Metal1 line from the
+       CON via to the carry inverter's poly contact. In the new drawing the
+       via's landing overlaps that contact's Metal1, so the cut would not
+       open CON.
+     - minor
+     - The patch removes the Metal2 line in the carry gap that joins the
+       CON drains to that via.
+     - ``faults`` of ``signoff run``.
+
+Review of the 14-track template and the stack widths
+-----------------------------------------------------
+
+The 14-track template, the redrawn ``icc_fa_mirror`` and ``icc_fa_dmla`` and
+their documents were reviewed on the branch by a helper that had no part in
+them. It built the views, ran ``signoff`` (``drc``, ``lvs``, ``lef``,
+``original``, ``faults``), the template check and three unit test files,
+measured the GDS against ``doc/template.md``, composed 22 instance layouts of
+the slices and arrays (flipped pairs, left-right abutments, arrays stacked on
+a shared VSS rail, mirrored and not) and ran the kit's DRC deck on each, and
+ran an extracted eight-slice ripple of its own in ngspice at ``tt``. It did
+not run ``pex``, ``arcs``, ``logic``, ``spec`` or the ripple benches. All 22
+compositions were clean.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 32 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The committed LEF of ``icc_fa_dmla`` and ``icc_add8_dmla``, the Liberty
+       files, the Verilog models and the LEF writer's round-trip case were
+       still those of the 13-track cells, so ``lef`` failed 5 of 15 items and
+       ``rewrite.magic_round_trip`` failed.
+     - serious
+     - ``make update-views`` after the redraw, committed with it.
+     - ``lef``, ``rebuilt`` and ``arcs`` of ``signoff run`` and the unit
+       test ``rewrite.magic_round_trip`` in ``make test``.
+   * - V2
+     - The A-B stack of ``icc_fa_dmla`` (``MN_C6``, ``MN_C7``) was one 0.69 um
+       finger, below the 0.74 um floor that the plan sets for every device
+       of an evaluation network (section Drive and area).
+     - serious
+     - The whole carry chain is drawn at 0.74 um, so the doubled devices
+       are 2.0 times the floor (the ratio asks 1.87) and the A-B stack is at
+       the floor.
+     - ``lvs`` on ``icc_fa_dmla``, which compares every width with the
+       netlist; the floor itself by reading the netlist only.
+   * - V3
+     - ``doc/template.md`` promised before and after figures that the README
+       did not hold, and the README still called the mirror's stacks drawn
+       at the floor. The reviewer's own ripple deck showed the DML Type A
+       falling carry 15% slower after the change.
+     - serious
+     - The README gives both sets of figures with their runs, and says that
+       the static falling carry of the DML array got slower (finding F6).
+     - ``benches/add8_check.tcl`` in ``make test``, whose table the README
+       copies.
+   * - V4
+     - ``doc/template.md`` said that the sizing step found one wide finger
+       weaker per micron. ``sizing/results.md`` finds the opposite: a wide
+       finger carries more current per micron, so the ratio would overstate
+       its width. The plan (section Drive and area) carries the same wrong
+       reason.
+     - minor
+     - ``doc/template.md`` gives the sizing step's own reason. The plan is
+       outside the repository, so its wording stands as pending row
+       ``plan:finger_reason``.
+     - None beyond reading.
+   * - V5
+     - 1.87 was quoted for two 0.69 um fingers, which give 1.86 times the
+       floor; the DML netlist named devices ``MN_C0`` to ``MN_C5`` that do not
+       exist; the README gave the old size of ``icc_flip2_mirror``; the width
+       section left out the DML carry row; and the jumper rule of the budget
+       was broken in its wording by a Metal2 line along the mirror's PMOS
+       band.
+     - minor
+     - Each is reworded.
+     - None beyond reading.
+   * - V6
+     - Several shapes sit exactly at a rule: the ``CON`` poly contact at g9 of
+       ``icc_fa_dmla`` 0.07 um from the inverter's NMOS diffusion (Gat.d)
+       with its contact 0.14 um away (Cnt.e), the ``CON`` via pad 0.215 um
+       from the ``CO`` vertical (M2.b), and the mirror's ``CI`` and ``CON``
+       stubs 0.18 um apart (M1.b).
+     - minor
+     - None needed; each is clean. An edit to the levels, the via position
+       or the band widths meets these first.
+     - ``drc`` of ``signoff run``.
 
 Found while building the arrays and their benches
 --------------------------------------------------

@@ -57,14 +57,18 @@ proc slice::place {subcell x {flip 0}} {
 # Label one bit's pin on the tiled slice's pin metal
 #
 # The label is a 0.2 um square at the centre of the slice's pin box, moved
-# by the bit's x offset.
-proc slice::bit_pin {slice_pin label x0 class} {
+# to the bit at x0, and mirrored within the bit where the bit is flipped.
+proc slice::bit_pin {slice_pin label x0 class {flip 0}} {
     variable tile_pins
     if {![dict exists $tile_pins $slice_pin]} {
         error "the tiled slice has no pin $slice_pin"
     }
     lassign [dict get $tile_pins $slice_pin] layer x1 y1 x2 y2
-    set x [expr {$x0 + ($x1 + $x2) / 2.0}]
+    set centre [expr {($x1 + $x2) / 2.0}]
+    if {$flip} {
+        set centre [expr {[width] - $centre}]
+    }
+    set x [expr {$x0 + $centre}]
     set y [expr {($y1 + $y2) / 2.0}]
     pin $label $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}] $class
 }

@@ -378,7 +378,7 @@ namespace eval add8_tests {
         set period [expr {$add8::period_ns * 1e-9}]
         check_near [dict get $figures energy_fj_per_add] [expr {1.2 * 1e-3 * $period * 1e15}] 0.5
         check_near [dict get $figures event_fj] [expr {1.2 * 2e-3 * 2 * $period * 1e15}] 0.5
-        check_near [dict get $figures area_um2_per_bit] 50.9184 1e-9
+        check_near [dict get $figures area_um2_per_bit] [expr {6.72 * 8.16}] 1e-9
     } ok
 
     # Count an output just past 10% of the supply, and not one just within

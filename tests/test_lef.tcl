@@ -216,7 +216,7 @@ namespace eval lef_tests {
         check_equal [lrange $lines 0 9] [list \
             "# Probe abstract" "VERSION 5.7 ;" "BUSBITCHARS \"\[\]\" ;" "DIVIDERCHAR \"/\" ;" "" \
             "MACRO icc_probe" "  CLASS BLOCK ;" "  FOREIGN icc_probe ;" "  ORIGIN 0.000 0.000 ;" \
-            "  SIZE 6.240 BY 8.160 ;"]
+            "  SIZE 6.720 BY 8.160 ;"]
     } ok
 
     test rewrite.tail {
@@ -234,28 +234,28 @@ namespace eval lef_tests {
     } ok
 
     test rewrite.size.eight_bits {
-        rewrite_probe [replace_line [probe_text] "  SIZE 6.240 BY 8.160 ;" "  SIZE 49.920 BY 8.160 ;"]
+        rewrite_probe [replace_line [probe_text] "  SIZE 6.720 BY 8.160 ;" "  SIZE 53.760 BY 8.160 ;"]
     } ok
 
     test rewrite.size.eight_bits_wide {
-        rewrite_probe [replace_line [probe_text] "  SIZE 6.240 BY 8.160 ;" "  SIZE 49.925 BY 8.160 ;"]
-    } error "lef: icc_probe is 49.925 by 8.160, the template gives * by 8.16"
+        rewrite_probe [replace_line [probe_text] "  SIZE 6.720 BY 8.160 ;" "  SIZE 53.765 BY 8.160 ;"]
+    } error "lef: icc_probe is 53.765 by 8.160, the template gives * by 8.16"
 
     test rewrite.size.wide {
-        rewrite_probe [replace_line [probe_text] "  SIZE 6.240 BY 8.160 ;" "  SIZE 6.245 BY 8.160 ;"]
-    } error "lef: icc_probe is 6.245 by 8.160, the template gives * by 8.16"
+        rewrite_probe [replace_line [probe_text] "  SIZE 6.720 BY 8.160 ;" "  SIZE 6.725 BY 8.160 ;"]
+    } error "lef: icc_probe is 6.725 by 8.160, the template gives * by 8.16"
 
     test rewrite.size.narrow {
-        rewrite_probe [replace_line [probe_text] "  SIZE 6.240 BY 8.160 ;" "  SIZE 6.235 BY 8.160 ;"]
-    } error "lef: icc_probe is 6.235 by 8.160, the template gives * by 8.16"
+        rewrite_probe [replace_line [probe_text] "  SIZE 6.720 BY 8.160 ;" "  SIZE 6.715 BY 8.160 ;"]
+    } error "lef: icc_probe is 6.715 by 8.160, the template gives * by 8.16"
 
     test rewrite.size.tall {
-        rewrite_probe [replace_line [probe_text] "  SIZE 6.240 BY 8.160 ;" "  SIZE 6.240 BY 8.165 ;"]
-    } error "lef: icc_probe is 6.240 by 8.165, the template gives * by 8.16"
+        rewrite_probe [replace_line [probe_text] "  SIZE 6.720 BY 8.160 ;" "  SIZE 6.720 BY 8.165 ;"]
+    } error "lef: icc_probe is 6.720 by 8.165, the template gives * by 8.16"
 
     test rewrite.size.short {
-        rewrite_probe [replace_line [probe_text] "  SIZE 6.240 BY 8.160 ;" "  SIZE 6.240 BY 8.155 ;"]
-    } error "lef: icc_probe is 6.240 by 8.155, the template gives * by 8.16"
+        rewrite_probe [replace_line [probe_text] "  SIZE 6.720 BY 8.160 ;" "  SIZE 6.720 BY 8.155 ;"]
+    } error "lef: icc_probe is 6.720 by 8.155, the template gives * by 8.16"
 
     # Reject pins that do not match the schematic
     test rewrite.pin_not_port {
@@ -284,6 +284,6 @@ namespace eval lef_tests {
     } error "lef: Magic wrote no macro icc_probe"
 
     test rewrite.no_size {
-        rewrite_probe [replace_line [probe_text] "  SIZE 6.240 BY 8.160 ;"]
+        rewrite_probe [replace_line [probe_text] "  SIZE 6.720 BY 8.160 ;"]
     } error "lef: Magic wrote no SIZE for icc_probe"
 }

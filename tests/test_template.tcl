@@ -70,7 +70,7 @@ namespace eval template_tests {
         set t [template::load $real_path]
         check_equal [lsort [dict keys $t]] [lsort $template::required]
         check_near [dict get $t height] 8.16
-        check_equal [dict get $t pitch_tracks] 13
+        check_equal [dict get $t pitch_tracks] 14
     } ok
 
     test template.copy_loads {
@@ -144,16 +144,16 @@ namespace eval template_tests {
     } ok
 
     test template.pin_track.past {
-        load_with pin_past pin_tracks {A 3 B 7 S 13}
-    } error "template */pin_past.tcl: pin_tracks S on track '13' is outside 0 to 12"
+        load_with pin_past pin_tracks {A 3 B 7 S 14}
+    } error "template */pin_past.tcl: pin_tracks S on track '14' is outside 0 to 13"
 
     test template.pin_track.negative {
         load_with pin_negative pin_tracks {A -1 B 7 S 1}
-    } error "template */pin_negative.tcl: pin_tracks A on track '-1' is outside 0 to 12"
+    } error "template */pin_negative.tcl: pin_tracks A on track '-1' is outside 0 to 13"
 
     test template.supply_track.past {
-        load_with supply_past supply_tracks {VSS 0 VDD 13}
-    } error "template */supply_past.tcl: supply_tracks VDD on track '13' is outside 0 to 12"
+        load_with supply_past supply_tracks {VSS 0 VDD 14}
+    } error "template */supply_past.tcl: supply_tracks VDD on track '14' is outside 0 to 13"
 
     # Check rail widths
     test template.rail_width.exact {
@@ -299,12 +299,12 @@ namespace eval template_tests {
     } error "template */tap_left_in.tcl: taps VSS (0.139 to 0.82) comes closer than edge_keepout to a side"
 
     test template.taps.right.at_keepout {
-        load_with tap_right_at taps {VSS {5.67 6.10 0.52} VDD {5.67 6.10 0.40}}
+        load_with tap_right_at taps {VSS {6.15 6.58 0.52} VDD {6.15 6.58 0.40}}
     } ok
 
     test template.taps.right.inside {
-        load_with tap_right_in taps {VSS {5.67 6.101 0.52} VDD {5.67 6.00 0.40}}
-    } error "template */tap_right_in.tcl: taps VSS (5.67 to 6.101) comes closer than edge_keepout to a side"
+        load_with tap_right_in taps {VSS {6.15 6.581 0.52} VDD {6.15 6.48 0.40}}
+    } error "template */tap_right_in.tcl: taps VSS (6.15 to 6.581) comes closer than edge_keepout to a side"
 
     test template.tap_edge.garbled {
         load_with tap_edge_word tap_edge 0.l9
@@ -324,12 +324,12 @@ namespace eval template_tests {
     } error "template */pins_twice.tcl: track 3 is given twice"
 
     test template.tracks.pin_on_supply {
-        load_with pin_on_supply pin_tracks {A 3 B 7 S 12}
-    } error "template */pin_on_supply.tcl: track 12 is given twice"
+        load_with pin_on_supply pin_tracks {A 3 B 7 S 13}
+    } error "template */pin_on_supply.tcl: track 13 is given twice"
 
     # Check geometry helpers against hand values
     test template.width {
-        check_near [template::width $real] 6.24
+        check_near [template::width $real] 6.72
     } ok
 
     test template.track_x.first {

@@ -380,7 +380,7 @@ namespace eval check_tests {
         set x [expr {$width / 2.0}]
         expect icc_fa_mirror [replace $mirror 8/0 $middle \
             [list 1.0 $low $x $high] [list [expr {$x + 0.001}] $low [expr {$width - 1.0}] $high]] \
-            "Metal1 leaves x 3.120 to 3.121 y 3.860 to 4.300 open (vdd_rail)"
+            "Metal1 leaves x 3.360 to 3.361 y 3.860 to 4.300 open (vdd_rail)"
     } ok
 
     test template_check.nwell.second_band {
@@ -462,7 +462,7 @@ namespace eval check_tests {
         expect icc_fa_dmla $layout \
             "left Metal1 missing at y 5.670 to 5.890 (clock_y KS)" \
             "right Metal1 missing at y 5.670 to 5.890 (clock_y KS)" \
-            "left Metal1 leaves x 0.000 to 6.240 y 5.670 to 5.890 open (clock_y KS)"
+            "left Metal1 leaves x 0.000 to 6.720 y 5.670 to 5.890 open (clock_y KS)"
     } ok
 
     test template_check.clock_y.mirror_has_K {
@@ -529,7 +529,7 @@ namespace eval check_tests {
         lassign [dict get $t vdd_rail] low high
         set y [expr {($low + $high) / 2.0}]
         expect icc_fa_mirror [remove $mirror 19/0 [list [expr {$x - 0.095}] [expr {$y - 0.095}] [expr {$x + 0.095}] [expr {$y + 0.095}]]] \
-            "bit 0 Via1 missing where the VDD strap at x 5.900 to 6.100 crosses vdd_rail * (supply_tracks VDD)"
+            "bit 0 Via1 missing where the VDD strap at x 6.380 to 6.580 crosses vdd_rail * (supply_tracks VDD)"
     } ok
 
     test template_check.strap.VSS.no_top_via {
@@ -543,7 +543,7 @@ namespace eval check_tests {
     test template_check.strap.VDD.via_to_vss {
         set x [template::track_x $t [dict get $t supply_tracks VDD]]
         expect icc_fa_mirror [add $mirror 19/0 [list [expr {$x - 0.095}] 0.125 [expr {$x + 0.095}] 0.315]] \
-            "bit 0 Via1 at x 5.905 to 6.095 y 0.125 to 0.315 joins the VDD strap to vss_rail (supply_tracks VDD)"
+            "bit 0 Via1 at x 6.385 to 6.575 y 0.125 to 0.315 joins the VDD strap to vss_rail (supply_tracks VDD)"
     } ok
 
     # Hold Activ and Metal2 to the keepout on each side
@@ -557,7 +557,7 @@ namespace eval check_tests {
         } ok
         test template_check.keepout.$name.right.inside {
             expect icc_fa_mirror [add $mirror $layer [list 5.0 6.5 [expr {$width - $keepout + 0.001}] 6.7]] \
-                "right $name at x 5.000 to 6.101 y 6.500 to 6.700 is closer than 0.140 to the edge (edge_keepout)"
+                "right $name at x 5.000 to 6.581 y 6.500 to 6.700 is closer than 0.140 to the edge (edge_keepout)"
         } ok
         test template_check.keepout.$name.right.at {
             passes icc_fa_mirror [add $mirror $layer [list 5.0 6.5 [expr {$width - $keepout}] 6.7]]
@@ -592,7 +592,7 @@ namespace eval check_tests {
     # Keep implants and unknown layers off the edges
     foreach {layer name side rect} {
         14/0 pSD left {0 6.5 1.0 6.7}
-        7/0 nSD right {5.0 6.5 6.24 6.7}
+        7/0 nSD right {5.0 6.5 6.72 6.7}
         235/4 {layer 235/4} left {0 6.5 1.0 6.7}
     } {
         test template_check.edge.[string map {"layer " "" / _} $name].$side {
@@ -606,7 +606,7 @@ namespace eval check_tests {
 
     test template_check.edge.nSD.crosses {
         expect icc_fa_mirror [add $mirror 7/0 [list 5.0 6.5 [expr {$width + 0.5}] 6.7]] \
-            "right nSD at x 5.000 to 6.740 y 6.500 to 6.700 extends past the edge (edge_keepout)"
+            "right nSD at x 5.000 to 7.220 y 6.500 to 6.700 extends past the edge (edge_keepout)"
     } ok
 
     # Reject upper layers anywhere
@@ -633,7 +633,7 @@ namespace eval check_tests {
     test template_check.frame.width {
         set height [dict get $t height]
         expect icc_fa_mirror [replace $mirror 189/4 [list 0 0 $width $height] [list 0 0 [expr {$width + 0.001}] $height]] \
-            "prBoundary is 6.241 um wide, not a whole number of 6.240 um bits (pitch_tracks)"
+            "prBoundary is 6.721 um wide, not a whole number of 6.720 um bits (pitch_tracks)"
     } ok
 
     test template_check.frame.two_boundaries {
@@ -650,7 +650,7 @@ namespace eval check_tests {
     test template_check.array.second_strap_missing {
         set x [expr {$width + [template::track_x $t [dict get $t supply_tracks VSS]]}]
         expect icc_add8_mirror [remove $array 10/0 [list [expr {$x - 0.1}] 0 [expr {$x + 0.1}] [dict get $t height]]] \
-            "bit 1 Metal2 strap VSS leaves x 6.380 to 6.580 y 0.000 to 8.160 open (supply_tracks VSS)"
+            "bit 1 Metal2 strap VSS leaves x 6.860 to 7.060 y 0.000 to 8.160 open (supply_tracks VSS)"
     } ok
 
     # Read the real mirror slice

@@ -9,8 +9,7 @@ set tile [slice::draw_subcell icc_fa_mirror $root]
 set pitch [slice::tile $tile $bits]
 set width [expr {$bits * $pitch}]
 
-# Label operands and sums of each bit on the slice's pin pieces
-set pin_y [list A [slice::level lower 1] B [slice::level lower 3] S [slice::level upper 3]]
+# Label operands and sums of each bit
 for {set k 0} {$k < $bits} {incr k} {
     set x0 [expr {$k * $pitch}]
     if {$k % 2 == 0} {
@@ -18,18 +17,9 @@ for {set k 0} {$k < $bits} {incr k} {
     } else {
         set operand N ; set sum S
     }
-    foreach name {A B S} {
-        set x [expr {$x0 + [slice::track [dict get $t pin_tracks $name]]}]
-        set y [dict get $pin_y $name]
-        if {$name eq "S"} {
-            set label $sum$k
-            set class output
-        } else {
-            set label $name$operand$k
-            set class input
-        }
-        slice::pin $label m2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}] $class
-    }
+    slice::bit_pin A A$operand$k $x0 input
+    slice::bit_pin B B$operand$k $x0 input
+    slice::bit_pin SN $sum$k $x0 output
 }
 
 # Label carry ends and rails

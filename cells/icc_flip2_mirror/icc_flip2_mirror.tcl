@@ -12,17 +12,11 @@ slice::place $tile $pitch 1
 set bits 2
 
 # Label the pins of both bits
-set pin_y [list A [slice::level lower 1] B [slice::level lower 3] S [slice::level upper 3]]
 foreach {k flip} {0 0 1 1} {
-    foreach {name label} [list A A$k B B$k S SN$k] {
-        set x [slice::track [dict get $t pin_tracks $name]]
-        if {$flip} {
-            set x [expr {2 * $pitch - $x}]
-        }
-        set y [dict get $pin_y $name]
-        set class [expr {$name eq "S" ? "output" : "input"}]
-        slice::pin $label m2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}] $class
-    }
+    set x0 [expr {$k * $pitch}]
+    slice::bit_pin A A$k $x0 input $flip
+    slice::bit_pin B B$k $x0 input $flip
+    slice::bit_pin SN SN$k $x0 output $flip
 }
 
 # Label carry ends and rails

@@ -8,11 +8,11 @@ Every slice is drawn from hand-written SPICE netlists with the kit's `sg13_lv_nm
 
 | Cell | Function | Devices | Size | State |
 |---|---|---|---|---|
-| `icc_fa_mirror` | `SN = !(A^B^CI)`, `CON = !maj(A,B,CI)` | 24 | 6.24 by 8.16 um | drawn at the kit's `_1` drive, characterised at `tt` and `ss`; `drc`, `lvs`, `pex`, `lef`, `original`, `rebuilt`, `logic`, `liberty` and `arcs` pass |
-| `icc_add8_mirror` | 8-bit ripple adder of eight mirror slices, operands `A0 AN1 ... AN7`, sums `SN0 S1 ... S7`, true `CO` | 192 | 49.92 by 8.16 um | tiled by abutment, with a Verilog model built from the slice's; `drc`, `lvs`, `pex`, `lef`, `original`, `rebuilt`, `logic` and `liberty` pass, and `add8_static_mirror` adds every vector right at both corners |
-| `icc_flip2_mirror` | two mirror slices, the second flipped about its vertical axis | 48 | 12.48 by 8.16 um | layout test of flipped abutment; the same checks pass, and the `flip2` testbench stands in for `logic` |
-| `icc_fa_dmla` | `S = A^B^CI`, `CO = maj(A,B,CI)`, DML Type A, static while `KA` and `KSA` are high | 30 | 6.24 by 8.16 um | drawn and characterised in static mode (`KA` and `KSA` tied high); `drc`, `lvs`, `pex`, `lef`, `original`, `rebuilt`, `logic`, `liberty` and `arcs` pass, and `faults` catches the cut of its carry-bar node |
-| `icc_add8_dmla` | 8-bit ripple adder of eight DML Type A slices, true operands `A0 ... A7`, sums `S0 ... S7` and `CO`, clocks `KA` and `KSA` through every bit | 240 | 49.92 by 8.16 um | tiled by abutment and signed off in static mode (`KA` and `KSA` tied high), with a Verilog model built from the slice's; `drc`, `lvs`, `pex`, `lef`, `original`, `rebuilt`, `logic` and `liberty` pass, and `add8_static_dmla` adds every vector right at both corners |
+| `icc_fa_mirror` | `SN = !(A^B^CI)`, `CON = !maj(A,B,CI)` | 24, drawn as 34 fingers | 6.72 by 8.16 um | drawn at the kit's `_1` drive, with the carry stacks at the sizing step's widths as two fingers, characterised at `tt` and `ss`; `drc`, `lvs`, `pex`, `lef`, `original`, `rebuilt`, `logic`, `liberty` and `arcs` pass |
+| `icc_add8_mirror` | 8-bit ripple adder of eight mirror slices, operands `A0 AN1 ... AN7`, sums `SN0 S1 ... S7`, true `CO` | 192, drawn as 272 fingers | 53.76 by 8.16 um | tiled by abutment, with a Verilog model built from the slice's; `drc`, `lvs`, `pex`, `lef`, `original`, `rebuilt`, `logic` and `liberty` pass, and `add8_static_mirror` adds every vector right at both corners |
+| `icc_flip2_mirror` | two mirror slices, the second flipped about its vertical axis | 48, drawn as 68 fingers | 13.44 by 8.16 um | layout test of flipped abutment; the same checks pass, and the `flip2` testbench stands in for `logic` |
+| `icc_fa_dmla` | `S = A^B^CI`, `CO = maj(A,B,CI)`, DML Type A, static while `KA` and `KSA` are high | 30, drawn as 33 fingers | 6.72 by 8.16 um | drawn with its carry evaluation stacks as two fingers, and characterised in static mode (`KA` and `KSA` tied high); `drc`, `lvs`, `pex`, `lef`, `original`, `rebuilt`, `logic`, `liberty` and `arcs` pass, and `faults` catches the cut of its carry-bar node |
+| `icc_add8_dmla` | 8-bit ripple adder of eight DML Type A slices, true operands `A0 ... A7`, sums `S0 ... S7` and `CO`, clocks `KA` and `KSA` through every bit | 240, drawn as 264 fingers | 53.76 by 8.16 um | tiled by abutment and signed off in static mode (`KA` and `KSA` tied high), with a Verilog model built from the slice's; `drc`, `lvs`, `pex`, `lef`, `original`, `rebuilt`, `logic` and `liberty` pass, and `add8_static_dmla` adds every vector right at both corners |
 
 The states above are those of `signoff run signoff/iccarry.toml` as `.ci/run` calls it. The netlists of the other four slices are drafted in `cells/` for the column budget in `doc/template.md` and are not drawn yet; their function was checked once in ngspice at the typical corner, outside CI. Everything else of the first release is listed in `signoff/pending`, one row per missing cell, array, bench, study part, view and fault, with its reason.
 
@@ -54,7 +54,7 @@ All slices share `layout/template.tcl`. It holds every number of the template on
 |---|---|---|
 | `height` | 8.16 um (17 Metal2 tracks) | two rows, VSS, VDD, VSS from bottom to top |
 | `track_pitch`, `track_offset` | 0.48 um, 0.24 um | Metal2 track `k` is centred at `0.24 + 0.48 k` |
-| `pitch_tracks` | 13 | bit pitch, 6.24 um |
+| `pitch_tracks` | 14 | bit pitch, 6.72 um |
 | rails | VSS 0 to 0.44, VDD 3.86 to 4.30, VSS 7.72 to 8.16 um | Metal1, inside the boundary |
 | `nwell` | 2.25 to 5.91 um | NWell band, equal at both sides |
 | `nmos_band`, `pmos_band` | 0.58 to 1.32, 2.60 to 3.72 um | diffusion of the lower row, mirrored above; the kit's `_1` widths of 0.74 um and 1.12 um |
@@ -62,9 +62,9 @@ All slices share `layout/template.tcl`. It holds every number of the template on
 | `carry_y` | 1.96 um | `CI` stub at the left edge, carry out at the right edge |
 | `clock_y` | `K` 2.38, `KS` 5.78 um | Metal1 feed-throughs of the carry row and the sum row |
 | `clocks` | per slice type | the clock pins a type carries: domino and Type A `KA KSA`, Type B `KB KSB`, majority slices their carry clock, mirror none |
-| `supply_tracks` | `VSS` 0, `VDD` 12 | full-height Metal2 straps with Via1 onto their rails |
+| `supply_tracks` | `VSS` 0, `VDD` 13 | full-height Metal2 straps with Via1 onto their rails |
 | `pin_tracks` | `A` 3, `B` 7, `S` 1 | Metal2 pin tracks |
-| `taps`, `tap_edge` | VSS 5.67 to 6.05 um, VDD 5.67 to 6.00 um; 0.19 um | substrate and NWell taps at the rails beside the chains, the substrate taps 0.52 um tall and 0.19 um from the top and bottom edges |
+| `taps`, `tap_edge` | VSS 6.15 to 6.53 um, VDD 6.15 to 6.48 um; 0.19 um | substrate and NWell taps at the rails beside the chains, the substrate taps 0.52 um tall and 0.19 um from the top and bottom edges |
 | `edge_keepout` | 0.14 um | least distance of any other metal, poly or diffusion from a side edge |
 
 The template reader (`layout/template_read.tcl`) refuses a template whose device bands are narrower than 0.74 um (NMOS) or 1.12 um (PMOS), whose clock levels are not exactly `K` and `KS` on levels of their rows, or whose `clocks` map names another level. It also maps a cell name to its slice type (`icc_fa_dmla` and `icc_add8_dmla` are `dmla`, `icc_maj_dmla` and `icc_carry8_dmla` are `maj_dmla`).
@@ -75,11 +75,11 @@ Only the rails, the NWell band, the carry stubs and the clock tracks of the cell
 
 `layout/slice.tcl` holds the procedures that every slice uses. `slice::frame` draws rails, taps, the NWell band, supply straps and the clock tracks of the cell's type. `slice::chain` places a transistor chain from `magic::gencell_makecell sg13g2::sg13_lv_nmos` or `sg13_lv_pmos`, and `slice::tie`, `slice::jumper`, `slice::gate_poly`, `slice::via1`, `slice::polycontact`, `slice::carry` and `slice::pin` draw the rest. `layout/array.tcl` adds `slice::draw_subcell`, `slice::tile` and `slice::place`, which place a slice a given number of times at the template pitch, flipped where asked, with no wire between bits. A cell's source `cells/CELL/CELL.tcl` is sourced by `layout/build.tcl`, which flattens the result and writes GDS.
 
-An array's source draws its slice once with `slice::draw_subcell` and tiles it with `slice::tile`. The DML Type A array labels each bit's operands and sum with `slice::bit_pin`, which puts the label on the pin metal that the slice's own source drew (`slice::pin` records each pin's box). The mirror array places its labels at the pin tracks and levels that its slice uses. The carry ends, clock tracks and rails are labelled across the whole array.
+An array's source draws its slice once with `slice::draw_subcell` and tiles it with `slice::tile`. It labels each bit's operands and sum with `slice::bit_pin`, which puts the label on the pin metal that the slice's own source drew (`slice::pin` records each pin's box), mirrored within the bit where the bit is flipped. The carry ends, clock tracks and rails are labelled across the whole array.
 
-The mirror slice places the carry gate in the lower row and the sum gate in the upper row. Gate columns that carry the same input in both rows (`A`, `B` and `CI`) have one poly line through both rows, so each input needs one contact and one Metal1 link. Diffusion jumpers run on Metal2 across the diffusion, and the drains of `CON` and `SN` meet on Metal2 in the gaps. The carry gate's output `CON` reaches the sum row on a Metal2 vertical beyond the end of both chains. Every device is 0.74 um (NMOS) or 1.12 um (PMOS) wide.
+The mirror slice places the carry gate in the lower row and the sum gate in the upper row. Every carry device is drawn as two fingers, at the sizing step's 2-stack ratio for NMOS (two fingers of 0.69 um, 1.86 times 0.74 um against a ratio of 1.87) and at the full PMOS band for PMOS (two fingers of 1.12 um, 2.0 times 1.12 um against a ratio of 2.15). The ten carry gates form one chain, an Euler path through both branches of the carry network, so that the row needs no diffusion break. Gate columns that carry the same input in both rows have one poly line through both rows. Diffusion jumpers run on Metal2 across the middle of the diffusion. `CON` appears at three contact columns, which rise on Metal2 to a line along the top of the carry PMOS band, and its last vertical carries it to the carry stub and up to the sum gate. The sum gate's devices are 0.74 um (NMOS) or 1.12 um (PMOS) wide.
 
-The DML Type A slice follows its plan in `doc/template.md`. Its 0.30 um pull-up networks and precharge devices leave room inside the PMOS band for the band level B1, which carries the `B` link in the carry row and the second `A` link in the sum row. The template has no B1, so these lines are drawn with `slice::rect`. `CON` reaches the carry inverter and the sum gate on one poly line (g8), and `KA` and `KSA` are poly contacts on the clock tracks. The sum row has ten gate columns and keeps clear of the template's taps in two ways. Its columns start at x = 0.655 um, so that contact column c10 keeps its pSD and NWell inside the slice, and its 0.30 um PMOS chain is raised 0.18 um above the rail edge of the band, away from the NWell tap. The raised contacts are tied to the VDD rail by their own Metal1, because `slice::tie` ends at the edge of the band. Every 0.30 um contact that is not tied carries a Metal1 pad of 0.26 um by 0.38 um to meet the Metal1 area rule (M1.d).
+The DML Type A slice follows its plan in `doc/template.md`. The devices of its carry evaluation network that carry `CON` low through `CI` and through `A` or `B` are drawn as two fingers of 0.74 um each, 2.0 times the floor against the sizing step's 2-stack ratio of 1.87. The A-B stack shares their chain at one finger, because the row has no column left for a second, so the chain keeps the 0.74 um floor that every device of an evaluation network must meet. In gate column g2 the lower `A` finger and the `KA` precharge device above it have poly lines of their own. Its 0.30 um pull-up networks and precharge devices leave room inside the PMOS band for the band level B1, which carries the `B` link in the carry row. The template has no B1, so this line is drawn with `slice::rect`. `CON` reaches the carry inverter and the sum gate on one poly line (g9), and `KA` and `KSA` are poly contacts on the clock tracks. Both rows have ten gate columns, and on the 14-track template their last contact column keeps 0.245 um of diffusion space from the taps with no measure of its own. Every 0.30 um contact that is not tied carries a Metal1 pad of 0.26 um by 0.38 um to meet the Metal1 area rule (M1.d).
 
 ## Sign-off
 
@@ -152,7 +152,7 @@ After a change to a cell or to the characteriser, run `make update-views`. It co
 
 ## Sizing study
 
-The sizing study in `sizing/` fits the transregional model of Low voltage Dual Mode Logic: model analysis and parameter extraction (section 3.1) to simulated stack currents of `sg13_lv_nmos` and `sg13_lv_pmos`, derives the width ratios of 2-stacks and 3-stacks from its equal-current equation (section 3.2), and recomputes the logical effort of the unfooted Type A NOR3 and Type B NAND3 for SG13G2 (section 3.3). `make sizing` runs it and fails when `sizing/results.md` or `sizing/widths.tcl` would change. `sizing/results.md` holds every figure, and `sizing/widths.tcl` holds the ratios for the hand netlists. Note that the drawn slices cannot take them yet, because the template's device bands hold only the `_1` widths, and `icc_fa_dmla` cites them with that reason. After a change, run `make update-sizing` and commit the two files with `sizing/fits.png`.
+The sizing study in `sizing/` fits the transregional model of Low voltage Dual Mode Logic: model analysis and parameter extraction (section 3.1) to simulated stack currents of `sg13_lv_nmos` and `sg13_lv_pmos`, derives the width ratios of 2-stacks and 3-stacks from its equal-current equation (section 3.2), and recomputes the logical effort of the unfooted Type A NOR3 and Type B NAND3 for SG13G2 (section 3.3). `make sizing` runs it and fails when `sizing/results.md` or `sizing/widths.tcl` would change. `sizing/results.md` holds every figure, and `sizing/widths.tcl` holds the ratios for the hand netlists. The drawn slices take the NMOS 2-stack ratio as two fingers of 0.69 um in their carry gates, and the mirror's PMOS as two fingers of 1.12 um, the most that its band holds; both netlists cite `sizing/widths.tcl` for these widths. After a change, run `make update-sizing` and commit the two files with `sizing/fits.png`.
 
 | Step | Script | Output |
 |---|---|---|
@@ -216,14 +216,14 @@ The mirror array's carry alternates in sense, so each of its figures per bit is 
 
 ### Ripple comparison
 
-The table below is the one that `benches/add8_check.tcl` printed after `signoff run` in `make test` on 2026-12-23, the run that added the ripple benches. A clean-clone `.ci/run` of the same commit gave the same figures. The decks are deterministic, so `make test` prints the same table until a cell, a bench or a model changes.
+The table below is the one that `benches/add8_check.tcl` printed after `signoff run` in `make test` on 2026-12-23, on the 14-track slices whose carry stacks are drawn as fingers (the commit "Draw the mirror and DML Type A carry stacks as fingers at the sizing step's widths"). The decks are deterministic, so `make test` prints the same table until a cell, a bench or a model changes.
 
 | Ripple | Corner | Rising carry (ps/bit) | Falling carry (ps/bit) | CI to S7 (ps) | Energy (fJ/addition) | Area (um2/bit) |
 |---|---|---|---|---|---|---|
-| mirror (`icc_add8_mirror`) | tt | 155.5 | 156.2 | 1315 | 115.0 | 50.92 |
-| mirror (`icc_add8_mirror`) | ss | 248.5 | 249.6 | 2101 | 92.6 | 50.92 |
-| DML Type A, static (`icc_add8_dmla`) | tt | 114.6 | 338.5 | 2765 | 133.6 | 50.92 |
-| DML Type A, static (`icc_add8_dmla`) | ss | 185.0 | 556.0 | 4538 | 106.9 | 50.92 |
+| mirror (`icc_add8_mirror`) | tt | 114.6 | 115.5 | 995 | 139.1 | 54.84 |
+| mirror (`icc_add8_mirror`) | ss | 183.3 | 184.7 | 1591 | 111.8 | 54.84 |
+| DML Type A, static (`icc_add8_dmla`) | tt | 95.0 | 395.4 | 3216 | 143.6 | 54.84 |
+| DML Type A, static (`icc_add8_dmla`) | ss | 151.8 | 648.7 | 5274 | 114.7 | 54.84 |
 | kit full adders (xor2, nand2, nand3) | tt | 117.2 | 169.8 | 1275 | 191.1 | 59.88 |
 | kit full adders (xor2, nand2, nand3) | ss | 188.1 | 277.8 | 2084 | 153.5 | 59.88 |
 | kit a21oi and o21ai | tt | 110.9 | 96.3 | 856 | 157.8 | 52.62 |
@@ -231,9 +231,26 @@ The table below is the one that `benches/add8_check.tcl` printed after `signoff 
 
 Every ripple added all 49 vectors right at both corners. The drawn arrays' areas are their bounding boxes, and the kit ripples' areas are the sums of their cells' LEF sizes, unplaced and unrouted.
 
-In static mode neither drawn array beats the kit's a21oi/o21ai ripple in delay. At `tt` the mirror carry is 1.4 times slower per bit than the kit chain's rising carry and 1.6 times slower than its falling carry (155 and 156 ps against 111 and 96 ps). Its carry stacks are drawn at the width floor. The DML Type A array rises nearly as fast as the kit chain (115 against 111 ps), but its falling carry goes through the 0.30 um complementary pull-up and takes 339 ps per bit, so its worst ripple is three times the kit chain's. Both drawn arrays use less energy per addition than either kit ripple (115 and 134 fJ against 158 and 191 fJ at `tt`) and less area per bit (50.9 against 52.6 and 59.9 um2). The DML array's dynamic mode, which it exists for, is not measured yet (`bench:add8_dynamic` in `signoff/pending`).
+At `tt` the mirror now beats the kit full-adder ripple in every figure, and comes within 4% of the kit's a21oi/o21ai chain on a rising carry (114.6 against 110.9 ps per bit), but its falling carry is 1.2 times slower than that chain's (115.5 against 96.3 ps), so a whole ripple from `CI` to `S7` takes 995 ps against 856 ps. It adds for 12% less energy than that chain (139.1 against 157.8 fJ) in 4% more area (54.84 against 52.62 um2). Note that the fingers nearly double the carry gate's drive but cut its delay by a quarter only, because `CON` also carries the sum gate's fixed load and the fingers' own drain capacitance grows with them. The DML Type A array rises faster than the kit chain (95.0 against 110.9 ps per bit), but its static falling carry goes through the 0.30 um complementary pull-up and takes 395.4 ps per bit. Its dynamic mode, which it exists for, is not measured yet (`bench:add8_dynamic` in `signoff/pending`).
 
-The second sources agreed within 8.3%: every delay per bit was 2.8% to 8.3% above its Liberty prediction, and every event energy 0.6% to 3.2% above.
+The second sources agreed within 8.3%: every delay per bit was 3.2% to 8.3% above its Liberty prediction, and every event energy 1.6% to 3.1% above.
+
+### Before and after the stack widths
+
+The ripples were measured on the same vectors, drivers and loads before and after the carry stacks took the sizing step's widths. Before, every carry device was one finger at the floor on the 13-track template (`make test` on 2026-12-23 at the commit that added the ripple benches, and a clean-clone `.ci/run` of the commit after it, which gave the same figures). After is the table above. The kit ripples gave the same figures in both runs.
+
+| Ripple | Corner | Rising carry (ps/bit) | Falling carry (ps/bit) | CI to S7 (ps) | Energy (fJ/addition) | Area (um2/bit) |
+|---|---|---|---|---|---|---|
+| mirror, before | tt | 155.5 | 156.2 | 1315 | 115.0 | 50.92 |
+| mirror, after | tt | 114.6 | 115.5 | 995 | 139.1 | 54.84 |
+| mirror, before | ss | 248.5 | 249.6 | 2101 | 92.6 | 50.92 |
+| mirror, after | ss | 183.3 | 184.7 | 1591 | 111.8 | 54.84 |
+| DML Type A, static, before | tt | 114.6 | 338.5 | 2765 | 133.6 | 50.92 |
+| DML Type A, static, after | tt | 95.0 | 395.4 | 3216 | 143.6 | 54.84 |
+| DML Type A, static, before | ss | 185.0 | 556.0 | 4538 | 106.9 | 50.92 |
+| DML Type A, static, after | ss | 151.8 | 648.7 | 5274 | 114.7 | 54.84 |
+
+The fingers cut the mirror's carry delay per bit by 26% at both corners, for 21% more energy per addition and 7.7% more area. The DML Type A array gains 17% on its rising carry (18% at `ss`), which runs through the fingered evaluation network in both modes, and loses 17% on its static falling carry, because the wider evaluation devices add drain capacitance to `CON` while the 0.30 um pull-up stays as it is (fourth review, finding F6). The falling carry is reported and not targeted, since the DML slice is judged on its dynamic ripple.
 
 ## Tests
 

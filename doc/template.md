@@ -10,11 +10,11 @@ Devices come from Magic's generator as chains at the contacted poly pitch of 0.5
 
 1. The NMOS and PMOS of one input in one row share a gate column and one poly line across the gap. A column may hold a PMOS gate only (a precharge device) or an NMOS gate only (a discharge device).
 2. A column that carries the same input in both rows has one poly line from the lower NMOS, under the VDD rail, to the upper NMOS. That input then needs a single poly contact and at most one Metal1 link for both rows.
-3. A node that appears at two contact columns with another contact between them is joined by a Metal2 jumper across the middle of its diffusion. No other Metal2 crosses that diffusion in the jumper's x range.
+3. A node that appears at two contact columns with another contact between them is joined by a Metal2 jumper across the middle of its diffusion. No Metal2 vertical crosses that band in the jumper's x range.
 4. The NMOS and PMOS drains of one node meet on a Metal2 vertical in the gap. A Metal1 vertical there would block every level.
 5. An input whose gates sit in two columns is linked on one Metal1 level of one gap, and links on one level do not overlap in x.
 
-Metal2 pins sit on track centres (`A` on track 3, `B` on track 7, `S` on track 1), and the full-height supply straps take tracks 0 and 12.
+Metal2 pins sit on track centres (`A` on track 3, `B` on track 7, `S` on track 1), and the full-height supply straps take tracks 0 and 13.
 
 ## Height
 
@@ -37,7 +37,9 @@ With L levels a row is 3.24 um + 0.42 (L - 1) um, and the height is rounded up t
 
 ## Width
 
-The widest rows are the DML and domino sum rows. A row of nine gate columns has ten contact columns, which span 4.89 um of diffusion (9 x 0.51 um + 0.30 um). The first contact column carries a Metal2 vertical (the sum output), so it must lie 0.41 um from the VSS strap on track 0, and it sits on track 1 (x = 0.72 um). The last contact column then lies at x = 5.31 um and its diffusion ends at 5.46 um. The taps sit beside the end of the chains, 0.21 um of diffusion space from it (Act.b, and pSD.d for the substrate tap's pSD). The substrate tap's diffusion keeps 0.19 um (`tap_edge`) from the top or bottom edge, so that the pSD of two arrays stacked with their VSS rails together stays 0.31 um apart (pSD.b), and grows to 0.52 um tall beside the chains to reach a pSD area of 0.25 um² (pSD.k). The NWell tap needs 0.24 um of NWell around it (NW.e). So the taps take x = 5.67 um to 6.05 um and the VDD strap takes track 12. That gives 13 tracks (6.24 um). The DML sum rows need a tenth gate column. It fits between the straps, and the end of the column budget shows how `icc_fa_dmla` keeps such a row clear of the taps.
+The widest rows are the carry rows of `icc_fa_mirror` and `icc_fa_dmla`, whose carry devices are drawn as two fingers, and the sum rows of the DML and domino slices. Each has ten gate columns, that is eleven contact columns, which span 5.40 um of diffusion (10 x 0.51 um + 0.30 um). The first contact column carries a Metal2 vertical (`CON` in the mirror, the sum output in the DML slices), so it must keep 0.21 um of Metal2 space from the VSS strap on track 0, and it sits at x = 0.655 um. The last contact column then lies at x = 5.755 um and its diffusion ends at 5.905 um. The taps sit beside the end of the chains, 0.245 um of diffusion space from it (Act.b asks 0.21 um, and pSD.d the same for the substrate tap's pSD). The substrate tap's diffusion keeps 0.19 um (`tap_edge`) from the top or bottom edge, so that the pSD of two arrays stacked with their VSS rails together stays 0.31 um apart (pSD.b), and grows to 0.52 um tall beside the chains to reach a pSD area of 0.25 um² (pSD.k). The NWell tap needs 0.24 um of NWell around it (NW.e). So the taps take x = 6.15 um to 6.53 um, the VDD strap takes track 13 (x = 6.48 um), and the bit pitch is 14 tracks (6.72 um).
+
+The template had 13 tracks (6.24 um) until the carry stacks took the sizing step's widths. Nine gate columns fit there with their taps, and ten fitted only in the DML Type A sum row, whose last column held a 0.30 um PMOS raised away from the NWell tap. The section Stack widths below weighs that change.
 
 ## Choice of template
 
@@ -50,23 +52,39 @@ The table gives the largest slice's area for the templates that were weighed. Th
 | 4 | 9.12 um | 13 tracks | 56.9 um² | fits, but none of the slices whose fit is shown needs the fourth level |
 | 3 | 8.16 um | 12 tracks | 47.0 um² | ten contact columns, both straps and the taps do not fit in 5.76 um |
 | 5 | 10.08 um | 13 tracks | 62.9 um² | what the domino needs in the search's plans, not adopted while its fit is open |
-| 3 | 8.16 um | 13 tracks | 50.9 um² | chosen; 14 tracks (54.8 um²) if `icc_fa_dmlb` cannot keep its ten-column rows clear of the taps |
+| 3 | 8.16 um | 13 tracks | 50.9 um² | chosen first; holds the slices at the width floor, but not two fingers of each carry device (section Stack widths) |
+| 3 | 8.16 um | 14 tracks | 54.8 um² | chosen; ten full gate columns clear the taps in both rows |
 | 2 | 7.68 um | 13 tracks | 47.9 um² | the DML carry gap needs the clock, the carry level and the `A` link on three levels |
 
-The chosen template is limited in width by the nine to ten gate columns of the DML and domino sum rows with their taps, and in height by the three levels that the DML carry gap needs. Note that its device bands hold only the width floor, so the carry stacks cannot take the sizing step's stack ratios (about 1.9 and 2.8 for NMOS at 1.2 V) without taller bands or a second finger per device, which would cost a track of height or about five gate columns.
+The chosen template is limited in width by the ten gate columns of the mirror's fingered carry row and of the DML and domino sum rows with their taps, and in height by the three levels that the DML carry gap needs. Its device bands hold only the width floor, so a carry device takes the sizing step's stack ratio as two fingers in the band, not as one taller device.
+
+## Stack widths
+
+`sizing/widths.tcl` asks each device of a 2-stack to be 1.87 times the width of a single NMOS and 2.15 times that of a single PMOS at 1.2 V, drawn as fingers near the reference width, because the current per micron of `sg13_lv_nmos` follows the finger width and the ratios hold for such fingers (`sizing/results.md`, section Using the widths). Every device of the mirror's carry gate lies in a 2-stack, and so does every device of the DML carry evaluation network. Two fingers of 0.69 um give 1.86 times the 0.74 um NMOS floor, the ratio rounded to 10 nm a finger. Two fingers of 1.12 um give 2.0 times the PMOS floor, the most that the PMOS band holds.
+
+The mirror's carry gate has five devices in each network, so two fingers each need ten gate columns in one row. On the 13-track template they did not fit: started at x = 0.655 um, ten columns end their diffusion at 5.905 um, across the taps at 5.67 um to 6.05 um. The table weighs the smallest changes, each for all six slices, since every slice shares the template.
+
+| Change | Slice area | What the carry devices get | Outcome |
+|---|---|---|---|
+| none (13 tracks, 8.16 um) | 50.9 um² | one finger at the floor; nine gate columns at most beside the taps | the carry stays at 1.0 times the floor (155.5 ps per bit at `tt` in the mirror ripple, in `make test` of 2026-12-23 before this change) |
+| one track of height (8.64 um, 13 tracks) | 53.9 um² | 0.24 um per row to share between its NMOS and PMOS bands, one finger: at most 0.98 um NMOS, 1.32 times the floor | short of 1.87 |
+| two tracks of height (9.12 um, 13 tracks) | 56.9 um² | at most 1.22 um NMOS in one finger, 1.65 times the floor | short of 1.87, and larger than one track of pitch |
+| one track of pitch (8.16 um, 14 tracks) | 54.8 um² | ten gate columns clear of the taps: two fingers of 0.69 um NMOS (1.86 times) and 1.12 um PMOS (2.0 times) | chosen |
+
+The step costs 7.7% of area on every slice (and 438.7 um² in place of 407.4 um² for an 8-bit array). The README gives what it buys in the mirror and DML Type A ripples, measured before and after on the same vectors. In `icc_fa_dmla` the devices on CI and on the A-or-B pair take two fingers each, and the A-B stack keeps one finger, because the carry row has ten gate columns and the carry inverter and the KA precharge device need two of them. The chain is drawn at 0.74 um, 2.0 times the floor for the doubled devices, so that the A-B stack keeps the 0.74 um floor of an evaluation network.
 
 ## Column budget
 
-Columns are numbered from the left: gate column gk lies between contact columns ck and ck+1, and ck lies at x = 0.72 + 0.51 k um (0.655 + 0.51 k um in the drawn `icc_fa_dmla`). "Through" marks gate columns whose poly runs through both rows.
+Columns are numbered from the left: gate column gk lies between contact columns ck and ck+1, and ck lies at x = 0.655 + 0.51 k um in both drawn slices. "Through" marks gate columns whose poly runs through both rows.
 
 ### `icc_fa_mirror` (drawn)
 
 | Row | Gate columns | Contacts | Jumpers | Metal1 levels | Metal2 |
 |---|---|---|---|---|---|
-| carry | g0 A, g1 B, g2 CI, g3 none, g4 A, g5 B | NMOS n2 VSS n2 CON, CON n1 VSS (c0 to c6; c3 and c4 joined on Metal1); PMOS the same with p2, p1, VDD | n2 and p2, c0 to c2 | L1 `A` link g0 to g4 and pin; L2 `CI` stub from the edge to g2, `CON` stub from g3 to the edge; L3 `B` link g1 to g5 and pin | `CON` drains at g3; `CON` up to the sum gap at c8 |
-| sum | g0 A, g1 B, g2 CI, g3 CON, g4 A, g5 B, g6 CI | NMOS VSS m1 m2 SN m3 VSS m3 VSS (c0 to c7); PMOS the same with q1, q2, q3, VDD | m3 and q3, c4 to c6 | L1 `CI` link g2 to g6; L2 `CON` link c8 to g3; L3 `SN` to the pin on track 1 | `SN` drains at c3; `SN` pin on track 1 |
+| carry | g0 A, g1 B, g2 B, g3 A, g4 CI, g5 A, g6 B, g7 A, g8 B, g9 CI | NMOS CON n1 VSS n1 CON n2 VSS n2 VSS n2 CON (c0 to c10, fingers of 0.69 um); PMOS the same with p1, p2, VDD (1.12 um) | n1 and p1, c1 to c3; n2 and p2, c5 to c9, with a third via at c7 | L1 `A` link g0 to g7 and pin; L2 `CI` stub from the edge to g9, with contacts at g4 and g9, `CON` stub from c10 to the edge; L3 `B` link g1 to g8 and pin | `CON` rises at c0 and c4 to a line across the top of the PMOS band; the c10 vertical, moved 0.20 um right clear of the `CI` contact at g9, joins that line and rises to the sum gap |
+| sum | g3 A, g4 CI, g5 B, g6 CON, g7 A, g8 B, g9 CI | NMOS VSS m1 m2 SN m3 VSS m3 VSS (c3 to c10, 0.74 um); PMOS the same with q1, q2, q3, VDD (1.12 um) | m3 and q3, c7 to c9 | L1 `SN` to the pin on track 1; L2 `B` link g5 to g8; L3 `CON` link from the c10 vertical to g6 | `SN` drains at c6; `SN` pin on track 1 |
 
-Through columns: g0, g1, g2, g4 and g5. The row uses eight contact columns of ten and three levels in each gap. Its devices span x = 0.57 um to 4.44 um, and its wiring reaches x = 4.90 um, so 4.3 um of the 6.24 um pitch is used.
+Through columns: g3, g4, g7, g8 and g9. The carry row is one chain of ten gates, an Euler path through the carry network with every device doubled, and the PMOS chain repeats it. The sum gate keeps the drive of the kit's `_1` cells. Each finger pair is named with the letters a and b in `cells/icc_fa_mirror/icc_fa_mirror.cdl`.
 
 ### Levels beyond the template
 
@@ -85,19 +103,20 @@ Note that a chain cannot change width at a shared contact. A 0.30 um PMOS chain 
 
 | Row | Gate columns | Contacts | Breaks | Jumpers | Metal1 levels | Metal2 verticals | Fits |
 |---|---|---|---|---|---|---|---|
-| carry | g1 A, g2 B, g3 CI, g4 -/KA, g5 A, g6 B, g7 none, g8 CON (inverter) | N: c1 n2, c2 VSS, c3 n2, c4 CON, c5 VSS, c6 n1, c7 CON, c8 VSS, c9 CO. P: c1 p2, c2 VDD, c3 p2, c4 CON, c5 VDD, c6 p1, c7 CON (0.30 um), c8 VDD, c9 CO (1.12 um) | NMOS at g4 and g7, PMOS at g7 (width step) | n2 c1-c3 (N), p2 c1-c3 (P), CON c4-c7 (N and P) | L1: A g1-g5 with the `A` pin, CON c7-g8. L2: CI edge-g3, CO c9-edge. L3: KA (contact at g4). B1: B g2-g6 with the `B` pin | CON join c7, CO join c9 | 8 columns. Needs B1, one level beyond the template |
-| sum | g0 SN (inverter), g1 none, g2 B, g3 CI, g4 A, g5 A, g6 B, g7 CI, g8 CON, g9 -/KSA | N: c0 S, c1 VSS, c2 SN, c3 m1, c4 m2, c5 VSS, c6 m3, c7 VSS, c8 m3, c9 SN. P: c0 S, c1 VDD (1.12 um), c2 SN, c3 q1, c4 q2, c5 VDD, c6 q3, c7 VDD, c8 q3, c9 SN, c10 VDD (0.30 um) | g1 in both bands, NMOS ends at c9 | m3 c6-c8 (N), q3 c6-c8 (P) | L1: SN g0-c9. L2: CI g3-g7. L3: KSA (contact at g9). B1: A g4-g5 | S join c0 (the `S` pin), SN joins c2 and c9 | 10 columns, one over. Needs B1 |
+| carry | g0 CI/-, g1 B/-, g2 A/KA (two poly lines), g3 A, g4 B, g5 CI, g6 B, g7 A, g8 none, g9 CON (inverter) | N: c0 CON, c1 n2, c2 VSS, c3 n2, c4 VSS, c5 n2, c6 CON, c7 n1, c8 VSS, c9 VSS, c10 CO (0.74 um). P: c2 CON, c3 VDD, c4 p1, c5 CON, c6 p2, c7 VDD, c8 p2 (0.30 um), c9 VDD, c10 CO (1.12 um) | g8 in both bands (width step) | n2 c1-c5 with a third via at c3 (N), p2 c6-c8 (P) | L1: A track 3-g7 with the `A` pin, CON via-g9. L2: CI edge-g5, CO c10-edge. L3: KA (contact at g2). B1: B g1-g6 with the `B` pin | CON rises at c0 to a Metal2 line over the narrow chain (c0-c5), drops at c5 to a Metal2 line at L1's height that takes c6 and ends on the via to g9; CO join c10 | Yes: 10 columns. Needs B1 |
+| sum | g0 SN (inverter), g1 none, g2 -/KSA, g3 A, g4 B, g5 CI, g6 B, g7 A, g8 CI, g9 CON | N: c0 S, c1 VSS (0.74 um), c3 SN, c4 m1, c5 m2, c6 VSS, c7 m3, c8 VSS, c9 m3, c10 SN. P: c0 S, c1 VDD (1.12 um), c2 VDD, c3 SN, c4 q1, c5 q2, c6 VDD, c7 q3, c8 VDD, c9 q3, c10 SN (0.30 um) | g1 in both bands, NMOS starts at c3 | m3 c7-c9 (N), q3 c7-c9 (P) | L1: SN g0-c10. L2: CI g5-g8. L3: KSA (contact at g2) | S join c0 (the `S` pin), SN joins c3 and c10 | Yes: 10 columns |
 
-Through-poly joins g2 (B), g3 (CI), g5 (A), g6 (B) and g8 (CON), so the carry inverter's gate and the sum gate's CON input share one poly line and CON needs no Metal2 crossing. SN cannot use a jumper because its contacts straddle m3 and q3, so its two joins land on one L1 segment that also feeds the sum inverter gate. Among 57,464 row pairs with at least five through-poly columns, 823 routed with B1 available, and this one had the lowest cost (shortest CI stub, fewest band-level segments). With no band level the search routed none of 67,640 pairs, but that run used an earlier, stricter jumper rule and was not repeated. The smallest fix is therefore B1 in both rows at no height cost, and the tenth column, which fits between the 13-track straps as the last section shows.
+Through-poly joins g3 (A), g4 (B), g5 (CI), g6 (B), g7 (A) and g9 (CON), so every input reaches the sum row on poly and only the second CI gate of the sum row takes a link. The carry inverter's gate and the sum gate's CON input share the poly line of g9. In g2 the lower A finger ends at its contact on L1, and the KA precharge device has its own poly line from L3 up; an A contact is the only one low enough to leave the 0.18 um poly space to the KA contact. SN cannot use a jumper because its contacts straddle m3 and q3, so its two joins land on one L1 segment that also feeds the sum inverter gate.
 
-The slice is drawn to this plan in `cells/icc_fa_dmla/icc_fa_dmla.tcl`, with the topology and device names of its netlist, and passes the kit's DRC and LVS. It differs from the plan in four details:
+The plan comes from a scratch search (Python, not in the repository) over Euler paths of the fingered carry network, with the KA device over a break or over an A finger, the inverter at an end of the row, and the sum row fixed to the form above. Of 1,888 arrangements, 24 had neither n2 nor p2 spanning a contact of CON, which a CON vertical would have to cross. The one drawn also joins the most inputs on poly. Its Metal2 was then routed by hand against the pins: the `B` pin on track 7 lies 0.115 um from c6, so CON cannot rise there, and drops at c5 instead, 0.06 um left of the column to keep M2.b from B's via. The slice passes the kit's DRC and LVS in `signoff`.
 
-- The columns start at x = 0.655 um. The `S` vertical stays on track 1, 0.065 um to the right of the centre of c0.
-- The sum row's 0.30 um PMOS chain lies at 4.62 um to 4.92 um, 0.18 um above the rail edge of its band, and its supply contacts reach the VDD rail on Metal1 ties of their own. B1 keeps 0.31 um from its contact pads.
-- Every 0.30 um contact that is not tied carries a Metal1 pad of 0.26 um by 0.38 um, because a contact's own Metal1 (0.26 um by 0.16 um) is below the Metal1 area rule (M1.d).
-- The jumper vias on the carry row's 0.30 um PMOS sit 0.04 um below the middle of its diffusion, so that their Metal1 keeps 0.18 um from the VDD rail.
+Three details carry over from the 13-track drawing:
 
-The last section gives the reason for the first two.
+- The `S` vertical stays on track 1, 0.065 um to the right of the centre of c0.
+- Every 0.30 um contact that is not tied carries a Metal1 pad of 0.26 um by 0.38 um, grown away from the rail, because a contact's own Metal1 (0.26 um by 0.16 um) is below the Metal1 area rule (M1.d).
+- The jumper vias on the 0.30 um PMOS of each row sit 0.04 um from the middle of its diffusion, away from the rail, so that their Metal1 keeps 0.18 um from the VDD rail.
+
+On 13 tracks the sum row's 0.30 um PMOS chain was raised 0.18 um above the rail edge of its band to clear the NWell tap. On 14 tracks c10 clears the taps, so both narrow chains lie against the rail edge of their bands and are tied with `slice::tie`.
 
 ### `icc_fa_dmlb` (drafted)
 
@@ -121,10 +140,10 @@ The domino sum network is the hard case. Its foot node fs and its node m3 altern
 
 | Row | Gate columns | Contacts | Breaks | Jumpers | Metal1 levels | Metal2 verticals | Fits |
 |---|---|---|---|---|---|---|---|
-| carry | as the carry row of icc_fa_dmla | as icc_fa_dmla | as icc_fa_dmla | as icc_fa_dmla | L1: A g1-g5 with the `A` pin, CON c7-g8. L2: CI edge-g3, CO c9-edge. L3: KA (contact at g4). B1: B g2-g6 with the `B` pin | CON join c7, CO join c9 | 8 columns. Needs B1 |
+| carry | g1 A, g2 B, g3 CI, g4 -/KA, g5 A, g6 B, g7 none, g8 CON (inverter) | N: c1 n2, c2 VSS, c3 n2, c4 CON, c5 VSS, c6 n1, c7 CON, c8 VSS, c9 CO. P: c1 p2, c2 VDD, c3 p2, c4 CON, c5 VDD, c6 p1, c7 CON (0.30 um), c8 VDD, c9 CO (1.12 um) | NMOS at g4 and g7, PMOS at g7 (width step) | n2 c1-c3 (N), p2 c1-c3 (P), CON c4-c7 (N and P) | L1: A g1-g5 with the `A` pin, CON c7-g8. L2: CI edge-g3, CO c9-edge. L3: KA (contact at g4). B1: B g2-g6 with the `B` pin | CON join c7, CO join c9 | 8 columns. Needs B1 |
 | sum | empty | | | | | | |
 
-The carry row is the same as the adder's, so the two slices share one carry layout. Without a band level none of 16,668 carry rows routed in the carry gap alone. The smallest fix is B1, at no height cost. The empty upper row would also serve, as it does for icc_maj_dmlb.
+This carry row is the one that `icc_fa_dmla` had on 13 tracks, with every device at one finger. The fingered carry row of the drawn `icc_fa_dmla` above has ten columns and would serve as well, since the upper row is empty. Without a band level none of 16,668 carry rows routed in the carry gap alone. The smallest fix is B1, at no height cost. The empty upper row would also serve, as it does for icc_maj_dmlb.
 
 ### `icc_maj_dmlb` (drafted)
 
@@ -141,20 +160,13 @@ The drafts were placed and routed on paper by a search over Euler paths and leve
 
 | Slice | Gate columns | Levels per gap | Fits the template |
 |---|---|---|---|
-| `icc_fa_mirror` | 8 | 3 | yes, drawn |
-| `icc_fa_dmla` | 10 in the sum row | 3 and B1 | yes, drawn |
-| `icc_fa_dmlb` | 10 in the sum row | 3 and N1 | in height; see the taps below |
+| `icc_fa_mirror` | 10 in the carry row | 3 | yes, drawn |
+| `icc_fa_dmla` | 10 in both rows | 3 and B1 | yes, drawn |
+| `icc_fa_dmlb` | 10 in the sum row | 3 and N1 | yes |
 | `icc_maj_dmla` | 8 | 3 and B1 | yes |
 | `icc_maj_dmlb` | 8 | 3, with the A and B links in the empty upper gap | yes |
 | `icc_fa_domino` | 10 in the sum row (9 with a 1.12 um precharge) | 5 in the search's plans | not shown |
 
-Ten gate columns fit between the straps of the 13-track template when the last contact column (c10) carries no Metal2, which holds in every plan. Started on track 1, such a row's diffusion ends at 5.97 um, across the taps at x = 5.67 um to 6.05 um. In `icc_fa_dmla` only the sum row's 0.30 um PMOS runs past c9, and the taps keep their place in the template with two measures that the slice takes alone:
-
-- The columns end 0.335 um from the right edge (c10 at 5.755 um, diffusion to 5.905 um). The pSD around c10 then keeps half of pSD.b from the edge, and the NWell around it (NW.c) stays inside the slice. Columns that kept only the NWell inside (c0 at 0.68 um) failed pSD.b at 0.26 um in a flipped pair of instances.
-- The sum row's 0.30 um PMOS chain is raised to 4.62 um. Its pSD reaches 0.30 um beyond the diffusion at every gate (pSD.i), so it keeps 0.04 um from the NWell tap's diffusion, which ends at 4.28 um (pSD.d1 asks 0.03 um). Drawn against the rail edge at 4.44 um, the chain would come 0.16 um from the tap (Act.b asks 0.21 um) and its pSD would cover part of the tap.
-
-With both, the slice is clean in the kit's DRC alone, three in a row, as a flipped pair and stacked two high, all placed as instances (a scratch run, not in CI). The DML carry rows end at c9 and meet the taps as the mirror slice does.
-
-Whether `icc_fa_dmlb` can do the same is not shown and was not tried. Its rows run NMOS to c10 under the substrate taps, whose pSD must keep 0.30 um from an NFET gate (pSD.j) and 0.18 um from N+ diffusion (pSD.d). If it cannot, the bit pitch grows to 14 tracks (6.72 um, 54.8 um²), where the right-end taps fit with their pSD drawn apart from the Activ. The mirror slice, its array and the flipped pair were rebuilt on such a 14-track template with no change to their sources and passed DRC, LVS and the template check (a scratch run, not committed), so that step costs no redrawing.
+Ten gate columns fit between the straps of the 14-track template with no measure of their own. Started at x = 0.655 um, a row's diffusion ends at 5.905 um, 0.245 um from the taps at 6.15 um, whether the device at c10 is NMOS or PMOS, 0.30 um or full width. The drawn slices show both kinds: the mirror's carry row runs NMOS of 0.69 um and PMOS of 1.12 um to c10, and the DML Type A sum row runs NMOS of 0.74 um and PMOS of 0.30 um there, and both pass the kit's DRC. The pSD around c10 ends 0.635 um from the right edge, so a flipped neighbour keeps pSD.b. The substrate tap's pSD is as far from the last NMOS gate (pSD.j asks 0.30 um) in `icc_fa_dmlb`'s drafted rows as in the mirror's carry row, so its ten-column rows fit too, by the same geometry (not drawn).
 
 The domino sum row is the hard case. Its foot node `fs` and the node `m3` alternate along the NMOS diffusion, so the search, which allows one jumper across each band, found no plan on three levels and routed 80 of 90 row pairs only with two extra levels (9.84 um of height, 21 tracks or 10.08 um, 62.9 um² at 13 tracks). Two things the search did not use may avoid that: two Metal2 jumpers across the NMOS band at different heights (0.61 um of the 0.74 um band), and poly contacts and links inside the domino's PMOS band, which is empty over eight of its ten columns. Whether they suffice is settled when the domino slice is drawn. Until then the template is chosen for the five slices whose fit is shown, and the domino stands as an open row in `signoff/pending`.
