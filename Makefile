@@ -41,7 +41,7 @@ include sizing/Makefile.inc
 
 .SECONDEXPANSION:
 
-.PHONY: all views extract liberty verilog benches update-views update-benches unit template-check signoff bench-check test clean check-pdk print-cells
+.PHONY: all views extract liberty verilog benches update-views update-benches unit template-check drive-check signoff bench-check test clean check-pdk print-cells
 
 views: $(GDS) $(LEF)
 
@@ -133,6 +133,10 @@ template-check: views
 	    tclsh layout/template_check.tcl layout/template.tcl $$cell $(BUILD)/gds/$$cell.gds || status=1; \
 	done; exit $$status
 
+# Hold every device of each drawn slice to the drive of the kit's _1 cells
+drive-check:
+	tclsh layout/drive_check.tcl $(CHAR_CELLS)
+
 signoff: views liberty verilog benches
 	signoff run signoff/iccarry.toml
 
@@ -140,7 +144,7 @@ signoff: views liberty verilog benches
 bench-check: signoff
 	tclsh benches/add8_check.tcl $(BUILD)/signoff/iccarry/spec
 
-test: unit sizing-test template-check signoff bench-check
+test: unit sizing-test template-check drive-check signoff bench-check
 
 clean:
 	rm -rf $(BUILD)

@@ -963,8 +963,9 @@ compositions were clean.
      - The whole carry chain is drawn at 0.74 um, so the doubled devices
        are 2.0 times the floor (the ratio asks 1.87) and the A-B stack is at
        the floor.
-     - ``lvs`` on ``icc_fa_dmla``, which compares every width with the
-       netlist; the floor itself by reading the netlist only.
+     - ``make drive-check`` in ``make test``, and the unit test
+       ``drive.dmla_review_case``, which puts the A-B stack back at 0.69 um.
+       ``lvs`` holds the layout to the netlist's widths.
    * - V3
      - ``doc/template.md`` promised before and after figures that the README
        did not hold, and the README still called the mirror's stacks drawn

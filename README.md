@@ -39,7 +39,7 @@ On a fresh machine two commands do all the work:
 
 ```
 make          # build every cell's views into build/ and run the sizing study
-make test     # unit tests, template check, then signoff run signoff/iccarry.toml
+make test     # unit tests, template and drive checks, then signoff run signoff/iccarry.toml
 ```
 
 `make` draws each cell into `build/gds/CELL.gds`, writes its abstract to `build/lef/CELL.lef`, characterises the slices into `build/liberty/` and writes their Verilog models into `build/verilog/`. The committed abstracts in `lef/`, Liberty files in `liberty/` and models in `verilog/` must equal the rebuilt ones, which `signoff` checks. After a change to a layout, the template or the characteriser, run `make update-views` and commit `lef/`, `liberty/`, `verilog/` and `tests/cases/icc_fa_mirror.magic.lef`, the LEF writer's round-trip case.
@@ -70,6 +70,8 @@ All slices share `layout/template.tcl`. It holds every number of the template on
 The template reader (`layout/template_read.tcl`) refuses a template whose device bands are narrower than 0.74 um (NMOS) or 1.12 um (PMOS), whose clock levels are not exactly `K` and `KS` on levels of their rows, or whose `clocks` map names another level. It also maps a cell name to its slice type (`icc_fa_dmla` and `icc_add8_dmla` are `dmla`, `icc_maj_dmla` and `icc_carry8_dmla` are `maj_dmla`).
 
 Only the rails, the NWell band, the carry stubs and the clock tracks of the cell's type reach a side edge. The template check (`layout/template_check.tcl`, run by `make template-check`) reads each built slice and array and fails when any of these differs from the template, when a strap or its vias are missing, or when anything else comes closer than `edge_keepout` to a side. It also refuses Via2 and every layer from Metal3 up, because slices are wired in Metal1 and Metal2 only. Note that the NWell band does not match two kit rows, so arrays are placed as macros with a halo.
+
+The drive check (`layout/drive_check.tcl`, run by `make drive-check`) reads the netlist of each drawn slice, adds up the fingers of each device, and fails when a device is narrower than the kit's `_1` inverter (0.74 um NMOS, 1.12 um PMOS). The devices that a DML slice draws at minimal width by design, the complementary network and the precharge device (PMOS in Type A, NMOS in Type B) that do not reach an output, are left out and counted.
 
 ## Layout
 
