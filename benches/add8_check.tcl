@@ -9,7 +9,8 @@ namespace eval check {
     variable delay_tolerance 0.30
     variable energy_tolerance 0.25
 
-    # Input slew in ns of the energy event, a grid point of every table
+    # Input slew in ns of the bench's drivers, a grid point of every table;
+    # the energy event uses it, and the carry chain starts from it
     variable event_slew 0.0966
 
     # Every figure that each kind of deck must print
@@ -50,13 +51,18 @@ proc check::read_runs {folder corners} {
     return $runs
 }
 
-# Give the slice of an array, its carry pin and the sense of its carry arc
-proc check::carry_arc {library cell} {
+# Give the one cell group of a name
+proc check::cell_group {library cell} {
     set groups [libread::children $library cell $cell]
     if {[llength $groups] != 1} {
         error "check: the Liberty holds [llength $groups] cells named $cell"
     }
-    set group [lindex $groups 0]
+    lindex $groups 0
+}
+
+# Give the slice of an array, its carry pin and the sense of its carry arc
+proc check::carry_arc {library cell} {
+    set group [cell_group $library $cell]
     foreach pin [libread::children $group pin] {
         foreach timing [libread::children $pin timing] {
             if {[string trim [libread::attribute $timing related_pin] \"] eq "CI"
@@ -102,6 +108,7 @@ proc check::pin_capacitance {cell pin} {
 # alternates its edges, so its figure is the mean of a falling and a rising
 # stage.
 proc check::predicted_per_bit {library cell sense} {
+    variable event_slew
     lassign [carry_arc $library $cell] group timing unate
     set load [pin_capacitance $group CI]
     if {$unate eq "positive_unate"} {
@@ -111,7 +118,7 @@ proc check::predicted_per_bit {library cell sense} {
     } else {
         error "check: $cell has a CI arc of sense '$unate'"
     }
-    set slew 0.0966
+    set slew $event_slew
     for {set pass 0} {$pass < 20} {incr pass} {
         set total 0.0
         foreach edge $edges {
@@ -127,8 +134,7 @@ proc check::predicted_per_bit {library cell sense} {
 # rises and falls with B and CI low, and its sum output charges its load once
 proc check::predicted_event {library cell vdd load_pf} {
     variable event_slew
-    set groups [libread::children $library cell $cell]
-    set group [lindex $groups 0]
+    set group [cell_group $library $cell]
     set found {}
     foreach pin [libread::children $group pin] {
         set name [lindex [dict get $pin args] 0]

@@ -320,6 +320,9 @@ proc measure::run {array data_path vdd} {
     # Take the energy of the glitch-free event, which only the drawn arrays
     # compare with their slice's Liberty
     set event [add8::indices $vectors event]
+    if {[llength $event] == 0} {
+        error "measure: no event vector"
+    }
     set t0 [expr {[add8::start_ns [lindex $event 0]] * 1e-9}]
     set t1 [expr {[add8::start_ns [expr {[lindex $event end] + 1}]] * 1e-9}]
     dict set figures event_fj [expr {[energy $times $current $vdd $t0 $t1] * 1e15}]

@@ -926,9 +926,9 @@ were redrawn with two fingers per stack device on the 14-track template.
 Review of the 14-track template and the stack widths
 -----------------------------------------------------
 
-The 14-track template, the redrawn ``icc_fa_mirror`` and ``icc_fa_dmla`` and
-their documents were reviewed on the branch by a helper that had no part in
-them. It built the views, ran ``signoff`` (``drc``, ``lvs``, ``lef``,
+A helper that had no part in the change checked the 14-track template, the
+redrawn ``icc_fa_mirror`` and ``icc_fa_dmla`` and their documents on the
+branch, in part. It built the views, ran ``signoff`` (``drc``, ``lvs``, ``lef``,
 ``original``, ``faults``), the template check and three unit test files,
 measured the GDS against ``doc/template.md``, composed 22 instance layouts of
 the slices and arrays (flipped pairs, left-right abutments, arrays stacked on
@@ -1007,6 +1007,22 @@ compositions were clean.
      - None needed; each is clean. An edit to the levels, the via position
        or the band widths meets these first.
      - ``drc`` of ``signoff run``.
+   * - V7
+     - Found by reading the change again afterwards. The drive check passed
+       a DML netlist with no output in ``*.PININFO`` (every PMOS then counted
+       as minimal by design, the inverters too), skipped device lines it did
+       not parse (an ``X`` instance), and added up two "fingers" of one name
+       that had different gates. The ripple check's energy prediction took
+       the first cell of a name without counting them, and the measurement
+       had no explicit refusal of a vector set without an event.
+     - minor
+     - The drive check fails on each of the three, fingers must share model,
+       gate and nets, and the energy prediction and the delay prediction
+       share one cell lookup that refuses anything but one cell. The
+       measurement refuses a set with no event vector.
+     - Unit tests ``drive.no_outputs``, ``drive.subcircuit_instance`` and
+       ``drive.fingers_apart``. The cell lookup and the event refusal by
+       reading only, because ``measure::run`` reads the committed vectors.
 
 Found while building the arrays and their benches
 --------------------------------------------------

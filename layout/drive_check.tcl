@@ -51,8 +51,11 @@ proc drive::read_cell {path cell} {
             }
             continue
         }
-        if {![regexp -nocase {^M} $line]} {
+        if {$line eq "" || [string index $line 0] eq "*"} {
             continue
+        }
+        if {![regexp -nocase {^M} $line]} {
+            fail $path "unparsed line in $cell: $line"
         }
         set fields [regexp -all -inline {\S+} $line]
         if {[llength $fields] < 7} {
@@ -70,7 +73,7 @@ proc drive::read_cell {path cell} {
             fail $path "$name: no width in microns"
         }
         lappend devices [dict create name $name model $model width $width \
-            nets [list $drain $source]]
+            gate $gate nets [lsort [list $drain $source]]]
     }
     if {$found == 0} {
         fail $path "no .subckt $cell"
@@ -78,13 +81,16 @@ proc drive::read_cell {path cell} {
     if {[llength $devices] == 0} {
         fail $path "$cell has no devices"
     }
+    if {[llength $outputs] == 0} {
+        fail $path "$cell has no output port in *.PININFO"
+    }
     return [list $devices $outputs]
 }
 
 # Add up the fingers of each device
 #
 # Fingers of one device share its name up to a final lower-case letter
-# (MN_C0a, MN_C0b).
+# (MN_C0a, MN_C0b), and its model, gate and nets.
 proc drive::devices {devices} {
     set merged {}
     foreach device $devices {
@@ -92,8 +98,10 @@ proc drive::devices {devices} {
         regexp {^(.*[0-9])[a-z]$} $name -> name
         if {[dict exists $merged $name]} {
             set old [dict get $merged $name]
-            if {[dict get $old model] ne [dict get $device model]} {
-                error "drive check: fingers of $name differ in model"
+            foreach key {model gate nets} {
+                if {[dict get $old $key] ne [dict get $device $key]} {
+                    error "drive check: fingers of $name differ in $key"
+                }
             }
             dict set old width [expr {[dict get $old width] + [dict get $device width]}]
             dict set merged $name $old
@@ -119,7 +127,8 @@ proc drive::check {cell path} {
     set misses {}
     set narrowest {}
     set exempt 0
-    foreach device [devices $raw] {
+    set merged [devices $raw]
+    foreach device $merged {
         dict with device {}
         set on_output 0
         foreach net $nets {
@@ -140,7 +149,7 @@ proc drive::check {cell path} {
         }
     }
     return [dict create misses $misses narrowest $narrowest exempt $exempt \
-        count [llength [devices $raw]]]
+        count [llength $merged]]
 }
 
 # Run on the cells named on the command line

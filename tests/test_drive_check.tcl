@@ -155,6 +155,25 @@ test drive.short_line {
         "MN1 S A VSS"}]
 } error {*too short*}
 
+test drive.fingers_apart {
+    drive::check icc_fa_mirror [drive_tests::netlist fingers_apart icc_fa_mirror $drive_tests::static_pins {
+        "MN1a S A VSS VSS sg13_lv_nmos w=0.37u"
+        "MN1b S B VSS VSS sg13_lv_nmos w=0.37u"
+        "MP1 S A VDD VDD sg13_lv_pmos w=1.12u"}]
+} error {*fingers of MN1 differ in gate*}
+
+test drive.subcircuit_instance {
+    drive::check icc_fa_mirror [drive_tests::netlist instance icc_fa_mirror $drive_tests::static_pins {
+        "MN1 S A VSS VSS sg13_lv_nmos w=0.74u"
+        "XMP1 S A VDD VDD small_pmos"}]
+} error {*unparsed line in icc_fa_mirror: XMP1*}
+
+test drive.no_outputs {
+    drive::check icc_fa_dmla [drive_tests::netlist no_outputs icc_fa_dmla "A:I B:I S:I VDD:B VSS:B" {
+        "MN2 S SN VSS VSS sg13_lv_nmos w=0.74u"
+        "MP2 S SN VDD VDD sg13_lv_pmos w=0.30u"}]
+} error {*has no output port*}
+
 test drive.no_devices {
     drive::check icc_fa_mirror [drive_tests::netlist empty icc_fa_mirror $drive_tests::static_pins {}]
 } error {*has no devices*}
