@@ -30,18 +30,28 @@ VERILOG_SOURCES := char/verilog.tcl char/settings.tcl char/functions.tcl char/li
 LAYOUT_SOURCES := layout/template.tcl layout/template_read.tcl layout/slice.tcl layout/array.tcl layout/build.tcl
 LEF_SOURCES := layout/template.tcl layout/template_read.tcl layout/lef.tcl layout/lef_magic.tcl
 
+# Kit cells characterised by the same method, to hold it against the kit's tables
+#
+# Kind models also compares each table between index points, where the
+# kit's own grid is too coarse for 5%, so these libraries take the midpoints
+# of the slew index and two rounds of midpoints of the load index.
+KIT_CELLS := sg13g2_inv_1 sg13g2_nand3_1 sg13g2_a21oi_1 sg13g2_o21ai_1 sg13g2_xor2_1
+KIT_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
+KIT_EXTRACTED := $(KIT_CELLS:%=$(BUILD)/kit/extracted/%.spice)
+KIT_LIBERTY := $(CORNERS:%=$(BUILD)/kit/iccarry_kit_%.lib)
+
 # Ripple bench decks, vectors and expected outputs
 BENCH_OUT := $(BUILD)/benches
 ARRAY_MODELS := verilog/icc_add8_mirror.v verilog/icc_add8_dmla.v verilog/icc_fa_mirror.v verilog/icc_fa_dmla.v
 
 # Build everything by default; the sizing rules below would otherwise come first
-all: views liberty verilog benches sizing
+all: views liberty verilog kit-liberty benches sizing
 
 include sizing/Makefile.inc
 
 .SECONDEXPANSION:
 
-.PHONY: all views extract liberty verilog benches update-views update-benches unit template-check drive-check signoff bench-check test clean check-pdk print-cells
+.PHONY: all views extract liberty verilog kit-extract kit-liberty kit-signoff benches update-views update-benches unit template-check drive-check signoff bench-check test clean check-pdk print-cells
 
 views: $(GDS) $(LEF)
 
@@ -86,6 +96,21 @@ $(BUILD)/liberty/iccarry_%.lib: $(EXTRACTED) $(CHAR_CELLS:%=$(BUILD)/lef/%.lef) 
 	@mkdir -p $(@D)
 	tclsh char/char.tcl -corner $* -out $@ -work $(BUILD)/char -workers $(WORKERS) $(CHAR_CELLS)
 
+# Extract and characterise the kit cells
+kit-extract: $(KIT_EXTRACTED)
+
+kit-liberty: $(KIT_LIBERTY)
+
+$(BUILD)/kit/extracted/%.spice: signoff/iccarry_kit.toml | check-pdk
+	@echo "extract: $*"
+	@signoff extract signoff/iccarry_kit.toml $* --to $(BUILD)/kit/extracted
+
+$(BUILD)/kit/iccarry_kit_%.lib: $(KIT_EXTRACTED) $(CHAR_SOURCES) signoff/iccarry_kit.toml
+	@mkdir -p $(@D)
+	tclsh char/char.tcl -corner $* -config signoff/iccarry_kit.toml -netlists $(BUILD)/kit/extracted \
+	    -lef $(KIT_LEF) -name iccarry_kit_{corner} -refine-slews 1 -refine-loads 2 \
+	    -out $@ -work $(BUILD)/kit/char -workers $(WORKERS) $(KIT_CELLS)
+
 # Write each Verilog model from the committed typical Liberty
 #
 # The committed Liberty is the source, so that a rebuilt model equals the
@@ -119,8 +144,8 @@ update-views: views liberty
 	$(MAKE) verilog
 	cp $(VERILOG) verilog/
 
-# Run the unit tests; some read the built mirror slice and its extraction
-unit: views $(EXTRACTED)
+# Run the unit tests; some read the built mirror slice, its extraction and the kit inverter's
+unit: views $(EXTRACTED) $(BUILD)/kit/extracted/sg13g2_inv_1.spice
 	tclsh tests/run.tcl
 
 # Check each slice's and array's side edges against the template
@@ -140,11 +165,15 @@ drive-check:
 signoff: views liberty verilog benches
 	signoff run signoff/iccarry.toml
 
+# Sign off the kit cells' libraries against the kit's own tables
+kit-signoff: kit-liberty
+	signoff run signoff/iccarry_kit.toml
+
 # Check the ripple benches' second sources and the kit ripples' errors
 bench-check: signoff
 	tclsh benches/add8_check.tcl $(BUILD)/signoff/iccarry/spec
 
-test: unit sizing-test template-check drive-check signoff bench-check
+test: unit sizing-test template-check drive-check signoff kit-signoff bench-check
 
 clean:
 	rm -rf $(BUILD)

@@ -5,19 +5,79 @@ foreach char_file {settings functions corners deck pool results measure liberty}
     source [file join $char_directory $char_file.tcl]
 }
 
-# Read the size of a cell from its LEF
+# Read the size of a cell from a LEF
+#
+# The file is read line by line up to the END of the cell's own MACRO block,
+# so a library LEF of many cells is read once, and a SIZE of any other block
+# is never taken.
 proc char::area {path cell} {
     if {![file readable $path]} {
         error "char: cannot read LEF '$path'"
     }
     set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    if {![regexp "MACRO\\s+$cell\\s.*?SIZE\\s+(\\S+)\\s+BY\\s+(\\S+)\\s*;" $text - width height]
-        || ![string is double -strict $width] || ![string is double -strict $height]} {
-        error "char: no SIZE of '$cell' in '$path'"
+    set inside 0
+    set closed 0
+    set size {}
+    set number 0
+    while {[gets $handle line] >= 0} {
+        incr number
+        set words [regexp -all -inline {[^\s;]+|;} $line]
+        set keyword [lindex $words 0]
+        if {!$inside} {
+            if {$keyword eq "MACRO" && [lindex $words 1] eq $cell} {
+                set inside 1
+            }
+            continue
+        }
+
+        # Take the block's own SIZE and stop at its END
+        if {$keyword eq "SIZE"} {
+            if {[llength $size] > 0} {
+                close $handle
+                error "char: '$path' line $number gives '$cell' a second SIZE"
+            }
+            lassign $words - width by height end
+            if {$by ne "BY" || $end ne ";" || [llength $words] != 5
+                    || ![string is double -strict $width] || ![string is double -strict $height]} {
+                close $handle
+                error "char: '$path' line $number is not SIZE W BY H ; '[string trim $line]'"
+            }
+            set size [list $width $height]
+        } elseif {$keyword eq "MACRO"} {
+            close $handle
+            error "char: '$path' line $number starts a MACRO inside '$cell', which has no END"
+        } elseif {$keyword eq "END" && [lindex $words 1] eq $cell} {
+            set closed 1
+            break
+        }
     }
+    close $handle
+    if {!$inside} {
+        error "char: '$path' has no MACRO '$cell'"
+    }
+    if {!$closed} {
+        error "char: '$path' ends inside MACRO '$cell'"
+    }
+    if {[llength $size] == 0} {
+        error "char: no SIZE of '$cell' in its MACRO block of '$path'"
+    }
+    lassign $size width height
     return [expr {$width * $height}]
+}
+
+# Add the midpoint of every pair of neighbouring index values
+proc char::refine {values} {
+    if {[llength $values] < 2} {
+        error "char: an index of [llength $values] values has no midpoints"
+    }
+    set result [list [lindex $values 0]]
+    foreach low [lrange $values 0 end-1] high [lrange $values 1 end] {
+        if {!($high > $low)} {
+            error "char: index values $low and $high do not rise"
+        }
+        lappend result [format %.6g [expr {($low + $high) / 2.0}]] $high
+    }
+    return $result
 }
 
 proc char::job {work corner cell name text} {
@@ -102,7 +162,7 @@ proc char::characterise {options cells} {
     foreach cell $cells {
         set netlist [file join [dict get $options netlists] $cell.spice]
         deck::ports $netlist $cell
-        dict set areas $cell [area [file join [dict get $options lef] $cell.lef] $cell]
+        dict set areas $cell [area [string map [list "{cell}" $cell] [dict get $options lef]] $cell]
 
         # Clear the cell's runs of an earlier characterisation
         file delete -force [file join $work [dict get $corner name] $cell]
@@ -291,24 +351,34 @@ proc char::characterise {options cells} {
             pins $pins outputs $outputs arcs $arcs leakage $leakage]
     }
 
-    set name iccarry_[dict get $corner name]
+    set name [string map [list "{corner}" [dict get $corner name]] [dict get $options name]]
     liberty::write [dict get $options out] $name $corner $library
     puts "char: wrote [dict get $options out]"
 }
 
 proc char::main {arguments} {
     set options [dict create config signoff/iccarry.limits.toml netlists build/extracted \
-        lef build/lef work build/char]
+        lef build/lef/{cell}.lef work build/char name iccarry_{corner}]
     set cells {}
     while {[llength $arguments] > 0} {
         set arguments [lassign $arguments word]
         switch -- $word {
-            -corner - -out - -config - -netlists - -lef - -work {
+            -corner - -out - -config - -netlists - -lef - -work - -name {
                 if {[llength $arguments] == 0} {
                     error "char: $word needs a value"
                 }
                 set arguments [lassign $arguments value]
                 dict set options [string range $word 1 end] $value
+            }
+            -refine-slews - -refine-loads {
+                set arguments [lassign $arguments value]
+                if {![string is integer -strict $value] || $value < 0} {
+                    error "char: $word needs a whole number of 0 or more, got '$value'"
+                }
+                set index [string range $word 8 end]
+                for {set k 0} {$k < $value} {incr k} {
+                    set char::$index [refine [set char::$index]]
+                }
             }
             -workers {
                 set arguments [lassign $arguments value]
@@ -327,7 +397,7 @@ proc char::main {arguments} {
     }
     foreach key {corner out} {
         if {![dict exists $options $key]} {
-            error "usage: tclsh char/char.tcl -corner NAME -out PATH ?-workers N? CELL..."
+            error "usage: tclsh char/char.tcl -corner NAME -out PATH ?-config TOML? ?-netlists DIR? ?-lef PATH? ?-name LIBRARY? ?-refine-slews N? ?-refine-loads N? ?-workers N? CELL..."
         }
     }
     if {[llength $cells] == 0} {

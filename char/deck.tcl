@@ -33,6 +33,25 @@ proc deck::step {load} {
     return [format %.4g [expr {($char::edge_fixed_ns + $char::edge_kohm * $load) / $char::edge_steps}]]
 }
 
+# Copy a voltage source's current into a charge node
+#
+# A current-controlled source feeds the current into a 1 fF capacitor, so
+# the node's voltage is the source's charge in fC. The circuit's own method
+# integrates it over its own steps. A meas integ over the stored points
+# misses charge where the steps are long, by 8% of the internal energy of
+# an inverter edge at 0.3 pF.
+proc deck::charge_probe {source} {
+    return [list "FQ_$source 0 Q_$source $source 1" "CQ_$source Q_$source 0 1e-15" ".ic v(Q_$source)=0"]
+}
+
+# Measure the charge of a probed source between two times in ns, in C
+proc deck::charge_meas {name source from to} {
+    return [list \
+        "meas tran ${name}_from find v(Q_$source) at=${from}n" \
+        "meas tran ${name}_to find v(Q_$source) at=${to}n" \
+        "let $name = (${name}_to - ${name}_from) * 1e-15"]
+}
+
 # Write the common head of a deck
 proc deck::head {title corner netlist} {
     set process [dict get $corner process]
@@ -121,7 +140,7 @@ proc deck::arc {cell corner netlist input measured points} {
     foreach name [function::outputs $cell] {
         lappend lines "CLOAD_$name $name 0 1e-15"
     }
-    lappend lines $char::options "" ".control" "set num_threads=1"
+    lappend lines {*}[charge_probe VVDD] $char::options "" ".control" "set num_threads=1"
 
     set index 0
     foreach point $points {
@@ -178,11 +197,13 @@ proc deck::arc {cell corner netlist input measured points} {
                 append fields " ${key}_$output=\$&${key}_$tag"
             }
         }
-        lappend lines \
-            "meas tran q1 integ i(VVDD) from=${t0}n to=${edge2}n" \
-            "meas tran q2 integ i(VVDD) from=${edge2}n to=${last}n" \
-            "meas tran i0 find i(VVDD) at=[expr {$t0 / 2}]n"
-        lappend lines "echo RESULT $fields q1=\$&q1 q2=\$&q2 i0=\$&i0 half=$half" "destroy all"
+
+        # Measure each half's supply charge and the leakage of the state it starts from
+        set window2 [format %.6g [expr {$last - $edge2}]]
+        lappend lines {*}[charge_meas q1 VVDD $t0 $edge2] {*}[charge_meas q2 VVDD $edge2 $last] \
+            "meas tran i0 find i(VVDD) at=[expr {$t0 / 2}]n" \
+            "meas tran i1 find i(VVDD) at=${edge2}n"
+        lappend lines "echo RESULT $fields q1=\$&q1 q2=\$&q2 i0=\$&i0 i1=\$&i1 w1=$half w2=$window2" "destroy all"
         incr index
     }
     lappend lines ".endc" ".end"
@@ -206,6 +227,7 @@ proc deck::pins {cell corner netlist} {
     set edge2 [format %.6g [expr {$t0 + $half}]]
     set stop [format %.6g [expr {$t0 + 2 * $half}]]
     set step [step 0]
+    set last [format %.6g [expr {$stop - $step}]]
 
     set lines [head "$cell pin capacitance, [dict get $corner name]" $corner $netlist]
     lappend lines ".param t0=${t0}n half=${half}n ramp=${ramp}n"
@@ -220,7 +242,14 @@ proc deck::pins {cell corner netlist} {
         lappend lines ".param moving_$name=0" \
             "VTIE_$name $name 0 PWL(0 {$rest} {t0} {$rest} {t0+ramp} {$far} {t0+half} {$far} {t0+half+ramp} {$rest})"
     }
-    lappend lines [instance $cell $ports 0] $char::options "" ".control" "set num_threads=1"
+    lappend lines [instance $cell $ports 0]
+    foreach name $inputs {
+        lappend lines {*}[charge_probe V$name]
+    }
+    foreach name [dict keys $ties] {
+        lappend lines {*}[charge_probe VTIE_$name]
+    }
+    lappend lines $char::options "" ".control" "set num_threads=1"
 
     set index 0
     foreach input $inputs {
@@ -232,8 +261,7 @@ proc deck::pins {cell corner netlist} {
             }
             lappend lines {*}[side_levels $vdd [dict merge [dict create $input 0] $state]]
             lappend lines "reset" "tran ${step}n ${stop}n" \
-                "meas tran q1 integ i(V$input) from=${t0}n to=${edge2}n" \
-                "meas tran q2 integ i(V$input) from=${edge2}n to=${stop}n" \
+                {*}[charge_meas q1 V$input $t0 $edge2] {*}[charge_meas q2 V$input $edge2 $last] \
                 "echo RESULT point=$index q1=\$&q1 q2=\$&q2"
             incr index
         }
@@ -247,8 +275,7 @@ proc deck::pins {cell corner netlist} {
         }
         lappend lines {*}[side_levels $vdd [dict create {*}[concat {*}[lmap name $inputs {list $name 0}]]]]
         lappend lines "reset" "tran ${step}n ${stop}n" \
-            "meas tran q1 integ i(VTIE_$tie) from=${t0}n to=${edge2}n" \
-            "meas tran q2 integ i(VTIE_$tie) from=${edge2}n to=${stop}n" \
+            {*}[charge_meas q1 VTIE_$tie $t0 $edge2] {*}[charge_meas q2 VTIE_$tie $edge2 $last] \
             "echo RESULT point=$index q1=\$&q1 q2=\$&q2"
         incr index
     }

@@ -6,6 +6,9 @@
 #
 # ties lists the ports held at a rail in this condition set (1 for VDD, 0 for
 # VSS). The static set ties the DML clocks high.
+#
+# The kit cells at the end are characterised only to hold the method against
+# the kit's own tables (signoff/iccarry_kit.toml).
 namespace eval function {
     variable cells [dict create \
         icc_fa_mirror {
@@ -22,6 +25,36 @@ namespace eval function {
                 CO {(A&B)|(A&CI)|(B&CI)}
             }
             ties {KA 1 KSA 1}
+        } \
+        sg13g2_inv_1 {
+            inputs {A}
+            outputs {
+                Y {!A}
+            }
+        } \
+        sg13g2_nand3_1 {
+            inputs {A B C}
+            outputs {
+                Y {!(A&B&C)}
+            }
+        } \
+        sg13g2_a21oi_1 {
+            inputs {A1 A2 B1}
+            outputs {
+                Y {!((A1&A2)|B1)}
+            }
+        } \
+        sg13g2_o21ai_1 {
+            inputs {A1 A2 B1}
+            outputs {
+                Y {!((A1|A2)&B1)}
+            }
+        } \
+        sg13g2_xor2_1 {
+            inputs {A B}
+            outputs {
+                X {A^B}
+            }
         }]
 }
 

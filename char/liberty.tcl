@@ -40,10 +40,11 @@ proc liberty::table {kind template rows indent} {
 # (name and function), arcs (with their tables) and leakage (when and pW).
 proc liberty::write {path name corner cells} {
     set vdd [dict get $corner vdd]
+    set size [llength $char::slews]x[llength $char::loads]
     set lines [list \
-        "/* $name: Liberty of the iccarry cells at corner [dict get $corner name]." \
+        "/* $name: Liberty at corner [dict get $corner name]." \
         "   Written by char/char.tcl from ngspice runs on the netlists that" \
-        "   signoff extract wrote. Do not edit; run make liberty. */" \
+        "   signoff extract wrote. Do not edit; make rebuilds it. */" \
         "" \
         "library ($name) \{" \
         "  delay_model : table_lookup;" \
@@ -77,13 +78,13 @@ proc liberty::write {path name corner cells} {
         "    voltage : $vdd;" \
         "  \}" \
         "  default_operating_conditions : $name;" \
-        "  lu_table_template (delay_7x7) \{" \
+        "  lu_table_template (delay_$size) \{" \
         "    variable_1 : input_net_transition;" \
         "    variable_2 : total_output_net_capacitance;" \
         "    index_1 ([index $char::slews]);" \
         "    index_2 ([index $char::loads]);" \
         "  \}" \
-        "  power_lut_template (energy_7x7) \{" \
+        "  power_lut_template (energy_$size) \{" \
         "    variable_1 : input_transition_time;" \
         "    variable_2 : total_output_net_capacitance;" \
         "    index_1 ([index $char::slews]);" \
@@ -102,6 +103,7 @@ proc liberty::write {path name corner cells} {
 }
 
 proc liberty::cell_lines {cell} {
+    set size [llength $char::slews]x[llength $char::loads]
     set leakage [dict get $cell leakage]
     set total 0.0
     foreach {when power} $leakage {
@@ -146,7 +148,7 @@ proc liberty::cell_lines {cell} {
                 lappend lines "        when : \"[dict get $arc when]\";" "        sdf_cond : \"[dict get $arc sdf_cond]\";"
             }
             foreach kind {cell_rise rise_transition cell_fall fall_transition} {
-                lappend lines {*}[table $kind delay_7x7 [dict get $tables $kind] 8]
+                lappend lines {*}[table $kind delay_$size [dict get $tables $kind] 8]
             }
             lappend lines "      \}"
             lappend lines "      internal_power () \{" "        related_pin : \"[dict get $arc input]\";"
@@ -154,7 +156,7 @@ proc liberty::cell_lines {cell} {
                 lappend lines "        when : \"[dict get $arc when]\";"
             }
             foreach kind {rise_power fall_power} {
-                lappend lines {*}[table $kind energy_7x7 [dict get $tables $kind] 8]
+                lappend lines {*}[table $kind energy_$size [dict get $tables $kind] 8]
             }
             lappend lines "      \}"
         }

@@ -4,7 +4,7 @@ namespace eval measure {}
 
 # Keys of an arc run that measures the given outputs
 proc measure::arc_keys {outputs} {
-    set keys {q1 q2 i0 half}
+    set keys {q1 q2 i0 i1 w1 w2}
     foreach output $outputs {
         foreach key {d1 d2 s1 s2 v1 v2} {
             lappend keys ${key}_$output
@@ -97,22 +97,22 @@ proc measure::rising_outputs {cell input state} {
 # Turn the raw points of one arc run into figures per output edge
 #
 # Times come out in ns and energies in pJ. The supply energy of each half,
-# less the leakage of the starting state over the same time and the C V^2 of
-# every load that rises, is the edge's energy. rises gives the number of
-# rising outputs in each half.
+# less the leakage of the state that the half starts from over the half's
+# window and the C V^2 of every load that rises, is the edge's energy. i0 is
+# the supply current before the first edge and i1 before the second, w1 and
+# w2 the windows in ns. rises gives the number of rising outputs in each half.
 proc measure::arc_figures {deck output sense vdd points loads rises} {
     lassign [edges $sense] first second
     set figures [dict create $first {} $second {}]
     set index 0
     foreach point $points load $loads {
-        foreach key [list d1_$output d2_$output s1_$output s2_$output v1_$output v2_$output q1 q2 half i0] {
+        foreach key [list d1_$output d2_$output s1_$output s2_$output v1_$output v2_$output q1 q2 i0 i1 w1 w2] {
             if {![dict exists $point $key] || ![results::finite [dict get $point $key]]} {
                 error "deck $deck: $key is missing or not a number at point $index"
             }
         }
-        set half [expr {[dict get $point half] * 1e-9}]
-        set leak [expr {[dict get $point i0] * $half}]
         foreach edge [list $first $second] n {1 2} {
+            set leak [expr {[dict get $point i[expr {$n - 1}]] * [dict get $point w$n] * 1e-9}]
             set level [dict get $point v${n}_$output]
             set target [expr {$edge eq "rise" ? $vdd : 0.0}]
             if {abs($level - $target) > 0.1 * $vdd} {

@@ -1158,3 +1158,93 @@ or ``signoff run`` was made in that review. Every finding was minor.
      - The wait is ten periods, taken from the bench settings, and A5 is
        corrected.
      - ``[[rebuilt]]`` of the expected outputs, which did not change.
+
+Found by the characteriser on kit cells
+---------------------------------------
+
+A run outside the project drove the characteriser on five kit cells and
+compared its Liberty with the kit's own. The cases below are the faults it
+found, and the ones found here while they were mended, by scratch runs of
+the characteriser and by ``signoff run signoff/iccarry_kit.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 32 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - ``sg13g2_inv_1``, ``A`` to ``Y``, ``rise_power`` at ``tt``, 18.6 ps
+       and 0.3 pF: ``meas tran integ i(VVDD)`` over the stored points of a
+       run whose largest step is 0.61 ns gave 3.837 fJ, where a run with a
+       0.1 ps step at ``reltol=1e-6`` gives 4.183 fJ (8% low). The charge is
+       0.1% low, but the internal energy is the small remainder once the
+       load's C V² is taken off. Delays moved by under 0.05%.
+     - serious
+     - A current-controlled source copies the supply's current into a 1 fF
+       capacitor that ngspice integrates with the circuit's own method and
+       steps, and each charge is the difference of its voltage. The same
+       probe measures the input charge of the pin decks. The rebuilt
+       Liberty of both slices moved by up to 0.52 fJ (``tt``) in energy and
+       0.17% in delay.
+     - Unit tests ``char/charge/large_load_point`` (the case above against
+       the fine run, 1%; 3.837 against 4.182 fJ with the old measurement,
+       4.183 against 4.182 fJ now) and ``char/charge/rc_by_hand`` (1 pF
+       charged through 1 kΩ at a 2 ns step, 1 pC within 0.05%; the old
+       measurement gives 0.998 pC, shown by ``char/charge/rc_integ_misses``).
+   * - X2
+     - ``char::area`` matched ``MACRO cell\s.*?SIZE`` over the whole file.
+       Tcl's regular expressions take their greediness from the first
+       quantifier, so the lazy ``.*?`` acted greedy: on the kit's cell LEF
+       ``sg13g2_inv_1`` and ``sg13g2_nand3_1`` got the size of
+       ``sg13g2_xor2_1``, the last macro of the file (14.5152 um², after
+       17.8 s and 10.0 s), and ``sg13g2_a21oi_1`` had no answer after 40 s.
+       A macro with no ``SIZE`` took the next one's. The project's LEF files
+       hold one macro each, so no committed area was wrong.
+     - serious
+     - The LEF is read line by line up to the ``END`` of the cell's own
+       ``MACRO``. A second ``SIZE``, a garbled one, a missing one, a missing
+       ``END`` or a missing macro each fail.
+     - Unit tests ``char/lef/*``, among them every kit cell of the
+       reference set read from the kit's LEF, prefixes in both orders and
+       2,000 macros with the wanted cell last. The old lookup fails the
+       kit, prefix and missing-size cases. On the many-macro case it would
+       give the right size only after minutes, which a test bounded by
+       count cannot tell from a pass.
+   * - X3
+     - Both edges of an arc took off the leakage of the run's first state,
+       over the first half's window, although the second edge starts from
+       the other state and its window is one step shorter. Below 0.03 fJ on
+       the drawn slices.
+     - minor
+     - Each deck measures the supply current just before the second edge,
+       and each edge takes off its own state's leakage over its own window.
+     - Unit tests ``char/figures/leakage_per_state`` and
+       ``leakage_per_state_swapped`` (leakage of the two states unequal in
+       both orders) and ``char/figures/missing_second_leakage``.
+   * - X4
+     - On the kit's 7 by 7 grid, kind ``models`` failed 15 of 293 ``arcs``
+       items between index points, by up to 11.3% (``sg13g2_a21oi_1``,
+       ``A1`` to ``Y`` rising, 1.885 ns and 12.2 fF at ``tt``). With the
+       midpoints of both indexes one item still failed by 6.3% at ``ss``
+       (1.574 ns, 6.6 fF), and with two rounds of slew midpoints too.
+     - minor
+     - The kit configuration takes one round of slew midpoints and two of
+       load midpoints, 13 by 25 points. The project's own Liberty keeps the
+       kit's grid, which kind ``cells`` checks at grid points only.
+     - ``arcs`` of ``signoff run signoff/iccarry_kit.toml`` in ``make
+       test`` (293 of 293), and unit tests ``char/grid/*``.
+   * - X5
+     - After the probe was added, the rising transition of the mirror's
+       ``B`` to ``CON`` arc at ``ss``, 18.6 ps and 1 fF, moved from 95.6 ps
+       to 92.0 ps. Its two side states (A=0, CI=1 and A=1, CI=0) lie
+       0.013 ps apart in delay, so the state with the greater delay changed,
+       and with it the slew that the conditionless arc takes.
+     - minor
+     - None. The arc stands for the slowest state by delay, as ``arcs``
+       requires, and that state's own slew goes with it. A slew of a
+       conditionless arc can therefore step where two states tie.
+     - ``arcs`` and ``rebuilt`` of ``signoff run`` in ``make test``.

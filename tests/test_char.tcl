@@ -105,6 +105,18 @@ test char/corners/locked_limits {
     check_equal [dict get $corners tt process] tt
 } ok
 
+test char/corners/kit_config_matches_locked {
+    # The kit configuration repeats the specification's corners, so they must agree
+    set locked [corners::read [file join $char_tests::root signoff iccarry.limits.toml]]
+    set kit [corners::read [file join $char_tests::root signoff iccarry_kit.toml]]
+    check_equal [dict keys $kit] [dict keys $locked]
+    dict for {name corner} $locked {
+        foreach key {process vdd temp} {
+            check_true {[dict get $kit $name $key] == [dict get $corner $key]} "corner $name differs in $key"
+        }
+    }
+} ok
+
 test char/corners/unknown_name {
     corners::get [file join $char_tests::root signoff iccarry.limits.toml] nokit
 } error {corners: * has no corner 'nokit'*}
@@ -163,7 +175,7 @@ test char/screen/garbled_delay {
 namespace eval char_tests {
     # One point: 100 ps and 80 ps delays, supply charges of -20 fC and 5 fC
     variable point [dict create point 0 d1_Y 1e-10 d2_Y 8e-11 s1_Y 5e-11 s2_Y 4e-11 \
-        q1 -2e-14 q2 5e-15 i0 0 v1_Y 1.2 v2_Y 0.0 half 1.0]
+        q1 -2e-14 q2 5e-15 i0 0 i1 0 v1_Y 1.2 v2_Y 0.0 w1 1.0 w2 0.9]
 }
 
 test char/figures/rise_energy_less_load {
@@ -595,8 +607,8 @@ test char/screen/whole_run {
     dict set function::cells icc_probe_maj {inputs {A B CI} outputs {CON {!((A&B)|(A&CI)|(B&CI))}}}
     set out [file join $char_tests::scratch probe.lib]
     set options [dict create config [file join $char_tests::root signoff iccarry.limits.toml] \
-        netlists [file join $char_tests::root tests cases] lef [file join $char_tests::root tests cases] \
-        work [file join $char_tests::scratch probe] corner tt out $out]
+        netlists [file join $char_tests::root tests cases] lef [file join $char_tests::root tests cases {{cell}.lef}] \
+        work [file join $char_tests::scratch probe] corner tt out $out name iccarry_{corner}]
     set code [catch {char::characterise $options icc_probe_maj} message]
     lassign $saved char::slews char::loads char::specify_slew char::specify_load
     dict unset function::cells icc_probe_maj
@@ -618,4 +630,208 @@ test char/screen/whole_run {
         set rise [libread::entry [lindex [libread::children $timing cell_rise] 0] 0.0186 0.001]
         check_true {$rise > 0.005 && $rise < 0.5} "carry rise delay $rise ns"
     }
+} ok
+
+# LEF lookup
+
+proc char_tests::macro {name size} {
+    set lines [list "MACRO $name" "  CLASS CORE ;" "  ORIGIN 0 0 ;"]
+    if {$size ne ""} {
+        lappend lines "  SIZE $size ;"
+    }
+    lappend lines "  PIN A" "    DIRECTION INPUT ;" "    PORT" "      LAYER Metal1 ;" \
+        "        RECT 0.1 0.1 0.3 0.3 ;" "    END" "  END A" "END $name" ""
+    return [join $lines \n]
+}
+
+test char/lef/many_macros_last {
+    # About 600 kB, three times the kit's cell LEF, with the wanted cell last
+    set text "VERSION 5.8 ;\n"
+    for {set k 0} {$k < 2000} {incr k} {
+        append text [char_tests::macro icc_filler_$k "[expr {0.48 * ($k % 7 + 1)}] BY 3.78"]
+    }
+    append text [char_tests::macro icc_wanted "2.4 BY 8.16"] "END LIBRARY\n"
+    set path [char_tests::write many.lef $text]
+    set start [clock milliseconds]
+    set area [char::area $path icc_wanted]
+    puts "  [file size $path] bytes read in [expr {[clock milliseconds] - $start}] ms"
+    check_near $area [expr {2.4 * 8.16}] 1e-9
+} ok
+
+test char/lef/kit_lef_last_cell {
+    # sg13g2_xor2_1 is the last macro of the kit's cell LEF
+    set path [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_stdcell.lef]
+    check_near [char::area $path sg13g2_xor2_1] [expr {3.84 * 3.78}] 1e-9
+} ok
+
+test char/lef/kit_lef_every_cell {
+    # Areas of the kit's own Liberty; the old lookup took the last SIZE of the file for each
+    set path [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_stdcell.lef]
+    foreach {cell area} {sg13g2_inv_1 5.4432 sg13g2_nand3_1 9.072 sg13g2_a21oi_1 9.072 sg13g2_o21ai_1 9.072} {
+        check_near [char::area $path $cell] $area 1e-9
+    }
+} ok
+
+test char/lef/prefix_first {
+    set path [char_tests::write prefix1.lef "[char_tests::macro icc_inv_10 {4.8 BY 3.78}][char_tests::macro icc_inv_1 {0.96 BY 3.78}]"]
+    check_near [char::area $path icc_inv_1] [expr {0.96 * 3.78}] 1e-9
+    check_near [char::area $path icc_inv_10] [expr {4.8 * 3.78}] 1e-9
+} ok
+
+test char/lef/prefix_last {
+    set path [char_tests::write prefix2.lef "[char_tests::macro icc_inv_1 {0.96 BY 3.78}][char_tests::macro icc_inv_10 {4.8 BY 3.78}]"]
+    check_near [char::area $path icc_inv_1] [expr {0.96 * 3.78}] 1e-9
+    check_near [char::area $path icc_inv_10] [expr {4.8 * 3.78}] 1e-9
+} ok
+
+test char/lef/missing_size {
+    # The next block's SIZE must not be taken for the wanted cell's
+    set path [char_tests::write nosize.lef "[char_tests::macro icc_wanted {}][char_tests::macro icc_other {4.8 BY 3.78}]"]
+    char::area $path icc_wanted
+} error {char: no SIZE of 'icc_wanted' in its MACRO block of *}
+
+test char/lef/garbled_size {
+    set path [char_tests::write garbled.lef [char_tests::macro icc_wanted {4.8 BY}]]
+    char::area $path icc_wanted
+} error {char: * line 4 is not SIZE W BY H ; 'SIZE 4.8 BY ;'}
+
+test char/lef/second_size {
+    set text [string map {"  ORIGIN 0 0 ;" "  SIZE 1 BY 1 ;"} [char_tests::macro icc_wanted {4.8 BY 3.78}]]
+    char::area [char_tests::write twice.lef $text] icc_wanted
+} error {char: * gives 'icc_wanted' a second SIZE}
+
+test char/lef/no_end {
+    set text [string map {"END icc_wanted" ""} [char_tests::macro icc_wanted {4.8 BY 3.78}]]
+    char::area [char_tests::write open.lef $text] icc_wanted
+} error {char: * ends inside MACRO 'icc_wanted'}
+
+test char/lef/no_macro {
+    char::area [char_tests::write other.lef [char_tests::macro icc_other {4.8 BY 3.78}]] icc_wanted
+} error {char: * has no MACRO 'icc_wanted'}
+
+# Leakage of each edge's starting state
+
+# Each case gives the two states' currents and the charge they leak over
+# windows of 1 ns and 0.9 ns, in both orders
+foreach {char_tests::name char_tests::currents char_tests::leaks} {
+    leakage_per_state {i0 -1e-8 i1 -5e-8} {-1e-17 -4.5e-17}
+    leakage_per_state_swapped {i0 -5e-8 i1 -1e-8} {-5e-17 -9e-18}
+} {
+    test char/figures/$char_tests::name {
+        lassign $char_tests::leaks first second
+        set point [dict merge $char_tests::point $char_tests::currents]
+        set figures [measure::arc_figures deck Y positive_unate 1.2 [list $point] {0.01} {1 0}]
+        check_near [dict get [lindex [dict get $figures rise] 0] energy] [expr {-1.2 * (-2e-14 - $first) * 1e12 - 0.0144}] 1e-12
+        check_near [dict get [lindex [dict get $figures fall] 0] energy] [expr {-1.2 * (5e-15 - $second) * 1e12}] 1e-12
+    } ok
+}
+
+test char/figures/missing_second_leakage {
+    measure::arc_figures deck6 Y positive_unate 1.2 [list [dict remove $char_tests::point i1]] {0.01} {1 0}
+} error {deck deck6: i1 is missing or not a number at point 0}
+
+# Supply charge through ngspice
+#
+# A 1 pF capacitor charged to 1 V through 1 kohm takes exactly 1 pC from its
+# source. The long step of 2 ns is that of the characteriser at about 1 pF.
+
+proc char_tests::rc_charge {name measure} {
+    variable scratch
+    set lines [list "* rc charge" "VS in 0 PWL(0 0 0.1n 0 0.11n 1)" "R1 in out 1k" "C1 out 0 1p" \
+        {*}[deck::charge_probe VS] $char::options ".control" "tran 2n 40n" {*}$measure \
+        "echo RESULT point=0 q=\$&q" ".endc" ".end"]
+    set job [dict create name rc/$name folder [file join $scratch charge $name] text "[join $lines \n]\n"]
+    set point [lindex [dict get [char::run_jobs [list $job] [dict create rc/$name {q}] [dict create rc/$name 1]] rc/$name] 0]
+    return [expr {-[dict get $point q]}]
+}
+
+test char/charge/rc_by_hand {
+    set charge [char_tests::rc_charge probe [deck::charge_meas q VS 0 39]]
+    puts "  probe: [format %.6g [expr {$charge * 1e12}]] pC"
+    check_true {abs($charge - 1e-12) < 0.0005e-12} "probe gives $charge C for 1 pC"
+} ok
+
+test char/charge/rc_integ_misses {
+    # The old measurement on the same deck is off by more than the tolerance above
+    set charge [char_tests::rc_charge integ {{meas tran q integ i(VS) from=0n to=39n}}]
+    puts "  integ: [format %.6g [expr {$charge * 1e12}]] pC"
+    check_true {abs($charge - 1e-12) > 0.0005e-12} "integ gives $charge C, as close as the probe"
+} ok
+
+# One large-load point against a fine run
+#
+# The kit inverter at 18.6 ps and 0.3 pF is the point where the old supply
+# charge was 8% low on the rising edge. The same deck is run again with a
+# 0.1 ps step at reltol 1e-6, and a measurement that follows the step fails.
+
+proc char_tests::inverter_run {name text} {
+    variable scratch
+    set job [dict create name inverter/$name folder [file join $scratch inverter $name] text $text]
+    set keys [measure::arc_keys Y]
+    set points [dict get [char::run_jobs [list $job] [dict create inverter/$name $keys] [dict create inverter/$name 1]] inverter/$name]
+    return [measure::arc_figures $name Y negative_unate 1.2 $points {0.3} {0 1}]
+}
+
+test char/charge/large_load_point {
+    set netlist [file join $char_tests::root build kit extracted sg13g2_inv_1.spice]
+    if {![file readable $netlist]} {
+        error "no extracted kit inverter at $netlist, run make kit-extract"
+    }
+    set corner [corners::get [file join $char_tests::root signoff iccarry_kit.toml] tt]
+    set text [deck::arc sg13g2_inv_1 $corner $netlist A {Y negative_unate} [list [dict create state {} slew 0.0186 load 0.3]]]
+
+    # Refine the reference run
+    set fine [regsub -all -line {^tran \S+ } $text {tran 0.1p }]
+    set fine [string map {reltol=1e-4 reltol=1e-6} $fine]
+    check_true {[regexp -all -line {^tran 0.1p } $fine] == 1 && [string first reltol=1e-6 $fine] > 0} "reference deck not refined"
+
+    set figures [char_tests::inverter_run char $text]
+    set reference [char_tests::inverter_run fine $fine]
+    foreach edge {rise fall} {
+        set ours [lindex [dict get $figures $edge] 0]
+        set theirs [lindex [dict get $reference $edge] 0]
+        puts "  $edge: energy [format %.5f [dict get $ours energy]] pJ against [format %.5f [dict get $theirs energy]] pJ,\
+            delay [format %.5f [dict get $ours delay]] ns against [format %.5f [dict get $theirs delay]] ns"
+        if {abs([dict get $ours delay] - [dict get $theirs delay]) > 0.005 * [dict get $theirs delay]} {
+            error "$edge delay [dict get $ours delay] ns against [dict get $theirs delay] ns"
+        }
+    }
+
+    # Hold the rising edge, whose internal energy is the small remainder of a large charge
+    set ours [dict get [lindex [dict get $figures rise] 0] energy]
+    set theirs [dict get [lindex [dict get $reference rise] 0] energy]
+    if {abs($ours - $theirs) > 0.01 * abs($theirs)} {
+        error "rise energy $ours pJ against $theirs pJ in the fine run"
+    }
+} ok
+
+# Refined index grids
+
+test char/grid/refine {
+    check_equal [char::refine {0.001 0.0234 0.039}] {0.001 0.0122 0.0234 0.0312 0.039}
+    check_equal [llength [char::refine [char::refine $char::loads]]] 25
+} ok
+
+test char/grid/refine_not_rising {
+    char::refine {0.1 0.3 0.3}
+} error {char: index values 0.3 and 0.3 do not rise}
+
+test char/grid/refine_one_value {
+    char::refine {0.1}
+} error {char: an index of 1 values has no midpoints}
+
+test char/grid/refine_count_garbled {
+    char::main {-corner tt -out x.lib -refine-loads two sg13g2_inv_1}
+} error {char: -refine-loads needs a whole number of 0 or more, got 'two'}
+
+# Kit cells of the reference configuration
+
+test char/function/kit_arcs {
+    # B1 of the a21oi moves Y alone with A1 A2 at 00, 01 and 10, so one arc is screened
+    set arcs [function::arcs sg13g2_a21oi_1]
+    check_equal [lmap arc $arcs {dict get $arc name}] {A1-Y A2-Y B1-Y}
+    check_equal [llength [dict get [lindex $arcs 2] states]] 3
+    set arcs [function::arcs sg13g2_xor2_1]
+    check_equal [lmap arc $arcs {dict get $arc when}] {!B B !A A}
+    check_equal [function::evaluate sg13g2_o21ai_1 Y {A1 0 A2 1 B1 1}] 0
 } ok

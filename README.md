@@ -39,12 +39,12 @@ On a fresh machine two commands do all the work:
 
 ```
 make          # build every cell's views into build/ and run the sizing study
-make test     # unit tests, template and drive checks, then signoff run signoff/iccarry.toml
+make test     # unit tests, template and drive checks, then signoff run on both configurations
 ```
 
-`make` draws each cell into `build/gds/CELL.gds`, writes its abstract to `build/lef/CELL.lef`, characterises the slices into `build/liberty/` and writes their Verilog models into `build/verilog/`. The committed abstracts in `lef/`, Liberty files in `liberty/` and models in `verilog/` must equal the rebuilt ones, which `signoff` checks. After a change to a layout, the template or the characteriser, run `make update-views` and commit `lef/`, `liberty/`, `verilog/` and `tests/cases/icc_fa_mirror.magic.lef`, the LEF writer's round-trip case.
+`make` draws each cell into `build/gds/CELL.gds`, writes its abstract to `build/lef/CELL.lef`, characterises the slices into `build/liberty/`, writes their Verilog models into `build/verilog/` and characterises five kit cells into `build/kit/` (see Kit cells as a reference). The committed abstracts in `lef/`, Liberty files in `liberty/` and models in `verilog/` must equal the rebuilt ones, which `signoff` checks. After a change to a layout, the template or the characteriser, run `make update-views` and commit `lef/`, `liberty/`, `verilog/` and `tests/cases/icc_fa_mirror.magic.lef`, the LEF writer's round-trip case.
 
-`.ci/run` is what continuous integration runs. It installs what is missing, runs `make` and then `make test` exactly as above, prints `signoff/pending`, and ends with each step's run count, wall time and CPU time and a line `N passed, N failed`. Under the `make` step it also gives the run count and wall time of each part of the build (Magic runs for the views, ngspice runs for the characterisation, Icarus runs for the ripple benches' expected outputs and ngspice runs for the sizing study), each time taken from that part's newest output file. The array checks and the ripple benches run inside `signoff run`, so their cost shows in the `test` step.
+`.ci/run` is what continuous integration runs. It installs what is missing, runs `make` and then `make test` exactly as above, prints `signoff/pending`, and ends with each step's run count, wall time and CPU time and a line `N passed, N failed`. Under the `make` step it also gives the run count and wall time of each part of the build (Magic runs for the views, ngspice runs for the characterisation of the slices and of the kit cells, Icarus runs for the ripple benches' expected outputs and ngspice runs for the sizing study), each time taken from that part's newest output file. The array checks and the ripple benches run inside `signoff run`, so their cost shows in the `test` step.
 
 ## Slice template
 
@@ -116,7 +116,7 @@ The measurement follows the kit's Liberty files:
 |---|---|
 | delay threshold | 50% of VDD on input and output |
 | slew thresholds | 20% and 80% of VDD |
-| input edge | a straight ramp from rail to rail, lasting the slew divided by 0.6 |
+| input edge | a straight ramp from rail to rail whose time between the slew thresholds is the slew of the point, so it lasts the slew divided by 0.6 |
 | slew index | 0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074 ns |
 | load index | 0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3 pF |
 | output loads | every output of the cell carries the load of the point |
@@ -136,11 +136,23 @@ The other figures are measured as follows:
 |---|---|
 | pin capacitance | charge delivered by the input's source over one rise and one fall at 96.6 ps, divided by VDD and averaged over the states of the other inputs, with the outputs unloaded |
 | leakage | one operating point per input state, the power from the supply and from every input held high |
-| internal energy | supply energy over each output edge, less the leakage of the starting state and the C V² of every output load that rises |
+| internal energy | supply charge over each output edge times VDD, less the leakage of the state that the edge starts from over the edge's window and the C V² of every output load that rises |
+
+Every charge is taken from a current-controlled source that copies the current of the supply (or of the input's source) into a 1 fF capacitor, so the capacitor's voltage in volts is the charge in fC. ngspice integrates that capacitor with the circuit's own method and steps. A `meas ... integ` over the stored points, which the characteriser used before, depends on the step: for `sg13g2_inv_1` at `tt`, 18.6 ps and 0.3 pF it gave a rising-edge energy of 3.837 fJ where the probe and a run with a 0.1 ps step at `reltol=1e-6` both give 4.183 fJ. The leakage before the second edge is the supply current at the moment the input starts to fall back.
 
 Note that the internal energy of an arc includes the energy of any other output that moves with it. The carry's energy appears in the sum arcs of the states where both outputs switch, and the sum's energy appears in every carry arc, because the sum moves on every input edge. A power tool that adds the internal energy of every output pin of a cell therefore counts such an event twice, and an energy figure of your own should take one output pin per input edge.
 
+The energy has two second sources in the unit tests. `char/charge/large_load_point` runs the point above again with a 0.1 ps step at `reltol=1e-6` and fails when the rising energy differs by more than 1% (4.183 against 4.182 fJ), and `char/charge/rc_by_hand` charges 1 pF to 1 V through 1 kΩ at a 2 ns step and holds the probe to 1 pC within 0.05%, where the old measurement gives 0.998 pC. `char/energy/second_simulation_rise` and `_fall` compare one edge of the mirror slice with a deck written apart from the characteriser.
+
 The estimate of the fastest output edge is loose. In the characteriser review's runs at `tt` (design review, case K11) the fastest edges came out 2.5 to 2.7 steps long rather than 4. A scratch run of one arc at seven grid points with a hundred steps an edge and `reltol=1e-6` agreed with these settings within 1.2% on every delay and slew.
+
+### Kit cells as a reference
+
+`signoff/iccarry_kit.toml` is a configuration of kind `models` that holds the method against a library not written here. `make kit-liberty` extracts `sg13g2_inv_1`, `sg13g2_nand3_1`, `sg13g2_a21oi_1`, `sg13g2_o21ai_1` and `sg13g2_xor2_1` from the kit's layout with `signoff extract` (`parasitics = "c"`, the netlist that `signoff` simulates for them), characterises them with `char/char.tcl` into `build/kit/iccarry_kit_tt.lib` and `_ss.lib`, and `make test` runs `signoff run signoff/iccarry_kit.toml` whole. Its `reference` check compares every delay and slew with the kit's own tables at the same corner and allows a median error of 10%. The functions of these cells sit at the end of the table in `char/functions.tcl`, and their areas are read from the kit's cell LEF.
+
+Kind `models` also compares each table with ngspice halfway between index points, where the kit's 7 by 7 grid is too coarse for 5% (up to 11.3% for the `A1` to `Y` rising delay of `sg13g2_a21oi_1` at 1.885 ns and 12.2 fF). These libraries therefore take the midpoint of every slew interval and two rounds of midpoints of the load intervals (`-refine-slews 1 -refine-loads 2`), 13 slews by 25 loads. The project's own Liberty keeps the kit's grid, because kind `cells` compares at grid points only.
+
+In `make test` on 2026-12-23, after the charge repair, all five cells passed `logic`, `liberty`, `arcs` and `reference` at both corners. Against the kit's tables the median error was 3.05% at `tt` and 2.48% at `ss` over 18,200 entries each. The project's figures are the faster ones in 87% (`tt`) and 85% (`ss`) of the entries, with a signed median of -2.4% and -1.8%, so the kit's tables are a few percent slower for the same cells. The inverter lies furthest (median 5.7% at `tt`) and the XOR nearest (1.7%). The delays lie further than the slews (median -2.8% to -3.2% against -0.6% to -1.9%). An earlier run outside the project traced the difference to the straight input ramp and to the extraction, which is not the one behind the kit's tables. The two parts have not been measured apart here.
 
 One run of `make liberty` for `icc_fa_mirror` and `icc_fa_dmla` with two workers took 4 min 25 s wall and 8.0 min CPU for both corners (56 ngspice runs). `.ci/run` prints the run count and times of its own run.
 
@@ -235,7 +247,7 @@ Every ripple added all 49 vectors right at both corners. The drawn arrays' areas
 
 At `tt` the mirror now beats the kit full-adder ripple in every figure, and comes within 4% of the kit's a21oi/o21ai chain on a rising carry (114.6 against 110.9 ps per bit), but its falling carry is 1.2 times slower than that chain's (115.5 against 96.3 ps), so a whole ripple from `CI` to `S7` takes 995 ps against 856 ps. It adds for 12% less energy than that chain (139.1 against 157.8 fJ) in 4% more area (54.84 against 52.62 um2). Note that the fingers nearly double the carry gate's drive but cut its delay by a quarter only, because `CON` also carries the sum gate's fixed load and the fingers' own drain capacitance grows with them. The DML Type A array rises faster than the kit chain (95.0 against 110.9 ps per bit), but its static falling carry goes through the 0.30 um complementary pull-up and takes 395.4 ps per bit. Its dynamic mode, which it exists for, is not measured yet (`bench:add8_dynamic` in `signoff/pending`).
 
-The second sources agreed within 8.3%: every delay per bit was 3.2% to 8.3% above its Liberty prediction, and every event energy 1.6% to 3.1% above.
+The second sources agreed within 8.2%: every delay per bit was 3.1% to 8.2% above its Liberty prediction, and every event energy 1.5% to 3.8% above (`make test` on 2026-12-23 after the characteriser's charge repair).
 
 ### Before and after the stack widths
 
@@ -256,6 +268,6 @@ The fingers cut the mirror's carry delay per bit by 26% at both corners, for 21%
 
 ## Tests
 
-`tclsh tests/run.tcl` (or `make unit`) runs the unit tests of the template reader, the LEF writer, the GDS reader and template check, the testbench's counting logic, the ripple benches' vectors, expected outputs, measurement and second-source check, the characteriser, the ratio check and the logical-effort arithmetic. The ripple measurement is run end to end on waveforms of ideal arrays, and the second-source check on a small Liberty file (`tests/cases/add8_check/`) whose predictions are worked by hand in the test. The characteriser's tests run ngspice on small resistor and capacitor decks to show that an ngspice error, a missing measure and a garbled result each stop a run, characterise a carry gate alone on a two-by-two grid so that the side-state screen runs end to end, check each edge's energy against a second simulation, and compare every `specify` delay of the committed models with its Liberty entry. A test that is known to fail is listed in `tests/misses.txt` with its reason, and is reported but does not fail the run.
+`tclsh tests/run.tcl` (or `make unit`) runs the unit tests of the template reader, the LEF writer, the GDS reader and template check, the testbench's counting logic, the ripple benches' vectors, expected outputs, measurement and second-source check, the characteriser, the ratio check and the logical-effort arithmetic. The ripple measurement is run end to end on waveforms of ideal arrays, and the second-source check on a small Liberty file (`tests/cases/add8_check/`) whose predictions are worked by hand in the test. The characteriser's tests run ngspice on small resistor and capacitor decks to show that an ngspice error, a missing measure and a garbled result each stop a run, characterise a carry gate alone on a two-by-two grid so that the side-state screen runs end to end, check each edge's energy against a second simulation, hold the supply charge to a resistor and capacitor worked by hand and one large-load point of the kit inverter to a fine run, read a cell's size from LEF files of many macros, and compare every `specify` delay of the committed models with its Liberty entry. A test that is known to fail is listed in `tests/misses.txt` with its reason, and is reported but does not fail the run.
 
 The design review of the plan, with the failing case, fix and covering test of each finding, is kept in `doc/design_review.rst`.
