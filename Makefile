@@ -122,9 +122,10 @@ $(BUILD)/verilog/%.v: liberty/iccarry_tt.lib $(VERILOG_SOURCES)
 # Write the ripple benches from the seed and the arrays' models
 benches: $(BENCH_OUT)/.done
 
-$(BENCH_OUT)/.done: benches/add8.tcl $(ARRAY_MODELS) cells/icc_add8_mirror/icc_add8_mirror.cdl cells/icc_add8_dmla/icc_add8_dmla.cdl
+$(BENCH_OUT)/.done: benches/add8.tcl benches/add8_dynamic.tcl $(ARRAY_MODELS) cells/icc_add8_mirror/icc_add8_mirror.cdl cells/icc_add8_dmla/icc_add8_dmla.cdl
 	rm -rf $(BENCH_OUT)
 	tclsh benches/add8.tcl $(BENCH_OUT)
+	tclsh benches/add8_dynamic.tcl $(BENCH_OUT)
 	@touch $@
 
 # Copy rebuilt benches over the committed ones

@@ -1248,3 +1248,76 @@ the characteriser and by ``signoff run signoff/iccarry_kit.toml``.
        requires, and that state's own slew goes with it. A slew of a
        conditionless arc can therefore step where two states tie.
      - ``arcs`` and ``rebuilt`` of ``signoff run`` in ``make test``.
+
+Found in the dynamic-mode study
+-------------------------------
+
+The cases below were found by the dynamic ripple benches of ``icc_add8_dmla``
+(``signoff sim`` of ``add8_dynamic_tied``, ``add8_dynamic_delayed`` and
+``add8_dynamic_period`` at ``tt`` and ``ss`` on 2026-12-23) and by the unit
+tests of their measurement. Findings F3, F4 and F7 are those of Design
+review of the plan, section Fourth review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 32 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F3
+     - Operand gates on ``CK`` hold every operand at 0 once ``DYN`` is
+       lowered with the clock stopped low, so the array returns a wrong sum.
+     - serious
+     - The benches gate operands and ``CI`` with ``KA``. After the dynamic
+       cycles the clock stops low for 2 ns, ``KA`` and ``KSA`` rise for
+       good, and ten vectors run in static mode through the same gates.
+       Every case with conditioned operands added them right at both
+       corners.
+     - ``errors`` of every dynamic deck, and the binding row
+       ``add8_dynamic_errors``.
+   * - F4
+     - A Type A array fed from predecessors that are high in precharge
+       turns every evaluation path on, so the sized network fights the
+       0.30 um precharge device.
+     - serious
+     - The delayed deck runs a third copy whose operands pass an
+       ``sg13g2_or2_1`` with the inverse of ``KA``. It made 10 errors at
+       ``tt`` and 38 at ``ss`` and drew 1112 fJ and 538 fJ of contention per
+       addition, which the README prints as the plan's predicted failure.
+     - Stretch row ``add8_dynamic_high_errors``, expected to miss.
+   * - F7
+     - With a delayed ``KSA`` the unfooted sum gate fights its precharge
+       device during the evaluation, and a figure over the precharge alone
+       misses it.
+     - minor
+     - ``sum_contention_fj_per_add`` takes the supply from the last carry to
+       ``KSA`` rising: 448 fJ at ``tt`` and 201 fJ at ``ss`` for conditioned
+       operands, a lower bound. The adopted clocking ties ``KSA`` to ``KA``
+       and has no such window.
+     - Unit test ``dynamic.measure.sum_window_by_hand``.
+   * - Y1
+     - The plan expects a delayed ``KSA`` to keep the sum gate precharged
+       until the carries settle. On the extracted array the sum gate's
+       0.74 um evaluation network overcomes its 0.30 um precharge device,
+       so every sum had settled 931 ps after ``KA`` at ``tt`` (1496 ps at
+       ``ss``), before ``KSA`` rose at 2 ns, and the fight until then nearly doubled
+       the energy per addition (1032 fJ against 564 fJ with ``KSA`` tied to
+       ``KA``).
+     - serious
+     - The library adopts conditioned operands with ``KSA`` tied to ``KA``.
+       The delayed clocking stays in the benches as stretch rows. The plan
+       is outside the repository, so its section Dynamic-mode operation
+       still describes the delayed ``KSA`` as an option.
+     - ``add8_dynamic_tied`` and ``add8_dynamic_delayed``, README section
+       Dynamic-mode study.
+   * - Y2
+     - With held operands a carry that stays high from one cycle to the
+       next does not fall in the precharge, and the first measurement
+       stopped with ``xheld.C7 of cycle 9 does not cross 0.600 V``.
+     - minor
+     - Such a carry arrives at the start of its cycle. A carry that is low
+       at the cycle's start and never crosses still fails.
+     - Unit test ``dynamic.measure.unprecharged_carry``.

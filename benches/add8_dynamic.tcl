@@ -1,0 +1,381 @@
+# Dynamic ripple benches
+
+source [file join [file dirname [file normalize [info script]]] add8.tcl]
+
+namespace eval dynamic {
+    # Cycle timing in ns: KA is low for the precharge and high for the
+    # evaluation, and the delayed KSA rises sum_delay_ns after KA
+    variable precharge_ns 1.0
+    variable evaluate_ns 3.0
+    variable sum_delay_ns 2.0
+
+    # Leave dynamic mode: the clock stays low for stop_ns, then KA and KSA
+    # rise for good and the exit vectors follow at the static bench's period
+    variable stop_ns 2.0
+    variable exit_kinds {setup rise fall}
+    variable exit_random 4
+
+    # Kit cells of the clock drivers and the operand gates
+    variable clock_buffer sg13g2_buf_4
+
+    # Operand cases of each deck: conditioned operands are low while KA is
+    # low, held operands change at the start of precharge, and high operands
+    # are forced high while KA is low
+    # High operands keep the carries from precharging, so their ripple is
+    # not timed
+    variable untimed {high}
+
+    # Scales of the whole cycle for the shortest period of the adopted case;
+    # the input and clock edges keep their 20 ps
+    variable period_deck add8_dynamic_period
+    variable period_case conditioned
+    variable period_clocking tied
+    variable scales {1.0 0.75 0.625 0.5 0.375 0.25}
+
+    variable decks [dict create \
+        add8_dynamic_delayed [dict create clocking delayed cases {conditioned held high}] \
+        add8_dynamic_tied [dict create clocking tied cases {conditioned held}]]
+}
+
+# Give the length of one dynamic cycle in ns
+proc dynamic::period_ns {} {
+    variable precharge_ns
+    variable evaluate_ns
+    expr {$precharge_ns + $evaluate_ns}
+}
+
+# Give the start of dynamic cycle i in ns, where KA falls
+proc dynamic::start_ns {i} {
+    expr {$add8::settle_ns + $i * [period_ns]}
+}
+
+# Give the time in ns at which KA rises in cycle i
+proc dynamic::evaluate_start_ns {i} {
+    variable precharge_ns
+    expr {[start_ns $i] + $precharge_ns}
+}
+
+# Give the sampling time of dynamic cycle i in ns
+proc dynamic::sample_ns {i} {
+    expr {[start_ns $i] + [period_ns] - $add8::sample_before_ns}
+}
+
+# Give the time at which dynamic mode is left after count cycles, in ns
+proc dynamic::leave_ns {count} {
+    variable stop_ns
+    expr {[start_ns $count] + $stop_ns}
+}
+
+# Give the start of exit vector j in ns; vector 0 is applied as the clock stops
+proc dynamic::exit_start_ns {count j} {
+    if {$j == 0} {
+        return [start_ns $count]
+    }
+    expr {[leave_ns $count] + $j * $add8::period_ns}
+}
+
+# Give the sampling time of exit vector j in ns
+proc dynamic::exit_sample_ns {count j} {
+    expr {[leave_ns $count] + ($j + 1) * $add8::period_ns - $add8::sample_before_ns}
+}
+
+# Give the end of a deck's run in ns
+proc dynamic::stop_ns {vectors} {
+    set last [expr {[llength [exit_indices $vectors]] - 1}]
+    expr {[exit_sample_ns [llength $vectors] $last] + $add8::sample_before_ns + $add8::tail_ns}
+}
+
+# Pick the indices of the exit vectors from the bench vectors
+proc dynamic::exit_indices {vectors} {
+    variable exit_kinds
+    variable exit_random
+    set picked {}
+    foreach kind $exit_kinds {
+        set found [add8::indices $vectors $kind]
+        if {[llength $found] == 0} {
+            error "dynamic: no $kind vector to leave dynamic mode with"
+        }
+        lappend picked {*}$found
+    }
+    set random [add8::indices $vectors random]
+    if {[llength $random] < $exit_random} {
+        error "dynamic: [llength $random] random vectors where $exit_random are due after the exit"
+    }
+    lappend picked {*}[lrange $random 0 [expr {$exit_random - 1}]]
+    return [lsort -integer $picked]
+}
+
+# Write a PWL source from a list of times in ns and levels
+#
+# inverted gives the complement of each level, for a source that drives a
+# kit inverter.
+proc dynamic::pwl {name node times levels {inverted 0} {scaled 0}} {
+    set rail [lmap level $levels {expr {($level ^ $inverted) ? "{vdd}" : 0}}]
+    set points [list 0 [lindex $rail 0]]
+    for {set i 1} {$i < [llength $levels]} {incr i} {
+        if {[lindex $rail $i] eq [lindex $rail [expr {$i - 1}]]} {
+            continue
+        }
+        set t [lindex $times $i]
+        if {$scaled} {
+            set edge [format %gp [expr {$add8::edge_ns * 1000}]]
+            lappend points [format "{%.3fn*scale}" $t] [lindex $rail [expr {$i - 1}]] \
+                [format "{%.3fn*scale+%s}" $t $edge] [lindex $rail $i]
+        } else {
+            lappend points [format %.3fn $t] [lindex $rail [expr {$i - 1}]] \
+                [format %.3fn [expr {$t + $add8::edge_ns}]] [lindex $rail $i]
+        }
+    }
+    set line "V$name $node 0 PWL("
+    set lines {}
+    foreach {t v} $points {
+        if {[string length $line] > 90} {
+            lappend lines $line
+            set line "+"
+        }
+        append line " $t $v"
+    }
+    lappend lines "$line )"
+    return [join $lines \n]
+}
+
+# Give the schedule of every input: times in ns and levels by port
+#
+# Dynamic cycles come first, then the exit vectors in static mode.
+proc dynamic::schedule {vectors} {
+    set count [llength $vectors]
+    set times {}
+    set levels {}
+    set index 0
+    foreach vector $vectors {
+        lappend times [start_ns $index]
+        dict for {name level} [add8::input_levels dmla $vector] {
+            dict lappend levels $name $level
+        }
+        incr index
+    }
+    set j 0
+    foreach index [exit_indices $vectors] {
+        lappend times [exit_start_ns $count $j]
+        dict for {name level} [add8::input_levels dmla [lindex $vectors $index]] {
+            dict lappend levels $name $level
+        }
+        incr j
+    }
+    list $times $levels
+}
+
+# Give the raw clock edges of KA or of a delayed KSA as times and levels
+proc dynamic::clock_wave {count delay} {
+    variable precharge_ns
+    set times [list 0]
+    set levels [list 0]
+    for {set i 0} {$i < $count} {incr i} {
+        if {$i > 0} {
+            lappend times [start_ns $i]
+            lappend levels 0
+        }
+        lappend times [expr {[evaluate_start_ns $i] + $delay}]
+        lappend levels 1
+    }
+
+    # Stop the clock low, then leave dynamic mode
+    lappend times [start_ns $count] [leave_ns $count]
+    lappend levels 0 1
+    list $times $levels
+}
+
+# Write the instance of one operand case with its gates and clock drivers
+proc dynamic::instance {case clocking ports} {
+    variable clock_buffer
+    set lines [list "* Place the $case array on its own supply and clock drivers" \
+        "VDD_$case VDD_$case 0 {vdd}" "VCK_$case VCK_$case 0 {vdd}" \
+        "XKA_$case ${case}_KA CKA VCK_$case VSS $clock_buffer"]
+    if {$clocking eq "delayed"} {
+        lappend lines "XKSA_$case ${case}_KSA CKS VCK_$case VSS $clock_buffer"
+        set ksa ${case}_KSA
+    } else {
+        set ksa ${case}_KA
+    }
+    lappend lines "XCI_$case ${case}_CI RCI ${case}_KA VCK_$case VSS sg13g2_and2_1"
+    if {$case eq "high"} {
+        lappend lines "XKAB_$case ${case}_KAB ${case}_KA VDD_$case VSS sg13g2_inv_1"
+    }
+
+    # Condition the operands with gates driven from KA
+    for {set k 0} {$k < 8} {incr k} {
+        foreach operand {A B} {
+            set node ${case}_$operand$k
+            switch -- $case {
+                conditioned { lappend lines "XG$node $node R$operand$k ${case}_KA VDD_$case VSS sg13g2_and2_1" }
+                held {}
+                high { lappend lines "XG$node $node R$operand$k ${case}_KAB VDD_$case VSS sg13g2_or2_1" }
+                default { error "dynamic: unknown operand case '$case'" }
+            }
+        }
+    }
+
+    # Connect the array
+    set nodes {}
+    foreach name $ports {
+        switch -glob -- $name {
+            VDD { lappend nodes VDD_$case }
+            VSS { lappend nodes VSS }
+            KSA { lappend nodes $ksa }
+            A[0-7] - B[0-7] { lappend nodes [expr {$case eq "held" ? "R$name" : "${case}_$name"}] }
+            default { lappend nodes ${case}_$name }
+        }
+    }
+    lappend lines "X$case [join $nodes { }] icc_add8_dmla"
+    foreach name [add8::output_ports dmla] {
+        lappend lines "CL${case}_$name ${case}_$name 0 ${add8::load_ff}f"
+    }
+    return $lines
+}
+
+# Give the nodes of one case that the measurement reads
+proc dynamic::probes {case clocking} {
+    set probes [list v(${case}_KA) v(${case}_CI)]
+    if {$clocking eq "delayed"} {
+        lappend probes v(${case}_KSA)
+    }
+    for {set k 1} {$k <= 7} {incr k} {
+        lappend probes v(x$case.C$k)
+    }
+    foreach name [add8::output_ports dmla] {
+        lappend probes v(${case}_$name)
+    }
+    lappend probes i(VDD_$case) i(VCK_$case)
+    return $probes
+}
+
+# Write one dynamic deck
+proc dynamic::write_deck {name settings vectors path} {
+    variable sum_delay_ns
+    set clocking [dict get $settings clocking]
+    set cases [dict get $settings cases]
+    set count [llength $vectors]
+    set stop [stop_ns $vectors]
+
+    set lines [list "* Eight-bit dynamic ripple bench: DML Type A, KSA $clocking" \
+        "* Written by benches/add8_dynamic.tcl from tests/cases/add8_vectors.txt; run make benches." \
+        "" "VDRV VDRV 0 {vdd}" "VSS VSS 0 0" ""]
+
+    # Drive the raw inputs through kit inverters
+    lappend lines "* Drive the raw inputs"
+    lassign [schedule $vectors] times levels
+    dict for {port list} $levels {
+        lappend lines [pwl $port DR$port $times $list 1] "XD$port R$port DR$port VDRV VSS sg13g2_inv_1"
+    }
+    lappend lines ""
+
+    # Drive the raw clocks
+    lappend lines "* Drive the raw clocks"
+    lassign [clock_wave $count 0] times list
+    lappend lines [pwl KA CKA $times $list]
+    if {$clocking eq "delayed"} {
+        lassign [clock_wave $count $sum_delay_ns] times list
+        lappend lines [pwl KSA CKS $times $list]
+    }
+    lappend lines ""
+
+    set ports [regexp -all -inline {\S+} [add8::cell_ports icc_add8_dmla]]
+    set probes {}
+    foreach case $cases {
+        lappend lines {*}[instance $case $clocking $ports] ""
+        lappend probes {*}[probes $case $clocking]
+    }
+
+    lappend lines [format ".tran 1p %.3fn 0 %.3fn" $stop $add8::max_step_ns] "" \
+        ".control" \
+        "  set num_threads = 1" \
+        "  run" \
+        "  set wr_singlescale" \
+        "  set wr_vecnames" \
+        "  option numdgt = 9" \
+        "  wrdata add8.data [join $probes { }]" \
+        ".endc" \
+        ".end"
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+}
+
+# Give the name of the waveform file of one scale
+proc dynamic::scale_file {scale} {
+    format add8_s%04d.data [expr {round($scale * 1000)}]
+}
+
+# Write the deck that runs the adopted case at every scale of the cycle
+#
+# Only the dynamic cycles run, and each scale is a run of its own after
+# alterparam and reset, so every source time is an expression of scale.
+proc dynamic::write_period_deck {vectors path} {
+    variable period_case
+    variable period_clocking
+    variable scales
+    set count [llength $vectors]
+    set lines [list "* Eight-bit dynamic ripple bench: shortest period of the DML Type A array" \
+        "* Written by benches/add8_dynamic.tcl from tests/cases/add8_vectors.txt; run make benches." \
+        "" ".param scale=1" "VDRV VDRV 0 {vdd}" "VSS VSS 0 0" ""]
+
+    # Drive the raw inputs and clocks on the scaled cycle
+    lappend lines "* Drive the raw inputs"
+    set times {}
+    set levels {}
+    set index 0
+    foreach vector $vectors {
+        lappend times [start_ns $index]
+        dict for {name level} [add8::input_levels dmla $vector] {
+            dict lappend levels $name $level
+        }
+        incr index
+    }
+    dict for {port list} $levels {
+        lappend lines [pwl $port DR$port $times $list 1 1] "XD$port R$port DR$port VDRV VSS sg13g2_inv_1"
+    }
+    lassign [clock_wave $count 0] times list
+    lappend lines "" "* Drive the raw clock" [pwl KA CKA [lrange $times 0 end-2] [lrange $list 0 end-2] 0 1] ""
+
+    set ports [regexp -all -inline {\S+} [add8::cell_ports icc_add8_dmla]]
+    lappend lines {*}[instance $period_case $period_clocking $ports] ""
+
+    # Run every scale
+    lappend lines ".control" "  set num_threads = 1" "  set wr_singlescale" "  set wr_vecnames" "  option numdgt = 9"
+    foreach scale $scales {
+        set stop [expr {([start_ns $count]) * $scale + $add8::tail_ns}]
+        lappend lines "  alterparam scale=$scale" "  reset" \
+            [format "  tran 1p %.4fn 0 %.3fn" $stop $add8::max_step_ns] \
+            "  wrdata [scale_file $scale] [join [probes $period_case $period_clocking] { }]"
+    }
+    lappend lines ".endc" ".end"
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+}
+
+# Write every dynamic deck into a folder
+proc dynamic::build {folder} {
+    variable decks
+    file mkdir $folder
+    set vectors [add8::read_vectors [file join $add8::root tests cases add8_vectors.txt]]
+    dict for {name settings} $decks {
+        set path [file join $folder $name.sp]
+        write_deck $name $settings $vectors $path
+        puts "dynamic: wrote $path"
+    }
+    set path [file join $folder $dynamic::period_deck.sp]
+    write_period_deck $vectors $path
+    puts "dynamic: wrote $path"
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 1} {
+        puts stderr "usage: tclsh benches/add8_dynamic.tcl FOLDER"
+        exit 2
+    }
+    if {[catch {dynamic::build [lindex $argv 0]} message]} {
+        puts stderr $message
+        exit 1
+    }
+}

@@ -1,0 +1,314 @@
+* Eight-bit dynamic ripple bench: shortest period of the DML Type A array
+* Written by benches/add8_dynamic.tcl from tests/cases/add8_vectors.txt; run make benches.
+
+.param scale=1
+VDRV VDRV 0 {vdd}
+VSS VSS 0 0
+
+* Drive the raw inputs
+VA0 DRA0 0 PWL( 0 {vdd} {5.000n*scale} {vdd} {5.000n*scale+20p} 0 {9.000n*scale} 0 {9.000n*scale+20p} {vdd}
++ {13.000n*scale} {vdd} {13.000n*scale+20p} 0 {25.000n*scale} 0 {25.000n*scale+20p} {vdd} {49.000n*scale} {vdd}
++ {49.000n*scale+20p} 0 {53.000n*scale} 0 {53.000n*scale+20p} {vdd} {57.000n*scale} {vdd} {57.000n*scale+20p} 0
++ {65.000n*scale} 0 {65.000n*scale+20p} {vdd} {69.000n*scale} {vdd} {69.000n*scale+20p} 0 {73.000n*scale} 0
++ {73.000n*scale+20p} {vdd} {85.000n*scale} {vdd} {85.000n*scale+20p} 0 {97.000n*scale} 0 {97.000n*scale+20p} {vdd}
++ {101.000n*scale} {vdd} {101.000n*scale+20p} 0 {105.000n*scale} 0 {105.000n*scale+20p} {vdd}
++ {109.000n*scale} {vdd} {109.000n*scale+20p} 0 {113.000n*scale} 0 {113.000n*scale+20p} {vdd}
++ {129.000n*scale} {vdd} {129.000n*scale+20p} 0 {141.000n*scale} 0 {141.000n*scale+20p} {vdd}
++ {145.000n*scale} {vdd} {145.000n*scale+20p} 0 {153.000n*scale} 0 {153.000n*scale+20p} {vdd}
++ {165.000n*scale} {vdd} {165.000n*scale+20p} 0 {185.000n*scale} 0 {185.000n*scale+20p} {vdd}
++ {189.000n*scale} {vdd} {189.000n*scale+20p} 0 )
+XDA0 RA0 DRA0 VDRV VSS sg13g2_inv_1
+VB0 DRB0 0 PWL( 0 {vdd} {25.000n*scale} {vdd} {25.000n*scale+20p} 0 {37.000n*scale} 0 {37.000n*scale+20p} {vdd}
++ {41.000n*scale} {vdd} {41.000n*scale+20p} 0 {53.000n*scale} 0 {53.000n*scale+20p} {vdd} {61.000n*scale} {vdd}
++ {61.000n*scale+20p} 0 {65.000n*scale} 0 {65.000n*scale+20p} {vdd} {73.000n*scale} {vdd} {73.000n*scale+20p} 0
++ {89.000n*scale} 0 {89.000n*scale+20p} {vdd} {93.000n*scale} {vdd} {93.000n*scale+20p} 0 {97.000n*scale} 0
++ {97.000n*scale+20p} {vdd} {101.000n*scale} {vdd} {101.000n*scale+20p} 0 {125.000n*scale} 0
++ {125.000n*scale+20p} {vdd} {137.000n*scale} {vdd} {137.000n*scale+20p} 0 {141.000n*scale} 0
++ {141.000n*scale+20p} {vdd} {153.000n*scale} {vdd} {153.000n*scale+20p} 0 {157.000n*scale} 0
++ {157.000n*scale+20p} {vdd} {161.000n*scale} {vdd} {161.000n*scale+20p} 0 {165.000n*scale} 0
++ {165.000n*scale+20p} {vdd} {173.000n*scale} {vdd} {173.000n*scale+20p} 0 {181.000n*scale} 0
++ {181.000n*scale+20p} {vdd} {185.000n*scale} {vdd} {185.000n*scale+20p} 0 {189.000n*scale} 0
++ {189.000n*scale+20p} {vdd} )
+XDB0 RB0 DRB0 VDRV VSS sg13g2_inv_1
+VA1 DRA1 0 PWL( 0 {vdd} {13.000n*scale} {vdd} {13.000n*scale+20p} 0 {25.000n*scale} 0 {25.000n*scale+20p} {vdd}
++ {37.000n*scale} {vdd} {37.000n*scale+20p} 0 {41.000n*scale} 0 {41.000n*scale+20p} {vdd} {45.000n*scale} {vdd}
++ {45.000n*scale+20p} 0 {49.000n*scale} 0 {49.000n*scale+20p} {vdd} {69.000n*scale} {vdd} {69.000n*scale+20p} 0
++ {77.000n*scale} 0 {77.000n*scale+20p} {vdd} {89.000n*scale} {vdd} {89.000n*scale+20p} 0 {97.000n*scale} 0
++ {97.000n*scale+20p} {vdd} {101.000n*scale} {vdd} {101.000n*scale+20p} 0 {105.000n*scale} 0
++ {105.000n*scale+20p} {vdd} {109.000n*scale} {vdd} {109.000n*scale+20p} 0 {125.000n*scale} 0
++ {125.000n*scale+20p} {vdd} {137.000n*scale} {vdd} {137.000n*scale+20p} 0 {141.000n*scale} 0
++ {141.000n*scale+20p} {vdd} {149.000n*scale} {vdd} {149.000n*scale+20p} 0 {161.000n*scale} 0
++ {161.000n*scale+20p} {vdd} {169.000n*scale} {vdd} {169.000n*scale+20p} 0 {173.000n*scale} 0
++ {173.000n*scale+20p} {vdd} {177.000n*scale} {vdd} {177.000n*scale+20p} 0 {181.000n*scale} 0
++ {181.000n*scale+20p} {vdd} {185.000n*scale} {vdd} {185.000n*scale+20p} 0 {189.000n*scale} 0
++ {189.000n*scale+20p} {vdd} {193.000n*scale} {vdd} {193.000n*scale+20p} 0 )
+XDA1 RA1 DRA1 VDRV VSS sg13g2_inv_1
+VB1 DRB1 0 PWL( 0 {vdd} {25.000n*scale} {vdd} {25.000n*scale+20p} 0 {37.000n*scale} 0 {37.000n*scale+20p} {vdd}
++ {45.000n*scale} {vdd} {45.000n*scale+20p} 0 {49.000n*scale} 0 {49.000n*scale+20p} {vdd} {57.000n*scale} {vdd}
++ {57.000n*scale+20p} 0 {61.000n*scale} 0 {61.000n*scale+20p} {vdd} {69.000n*scale} {vdd} {69.000n*scale+20p} 0
++ {73.000n*scale} 0 {73.000n*scale+20p} {vdd} {77.000n*scale} {vdd} {77.000n*scale+20p} 0 {93.000n*scale} 0
++ {93.000n*scale+20p} {vdd} {121.000n*scale} {vdd} {121.000n*scale+20p} 0 {125.000n*scale} 0
++ {125.000n*scale+20p} {vdd} {129.000n*scale} {vdd} {129.000n*scale+20p} 0 {133.000n*scale} 0
++ {133.000n*scale+20p} {vdd} {137.000n*scale} {vdd} {137.000n*scale+20p} 0 {141.000n*scale} 0
++ {141.000n*scale+20p} {vdd} {145.000n*scale} {vdd} {145.000n*scale+20p} 0 {169.000n*scale} 0
++ {169.000n*scale+20p} {vdd} {173.000n*scale} {vdd} {173.000n*scale+20p} 0 {177.000n*scale} 0
++ {177.000n*scale+20p} {vdd} {181.000n*scale} {vdd} {181.000n*scale+20p} 0 {185.000n*scale} 0
++ {185.000n*scale+20p} {vdd} )
+XDB1 RB1 DRB1 VDRV VSS sg13g2_inv_1
+VA2 DRA2 0 PWL( 0 {vdd} {13.000n*scale} {vdd} {13.000n*scale+20p} 0 {25.000n*scale} 0 {25.000n*scale+20p} {vdd}
++ {45.000n*scale} {vdd} {45.000n*scale+20p} 0 {53.000n*scale} 0 {53.000n*scale+20p} {vdd} {57.000n*scale} {vdd}
++ {57.000n*scale+20p} 0 {61.000n*scale} 0 {61.000n*scale+20p} {vdd} {65.000n*scale} {vdd} {65.000n*scale+20p} 0
++ {73.000n*scale} 0 {73.000n*scale+20p} {vdd} {77.000n*scale} {vdd} {77.000n*scale+20p} 0 {81.000n*scale} 0
++ {81.000n*scale+20p} {vdd} {85.000n*scale} {vdd} {85.000n*scale+20p} 0 {97.000n*scale} 0 {97.000n*scale+20p} {vdd}
++ {105.000n*scale} {vdd} {105.000n*scale+20p} 0 {109.000n*scale} 0 {109.000n*scale+20p} {vdd}
++ {113.000n*scale} {vdd} {113.000n*scale+20p} 0 {117.000n*scale} 0 {117.000n*scale+20p} {vdd}
++ {121.000n*scale} {vdd} {121.000n*scale+20p} 0 {137.000n*scale} 0 {137.000n*scale+20p} {vdd}
++ {165.000n*scale} {vdd} {165.000n*scale+20p} 0 {177.000n*scale} 0 {177.000n*scale+20p} {vdd} )
+XDA2 RA2 DRA2 VDRV VSS sg13g2_inv_1
+VB2 DRB2 0 PWL( 0 {vdd} {25.000n*scale} {vdd} {25.000n*scale+20p} 0 {37.000n*scale} 0 {37.000n*scale+20p} {vdd}
++ {65.000n*scale} {vdd} {65.000n*scale+20p} 0 {73.000n*scale} 0 {73.000n*scale+20p} {vdd} {81.000n*scale} {vdd}
++ {81.000n*scale+20p} 0 {85.000n*scale} 0 {85.000n*scale+20p} {vdd} {93.000n*scale} {vdd} {93.000n*scale+20p} 0
++ {101.000n*scale} 0 {101.000n*scale+20p} {vdd} {109.000n*scale} {vdd} {109.000n*scale+20p} 0
++ {121.000n*scale} 0 {121.000n*scale+20p} {vdd} {125.000n*scale} {vdd} {125.000n*scale+20p} 0
++ {129.000n*scale} 0 {129.000n*scale+20p} {vdd} {133.000n*scale} {vdd} {133.000n*scale+20p} 0
++ {141.000n*scale} 0 {141.000n*scale+20p} {vdd} {149.000n*scale} {vdd} {149.000n*scale+20p} 0
++ {153.000n*scale} 0 {153.000n*scale+20p} {vdd} {165.000n*scale} {vdd} {165.000n*scale+20p} 0
++ {169.000n*scale} 0 {169.000n*scale+20p} {vdd} {173.000n*scale} {vdd} {173.000n*scale+20p} 0
++ {177.000n*scale} 0 {177.000n*scale+20p} {vdd} {181.000n*scale} {vdd} {181.000n*scale+20p} 0
++ {189.000n*scale} 0 {189.000n*scale+20p} {vdd} )
+XDB2 RB2 DRB2 VDRV VSS sg13g2_inv_1
+VA3 DRA3 0 PWL( 0 {vdd} {13.000n*scale} {vdd} {13.000n*scale+20p} 0 {25.000n*scale} 0 {25.000n*scale+20p} {vdd}
++ {37.000n*scale} {vdd} {37.000n*scale+20p} 0 {41.000n*scale} 0 {41.000n*scale+20p} {vdd} {61.000n*scale} {vdd}
++ {61.000n*scale+20p} 0 {73.000n*scale} 0 {73.000n*scale+20p} {vdd} {77.000n*scale} {vdd} {77.000n*scale+20p} 0
++ {81.000n*scale} 0 {81.000n*scale+20p} {vdd} {85.000n*scale} {vdd} {85.000n*scale+20p} 0 {105.000n*scale} 0
++ {105.000n*scale+20p} {vdd} {109.000n*scale} {vdd} {109.000n*scale+20p} 0 {117.000n*scale} 0
++ {117.000n*scale+20p} {vdd} {129.000n*scale} {vdd} {129.000n*scale+20p} 0 {137.000n*scale} 0
++ {137.000n*scale+20p} {vdd} {145.000n*scale} {vdd} {145.000n*scale+20p} 0 {149.000n*scale} 0
++ {149.000n*scale+20p} {vdd} {157.000n*scale} {vdd} {157.000n*scale+20p} 0 {161.000n*scale} 0
++ {161.000n*scale+20p} {vdd} {165.000n*scale} {vdd} {165.000n*scale+20p} 0 {169.000n*scale} 0
++ {169.000n*scale+20p} {vdd} {185.000n*scale} {vdd} {185.000n*scale+20p} 0 {189.000n*scale} 0
++ {189.000n*scale+20p} {vdd} )
+XDA3 RA3 DRA3 VDRV VSS sg13g2_inv_1
+VB3 DRB3 0 PWL( 0 {vdd} {25.000n*scale} {vdd} {25.000n*scale+20p} 0 {37.000n*scale} 0 {37.000n*scale+20p} {vdd}
++ {53.000n*scale} {vdd} {53.000n*scale+20p} 0 {65.000n*scale} 0 {65.000n*scale+20p} {vdd} {73.000n*scale} {vdd}
++ {73.000n*scale+20p} 0 {77.000n*scale} 0 {77.000n*scale+20p} {vdd} {81.000n*scale} {vdd} {81.000n*scale+20p} 0
++ {93.000n*scale} 0 {93.000n*scale+20p} {vdd} {109.000n*scale} {vdd} {109.000n*scale+20p} 0
++ {121.000n*scale} 0 {121.000n*scale+20p} {vdd} {129.000n*scale} {vdd} {129.000n*scale+20p} 0
++ {133.000n*scale} 0 {133.000n*scale+20p} {vdd} {141.000n*scale} {vdd} {141.000n*scale+20p} 0
++ {173.000n*scale} 0 {173.000n*scale+20p} {vdd} {181.000n*scale} {vdd} {181.000n*scale+20p} 0
++ {185.000n*scale} 0 {185.000n*scale+20p} {vdd} {189.000n*scale} {vdd} {189.000n*scale+20p} 0 )
+XDB3 RB3 DRB3 VDRV VSS sg13g2_inv_1
+VA4 DRA4 0 PWL( 0 {vdd} {13.000n*scale} {vdd} {13.000n*scale+20p} 0 {25.000n*scale} 0 {25.000n*scale+20p} {vdd}
++ {45.000n*scale} {vdd} {45.000n*scale+20p} 0 {49.000n*scale} 0 {49.000n*scale+20p} {vdd} {53.000n*scale} {vdd}
++ {53.000n*scale+20p} 0 {57.000n*scale} 0 {57.000n*scale+20p} {vdd} {69.000n*scale} {vdd} {69.000n*scale+20p} 0
++ {81.000n*scale} 0 {81.000n*scale+20p} {vdd} {85.000n*scale} {vdd} {85.000n*scale+20p} 0 {93.000n*scale} 0
++ {93.000n*scale+20p} {vdd} {97.000n*scale} {vdd} {97.000n*scale+20p} 0 {101.000n*scale} 0 {101.000n*scale+20p} {vdd}
++ {113.000n*scale} {vdd} {113.000n*scale+20p} 0 {121.000n*scale} 0 {121.000n*scale+20p} {vdd}
++ {129.000n*scale} {vdd} {129.000n*scale+20p} 0 {141.000n*scale} 0 {141.000n*scale+20p} {vdd}
++ {145.000n*scale} {vdd} {145.000n*scale+20p} 0 {149.000n*scale} 0 {149.000n*scale+20p} {vdd}
++ {153.000n*scale} {vdd} {153.000n*scale+20p} 0 {161.000n*scale} 0 {161.000n*scale+20p} {vdd}
++ {169.000n*scale} {vdd} {169.000n*scale+20p} 0 {173.000n*scale} 0 {173.000n*scale+20p} {vdd}
++ {181.000n*scale} {vdd} {181.000n*scale+20p} 0 {193.000n*scale} 0 {193.000n*scale+20p} {vdd} )
+XDA4 RA4 DRA4 VDRV VSS sg13g2_inv_1
+VB4 DRB4 0 PWL( 0 {vdd} {25.000n*scale} {vdd} {25.000n*scale+20p} 0 {37.000n*scale} 0 {37.000n*scale+20p} {vdd}
++ {45.000n*scale} {vdd} {45.000n*scale+20p} 0 {49.000n*scale} 0 {49.000n*scale+20p} {vdd} {61.000n*scale} {vdd}
++ {61.000n*scale+20p} 0 {93.000n*scale} 0 {93.000n*scale+20p} {vdd} {97.000n*scale} {vdd} {97.000n*scale+20p} 0
++ {101.000n*scale} 0 {101.000n*scale+20p} {vdd} {113.000n*scale} {vdd} {113.000n*scale+20p} 0
++ {133.000n*scale} 0 {133.000n*scale+20p} {vdd} {149.000n*scale} {vdd} {149.000n*scale+20p} 0
++ {153.000n*scale} 0 {153.000n*scale+20p} {vdd} {165.000n*scale} {vdd} {165.000n*scale+20p} 0
++ {169.000n*scale} 0 {169.000n*scale+20p} {vdd} {193.000n*scale} {vdd} {193.000n*scale+20p} 0 )
+XDB4 RB4 DRB4 VDRV VSS sg13g2_inv_1
+VA5 DRA5 0 PWL( 0 {vdd} {13.000n*scale} {vdd} {13.000n*scale+20p} 0 {25.000n*scale} 0 {25.000n*scale+20p} {vdd}
++ {37.000n*scale} {vdd} {37.000n*scale+20p} 0 {49.000n*scale} 0 {49.000n*scale+20p} {vdd} {69.000n*scale} {vdd}
++ {69.000n*scale+20p} 0 {77.000n*scale} 0 {77.000n*scale+20p} {vdd} {89.000n*scale} {vdd} {89.000n*scale+20p} 0
++ {93.000n*scale} 0 {93.000n*scale+20p} {vdd} {101.000n*scale} {vdd} {101.000n*scale+20p} 0
++ {105.000n*scale} 0 {105.000n*scale+20p} {vdd} {109.000n*scale} {vdd} {109.000n*scale+20p} 0
++ {113.000n*scale} 0 {113.000n*scale+20p} {vdd} {121.000n*scale} {vdd} {121.000n*scale+20p} 0
++ {125.000n*scale} 0 {125.000n*scale+20p} {vdd} {137.000n*scale} {vdd} {137.000n*scale+20p} 0
++ {145.000n*scale} 0 {145.000n*scale+20p} {vdd} {153.000n*scale} {vdd} {153.000n*scale+20p} 0
++ {157.000n*scale} 0 {157.000n*scale+20p} {vdd} {165.000n*scale} {vdd} {165.000n*scale+20p} 0
++ {173.000n*scale} 0 {173.000n*scale+20p} {vdd} {177.000n*scale} {vdd} {177.000n*scale+20p} 0
++ {189.000n*scale} 0 {189.000n*scale+20p} {vdd} {193.000n*scale} {vdd} {193.000n*scale+20p} 0 )
+XDA5 RA5 DRA5 VDRV VSS sg13g2_inv_1
+VB5 DRB5 0 PWL( 0 {vdd} {25.000n*scale} {vdd} {25.000n*scale+20p} 0 {37.000n*scale} 0 {37.000n*scale+20p} {vdd}
++ {45.000n*scale} {vdd} {45.000n*scale+20p} 0 {53.000n*scale} 0 {53.000n*scale+20p} {vdd} {61.000n*scale} {vdd}
++ {61.000n*scale+20p} 0 {69.000n*scale} 0 {69.000n*scale+20p} {vdd} {73.000n*scale} {vdd} {73.000n*scale+20p} 0
++ {81.000n*scale} 0 {81.000n*scale+20p} {vdd} {85.000n*scale} {vdd} {85.000n*scale+20p} 0 {89.000n*scale} 0
++ {89.000n*scale+20p} {vdd} {97.000n*scale} {vdd} {97.000n*scale+20p} 0 {105.000n*scale} 0 {105.000n*scale+20p} {vdd}
++ {109.000n*scale} {vdd} {109.000n*scale+20p} 0 {121.000n*scale} 0 {121.000n*scale+20p} {vdd}
++ {141.000n*scale} {vdd} {141.000n*scale+20p} 0 {149.000n*scale} 0 {149.000n*scale+20p} {vdd}
++ {153.000n*scale} {vdd} {153.000n*scale+20p} 0 {165.000n*scale} 0 {165.000n*scale+20p} {vdd}
++ {169.000n*scale} {vdd} {169.000n*scale+20p} 0 {173.000n*scale} 0 {173.000n*scale+20p} {vdd}
++ {177.000n*scale} {vdd} {177.000n*scale+20p} 0 {185.000n*scale} 0 {185.000n*scale+20p} {vdd}
++ {189.000n*scale} {vdd} {189.000n*scale+20p} 0 )
+XDB5 RB5 DRB5 VDRV VSS sg13g2_inv_1
+VA6 DRA6 0 PWL( 0 {vdd} {13.000n*scale} {vdd} {13.000n*scale+20p} 0 {25.000n*scale} 0 {25.000n*scale+20p} {vdd}
++ {37.000n*scale} {vdd} {37.000n*scale+20p} 0 {53.000n*scale} 0 {53.000n*scale+20p} {vdd} {57.000n*scale} {vdd}
++ {57.000n*scale+20p} 0 {65.000n*scale} 0 {65.000n*scale+20p} {vdd} {77.000n*scale} {vdd} {77.000n*scale+20p} 0
++ {81.000n*scale} 0 {81.000n*scale+20p} {vdd} {89.000n*scale} {vdd} {89.000n*scale+20p} 0 {93.000n*scale} 0
++ {93.000n*scale+20p} {vdd} {101.000n*scale} {vdd} {101.000n*scale+20p} 0 {113.000n*scale} 0
++ {113.000n*scale+20p} {vdd} {117.000n*scale} {vdd} {117.000n*scale+20p} 0 {129.000n*scale} 0
++ {129.000n*scale+20p} {vdd} {133.000n*scale} {vdd} {133.000n*scale+20p} 0 {141.000n*scale} 0
++ {141.000n*scale+20p} {vdd} {149.000n*scale} {vdd} {149.000n*scale+20p} 0 {153.000n*scale} 0
++ {153.000n*scale+20p} {vdd} {157.000n*scale} {vdd} {157.000n*scale+20p} 0 {161.000n*scale} 0
++ {161.000n*scale+20p} {vdd} {165.000n*scale} {vdd} {165.000n*scale+20p} 0 {173.000n*scale} 0
++ {173.000n*scale+20p} {vdd} {177.000n*scale} {vdd} {177.000n*scale+20p} 0 {181.000n*scale} 0
++ {181.000n*scale+20p} {vdd} {193.000n*scale} {vdd} {193.000n*scale+20p} 0 )
+XDA6 RA6 DRA6 VDRV VSS sg13g2_inv_1
+VB6 DRB6 0 PWL( 0 {vdd} {25.000n*scale} {vdd} {25.000n*scale+20p} 0 {49.000n*scale} 0 {49.000n*scale+20p} {vdd}
++ {61.000n*scale} {vdd} {61.000n*scale+20p} 0 {77.000n*scale} 0 {77.000n*scale+20p} {vdd} {81.000n*scale} {vdd}
++ {81.000n*scale+20p} 0 {85.000n*scale} 0 {85.000n*scale+20p} {vdd} {89.000n*scale} {vdd} {89.000n*scale+20p} 0
++ {93.000n*scale} 0 {93.000n*scale+20p} {vdd} {101.000n*scale} {vdd} {101.000n*scale+20p} 0
++ {109.000n*scale} 0 {109.000n*scale+20p} {vdd} {117.000n*scale} {vdd} {117.000n*scale+20p} 0
++ {121.000n*scale} 0 {121.000n*scale+20p} {vdd} {137.000n*scale} {vdd} {137.000n*scale+20p} 0
++ {149.000n*scale} 0 {149.000n*scale+20p} {vdd} {153.000n*scale} {vdd} {153.000n*scale+20p} 0
++ {161.000n*scale} 0 {161.000n*scale+20p} {vdd} {165.000n*scale} {vdd} {165.000n*scale+20p} 0
++ {173.000n*scale} 0 {173.000n*scale+20p} {vdd} {177.000n*scale} {vdd} {177.000n*scale+20p} 0
++ {181.000n*scale} 0 {181.000n*scale+20p} {vdd} {193.000n*scale} {vdd} {193.000n*scale+20p} 0 )
+XDB6 RB6 DRB6 VDRV VSS sg13g2_inv_1
+VA7 DRA7 0 PWL( 0 {vdd} {13.000n*scale} {vdd} {13.000n*scale+20p} 0 {25.000n*scale} 0 {25.000n*scale+20p} {vdd}
++ {37.000n*scale} {vdd} {37.000n*scale+20p} 0 {45.000n*scale} 0 {45.000n*scale+20p} {vdd} {49.000n*scale} {vdd}
++ {49.000n*scale+20p} 0 {53.000n*scale} 0 {53.000n*scale+20p} {vdd} {81.000n*scale} {vdd} {81.000n*scale+20p} 0
++ {85.000n*scale} 0 {85.000n*scale+20p} {vdd} {93.000n*scale} {vdd} {93.000n*scale+20p} 0 {97.000n*scale} 0
++ {97.000n*scale+20p} {vdd} {101.000n*scale} {vdd} {101.000n*scale+20p} 0 {105.000n*scale} 0
++ {105.000n*scale+20p} {vdd} {125.000n*scale} {vdd} {125.000n*scale+20p} 0 {129.000n*scale} 0
++ {129.000n*scale+20p} {vdd} {133.000n*scale} {vdd} {133.000n*scale+20p} 0 {141.000n*scale} 0
++ {141.000n*scale+20p} {vdd} {145.000n*scale} {vdd} {145.000n*scale+20p} 0 {149.000n*scale} 0
++ {149.000n*scale+20p} {vdd} {157.000n*scale} {vdd} {157.000n*scale+20p} 0 {165.000n*scale} 0
++ {165.000n*scale+20p} {vdd} {185.000n*scale} {vdd} {185.000n*scale+20p} 0 {189.000n*scale} 0
++ {189.000n*scale+20p} {vdd} )
+XDA7 RA7 DRA7 VDRV VSS sg13g2_inv_1
+VB7 DRB7 0 PWL( 0 {vdd} {25.000n*scale} {vdd} {25.000n*scale+20p} 0 {49.000n*scale} 0 {49.000n*scale+20p} {vdd}
++ {53.000n*scale} {vdd} {53.000n*scale+20p} 0 {73.000n*scale} 0 {73.000n*scale+20p} {vdd} {77.000n*scale} {vdd}
++ {77.000n*scale+20p} 0 {81.000n*scale} 0 {81.000n*scale+20p} {vdd} {85.000n*scale} {vdd} {85.000n*scale+20p} 0
++ {101.000n*scale} 0 {101.000n*scale+20p} {vdd} {105.000n*scale} {vdd} {105.000n*scale+20p} 0
++ {109.000n*scale} 0 {109.000n*scale+20p} {vdd} {113.000n*scale} {vdd} {113.000n*scale+20p} 0
++ {117.000n*scale} 0 {117.000n*scale+20p} {vdd} {125.000n*scale} {vdd} {125.000n*scale+20p} 0
++ {137.000n*scale} 0 {137.000n*scale+20p} {vdd} {149.000n*scale} {vdd} {149.000n*scale+20p} 0
++ {157.000n*scale} 0 {157.000n*scale+20p} {vdd} {161.000n*scale} {vdd} {161.000n*scale+20p} 0
++ {165.000n*scale} 0 {165.000n*scale+20p} {vdd} {169.000n*scale} {vdd} {169.000n*scale+20p} 0
++ {177.000n*scale} 0 {177.000n*scale+20p} {vdd} {185.000n*scale} {vdd} {185.000n*scale+20p} 0 )
+XDB7 RB7 DRB7 VDRV VSS sg13g2_inv_1
+VCI DRCI 0 PWL( 0 {vdd} {17.000n*scale} {vdd} {17.000n*scale+20p} 0 {21.000n*scale} 0 {21.000n*scale+20p} {vdd}
++ {29.000n*scale} {vdd} {29.000n*scale+20p} 0 {33.000n*scale} 0 {33.000n*scale+20p} {vdd} {37.000n*scale} {vdd}
++ {37.000n*scale+20p} 0 {41.000n*scale} 0 {41.000n*scale+20p} {vdd} {57.000n*scale} {vdd} {57.000n*scale+20p} 0
++ {61.000n*scale} 0 {61.000n*scale+20p} {vdd} {65.000n*scale} {vdd} {65.000n*scale+20p} 0 {69.000n*scale} 0
++ {69.000n*scale+20p} {vdd} {81.000n*scale} {vdd} {81.000n*scale+20p} 0 {89.000n*scale} 0 {89.000n*scale+20p} {vdd}
++ {93.000n*scale} {vdd} {93.000n*scale+20p} 0 {97.000n*scale} 0 {97.000n*scale+20p} {vdd} {105.000n*scale} {vdd}
++ {105.000n*scale+20p} 0 {109.000n*scale} 0 {109.000n*scale+20p} {vdd} {113.000n*scale} {vdd}
++ {113.000n*scale+20p} 0 {121.000n*scale} 0 {121.000n*scale+20p} {vdd} {125.000n*scale} {vdd}
++ {125.000n*scale+20p} 0 {129.000n*scale} 0 {129.000n*scale+20p} {vdd} {133.000n*scale} {vdd}
++ {133.000n*scale+20p} 0 {137.000n*scale} 0 {137.000n*scale+20p} {vdd} {141.000n*scale} {vdd}
++ {141.000n*scale+20p} 0 {145.000n*scale} 0 {145.000n*scale+20p} {vdd} {153.000n*scale} {vdd}
++ {153.000n*scale+20p} 0 )
+XDCI RCI DRCI VDRV VSS sg13g2_inv_1
+
+* Drive the raw clock
+VKA CKA 0 PWL( 0 0 {2.000n*scale} 0 {2.000n*scale+20p} {vdd} {5.000n*scale} {vdd} {5.000n*scale+20p} 0
++ {6.000n*scale} 0 {6.000n*scale+20p} {vdd} {9.000n*scale} {vdd} {9.000n*scale+20p} 0 {10.000n*scale} 0
++ {10.000n*scale+20p} {vdd} {13.000n*scale} {vdd} {13.000n*scale+20p} 0 {14.000n*scale} 0 {14.000n*scale+20p} {vdd}
++ {17.000n*scale} {vdd} {17.000n*scale+20p} 0 {18.000n*scale} 0 {18.000n*scale+20p} {vdd} {21.000n*scale} {vdd}
++ {21.000n*scale+20p} 0 {22.000n*scale} 0 {22.000n*scale+20p} {vdd} {25.000n*scale} {vdd} {25.000n*scale+20p} 0
++ {26.000n*scale} 0 {26.000n*scale+20p} {vdd} {29.000n*scale} {vdd} {29.000n*scale+20p} 0 {30.000n*scale} 0
++ {30.000n*scale+20p} {vdd} {33.000n*scale} {vdd} {33.000n*scale+20p} 0 {34.000n*scale} 0 {34.000n*scale+20p} {vdd}
++ {37.000n*scale} {vdd} {37.000n*scale+20p} 0 {38.000n*scale} 0 {38.000n*scale+20p} {vdd} {41.000n*scale} {vdd}
++ {41.000n*scale+20p} 0 {42.000n*scale} 0 {42.000n*scale+20p} {vdd} {45.000n*scale} {vdd} {45.000n*scale+20p} 0
++ {46.000n*scale} 0 {46.000n*scale+20p} {vdd} {49.000n*scale} {vdd} {49.000n*scale+20p} 0 {50.000n*scale} 0
++ {50.000n*scale+20p} {vdd} {53.000n*scale} {vdd} {53.000n*scale+20p} 0 {54.000n*scale} 0 {54.000n*scale+20p} {vdd}
++ {57.000n*scale} {vdd} {57.000n*scale+20p} 0 {58.000n*scale} 0 {58.000n*scale+20p} {vdd} {61.000n*scale} {vdd}
++ {61.000n*scale+20p} 0 {62.000n*scale} 0 {62.000n*scale+20p} {vdd} {65.000n*scale} {vdd} {65.000n*scale+20p} 0
++ {66.000n*scale} 0 {66.000n*scale+20p} {vdd} {69.000n*scale} {vdd} {69.000n*scale+20p} 0 {70.000n*scale} 0
++ {70.000n*scale+20p} {vdd} {73.000n*scale} {vdd} {73.000n*scale+20p} 0 {74.000n*scale} 0 {74.000n*scale+20p} {vdd}
++ {77.000n*scale} {vdd} {77.000n*scale+20p} 0 {78.000n*scale} 0 {78.000n*scale+20p} {vdd} {81.000n*scale} {vdd}
++ {81.000n*scale+20p} 0 {82.000n*scale} 0 {82.000n*scale+20p} {vdd} {85.000n*scale} {vdd} {85.000n*scale+20p} 0
++ {86.000n*scale} 0 {86.000n*scale+20p} {vdd} {89.000n*scale} {vdd} {89.000n*scale+20p} 0 {90.000n*scale} 0
++ {90.000n*scale+20p} {vdd} {93.000n*scale} {vdd} {93.000n*scale+20p} 0 {94.000n*scale} 0 {94.000n*scale+20p} {vdd}
++ {97.000n*scale} {vdd} {97.000n*scale+20p} 0 {98.000n*scale} 0 {98.000n*scale+20p} {vdd} {101.000n*scale} {vdd}
++ {101.000n*scale+20p} 0 {102.000n*scale} 0 {102.000n*scale+20p} {vdd} {105.000n*scale} {vdd}
++ {105.000n*scale+20p} 0 {106.000n*scale} 0 {106.000n*scale+20p} {vdd} {109.000n*scale} {vdd}
++ {109.000n*scale+20p} 0 {110.000n*scale} 0 {110.000n*scale+20p} {vdd} {113.000n*scale} {vdd}
++ {113.000n*scale+20p} 0 {114.000n*scale} 0 {114.000n*scale+20p} {vdd} {117.000n*scale} {vdd}
++ {117.000n*scale+20p} 0 {118.000n*scale} 0 {118.000n*scale+20p} {vdd} {121.000n*scale} {vdd}
++ {121.000n*scale+20p} 0 {122.000n*scale} 0 {122.000n*scale+20p} {vdd} {125.000n*scale} {vdd}
++ {125.000n*scale+20p} 0 {126.000n*scale} 0 {126.000n*scale+20p} {vdd} {129.000n*scale} {vdd}
++ {129.000n*scale+20p} 0 {130.000n*scale} 0 {130.000n*scale+20p} {vdd} {133.000n*scale} {vdd}
++ {133.000n*scale+20p} 0 {134.000n*scale} 0 {134.000n*scale+20p} {vdd} {137.000n*scale} {vdd}
++ {137.000n*scale+20p} 0 {138.000n*scale} 0 {138.000n*scale+20p} {vdd} {141.000n*scale} {vdd}
++ {141.000n*scale+20p} 0 {142.000n*scale} 0 {142.000n*scale+20p} {vdd} {145.000n*scale} {vdd}
++ {145.000n*scale+20p} 0 {146.000n*scale} 0 {146.000n*scale+20p} {vdd} {149.000n*scale} {vdd}
++ {149.000n*scale+20p} 0 {150.000n*scale} 0 {150.000n*scale+20p} {vdd} {153.000n*scale} {vdd}
++ {153.000n*scale+20p} 0 {154.000n*scale} 0 {154.000n*scale+20p} {vdd} {157.000n*scale} {vdd}
++ {157.000n*scale+20p} 0 {158.000n*scale} 0 {158.000n*scale+20p} {vdd} {161.000n*scale} {vdd}
++ {161.000n*scale+20p} 0 {162.000n*scale} 0 {162.000n*scale+20p} {vdd} {165.000n*scale} {vdd}
++ {165.000n*scale+20p} 0 {166.000n*scale} 0 {166.000n*scale+20p} {vdd} {169.000n*scale} {vdd}
++ {169.000n*scale+20p} 0 {170.000n*scale} 0 {170.000n*scale+20p} {vdd} {173.000n*scale} {vdd}
++ {173.000n*scale+20p} 0 {174.000n*scale} 0 {174.000n*scale+20p} {vdd} {177.000n*scale} {vdd}
++ {177.000n*scale+20p} 0 {178.000n*scale} 0 {178.000n*scale+20p} {vdd} {181.000n*scale} {vdd}
++ {181.000n*scale+20p} 0 {182.000n*scale} 0 {182.000n*scale+20p} {vdd} {185.000n*scale} {vdd}
++ {185.000n*scale+20p} 0 {186.000n*scale} 0 {186.000n*scale+20p} {vdd} {189.000n*scale} {vdd}
++ {189.000n*scale+20p} 0 {190.000n*scale} 0 {190.000n*scale+20p} {vdd} {193.000n*scale} {vdd}
++ {193.000n*scale+20p} 0 {194.000n*scale} 0 {194.000n*scale+20p} {vdd} )
+
+* Place the conditioned array on its own supply and clock drivers
+VDD_conditioned VDD_conditioned 0 {vdd}
+VCK_conditioned VCK_conditioned 0 {vdd}
+XKA_conditioned conditioned_KA CKA VCK_conditioned VSS sg13g2_buf_4
+XCI_conditioned conditioned_CI RCI conditioned_KA VCK_conditioned VSS sg13g2_and2_1
+XGconditioned_A0 conditioned_A0 RA0 conditioned_KA VDD_conditioned VSS sg13g2_and2_1
+XGconditioned_B0 conditioned_B0 RB0 conditioned_KA VDD_conditioned VSS sg13g2_and2_1
+XGconditioned_A1 conditioned_A1 RA1 conditioned_KA VDD_conditioned VSS sg13g2_and2_1
+XGconditioned_B1 conditioned_B1 RB1 conditioned_KA VDD_conditioned VSS sg13g2_and2_1
+XGconditioned_A2 conditioned_A2 RA2 conditioned_KA VDD_conditioned VSS sg13g2_and2_1
+XGconditioned_B2 conditioned_B2 RB2 conditioned_KA VDD_conditioned VSS sg13g2_and2_1
+XGconditioned_A3 conditioned_A3 RA3 conditioned_KA VDD_conditioned VSS sg13g2_and2_1
+XGconditioned_B3 conditioned_B3 RB3 conditioned_KA VDD_conditioned VSS sg13g2_and2_1
+XGconditioned_A4 conditioned_A4 RA4 conditioned_KA VDD_conditioned VSS sg13g2_and2_1
+XGconditioned_B4 conditioned_B4 RB4 conditioned_KA VDD_conditioned VSS sg13g2_and2_1
+XGconditioned_A5 conditioned_A5 RA5 conditioned_KA VDD_conditioned VSS sg13g2_and2_1
+XGconditioned_B5 conditioned_B5 RB5 conditioned_KA VDD_conditioned VSS sg13g2_and2_1
+XGconditioned_A6 conditioned_A6 RA6 conditioned_KA VDD_conditioned VSS sg13g2_and2_1
+XGconditioned_B6 conditioned_B6 RB6 conditioned_KA VDD_conditioned VSS sg13g2_and2_1
+XGconditioned_A7 conditioned_A7 RA7 conditioned_KA VDD_conditioned VSS sg13g2_and2_1
+XGconditioned_B7 conditioned_B7 RB7 conditioned_KA VDD_conditioned VSS sg13g2_and2_1
+Xconditioned conditioned_A0 conditioned_A1 conditioned_A2 conditioned_A3 conditioned_A4 conditioned_A5 conditioned_A6 conditioned_A7 conditioned_B0 conditioned_B1 conditioned_B2 conditioned_B3 conditioned_B4 conditioned_B5 conditioned_B6 conditioned_B7 conditioned_CI conditioned_S0 conditioned_S1 conditioned_S2 conditioned_S3 conditioned_S4 conditioned_S5 conditioned_S6 conditioned_S7 conditioned_CO conditioned_KA conditioned_KA VDD_conditioned VSS icc_add8_dmla
+CLconditioned_S0 conditioned_S0 0 5f
+CLconditioned_S1 conditioned_S1 0 5f
+CLconditioned_S2 conditioned_S2 0 5f
+CLconditioned_S3 conditioned_S3 0 5f
+CLconditioned_S4 conditioned_S4 0 5f
+CLconditioned_S5 conditioned_S5 0 5f
+CLconditioned_S6 conditioned_S6 0 5f
+CLconditioned_S7 conditioned_S7 0 5f
+CLconditioned_CO conditioned_CO 0 5f
+
+.control
+  set num_threads = 1
+  set wr_singlescale
+  set wr_vecnames
+  option numdgt = 9
+  alterparam scale=1.0
+  reset
+  tran 1p 197.1000n 0 0.010n
+  wrdata add8_s1000.data v(conditioned_KA) v(conditioned_CI) v(xconditioned.C1) v(xconditioned.C2) v(xconditioned.C3) v(xconditioned.C4) v(xconditioned.C5) v(xconditioned.C6) v(xconditioned.C7) v(conditioned_S0) v(conditioned_S1) v(conditioned_S2) v(conditioned_S3) v(conditioned_S4) v(conditioned_S5) v(conditioned_S6) v(conditioned_S7) v(conditioned_CO) i(VDD_conditioned) i(VCK_conditioned)
+  alterparam scale=0.75
+  reset
+  tran 1p 147.8500n 0 0.010n
+  wrdata add8_s0750.data v(conditioned_KA) v(conditioned_CI) v(xconditioned.C1) v(xconditioned.C2) v(xconditioned.C3) v(xconditioned.C4) v(xconditioned.C5) v(xconditioned.C6) v(xconditioned.C7) v(conditioned_S0) v(conditioned_S1) v(conditioned_S2) v(conditioned_S3) v(conditioned_S4) v(conditioned_S5) v(conditioned_S6) v(conditioned_S7) v(conditioned_CO) i(VDD_conditioned) i(VCK_conditioned)
+  alterparam scale=0.625
+  reset
+  tran 1p 123.2250n 0 0.010n
+  wrdata add8_s0625.data v(conditioned_KA) v(conditioned_CI) v(xconditioned.C1) v(xconditioned.C2) v(xconditioned.C3) v(xconditioned.C4) v(xconditioned.C5) v(xconditioned.C6) v(xconditioned.C7) v(conditioned_S0) v(conditioned_S1) v(conditioned_S2) v(conditioned_S3) v(conditioned_S4) v(conditioned_S5) v(conditioned_S6) v(conditioned_S7) v(conditioned_CO) i(VDD_conditioned) i(VCK_conditioned)
+  alterparam scale=0.5
+  reset
+  tran 1p 98.6000n 0 0.010n
+  wrdata add8_s0500.data v(conditioned_KA) v(conditioned_CI) v(xconditioned.C1) v(xconditioned.C2) v(xconditioned.C3) v(xconditioned.C4) v(xconditioned.C5) v(xconditioned.C6) v(xconditioned.C7) v(conditioned_S0) v(conditioned_S1) v(conditioned_S2) v(conditioned_S3) v(conditioned_S4) v(conditioned_S5) v(conditioned_S6) v(conditioned_S7) v(conditioned_CO) i(VDD_conditioned) i(VCK_conditioned)
+  alterparam scale=0.375
+  reset
+  tran 1p 73.9750n 0 0.010n
+  wrdata add8_s0375.data v(conditioned_KA) v(conditioned_CI) v(xconditioned.C1) v(xconditioned.C2) v(xconditioned.C3) v(xconditioned.C4) v(xconditioned.C5) v(xconditioned.C6) v(xconditioned.C7) v(conditioned_S0) v(conditioned_S1) v(conditioned_S2) v(conditioned_S3) v(conditioned_S4) v(conditioned_S5) v(conditioned_S6) v(conditioned_S7) v(conditioned_CO) i(VDD_conditioned) i(VCK_conditioned)
+  alterparam scale=0.25
+  reset
+  tran 1p 49.3500n 0 0.010n
+  wrdata add8_s0250.data v(conditioned_KA) v(conditioned_CI) v(xconditioned.C1) v(xconditioned.C2) v(xconditioned.C3) v(xconditioned.C4) v(xconditioned.C5) v(xconditioned.C6) v(xconditioned.C7) v(conditioned_S0) v(conditioned_S1) v(conditioned_S2) v(conditioned_S3) v(conditioned_S4) v(conditioned_S5) v(conditioned_S6) v(conditioned_S7) v(conditioned_CO) i(VDD_conditioned) i(VCK_conditioned)
+.endc
+.end

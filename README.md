@@ -189,6 +189,9 @@ The Python parts run in a virtual environment in `build/venv`, which `make` crea
 | `benches/add8_static_dmla.sp` | `icc_add8_dmla`, `KA` and `KSA` tied high | ripple figures below | `errors` at most 0 |
 | `benches/add8_kit_fa.sp` | per bit two `sg13g2_xor2_1`, three `sg13g2_nand2_1` and one `sg13g2_nand3_1` | ripple figures below | `errors` at most 0, held by `benches/add8_check.tcl` |
 | `benches/add8_kit_aoi.sp` | per bit `sg13g2_a21oi_1` (even bits) or `sg13g2_o21ai_1` (odd bits) for the carry, with `sg13g2_xor2_1`, `sg13g2_xnor2_1`, `sg13g2_nor2_1` and `sg13g2_nand2_1` | ripple figures below | `errors` at most 0, held by `benches/add8_check.tcl` |
+| `benches/add8_dynamic_tied.sp` | `icc_add8_dmla` in dynamic mode with `KSA` tied to `KA`, once with conditioned and once with held operands | dynamic figures below | `errors` of the conditioned case at most 0 |
+| `benches/add8_dynamic_delayed.sp` | `icc_add8_dmla` in dynamic mode with `KSA` rising 2 ns after `KA`, with conditioned, held and high operands | dynamic figures below | stretch rows only |
+| `benches/add8_dynamic_period.sp` | the conditioned case with `KSA` tied to `KA`, its whole cycle scaled from 4 ns down to 1 ns | `min_period_ps` | stretch row only |
 
 `signoff` runs each testbench at both corners on the extracted netlist. While you work on one, `signoff sim signoff/iccarry.toml flip2 --corner tt` prints its figures.
 
@@ -265,6 +268,57 @@ The ripples were measured on the same vectors, drivers and loads before and afte
 | DML Type A, static, after | ss | 151.8 | 648.7 | 5274 | 114.7 | 54.84 |
 
 The fingers cut the mirror's carry delay per bit by 26% at both corners, for 21% more energy per addition and 7.7% more area. The DML Type A array gains 17% on its rising carry (18% at `ss`), which runs through the fingered evaluation network in both modes, and loses 17% on its static falling carry, because the wider evaluation devices add drain capacitance to `CON` while the 0.30 um pull-up stays as it is (fourth review, finding F6). The falling carry is reported and not targeted, since the DML slice is judged on its dynamic ripple.
+
+### Dynamic ripple benches
+
+In dynamic mode `KA` is low for a 1 ns precharge and high for a 3 ns evaluation. Each array copy of a deck has its own supply, and its own clock drivers on a supply of their own: a `sg13g2_buf_4` for `KA`, another for `KSA` where it is delayed, and the `sg13g2_and2_1` that gates `CI` with `KA`, as the mode driver will. The raw operands change at the start of each precharge and reach the array in one of three ways:
+
+| Operand case | Path from the raw operand to the array | During precharge |
+|---|---|---|
+| conditioned | a `sg13g2_and2_1` with `KA`, on the array's supply | low |
+| held | straight | the new operand, held through precharge and evaluation |
+| high | a `sg13g2_or2_1` with `KA` inverted by a `sg13g2_inv_1`, on the array's supply | high, as from a predecessor that is high in precharge (fourth review, finding F4) |
+
+The gates are driven from `KA`, never from the raw clock (fourth review, finding F3), and their energy counts in the array's. After the 49 vectors the clock stops low for 2 ns and the array leaves dynamic mode (`KA` and `KSA` rise for good), as the mode driver does when `DYN` is lowered with the clock stopped. Ten vectors (both full ripples in both senses and four random additions) then run at the static bench's 6 ns period with the operands still passing through their gates. `benches/add8_dynamic.tcl` writes the decks, and `benches/add8_dynamic_measure.tcl` reads their waveforms:
+
+| Figure | Measurement |
+|---|---|
+| `errors` | outputs sampled 20 ps before each precharge and before each exit vector ends, against the array's Verilog model (the expected outputs of the static bench) |
+| `rise_ps_per_bit` | slope of the carry arrivals against the bit index in the two full ripples, the worse of the two |
+| `ka_to_carry_ps` | from `KA` crossing VDD/2 to the last carry that rises, the worst cycle |
+| `ka_to_sum_ps` | from `KA` to the last crossing of any sum in the evaluation, the worst cycle; a sum that an early carry turned the wrong way settles only after its restore |
+| `sum_margin_ps` | from the last carry to `KSA` rising, the least over all cycles; negative where `KSA` is tied to `KA` |
+| `energy_fj_per_add` | the copy's supply (array and operand gates) over the 40 random cycles, divided by 40 |
+| `clock_fj_per_add` | the clock drivers' supply over the same cycles, apart |
+| `precharge_fj_per_add` | the copy's supply from the start of each random cycle to `KA` rising |
+| `contention_fj_per_add` | the precharge energy of a held or high case less that of the conditioned case |
+| `sum_contention_fj_per_add` | the copy's supply from the last carry to `KSA` rising, where the precharging sum gates fight their evaluation networks; a lower bound, because the fight before the last carry is not told apart from switching |
+| `min_period_ps` | the shortest scaled cycle at which every vector adds, and every longer one too (scales 1, 0.75, 0.625, 0.5, 0.375 and 0.25 of the 4 ns cycle) |
+
+The ripple timing of the high case is not measured, because its carries do not precharge. Its errors, energies and contention are.
+
+### Dynamic-mode study
+
+The table gives each case of the Type A array at both corners, from `signoff sim` runs of the three decks on 2026-12-23, beside the static array of the ripple comparison. Energies are per addition over the 40 random vectors, in fJ, and times in ps.
+
+| Case | Corner | Errors | Carry per bit | `KA` to last carry | `KA` to last sum | Sum margin | Array energy | Clock drivers | Precharge | Contention | Sum contention |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| conditioned, `KSA` tied (adopted) | tt | 0 | 94.8 | 880 | 1098 | -880 | 563.6 | 148.2 | 273.1 | | |
+| held, `KSA` tied | tt | 0 | 94.9 | 858 | 1080 | -858 | 729.8 | 99.7 | 703.9 | 430.7 | |
+| conditioned, `KSA` delayed | tt | 0 | 95.4 | 881 | 931 | 1090 | 1032.3 | 180.6 | 284.1 | | 448.3 |
+| held, `KSA` delayed | tt | 0 | 95.4 | 858 | 909 | 1135 | 1263.5 | 132.3 | 716.4 | 432.3 | 493.1 |
+| high, `KSA` delayed | tt | 10 | | | | | 2130.1 | 145.9 | 1396.2 | 1112.1 | |
+| static (`add8_static_dmla`) | tt | 0 | 95.0 rising, 395.4 falling | | | | 143.6 | | | | |
+| conditioned, `KSA` tied (adopted) | ss | 0 | 151.6 | 1411 | 1773 | -1411 | 448.6 | 117.0 | 217.4 | | |
+| held, `KSA` tied | ss | 0 | 151.8 | 1375 | 2552 | -1375 | 415.1 | 80.1 | 391.1 | 173.7 | |
+| conditioned, `KSA` delayed | ss | 0 | 152.6 | 1412 | 1496 | 544 | 666.1 | 143.2 | 226.6 | | 201.2 |
+| held, `KSA` delayed | ss | 0 | 152.5 | 1375 | 2551 | 614 | 684.3 | 106.2 | 401.4 | 174.9 | 237.5 |
+| high, `KSA` delayed | ss | 38 | | | | | 1198.0 | 117.1 | 764.4 | 537.9 | |
+| static (`add8_static_dmla`) | ss | 0 | 151.8 rising, 648.7 falling | | | | 114.7 | | | | |
+
+The library adopts conditioned operands with `KSA` tied to `KA`. It adds every vector at both corners, leaves dynamic mode correctly, and takes the least energy of the dynamic cases at `tt` (563.6 fJ against 1032.3 fJ with the delayed `KSA`) and of the conditioned ones at `ss`. Its shortest period is 2.0 ns at `tt` and 3.0 ns at `ss` (`add8_dynamic_period`, with the 1 ns and 3 ns phases scaled together). A delayed `KSA` does not hold the sums back: the sum gate's 0.74 um evaluation network overcomes its 0.30 um precharge device, so every sum has settled 931 ps after `KA` at `tt`, long before `KSA` rises at 2 ns, and the fight until then costs 448 fJ per addition. Tying `KSA` to `KA` lets an early carry turn a sum the wrong way, and the sum's static network restores it 1098 ps after `KA`, later than with the delayed `KSA` but with no delay chain in the driver.
+
+Dynamic mode removes the static falling carry (395.4 ps per bit at `tt`), because every carry is precharged low and only rises. The rising carry per bit is the same as in static mode. A whole addition in the adopted case settles 1.10 ns after `KA` at `tt`, against 3.22 ns from `CI` to `S7` in static mode, for 3.9 times the static energy. That energy includes the operand gates, and 273 fJ of it is drawn during the precharge. Held operands fight the precharge device (431 fJ per addition at `tt`, 174 fJ at `ss`), and at `ss` their last sum settles 2.55 ns after `KA`, against 1.77 ns for conditioned operands. Operands that are high in precharge add wrongly (10 errors at `tt`, 38 at `ss`) and cost 1112 fJ of contention per addition at `tt`, as the plan predicts for such predecessors.
 
 ## Tests
 
