@@ -154,6 +154,7 @@ proc dynamic::case_figures {data case clocking vectors expected vdd} {
     set count [llength $random]
     dict set figures energy_fj_per_add [expr {[measure::energy $times $supply $vdd $t0 $t1] / $count * 1e15}]
     dict set figures clock_fj_per_add [expr {[measure::energy $times $clock $vdd $t0 $t1] / $count * 1e15}]
+    dict set figures total_fj_per_add [expr {[dict get $figures energy_fj_per_add] + [dict get $figures clock_fj_per_add]}]
     set precharge 0.0
     set window 0.0
     foreach index $random {

@@ -274,6 +274,7 @@ namespace eval dynamic_tests {
         check_near [dict get $figures ka_to_sum_ps] 2100.0 0.01
         check_near [dict get $figures energy_fj_per_add] [expr {1.2 * (2.0 + 3.0) * 1000}] 0.5
         check_near [dict get $figures clock_fj_per_add] [expr {1.2 * 0.5 * 4 * 1000}] 0.5
+        check_near [dict get $figures total_fj_per_add] [expr {1.2 * (2.0 + 3.0 + 0.5 * 4) * 1000}] 0.5
         check_near [dict get $figures precharge_fj_per_add] [expr {1.2 * (2.0 + 0.01) * 1000}] 0.5
     } ok
 

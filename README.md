@@ -289,7 +289,8 @@ The gates are driven from `KA`, never from the raw clock (fourth review, finding
 | `ka_to_sum_ps` | from `KA` to the last crossing of any sum in the evaluation, the worst cycle; a sum that an early carry turned the wrong way settles only after its restore |
 | `sum_margin_ps` | from the last carry to `KSA` rising, the least over all cycles; negative where `KSA` is tied to `KA` |
 | `energy_fj_per_add` | the copy's supply (array and operand gates) over the 40 random cycles, divided by 40 |
-| `clock_fj_per_add` | the clock drivers' supply over the same cycles, apart |
+| `clock_fj_per_add` | the clock drivers' supply over the same cycles, which charges the clock tracks and the `CI` gate |
+| `total_fj_per_add` | the sum of the two |
 | `precharge_fj_per_add` | the copy's supply from the start of each random cycle to `KA` rising |
 | `contention_fj_per_add` | the precharge energy of a held or high case less that of the conditioned case |
 | `sum_contention_fj_per_add` | the copy's supply from the last carry to `KSA` rising, where the precharging sum gates fight their evaluation networks; a lower bound, because the fight before the last carry is not told apart from switching |
