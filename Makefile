@@ -44,6 +44,9 @@ KIT_LIBERTY := $(CORNERS:%=$(BUILD)/kit/iccarry_kit_%.lib)
 BENCH_OUT := $(BUILD)/benches
 ARRAY_MODELS := verilog/icc_add8_mirror.v verilog/icc_add8_dmla.v verilog/icc_fa_mirror.v verilog/icc_fa_dmla.v
 
+# Quiescent current decks and vectors
+IDDQ_OUT := $(BUILD)/iddq
+
 # Build everything by default; the sizing rules below would otherwise come first
 all: views liberty verilog kit-liberty benches sizing
 
@@ -119,8 +122,8 @@ $(BUILD)/verilog/%.v: liberty/iccarry_tt.lib $(VERILOG_SOURCES)
 	@mkdir -p $(@D)
 	tclsh char/verilog.tcl $* liberty/iccarry_tt.lib $@
 
-# Write the ripple benches from the seed and the arrays' models
-benches: $(BENCH_OUT)/.done
+# Write the ripple and quiescent current benches from their seeds
+benches: $(BENCH_OUT)/.done $(IDDQ_OUT)/.done
 
 $(BENCH_OUT)/.done: benches/add8.tcl benches/add8_dynamic.tcl $(ARRAY_MODELS) cells/icc_add8_mirror/icc_add8_mirror.cdl cells/icc_add8_dmla/icc_add8_dmla.cdl
 	rm -rf $(BENCH_OUT)
@@ -128,11 +131,18 @@ $(BENCH_OUT)/.done: benches/add8.tcl benches/add8_dynamic.tcl $(ARRAY_MODELS) ce
 	tclsh benches/add8_dynamic.tcl $(BENCH_OUT)
 	@touch $@
 
+$(IDDQ_OUT)/.done: benches/iddq.tcl benches/add8.tcl cells/icc_fa_dmla/icc_fa_dmla.cdl cells/icc_add8_dmla/icc_add8_dmla.cdl
+	rm -rf $(IDDQ_OUT)
+	tclsh benches/iddq.tcl $(IDDQ_OUT)
+	@touch $@
+
 # Copy rebuilt benches over the committed ones
 update-benches: benches
 	cp $(BENCH_OUT)/*.sp benches/
 	cp $(BENCH_OUT)/*.txt tests/cases/
 	cp $(BENCH_OUT)/iccarry.vectors.toml signoff/
+	cp $(IDDQ_OUT)/*.sp benches/
+	cp $(IDDQ_OUT)/iddq_vectors.txt tests/cases/
 
 # Copy rebuilt views over the committed ones
 #
@@ -170,9 +180,10 @@ signoff: views liberty verilog benches
 kit-signoff: kit-liberty
 	signoff run signoff/iccarry_kit.toml
 
-# Check the ripple benches' second sources and the kit ripples' errors
+# Check the benches' second sources and the kit ripples' errors
 bench-check: signoff
 	tclsh benches/add8_check.tcl $(BUILD)/signoff/iccarry/spec
+	tclsh benches/iddq_check.tcl $(BUILD)/signoff/iccarry/spec
 
 test: unit sizing-test template-check drive-check signoff kit-signoff bench-check
 

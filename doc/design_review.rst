@@ -49,8 +49,9 @@ afterwards.
        array in static mode against a maximum written in the specification,
        and the fault entry names that row. The design is not weakened for
        the sake of ``logic``.
-     - Pending rows ``bench:iddq`` and
-       ``fault:data_gated_precharge``.
+     - Spec rows ``iddq_dmla`` and ``iddq_add8_dmla``, and the planted
+       fault ``data_gated_precharge``, which ``iddq_dmla`` catches at
+       63.7 uA (``tt``) and 35.3 uA (``ss``) against a bound of 20 nA.
    * - 3
      - When the clock of a dynamic array is stopped low and ``DYN`` is then
        lowered, the latch (open only while ``CK`` is high) holds
@@ -803,9 +804,9 @@ Fourth review
 The findings below are taken from Design review of the plan, section Fourth
 review, whose reviewer was given the specification and the changed plan and
 ran five short ngspice jobs on the ``icc_fa_dmla`` netlist. Only the findings
-whose parts are built are listed here. F2 to F5 and F7 belong to the
-dynamic set and the domino slice, and their parts stand in
-``signoff/pending``.
+whose parts are built are listed here. F2 belongs to the dynamic set and
+the domino slice, and F3, F4 and F7 are listed under Found in the
+dynamic-mode study.
 
 .. list-table::
    :header-rows: 1
@@ -830,6 +831,17 @@ dynamic set and the domino slice, and their parts stand in
      - ``logic`` and ``liberty`` of ``signoff run`` on ``icc_add8_mirror``
        and ``icc_add8_dmla`` (``liberty`` notes the arrays as blocks
        without Liberty).
+   * - F5
+     - An 8-bit array has 17 inputs and 131,072 states. At the review's
+       0.28 s for an ``op`` with ``alter`` at ``ss``, four DML arrays at two
+       corners take at least 79 core-minutes against 30 for all benches.
+     - serious
+     - Every state of the slice alone, and for the array a list of
+       additions drawn with a fixed seed until each of the eight slices has
+       gone through all eight of its states (32 vectors). The array's deck
+       ran in 10.8 s at ``tt`` and 9.0 s at ``ss``.
+     - Spec row ``iddq_add8_dmla``, and the unit tests ``iddq.vectors.*``,
+       which fail a vector list one slice state short.
    * - F6
      - The static falling carry of ``icc_fa_dmla`` runs through its 0.30 um
        complementary pull-up whatever the width of its evaluation network,

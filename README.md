@@ -11,8 +11,8 @@ Every slice is drawn from hand-written SPICE netlists with the kit's `sg13_lv_nm
 | `icc_fa_mirror` | `SN = !(A^B^CI)`, `CON = !maj(A,B,CI)` | 24, drawn as 34 fingers | 6.72 by 8.16 um | drawn at the kit's `_1` drive, with the carry stacks at the sizing step's widths as two fingers, characterised at `tt` and `ss`; `drc`, `lvs`, `pex`, `lef`, `original`, `rebuilt`, `logic`, `liberty` and `arcs` pass |
 | `icc_add8_mirror` | 8-bit ripple adder of eight mirror slices, operands `A0 AN1 ... AN7`, sums `SN0 S1 ... S7`, true `CO` | 192, drawn as 272 fingers | 53.76 by 8.16 um | tiled by abutment, with a Verilog model built from the slice's; `drc`, `lvs`, `pex`, `lef`, `original`, `rebuilt`, `logic` and `liberty` pass, and `add8_static_mirror` adds every vector right at both corners |
 | `icc_flip2_mirror` | two mirror slices, the second flipped about its vertical axis | 48, drawn as 68 fingers | 13.44 by 8.16 um | layout test of flipped abutment; the same checks pass, and the `flip2` testbench stands in for `logic` |
-| `icc_fa_dmla` | `S = A^B^CI`, `CO = maj(A,B,CI)`, DML Type A, static while `KA` and `KSA` are high | 30, drawn as 33 fingers | 6.72 by 8.16 um | drawn with its carry evaluation stacks as two fingers, and characterised in static mode (`KA` and `KSA` tied high); `drc`, `lvs`, `pex`, `lef`, `original`, `rebuilt`, `logic`, `liberty` and `arcs` pass, and `faults` catches the cut of its carry-bar node |
-| `icc_add8_dmla` | 8-bit ripple adder of eight DML Type A slices, true operands `A0 ... A7`, sums `S0 ... S7` and `CO`, clocks `KA` and `KSA` through every bit | 240, drawn as 264 fingers | 53.76 by 8.16 um | tiled by abutment and signed off in static mode (`KA` and `KSA` tied high), with a Verilog model built from the slice's; `drc`, `lvs`, `pex`, `lef`, `original`, `rebuilt`, `logic` and `liberty` pass, and `add8_static_dmla` adds every vector right at both corners |
+| `icc_fa_dmla` | `S = A^B^CI`, `CO = maj(A,B,CI)`, DML Type A, static while `KA` and `KSA` are high | 30, drawn as 33 fingers | 6.72 by 8.16 um | drawn with its carry evaluation stacks as two fingers, and characterised in static mode (`KA` and `KSA` tied high); `drc`, `lvs`, `pex`, `lef`, `original`, `rebuilt`, `logic`, `liberty` and `arcs` pass, `iddq_dmla` holds its quiescent current in all eight input states, and `faults` catches the cut of its carry-bar node and the precharge gated from `A` |
+| `icc_add8_dmla` | 8-bit ripple adder of eight DML Type A slices, true operands `A0 ... A7`, sums `S0 ... S7` and `CO`, clocks `KA` and `KSA` through every bit | 240, drawn as 264 fingers | 53.76 by 8.16 um | tiled by abutment and signed off in static mode (`KA` and `KSA` tied high), with a Verilog model built from the slice's; `drc`, `lvs`, `pex`, `lef`, `original`, `rebuilt`, `logic` and `liberty` pass, `add8_static_dmla` adds every vector right at both corners, and `iddq_add8_dmla` holds its quiescent current over vectors that take every slice through its eight states |
 
 The states above are those of `signoff run signoff/iccarry.toml` as `.ci/run` calls it. The netlists of the other four slices are drafted in `cells/` for the column budget in `doc/template.md` and are not drawn yet; their function was checked once in ngspice at the typical corner, outside CI. Everything else of the first release is listed in `signoff/pending`, one row per missing cell, array, bench, study part, view and fault, with its reason.
 
@@ -92,7 +92,7 @@ The DML Type A slice follows its plan in `doc/template.md`. The devices of its c
 | `tt` | `mos_tt` | 1.20 V | 25 C |
 | `ss` | `mos_ss` | 1.08 V | 125 C |
 
-Each corner also names its Liberty file (`liberty/iccarry_tt.lib`, `liberty/iccarry_ss.lib`), and `[library]` names the Verilog models in `verilog/`. The committed Liberty files, slice models, ripple decks, bench vectors, expected outputs and logic vectors must equal the rebuilt ones in `build/` (Liberty figures within 1%), which `signoff` checks.
+Each corner also names its Liberty file (`liberty/iccarry_tt.lib`, `liberty/iccarry_ss.lib`), and `[library]` names the Verilog models in `verilog/`. The committed Liberty files, slice models, ripple and quiescent current decks, bench vectors, expected outputs and logic vectors must equal the rebuilt ones in `build/` (Liberty figures within 1%), which `signoff` checks.
 
 The stretch rows `mirror_area` and `dmla_area` hold each slice's area against the kit-cell full adder's 59.9 um² (two `sg13g2_xor2_1`, three `sg13g2_nand2_1` and one `sg13g2_nand3_1`). They are printed on every run and gate nothing. The stretch rows `mirror_*` and `dmla_*` of each corner hold the drawn arrays' carry delay per bit and energy per addition against the kit's a21oi/o21ai ripple, and the configuration names the run that gave their bounds. The static DML cells are signed off with their clocks tied high by `bias`, and the characteriser ties them the same way (the `ties` of each cell in `char/functions.tcl`).
 
@@ -105,6 +105,9 @@ An array is a block (`row = false`) with no Liberty of its own, because a reduce
 | Fault | Patch | Must fail |
 |---|---|---|
 | `cut_carry_bar` | removes the Metal1 link of `icc_fa_dmla` that joins the carry gate's `CON` drains to the poly of the carry inverter and the sum gate | `lvs` of `icc_fa_dmla` |
+| `data_gated_precharge` | gates the carry precharge PMOS `MP_C2` of `icc_fa_dmla` from `A` instead of `KA`, in the schematic and in the layout source, where the lower `A` finger's poly line in g2 runs on up to the precharge device and the `KA` contact is removed | spec row `iddq_dmla` |
+
+Under `data_gated_precharge` the schematic and the layout still match, so `lvs` passes, and `drc` stays clean. In static mode with `A` low and `B` and `CI` high, the precharge device fights the carry pull-down and holds `CON` at 65 mV (`tt`) and 56 mV (`ss`). `S` and `CO` stay at their rails, so `logic` cannot see the fault, but the slice then draws 63.7 uA at `tt` and 35.3 uA at `ss`.
 
 ## Characterisation
 
@@ -192,6 +195,8 @@ The Python parts run in a virtual environment in `build/venv`, which `make` crea
 | `benches/add8_dynamic_tied.sp` | `icc_add8_dmla` in dynamic mode with `KSA` tied to `KA`, once with conditioned and once with held operands | dynamic figures below | `errors` of the conditioned case at most 0 |
 | `benches/add8_dynamic_delayed.sp` | `icc_add8_dmla` in dynamic mode with `KSA` rising 2 ns after `KA`, with conditioned, held and high operands | dynamic figures below | stretch rows only |
 | `benches/add8_dynamic_period.sp` | the conditioned case with `KSA` tied to `KA`, its whole cycle scaled from 4 ns down to 1 ns | `min_period_ps` | stretch row only |
+| `benches/iddq_dmla.sp` | `icc_fa_dmla`, `KA` and `KSA` tied high | `max_na`, the worst quiescent current over the eight input states, and `state_ABC_na` for each state | `max_na` at most 20 nA |
+| `benches/iddq_add8_dmla.sp` | `icc_add8_dmla`, `KA` and `KSA` tied high | `max_na`, the worst quiescent current over the quiescent current vectors, and `worst_vector` | `max_na` at most 160 nA |
 
 `signoff` runs each testbench at both corners on the extracted netlist. While you work on one, `signoff sim signoff/iccarry.toml flip2 --corner tt` prints its figures.
 
@@ -321,8 +326,25 @@ The library adopts conditioned operands with `KSA` tied to `KA`. It adds every v
 
 Dynamic mode removes the static falling carry (395.4 ps per bit at `tt`), because every carry is precharged low and only rises. The rising carry per bit is the same as in static mode. A whole addition in the adopted case settles 1.10 ns after `KA` at `tt`, against 3.22 ns from `CI` to `S7` in static mode, for 3.9 times the static energy. That energy includes the operand gates, and 273 fJ of it is drawn during the precharge. Held operands fight the precharge device (431 fJ per addition at `tt`, 174 fJ at `ss`), and at `ss` their last sum settles 2.55 ns after `KA`, against 1.77 ns for conditioned operands. Operands that are high in precharge add wrongly (10 errors at `tt`, 38 at `ss`) and cost 1112 fJ of contention per addition at `tt`, as the plan predicts for such predecessors.
 
+### Quiescent current benches
+
+The two quiescent current decks hold the DML Type A slice and array in static mode, with `KA` and `KSA` tied high. Each deck sets its inputs with `alter`, takes one operating point per input state or vector, and prints the worst current in nA. The current of a point is the one delivered by the supply, by both clock sources and by every input source held high, because the gate leakage that a high input drives into the cell is drawn from the supply that drives it. The characteriser's leakage counts the same currents apart from the clocks, whose share is below 0.1%.
+
+A slice in static mode draws only the leakage of its off devices, while a node that a precharge device fights draws tens of microamps. The bound of 20 nA a slice, and 160 nA for the eight slices of the array, therefore lies more than ten times above the clean slices and more than a thousand times below such a fight.
+
+The slice deck runs all eight states of `A`, `B` and `CI`. The array's 131,072 input states do not fit the budget (fourth review, finding F5), so `benches/iddq.tcl` draws additions from the ripple benches' generator with seed 20261224 until every one of the eight slices has gone through all eight of its states, counting the carry that the lower bits give each slice. That takes 32 vectors, which are kept in `tests/cases/iddq_vectors.txt`. The generator fails when 200 draws do not reach every state. `make benches` writes the decks and the vectors into `build/iddq/`, and `make update-benches` copies them into `benches/` and `tests/cases/`.
+
+| Bench | Corner | Clean (nA) | Under `data_gated_precharge` (uA) | Run time in `signoff` |
+|---|---|---|---|---|
+| `iddq_dmla` | tt | 0.411 (state 111) | 63.7 (state 011) | 0.3 s |
+| `iddq_dmla` | ss | 1.396 (state 001) | 35.3 (state 011) | 0.3 s |
+| `iddq_add8_dmla` | tt | 3.08 (vector 7) | 254.8 (vector 13) | 10.8 s |
+| `iddq_add8_dmla` | ss | 10.37 (vector 8) | 141.3 (vector 13) | 9.0 s |
+
+`make test` then runs `benches/iddq_check.tcl` on the runs of `signoff run`. It holds each state of the slice, and its worst, against the `leakage_power` of the same state in the Liberty of the corner divided by VDD, and the array's worst against the greatest sum of its slices' Liberty leakage over the same vectors. Each must agree within 5%. In the run that gave the clean figures above, every state agreed within 0.1%, and the array within 0.07% on the same worst vector (7 at `tt`, 8 at `ss`).
+
 ## Tests
 
-`tclsh tests/run.tcl` (or `make unit`) runs the unit tests of the template reader, the LEF writer, the GDS reader and template check, the testbench's counting logic, the ripple benches' vectors, expected outputs, measurement and second-source check, the characteriser, the ratio check and the logical-effort arithmetic. The ripple measurement is run end to end on waveforms of ideal arrays, and the second-source check on a small Liberty file (`tests/cases/add8_check/`) whose predictions are worked by hand in the test. The characteriser's tests run ngspice on small resistor and capacitor decks to show that an ngspice error, a missing measure and a garbled result each stop a run, characterise a carry gate alone on a two-by-two grid so that the side-state screen runs end to end, check each edge's energy against a second simulation, hold the supply charge to a resistor and capacitor worked by hand and one large-load point of the kit inverter to a fine run, read a cell's size from LEF files of many macros, and compare every `specify` delay of the committed models with its Liberty entry. A test that is known to fail is listed in `tests/misses.txt` with its reason, and is reported but does not fail the run.
+`tclsh tests/run.tcl` (or `make unit`) runs the unit tests of the template reader, the LEF writer, the GDS reader and template check, the testbench's counting logic, the ripple benches' vectors, expected outputs, measurement and second-source check, the quiescent current vectors, decks and second-source check, the characteriser, the ratio check and the logical-effort arithmetic. The ripple measurement is run end to end on waveforms of ideal arrays, and the second-source check on a small Liberty file (`tests/cases/add8_check/`) whose predictions are worked by hand in the test. The quiescent current tests pass the coverage check on a hand-made set of nine additions that reaches every slice state and fail it one state short, and run both decks in ngspice on stand-in cells of resistors whose draw is worked by hand, with the worst state or vector first and last. The characteriser's tests run ngspice on small resistor and capacitor decks to show that an ngspice error, a missing measure and a garbled result each stop a run, characterise a carry gate alone on a two-by-two grid so that the side-state screen runs end to end, check each edge's energy against a second simulation, hold the supply charge to a resistor and capacitor worked by hand and one large-load point of the kit inverter to a fine run, read a cell's size from LEF files of many macros, and compare every `specify` delay of the committed models with its Liberty entry. A test that is known to fail is listed in `tests/misses.txt` with its reason, and is reported but does not fail the run.
 
 The design review of the plan, with the failing case, fix and covering test of each finding, is kept in `doc/design_review.rst`.
