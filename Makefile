@@ -23,6 +23,10 @@ CORNERS := tt ss
 WORKERS ?= 2
 EXTRACTED := $(CHAR_CELLS:%=$(BUILD)/extracted/%.spice)
 LIBERTY := $(CORNERS:%=$(BUILD)/liberty/iccarry_%.lib)
+
+# Cells characterised again in the dynamic condition set
+DYNAMIC_CELLS := icc_fa_dmla
+DYNAMIC_LIBERTY := $(CORNERS:%=$(BUILD)/liberty/iccarry_dynamic_%.lib)
 VERILOG := $(CHAR_CELLS:%=$(BUILD)/verilog/%.v)
 CHAR_SOURCES := char/char.tcl char/settings.tcl char/functions.tcl char/corners.tcl char/deck.tcl \
     char/pool.tcl char/results.tcl char/measure.tcl char/liberty.tcl
@@ -54,13 +58,13 @@ include sizing/Makefile.inc
 
 .SECONDEXPANSION:
 
-.PHONY: all views extract liberty verilog kit-extract kit-liberty kit-signoff benches update-views update-benches unit template-check drive-check signoff bench-check test clean check-pdk print-cells
+.PHONY: all views extract liberty verilog kit-extract kit-liberty kit-signoff dynamic-signoff benches update-views update-benches unit template-check drive-check signoff bench-check test clean check-pdk print-cells
 
 views: $(GDS) $(LEF)
 
 extract: $(EXTRACTED)
 
-liberty: $(LIBERTY)
+liberty: $(LIBERTY) $(DYNAMIC_LIBERTY)
 
 verilog: $(VERILOG)
 
@@ -95,9 +99,15 @@ $(BUILD)/extracted/%.spice: $(BUILD)/gds/%.gds cells/$$*/$$*.cdl
 	@signoff extract signoff/iccarry.toml $*
 
 # Characterise every cell at one corner
-$(BUILD)/liberty/iccarry_%.lib: $(EXTRACTED) $(CHAR_CELLS:%=$(BUILD)/lef/%.lef) $(CHAR_SOURCES) signoff/iccarry.limits.toml
+$(LIBERTY): $(BUILD)/liberty/iccarry_%.lib: $(EXTRACTED) $(CHAR_CELLS:%=$(BUILD)/lef/%.lef) $(CHAR_SOURCES) signoff/iccarry.limits.toml
 	@mkdir -p $(@D)
 	tclsh char/char.tcl -corner $* -out $@ -work $(BUILD)/char -workers $(WORKERS) $(CHAR_CELLS)
+
+# Characterise the DML cells in the dynamic set, in a work folder of its own
+$(DYNAMIC_LIBERTY): $(BUILD)/liberty/iccarry_dynamic_%.lib: $(DYNAMIC_CELLS:%=$(BUILD)/extracted/%.spice) \
+    $(DYNAMIC_CELLS:%=$(BUILD)/lef/%.lef) $(CHAR_SOURCES) signoff/iccarry.limits.toml
+	@mkdir -p $(@D)
+	tclsh char/char.tcl -corner $* -set dynamic -out $@ -work $(BUILD)/char/dynamic -workers $(WORKERS) $(DYNAMIC_CELLS)
 
 # Extract and characterise the kit cells
 kit-extract: $(KIT_EXTRACTED)
@@ -151,7 +161,7 @@ update-benches: benches
 update-views: views liberty
 	cp $(LEF) lef/
 	cp $(BUILD)/magic/icc_fa_mirror.magic.lef tests/cases/
-	cp $(LIBERTY) liberty/
+	cp $(LIBERTY) $(DYNAMIC_LIBERTY) liberty/
 	$(MAKE) verilog
 	cp $(VERILOG) verilog/
 
@@ -180,12 +190,16 @@ signoff: views liberty verilog benches
 kit-signoff: kit-liberty
 	signoff run signoff/iccarry_kit.toml
 
+# Sign off the committed dynamic set
+dynamic-signoff: views
+	signoff run signoff/iccarry_dynamic.toml
+
 # Check the benches' second sources and the kit ripples' errors
 bench-check: signoff
 	tclsh benches/add8_check.tcl $(BUILD)/signoff/iccarry/spec
 	tclsh benches/iddq_check.tcl $(BUILD)/signoff/iccarry/spec
 
-test: unit sizing-test template-check drive-check signoff kit-signoff bench-check
+test: unit sizing-test template-check drive-check signoff kit-signoff dynamic-signoff bench-check
 
 clean:
 	rm -rf $(BUILD)

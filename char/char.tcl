@@ -89,33 +89,54 @@ proc char::arc_name {arc} {
     return [dict get $arc name]
 }
 
-# Name the grid run of one input and side state
-proc char::run_name {input state} {
-    return "grid-$input-[join [lmap {key value} $state {string cat $key $value}] {}]"
+# Name the grid run of one input and side state, in a phase of a named set
+proc char::run_name {input state {phase ""}} {
+    set prefix [expr {$phase eq "" ? "" : "$phase-"}]
+    return "grid-$prefix$input-[join [lmap {key value} $state {string cat $key $value}] {}]"
 }
 
 # Add a run of one input and side state once
-proc char::add_run {variable cell input state} {
+proc char::add_run {variable cell input state {phase ""}} {
     upvar 1 $variable needed
-    if {![has_run $needed $cell $input $state]} {
-        lappend needed [list $cell $input $state]
+    if {![has_run $needed $cell $input $state $phase]} {
+        lappend needed [list $cell $input $state $phase]
     }
 }
 
-proc char::has_run {needed cell input state} {
+proc char::has_run {needed cell input state {phase ""}} {
     foreach run $needed {
-        lassign $run run_cell run_input run_state
-        if {$run_cell eq $cell && $run_input eq $input && $run_state eq $state} {
+        lassign $run run_cell run_input run_state run_phase
+        if {$run_cell eq $cell && $run_input eq $input && $run_state eq $state && $run_phase eq $phase} {
             return 1
         }
     }
     return 0
 }
 
+# Name the leakage run of a phase
+proc char::leakage_name {tag} {
+    return [expr {$tag eq "" ? "leakage" : "leakage-$tag"}]
+}
+
+# Find a phase of a cell by its tag
+proc char::phase {phases tag} {
+    foreach phase $phases {
+        if {[dict get $phase tag] eq $tag} {
+            return $phase
+        }
+    }
+    error "char: no phase '$tag'"
+}
+
 # Outputs that switch when an input moves in a side state, with their senses
-proc char::switching {cell input state} {
+#
+# A phase that times some outputs only measures those.
+proc char::switching {cell input state {outputs {}}} {
+    if {[llength $outputs] == 0} {
+        set outputs [function::outputs $cell]
+    }
     set measured [dict create]
-    foreach output [function::outputs $cell] {
+    foreach output $outputs {
         set sense [function::sense $cell $output $input $state]
         if {$sense ne ""} {
             dict set measured $output $sense
@@ -145,11 +166,19 @@ proc char::run_jobs {jobs keys_of count_of} {
 }
 
 # Characterise cells at one corner and write their Liberty
+#
+# options may name a condition set (set), which characterises every cell in
+# each phase of that set. Without one the cells are taken in their static set.
 proc char::characterise {options cells} {
     set corner [corners::get [dict get $options config] [dict get $options corner]]
     set vdd [dict get $corner vdd]
     set work [file normalize [dict get $options work]]
-    puts "char: corner [dict get $corner name], $vdd V, [dict get $corner temp] C, [llength $cells] cells"
+    set conditions ""
+    if {[dict exists $options set]} {
+        set conditions [dict get $options set]
+    }
+    set described [expr {$conditions eq "" ? "" : ", condition set $conditions"}]
+    puts "char: corner [dict get $corner name], $vdd V, [dict get $corner temp] C, [llength $cells] cells$described"
 
     # Plan one run per input and side state that a single-state arc needs
     set jobs {}
@@ -159,30 +188,34 @@ proc char::characterise {options cells} {
     set areas {}
     set needed {}
     set plans {}
+    set phases_of {}
     foreach cell $cells {
         set netlist [file join [dict get $options netlists] $cell.spice]
         deck::ports $netlist $cell
         dict set areas $cell [area [string map [list "{cell}" $cell] [dict get $options lef]] $cell]
+        set phases [function::phases $cell $conditions]
+        dict set phases_of $cell $phases
 
         # Clear the cell's runs of an earlier characterisation
         file delete -force [file join $work [dict get $corner name] $cell]
-        set arcs [function::arcs $cell]
+        set arcs [function::arcs $cell $conditions]
         foreach arc $arcs {
             if {[llength [dict get $arc states]] == 1} {
-                add_run needed $cell [dict get $arc input] [lindex [dict get $arc states] 0]
+                add_run needed $cell [dict get $arc input] [lindex [dict get $arc states] 0] [dict get $arc phase]
             }
         }
 
         # Screen the side states of arcs that no run covers
         foreach arc $arcs {
             set states [dict get $arc states]
+            set tag [dict get $arc phase]
             if {[llength $states] == 1} {
                 lappend plans [dict create cell $cell arc $arc mode single]
                 continue
             }
             set covered 1
             foreach state $states {
-                if {![has_run $needed $cell [dict get $arc input] $state]} {
+                if {![has_run $needed $cell [dict get $arc input] $state $tag]} {
                     set covered 0
                 }
             }
@@ -198,29 +231,36 @@ proc char::characterise {options cells} {
                 }
             }
             set output [dict get $arc output]
+            set phase [phase $phases $tag]
             set job [job $work $corner $cell screen-[arc_name $arc] \
-                [deck::arc $cell $corner $netlist [dict get $arc input] [dict create $output [dict get $arc sense]] $points]]
+                [deck::arc $cell $corner $netlist [dict get $arc input] [dict create $output [dict get $arc sense]] $points $phase]]
             lappend jobs $job
-            dict set keys [dict get $job name] [measure::arc_keys $output]
+            dict set keys [dict get $job name] [measure::arc_keys $output [deck::halves $phase]]
             dict set counts [dict get $job name] [llength $points]
             lappend plans [dict create cell $cell arc $arc mode screen]
         }
 
-        # Measure pins and leakage
-        set job [job $work $corner $cell pins [deck::pins $cell $corner $netlist]]
+        # Measure pins in the first phase
+        set first_phase [lindex $phases 0]
+        set job [job $work $corner $cell pins [deck::pins $cell $corner $netlist $first_phase]]
         lappend jobs $job
         dict set keys [dict get $job name] {q1 q2}
         dict set counts [dict get $job name] [expr {([llength [function::inputs $cell]] << ([llength [function::inputs $cell]] - 1))
-            + [dict size [function::ties $cell]]}]
-        set job [job $work $corner $cell leakage [deck::leakage $cell $corner $netlist]]
-        lappend jobs $job
-        dict set keys [dict get $job name] [concat idd [lmap name [function::inputs $cell] {string cat i_ $name}]]
-        dict set counts [dict get $job name] [expr {1 << [llength [function::inputs $cell]]}]
+            + [dict size [dict get $first_phase ties]]}]
+
+        # Measure leakage in each phase
+        foreach phase $phases {
+            set name [leakage_name [dict get $phase tag]]
+            set job [job $work $corner $cell $name [deck::leakage $cell $corner $netlist $phase]]
+            lappend jobs $job
+            dict set keys [dict get $job name] [concat idd [lmap name [function::inputs $cell] {string cat i_ $name}]]
+            dict set counts [dict get $job name] [llength [function::leakage_states $cell $phase]]
+        }
     }
     puts "char: screens, pins and leakage, [llength $jobs] runs"
     set first [run_jobs $jobs $keys $counts]
 
-    # Pick the slowest screened state of each edge
+    # Pick the slowest screened state of each kept edge
     set screened {}
     foreach plan $plans {
         if {[dict get $plan mode] ne "screen"} {
@@ -229,22 +269,24 @@ proc char::characterise {options cells} {
         }
         set cell [dict get $plan cell]
         set arc [dict get $plan arc]
+        set tag [dict get $arc phase]
         set states [dict get $arc states]
         set output [dict get $arc output]
         set points [dict get $first $cell/screen-[arc_name $arc]]
         set corners [llength $corner_points]
         set chosen {}
-        lassign [measure::edges [dict get $arc sense]] edge1 edge2
-        foreach edge [list $edge1 $edge2] key [list d1_$output d2_$output] {
+        set edges [measure::edges [dict get $arc sense]]
+        foreach n [deck::halves [phase [dict get $phases_of $cell] $tag]] {
+            set edge [lindex $edges [expr {$n - 1}]]
             set delays {}
             for {set k 0} {$k < [llength $states]} {incr k} {
                 lappend delays [lmap point [lrange $points [expr {$k * $corners}] [expr {($k + 1) * $corners - 1}]] {
-                    dict get $point $key
+                    dict get $point d${n}_$output
                 }]
             }
             set index [measure::slowest $delays]
             dict set chosen $edge [lindex $states $index]
-            add_run needed $cell [dict get $arc input] [lindex $states $index]
+            add_run needed $cell [dict get $arc input] [lindex $states $index] $tag
             puts "char: $cell [arc_name $arc] $edge: slowest side state [lindex $states $index]"
         }
         dict set plan chosen $chosen
@@ -257,24 +299,27 @@ proc char::characterise {options cells} {
     set keys {}
     set counts {}
     set loads {}
+    set slews {}
     foreach slew $char::slews {
         foreach load $char::loads {
             lappend loads $load
+            lappend slews $slew
         }
     }
     foreach run $needed {
-        lassign $run cell input state
+        lassign $run cell input state tag
         set netlist [file join [dict get $options netlists] $cell.spice]
-        set measured [switching $cell $input $state]
+        set phase [phase [dict get $phases_of $cell] $tag]
+        set measured [switching $cell $input $state [dict get $phase outputs]]
         set points {}
         foreach slew $char::slews {
             foreach load $char::loads {
                 lappend points [dict create state $state slew $slew load $load]
             }
         }
-        set job [job $work $corner $cell [run_name $input $state] [deck::arc $cell $corner $netlist $input $measured $points]]
+        set job [job $work $corner $cell [run_name $input $state $tag] [deck::arc $cell $corner $netlist $input $measured $points $phase]]
         lappend jobs $job
-        dict set keys [dict get $job name] [measure::arc_keys [dict keys $measured]]
+        dict set keys [dict get $job name] [measure::arc_keys [dict keys $measured] [deck::halves $phase]]
         dict set counts [dict get $job name] [llength $points]
     }
     puts "char: grids, [llength $jobs] runs of [llength $loads] points"
@@ -283,13 +328,25 @@ proc char::characterise {options cells} {
     # Assemble the cells
     set library {}
     foreach cell $cells {
+        set phases [dict get $phases_of $cell]
         set pins_name $cell/pins
         set pins [measure::pin_figures [file join $work [dict get $corner name] $pins_name deck.sp] [function::inputs $cell] $vdd [dict get $first $pins_name] \
-            [function::ties $cell]]
-        set powers [measure::leakage_figures [file join $work [dict get $corner name] $cell leakage deck.sp] $vdd [function::inputs $cell] [dict get $first $cell/leakage]]
+            [dict get [lindex $phases 0] ties]]
         set leakage {}
-        foreach state [function::states [function::inputs $cell]] power $powers {
-            lappend leakage [function::minterm $state] $power
+        set clocks {}
+        foreach phase $phases {
+            set name [leakage_name [dict get $phase tag]]
+            set states [function::leakage_states $cell $phase]
+            set powers [measure::leakage_figures [file join $work [dict get $corner name] $cell $name deck.sp] $vdd [function::inputs $cell] \
+                [dict get $first $cell/$name] $states]
+            foreach state $states power $powers {
+                lappend leakage [function::minterm [dict merge [dict get $phase clocks] $state]] $power
+            }
+            foreach port [dict keys [dict get $phase clocks]] {
+                if {$port ni $clocks} {
+                    lappend clocks $port
+                }
+            }
         }
         set outputs {}
         foreach output [function::outputs $cell] {
@@ -304,16 +361,27 @@ proc char::characterise {options cells} {
             set arc [dict get $plan arc]
             set input [dict get $arc input]
             set output [dict get $arc output]
+            set tag [dict get $arc phase]
+            set halves [deck::halves [phase $phases $tag]]
+
+            # Give a named set's runs their input slews, which takes each
+            # edge's leakage from the state it ends in (see arc_figures). The
+            # static set keeps the starting state's, because its states
+            # differ by a few pW.
+            set ramps {}
+            if {$tag ne ""} {
+                set ramps $slews
+            }
             set figures_of {}
             foreach state [dict get $arc states] {
-                if {![has_run $needed $cell $input $state]} {
+                if {![has_run $needed $cell $input $state $tag]} {
                     continue
                 }
-                set name $cell/[run_name $input $state]
+                set name $cell/[run_name $input $state $tag]
                 set deck [file join $work [dict get $corner name] $name deck.sp]
                 set rises [measure::rising_outputs $cell $input $state]
                 dict set figures_of $state [measure::arc_figures $deck $output [dict get $arc sense] $vdd \
-                    [dict get $second $name] $loads $rises]
+                    [dict get $second $name] $loads $rises $halves $ramps]
             }
             switch -- [dict get $plan mode] {
                 single {
@@ -348,11 +416,11 @@ proc char::characterise {options cells} {
         }
         lappend library [dict create name $cell \
             area [dict get $areas $cell] \
-            pins $pins outputs $outputs arcs $arcs leakage $leakage]
+            pins $pins outputs $outputs arcs $arcs leakage $leakage clocks $clocks]
     }
 
     set name [string map [list "{corner}" [dict get $corner name]] [dict get $options name]]
-    liberty::write [dict get $options out] $name $corner $library
+    liberty::write [dict get $options out] $name $corner $library $conditions
     puts "char: wrote [dict get $options out]"
 }
 
@@ -360,15 +428,17 @@ proc char::main {arguments} {
     set options [dict create config signoff/iccarry.limits.toml netlists build/extracted \
         lef build/lef/{cell}.lef work build/char name iccarry_{corner}]
     set cells {}
+    set given {}
     while {[llength $arguments] > 0} {
         set arguments [lassign $arguments word]
         switch -- $word {
-            -corner - -out - -config - -netlists - -lef - -work - -name {
+            -corner - -out - -config - -netlists - -lef - -work - -name - -set {
                 if {[llength $arguments] == 0} {
                     error "char: $word needs a value"
                 }
                 set arguments [lassign $arguments value]
                 dict set options [string range $word 1 end] $value
+                lappend given $word
             }
             -refine-slews - -refine-loads {
                 set arguments [lassign $arguments value]
@@ -397,8 +467,13 @@ proc char::main {arguments} {
     }
     foreach key {corner out} {
         if {![dict exists $options $key]} {
-            error "usage: tclsh char/char.tcl -corner NAME -out PATH ?-config TOML? ?-netlists DIR? ?-lef PATH? ?-name LIBRARY? ?-refine-slews N? ?-refine-loads N? ?-workers N? CELL..."
+            error "usage: tclsh char/char.tcl -corner NAME -out PATH ?-set CONDITIONS? ?-config TOML? ?-netlists DIR? ?-lef PATH? ?-name LIBRARY? ?-refine-slews N? ?-refine-loads N? ?-workers N? CELL..."
         }
+    }
+
+    # Name a set's library after the set unless told
+    if {[dict exists $options set] && "-name" ni $given} {
+        dict set options name iccarry_[dict get $options set]_{corner}
     }
     if {[llength $cells] == 0} {
         error "char: no cells given"

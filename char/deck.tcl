@@ -69,9 +69,27 @@ proc deck::head {title corner netlist} {
         "VVSS VSS 0 0"]
 }
 
+# Phase of a deck, the static set's when none is given
+proc deck::phase {cell phase} {
+    if {[llength $phase] == 0} {
+        return [lindex [function::phases $cell] 0]
+    }
+    return $phase
+}
+
+# Halves of an arc run that a phase keeps, 1 for the rising input, 2 for the falling
+proc deck::halves {phase} {
+    switch -- [dict get $phase edge] {
+        both { return {1 2} }
+        rise { return {1} }
+        fall { return {2} }
+    }
+    error "deck: unknown edge '[dict get $phase edge]'"
+}
+
 # Instance line of the cell under test, with its tied ports
-proc deck::instance {cell ports {tie_sources 1}} {
-    set ties [function::ties $cell]
+proc deck::instance {cell ports {tie_sources 1} {phase {}}} {
+    set ties [dict get [phase $cell $phase] ties]
     foreach port $ports {
         if {$port ni {VDD VSS} && $port ni [function::inputs $cell] && $port ni [function::outputs $cell]
                 && ![dict exists $ties $port]} {
@@ -112,9 +130,15 @@ proc deck::side_levels {vdd state} {
 # maps each output to measure onto its sense in the points' states. The input
 # rises at t0 and falls half a window later, so one transient gives both
 # edges of every measured output. Every point prints one RESULT line.
-proc deck::arc {cell corner netlist input measured points} {
+#
+# A phase that keeps the rising input only stops the transient after the
+# first half. One that keeps the falling input still rises first, to reach
+# the state that the fall starts from, but measures the second half only.
+proc deck::arc {cell corner netlist input measured points {phase {}}} {
     set vdd [dict get $corner vdd]
     set ports [ports $netlist $cell]
+    set phase [phase $cell $phase]
+    set halves [halves $phase]
     if {[dict size $measured] == 0} {
         error "deck: no output to measure for $input of $cell"
     }
@@ -136,7 +160,7 @@ proc deck::arc {cell corner netlist input measured points} {
     foreach name $others {
         lappend lines "V$name $name 0 0"
     }
-    lappend lines [instance $cell $ports]
+    lappend lines [instance $cell $ports 1 $phase]
     foreach name [function::outputs $cell] {
         lappend lines "CLOAD_$name $name 0 1e-15"
     }
@@ -151,6 +175,9 @@ proc deck::arc {cell corner netlist input measured points} {
         set stop [format %.6g [expr {$t0 + 2 * $half}]]
         set step [step $load]
         set edge2 [format %.6g [expr {$t0 + $half}]]
+        if {$halves eq {1}} {
+            set stop [format %.6g [expr {$t0 + $half + $step}]]
+        }
         set last [format %.6g [expr {$stop - $step}]]
 
         set ramp [expr {$slew / $span}]
@@ -172,38 +199,56 @@ proc deck::arc {cell corner netlist input measured points} {
         }
         lappend lines "tran ${step}n ${stop}n"
 
-        # Measure both edges of each output
+        # Measure the kept edges of each output
         set in v($input)
         set fields "point=$index"
+        set triggers {1 rise 2 fall}
+        set ends [dict create 1 $edge2 2 $last]
         dict for {output sense} $measured {
             set first [expr {$sense eq "positive_unate" ? "rise" : "fall"}]
             set second [expr {$first eq "rise" ? "fall" : "rise"}]
+            set edges [dict create 1 $first 2 $second]
             set out v($output)
             set tag [string tolower $output]
-            lappend lines \
-                "meas tran d1_$tag trig $in val=$middle rise=1 targ $out val=$middle $first=1" \
-                "meas tran d2_$tag trig $in val=$middle fall=1 targ $out val=$middle $second=1"
-            foreach {name edge} [list s1_$tag $first s2_$tag $second] {
-                if {$edge eq "rise"} {
-                    lappend lines "meas tran $name trig $out val=$low rise=1 targ $out val=$high rise=1"
+            foreach n $halves {
+                lappend lines "meas tran d${n}_$tag trig $in val=$middle [dict get $triggers $n]=1 targ $out val=$middle [dict get $edges $n]=1"
+            }
+            foreach n $halves {
+                if {[dict get $edges $n] eq "rise"} {
+                    lappend lines "meas tran s${n}_$tag trig $out val=$low rise=1 targ $out val=$high rise=1"
                 } else {
-                    lappend lines "meas tran $name trig $out val=$high fall=1 targ $out val=$low fall=1"
+                    lappend lines "meas tran s${n}_$tag trig $out val=$high fall=1 targ $out val=$low fall=1"
                 }
             }
-            lappend lines \
-                "meas tran v1_$tag find $out at=${edge2}n" \
-                "meas tran v2_$tag find $out at=${last}n"
-            foreach key {d1 d2 s1 s2 v1 v2} {
-                append fields " ${key}_$output=\$&${key}_$tag"
+            foreach n $halves {
+                lappend lines "meas tran v${n}_$tag find $out at=[dict get $ends $n]n"
+            }
+            foreach key {d s v} {
+                foreach n $halves {
+                    append fields " $key${n}_$output=\$&$key${n}_$tag"
+                }
             }
         }
 
-        # Measure each half's supply charge and the leakage of the state it starts from
+        # Measure each half's supply charge and the leakage of the states on either side
         set window2 [format %.6g [expr {$last - $edge2}]]
-        lappend lines {*}[charge_meas q1 VVDD $t0 $edge2] {*}[charge_meas q2 VVDD $edge2 $last] \
-            "meas tran i0 find i(VVDD) at=[expr {$t0 / 2}]n" \
-            "meas tran i1 find i(VVDD) at=${edge2}n"
-        lappend lines "echo RESULT $fields q1=\$&q1 q2=\$&q2 i0=\$&i0 i1=\$&i1 w1=$half w2=$window2" "destroy all"
+        set starts [dict create 1 $t0 2 $edge2]
+        set windows [dict create 1 $half 2 $window2]
+        set currents [dict create 1 [expr {$t0 / 2}] 2 $edge2]
+        foreach n $halves {
+            lappend lines {*}[charge_meas q$n VVDD [dict get $starts $n] [dict get $ends $n]]
+        }
+        foreach n {1 2} {
+            lappend lines "meas tran i[expr {$n - 1}] find i(VVDD) at=[dict get $currents $n]n"
+        }
+        foreach n $halves {
+            append fields " q$n=\$&q$n"
+        }
+        append fields " i0=\$&i0 i1=\$&i1"
+        foreach n $halves {
+            append fields " w$n=[dict get $windows $n]"
+        }
+        lappend lines "echo RESULT $fields" "destroy all"
         incr index
     }
     lappend lines ".endc" ".end"
@@ -215,7 +260,8 @@ proc deck::arc {cell corner netlist input measured points} {
 # Each input rises and falls at every state of the others, with no load but
 # the cell's own wiring. The charge that its source delivers, over the swing,
 # is the pin's capacitance.
-proc deck::pins {cell corner netlist} {
+proc deck::pins {cell corner netlist {phase {}}} {
+    set phase [phase $cell $phase]
     set vdd [dict get $corner vdd]
     set ports [ports $netlist $cell]
     set inputs [function::inputs $cell]
@@ -235,14 +281,14 @@ proc deck::pins {cell corner netlist} {
         lappend lines ".param moving_$name=0 level_$name=0" \
             "V$name $name 0 PWL(0 {level_$name} {t0} {level_$name} {t0+ramp} {level_$name+moving_$name*vdd} {t0+half} {level_$name+moving_$name*vdd} {t0+half+ramp} {level_$name})"
     }
-    set ties [function::ties $cell]
+    set ties [dict get $phase ties]
     dict for {name level} $ties {
         set rest "[expr {$level}]*vdd"
         set far "$rest+moving_$name*(vdd-2*$rest)"
         lappend lines ".param moving_$name=0" \
             "VTIE_$name $name 0 PWL(0 {$rest} {t0} {$rest} {t0+ramp} {$far} {t0+half} {$far} {t0+half+ramp} {$rest})"
     }
-    lappend lines [instance $cell $ports 0]
+    lappend lines [instance $cell $ports 0 $phase]
     foreach name $inputs {
         lappend lines {*}[charge_probe V$name]
     }
@@ -283,11 +329,12 @@ proc deck::pins {cell corner netlist} {
     return [join $lines \n]\n
 }
 
-# Write a leakage deck, one operating point per input state
+# Write a leakage deck, one operating point per input state of the phase
 #
 # Each input source's current is printed too, because the gate leakage that
 # a high input drives into the cell is part of the cell's leakage.
-proc deck::leakage {cell corner netlist} {
+proc deck::leakage {cell corner netlist {phase {}}} {
+    set phase [phase $cell $phase]
     set vdd [dict get $corner vdd]
     set ports [ports $netlist $cell]
     set inputs [function::inputs $cell]
@@ -296,10 +343,10 @@ proc deck::leakage {cell corner netlist} {
     foreach name $inputs {
         lappend lines ".param level_$name=0" "V$name $name 0 {level_$name}"
     }
-    lappend lines [instance $cell $ports] "" ".control" "set num_threads=1"
+    lappend lines [instance $cell $ports 1 $phase] "" ".control" "set num_threads=1"
 
     set index 0
-    foreach state [function::states $inputs] {
+    foreach state [function::leakage_states $cell $phase] {
         lappend lines "" "* point $index: $state"
         lappend lines {*}[side_levels $vdd $state]
         set fields "point=$index idd=\$&idd"

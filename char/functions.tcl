@@ -4,8 +4,22 @@
 # parentheses. The Liberty writer, the Verilog writer and the arc finder all
 # read this table.
 #
-# ties lists the ports held at a rail in this condition set (1 for VDD, 0 for
-# VSS). The static set ties the DML clocks high.
+# ties lists the ports held at a rail in the static set (1 for VDD, 0 for
+# VSS), which ties the DML clocks high.
+#
+# sets holds the other condition sets of a cell. Each set is a list of
+# phases, and each phase ties the clocks at one state and keeps one input
+# edge (rise or fall), so every arc of the phase has one output edge. A phase
+# may name the outputs that it times and, as partial input states, the states
+# whose leakage it gives. The clock levels of a phase lead every when and
+# sdf_cond of its arcs and leakage.
+#
+# In the dynamic set of a DML Type A slice the inputs only rise while KA is
+# high, and fall while both clocks are low, where they then rest. The
+# precharge phase therefore times the carry's fall only and gives the
+# leakage of the all-low state only. A KA edge moves no output, because the
+# evaluation network beats the 0.30 um precharge device in every state, so
+# the set has no clock arcs.
 #
 # The kit cells at the end are characterised only to hold the method against
 # the kit's own tables (signoff/iccarry_kit.toml).
@@ -25,6 +39,13 @@ namespace eval function {
                 CO {(A&B)|(A&CI)|(B&CI)}
             }
             ties {KA 1 KSA 1}
+            sets {
+                dynamic {
+                    {ties {KA 1 KSA 1} edge rise}
+                    {ties {KA 1 KSA 0} edge rise}
+                    {ties {KA 0 KSA 0} edge fall outputs {CO} leakage {{A 0 B 0 CI 0}}}
+                }
+            }
         } \
         sg13g2_inv_1 {
             inputs {A}
@@ -85,6 +106,133 @@ proc function::ties {name} {
         }
     }
     return [dict get $cell ties]
+}
+
+# Phases of a condition set, checked
+#
+# The static set, named "", is one phase with the cell's own ties, both
+# input edges and no clock terms. Each phase comes back as a dict of tag
+# (its ties as a name, empty for the static set), ties, clocks (the ties that
+# lead its conditions), edge (rise, fall or both), outputs and leakage.
+proc function::phases {name {conditions ""}} {
+    set cell [cell $name]
+    if {$conditions eq ""} {
+        return [list [dict create tag "" ties [ties $name] clocks {} edge both \
+            outputs [outputs $name] leakage [list {}]]]
+    }
+    if {![dict exists $cell sets $conditions]} {
+        error "function: cell '$name' has no condition set '$conditions'"
+    }
+    set inputs [inputs $name]
+    set phases {}
+    set ports {}
+    set seen {}
+    foreach entry [dict get $cell sets $conditions] {
+        if {[llength $entry] % 2 != 0} {
+            error "function: phase '$entry' of set '$conditions' on '$name' is not a list of keys and values"
+        }
+        dict for {key value} $entry {
+            if {$key ni {ties edge outputs leakage}} {
+                error "function: phase of set '$conditions' on '$name' has an unknown key '$key'"
+            }
+        }
+        foreach key {ties edge} {
+            if {![dict exists $entry $key]} {
+                error "function: phase of set '$conditions' on '$name' has no '$key'"
+            }
+        }
+
+        # Check the clock levels
+        set ties [dict get $entry ties]
+        if {[llength $ties] == 0 || [llength $ties] % 2 != 0} {
+            error "function: phase of set '$conditions' on '$name' ties '$ties', not ports and levels"
+        }
+        dict for {port level} $ties {
+            if {$level ne "0" && $level ne "1"} {
+                error "function: tie of '$port' in set '$conditions' on '$name' is '$level', not 0 or 1"
+            }
+            if {$port in $inputs || $port in [outputs $name]} {
+                error "function: set '$conditions' on '$name' ties '$port', which is in its function table"
+            }
+        }
+        if {[llength $phases] == 0} {
+            set ports [lsort [dict keys $ties]]
+        } elseif {[lsort [dict keys $ties]] ne $ports} {
+            error "function: phases of set '$conditions' on '$name' tie different ports"
+        }
+        set tag [join [lmap {port level} $ties {string cat $port $level}] ""]
+        set levels [lmap port $ports {dict get $ties $port}]
+        if {$levels in $seen} {
+            error "function: set '$conditions' on '$name' ties $tag twice"
+        }
+        lappend seen $levels
+
+        # Check the kept edge, the timed outputs and the leakage states
+        set edge [dict get $entry edge]
+        if {$edge ni {rise fall}} {
+            error "function: phase $tag of set '$conditions' on '$name' keeps edge '$edge', not rise or fall"
+        }
+        set timed [outputs $name]
+        if {[dict exists $entry outputs]} {
+            set timed [dict get $entry outputs]
+            if {[llength $timed] == 0} {
+                error "function: phase $tag of set '$conditions' on '$name' times no output"
+            }
+            foreach output $timed {
+                if {$output ni [outputs $name]} {
+                    error "function: phase $tag of set '$conditions' on '$name' times '$output', which is not an output"
+                }
+            }
+        }
+        set leakage [list {}]
+        if {[dict exists $entry leakage]} {
+            set leakage [dict get $entry leakage]
+            if {[llength $leakage] == 0} {
+                error "function: phase $tag of set '$conditions' on '$name' gives no leakage state"
+            }
+            foreach pattern $leakage {
+                if {[llength $pattern] % 2 != 0} {
+                    error "function: leakage state '$pattern' of phase $tag on '$name' is not inputs and levels"
+                }
+                dict for {input level} $pattern {
+                    if {$input ni $inputs || ($level ne "0" && $level ne "1")} {
+                        error "function: leakage state '$pattern' of phase $tag on '$name' sets '$input' to '$level'"
+                    }
+                }
+            }
+        }
+        lappend phases [dict create tag $tag ties $ties clocks $ties edge $edge outputs $timed leakage $leakage]
+    }
+    if {[llength $phases] == 0} {
+        error "function: condition set '$conditions' on '$name' has no phases"
+    }
+    return $phases
+}
+
+# Input states whose leakage a phase gives, first input slowest
+proc function::leakage_states {name phase} {
+    set result {}
+    foreach state [states [inputs $name]] {
+        foreach pattern [dict get $phase leakage] {
+            if {[dict size [dict filter $pattern script {input level} {
+                    expr {[dict get $state $input] != $level}}]] == 0} {
+                lappend result $state
+                break
+            }
+        }
+    }
+    return $result
+}
+
+# Output edge of each input edge that a phase keeps
+proc function::output_edges {phase sense} {
+    set follows [expr {$sense eq "positive_unate"}]
+    switch -- [dict get $phase edge] {
+        both { return {rise fall} }
+        rise { return [expr {$follows ? "rise" : "fall"}] }
+        fall { return [expr {$follows ? "fall" : "rise"}] }
+    }
+    error "function: unknown edge '[dict get $phase edge]'"
 }
 
 proc function::expression {name output} {
@@ -194,36 +342,56 @@ proc function::sense {name output input state} {
     return [expr {$high > $low ? "positive_unate" : "negative_unate"}]
 }
 
-# Find the arcs of a cell
+# Find the arcs of a cell in a condition set
 #
 # An arc joins one input to one output over side states of the other inputs.
 # Where the output follows the input in both senses, depending on the side
 # state, each state is an arc of its own with that state as its condition.
 # Otherwise one arc with no condition covers every state in which the output
-# follows the input, and the characteriser screens them for the slowest.
-proc function::arcs {name} {
+# follows the input, and the characteriser screens them for the slowest. In a
+# named set the phase's clock levels lead each condition, and the arc keeps
+# the output edges of its phase's input edge only.
+proc function::arcs {name {conditions ""}} {
     set inputs [inputs $name]
     set arcs {}
-    foreach output [outputs $name] {
-        foreach input $inputs {
-            set others [lsearch -all -inline -exact -not $inputs $input]
-            set found {}
-            foreach state [states $others] {
-                set sense [sense $name $output $input $state]
-                if {$sense ne ""} {
-                    lappend found $state $sense
-                }
+    foreach phase [phases $name $conditions] {
+        set clocks [dict get $phase clocks]
+        set tag [dict get $phase tag]
+        set prefix [expr {$tag eq "" ? "" : "$tag-"}]
+        foreach output [outputs $name] {
+            if {$output ni [dict get $phase outputs]} {
+                continue
             }
-            set senses [lsort -unique [dict values $found]]
-            if {[llength $senses] > 1} {
-                foreach {state sense} $found {
-                    set label [join [lmap {key value} $state {string cat $key $value}] ""]
-                    lappend arcs [dict create name $input-$output-$label input $input output $output \
-                        sense $sense states [list $state] when [minterm $state] sdf_cond [verilog_minterm $state]]
+            foreach input $inputs {
+                set others [lsearch -all -inline -exact -not $inputs $input]
+                set found {}
+                foreach state [states $others] {
+                    set sense [sense $name $output $input $state]
+                    if {$sense ne ""} {
+                        lappend found $state $sense
+                    }
                 }
-            } elseif {[llength $senses] == 1} {
-                lappend arcs [dict create name $input-$output input $input output $output \
-                    sense [lindex $senses 0] states [dict keys $found] when "" sdf_cond ""]
+                set senses [lsort -unique [dict values $found]]
+                if {[llength $senses] > 1} {
+                    foreach {state sense} $found {
+                        set label [join [lmap {key value} $state {string cat $key $value}] ""]
+                        set condition [dict merge $clocks $state]
+                        lappend arcs [dict create name $prefix$input-$output-$label input $input output $output \
+                            sense $sense states [list $state] when [minterm $condition] sdf_cond [verilog_minterm $condition] \
+                            phase $tag edges [output_edges $phase $sense]]
+                    }
+                } elseif {[llength $senses] == 1} {
+                    set sense [lindex $senses 0]
+                    set when ""
+                    set sdf_cond ""
+                    if {[dict size $clocks] > 0} {
+                        set when [minterm $clocks]
+                        set sdf_cond [verilog_minterm $clocks]
+                    }
+                    lappend arcs [dict create name $prefix$input-$output input $input output $output \
+                        sense $sense states [dict keys $found] when $when sdf_cond $sdf_cond \
+                        phase $tag edges [output_edges $phase $sense]]
+                }
             }
         }
     }

@@ -37,12 +37,19 @@ proc liberty::table {kind template rows indent} {
 # Write a library
 #
 # cells is a list of dicts with name, area, pins (input capacitances), outputs
-# (name and function), arcs (with their tables) and leakage (when and pW).
-proc liberty::write {path name corner cells} {
+# (name and function), arcs (with their tables), leakage (when and pW) and
+# clocks (input pins marked as clocks). conditions names the condition set,
+# if any.
+proc liberty::write {path name corner cells {conditions ""}} {
     set vdd [dict get $corner vdd]
     set size [llength $char::slews]x[llength $char::loads]
+    if {$conditions eq ""} {
+        set title "/* $name: Liberty at corner [dict get $corner name]."
+    } else {
+        set title "/* $name: Liberty of condition set $conditions at corner [dict get $corner name]."
+    }
     set lines [list \
-        "/* $name: Liberty at corner [dict get $corner name]." \
+        $title \
         "   Written by char/char.tcl from ngspice runs on the netlists that" \
         "   signoff extract wrote. Do not edit; make rebuilds it. */" \
         "" \
@@ -118,10 +125,18 @@ proc liberty::cell_lines {cell} {
     }
 
     # Inputs
+    set clocks {}
+    if {[dict exists $cell clocks]} {
+        set clocks [dict get $cell clocks]
+    }
     dict for {pin cap} [dict get $cell pins] {
         lappend lines \
             "    pin ($pin) \{" \
-            "      direction : input;" \
+            "      direction : input;"
+        if {$pin in $clocks} {
+            lappend lines "      clock : true;"
+        }
+        lappend lines \
             "      max_transition : [number [lindex $char::slews end]];" \
             "      capacitance : [number [dict get $cap mean]];" \
             "      rise_capacitance : [number [dict get $cap rise]];" \
@@ -142,13 +157,18 @@ proc liberty::cell_lines {cell} {
                 continue
             }
             set tables [dict get $arc tables]
+            if {![dict exists $tables cell_rise] && ![dict exists $tables cell_fall]} {
+                error "liberty: arc [dict get $arc name] of [dict get $cell name] has no delay table"
+            }
             lappend lines "      timing () \{" "        related_pin : \"[dict get $arc input]\";"
             lappend lines "        timing_sense : [dict get $arc sense];" "        timing_type : combinational;"
             if {[dict get $arc when] ne ""} {
                 lappend lines "        when : \"[dict get $arc when]\";" "        sdf_cond : \"[dict get $arc sdf_cond]\";"
             }
             foreach kind {cell_rise rise_transition cell_fall fall_transition} {
-                lappend lines {*}[table $kind delay_$size [dict get $tables $kind] 8]
+                if {[dict exists $tables $kind]} {
+                    lappend lines {*}[table $kind delay_$size [dict get $tables $kind] 8]
+                }
             }
             lappend lines "      \}"
             lappend lines "      internal_power () \{" "        related_pin : \"[dict get $arc input]\";"
@@ -156,7 +176,9 @@ proc liberty::cell_lines {cell} {
                 lappend lines "        when : \"[dict get $arc when]\";"
             }
             foreach kind {rise_power fall_power} {
-                lappend lines {*}[table $kind energy_$size [dict get $tables $kind] 8]
+                if {[dict exists $tables $kind]} {
+                    lappend lines {*}[table $kind energy_$size [dict get $tables $kind] 8]
+                }
             }
             lappend lines "      \}"
         }

@@ -2,12 +2,24 @@
 
 namespace eval measure {}
 
-# Keys of an arc run that measures the given outputs
-proc measure::arc_keys {outputs} {
-    set keys {q1 q2 i0 i1 w1 w2}
+# Keys of an arc run that measures the given outputs in the given halves
+#
+# Both leakage currents are read in every run, because a run of one half
+# also needs the current of the state that its edge ends in.
+proc measure::arc_keys {outputs {halves {1 2}}} {
+    set keys {}
+    foreach n $halves {
+        lappend keys q$n
+    }
+    lappend keys i0 i1
+    foreach n $halves {
+        lappend keys w$n
+    }
     foreach output $outputs {
-        foreach key {d1 d2 s1 s2 v1 v2} {
-            lappend keys ${key}_$output
+        foreach key {d s v} {
+            foreach n $halves {
+                lappend keys $key${n}_$output
+            }
         }
     }
     return $keys
@@ -27,9 +39,10 @@ proc measure::grid_corners {} {
 # Pick the slowest state from its delays at the grid corners
 #
 # delays is a list with one list of corner delays per state. Each delay is
-# taken over the greatest at its corner, so that the small corners count as
-# much as the large ones, and the state with the greatest sum of these
-# shares is the slowest. On a tie the first is kept.
+# taken over the greatest magnitude at its corner, so that the small corners
+# count as much as the large ones, and the state with the greatest sum of
+# these shares is the slowest. On a tie the first is kept. A delay may be
+# negative (see arc_figures).
 proc measure::slowest {delays} {
     if {[llength $delays] == 0} {
         error "measure: no states to pick from"
@@ -41,15 +54,19 @@ proc measure::slowest {delays} {
             error "measure: state $index has [llength $list] delays for $corners corners"
         }
         foreach value $list {
-            if {![string is double -strict $value] || !($value > 0 && $value < 1e300)} {
-                error "measure: delay '$value' of state $index is not a positive number"
+            if {![results::finite $value]} {
+                error "measure: delay '$value' of state $index is not a number"
             }
         }
         incr index
     }
     set greatest {}
     for {set k 0} {$k < $corners} {incr k} {
-        lappend greatest [tcl::mathfunc::max {*}[lmap list $delays {lindex $list $k}]]
+        set top [tcl::mathfunc::max {*}[lmap list $delays {expr {abs([lindex $list $k])}}]]
+        if {$top == 0} {
+            error "measure: every delay at corner $k is zero"
+        }
+        lappend greatest $top
     }
     set best -1
     set best_sum 0
@@ -97,22 +114,74 @@ proc measure::rising_outputs {cell input state} {
 # Turn the raw points of one arc run into figures per output edge
 #
 # Times come out in ns and energies in pJ. The supply energy of each half,
-# less the leakage of the state that the half starts from over the half's
-# window and the C V^2 of every load that rises, is the edge's energy. i0 is
-# the supply current before the first edge and i1 before the second, w1 and
-# w2 the windows in ns. rises gives the number of rising outputs in each half.
-proc measure::arc_figures {deck output sense vdd points loads rises} {
-    lassign [edges $sense] first second
-    set figures [dict create $first {} $second {}]
+# less the leakage over the half's window and the C V^2 of every load that
+# rises, is the edge's energy. i0 is the supply current before the first
+# edge and i1 before the second, w1 and w2 the windows in ns. rises gives the
+# number of rising outputs in each half. Only the halves given are read, and
+# only their edges come back.
+#
+# Without slews the leakage is that of the state that the half starts from,
+# and every delay must be positive. The characteriser gives the input slew
+# of each point in the phases of a named set, and two things change:
+#
+# - The leakage is that of the state that the half ends in, over the whole
+#   window, which starts as the input leaves its rail. A DML phase can hold a
+#   precharge device against its evaluation network in one of the two states
+#   only, drawing up to 75 uW at tt, and the starting state's current would
+#   then be taken off for the whole window. signoff takes the end state's.
+# - A delay may be negative, because a ratioed stage, such as a DML node
+#   that precharges against a weakening evaluation network, can cross VDD/2
+#   before a slow input does. The output must still cross after the input
+#   has left its rail, so no delay may be shorter than minus half the ramp.
+proc measure::arc_figures {deck output sense vdd points loads rises {halves {1 2}} {slews {}}} {
+    set ramped [expr {[llength $slews] > 0}]
+    if {$ramped && [llength $slews] != [llength $points]} {
+        error "deck $deck: [llength $slews] slews for [llength $points] points"
+    }
+    set span [expr {($char::slew_high_pct - $char::slew_low_pct) / 100.0}]
+    set kept [lmap n $halves {lindex [edges $sense] [expr {$n - 1}]}]
+    set figures [dict create]
+    foreach edge $kept {
+        dict set figures $edge {}
+    }
+
+    # List the keys that the kept halves need
+    set keys {}
+    foreach key {d s v} {
+        foreach n $halves {
+            lappend keys $key${n}_$output
+        }
+    }
+    foreach n $halves {
+        lappend keys q$n
+    }
+    if {$ramped} {
+        lappend keys i0 i1
+    } else {
+        foreach n $halves {
+            lappend keys i[expr {$n - 1}]
+        }
+    }
+    foreach n $halves {
+        lappend keys w$n
+    }
+
     set index 0
-    foreach point $points load $loads {
-        foreach key [list d1_$output d2_$output s1_$output s2_$output v1_$output v2_$output q1 q2 i0 i1 w1 w2] {
+    foreach point $points load $loads slew_in $slews {
+        foreach key $keys {
             if {![dict exists $point $key] || ![results::finite [dict get $point $key]]} {
                 error "deck $deck: $key is missing or not a number at point $index"
             }
         }
-        foreach edge [list $first $second] n {1 2} {
-            set leak [expr {[dict get $point i[expr {$n - 1}]] * [dict get $point w$n] * 1e-9}]
+        foreach edge $kept n $halves {
+            set window [dict get $point w$n]
+            if {$ramped} {
+                set leak [expr {[dict get $point i[expr {2 - $n}]] * $window * 1e-9}]
+                set earliest [expr {-$slew_in / $span / 2}]
+            } else {
+                set leak [expr {[dict get $point i[expr {$n - 1}]] * $window * 1e-9}]
+            }
+
             set level [dict get $point v${n}_$output]
             set target [expr {$edge eq "rise" ? $vdd : 0.0}]
             if {abs($level - $target) > 0.1 * $vdd} {
@@ -120,7 +189,11 @@ proc measure::arc_figures {deck output sense vdd points loads rises} {
             }
             set delay [expr {[dict get $point d${n}_$output] * 1e9}]
             set slew [expr {[dict get $point s${n}_$output] * 1e9}]
-            if {$delay <= 0 || $slew <= 0} {
+            if {$ramped} {
+                if {$delay <= $earliest || $slew <= 0} {
+                    error "deck $deck: $edge delay $delay ns is not above [format %.6g $earliest] ns, or slew $slew ns is not positive, at point $index"
+                }
+            } elseif {$delay <= 0 || $slew <= 0} {
                 error "deck $deck: $edge delay $delay ns or slew $slew ns is not positive at point $index"
             }
             set energy [expr {-$vdd * ([dict get $point q$n] - $leak) * 1e12
@@ -215,9 +288,12 @@ proc measure::pin_figures {deck inputs vdd points {ties {}}} {
 
 # Leakage in pW per input state, from the supply and every high input
 #
-# Points come in the order of function::states of the inputs.
-proc measure::leakage_figures {deck vdd inputs points} {
-    set states [function::states $inputs]
+# Points come in the order of the states, every state of the inputs unless
+# others are given.
+proc measure::leakage_figures {deck vdd inputs points {states {}}} {
+    if {[llength $states] == 0} {
+        set states [function::states $inputs]
+    }
     if {[llength $points] != [llength $states]} {
         error "deck $deck: [llength $points] leakage points for [llength $states] states"
     }

@@ -1279,6 +1279,26 @@ review of the plan, section Fourth review.
      - Severity
      - Fix
      - Covered by
+   * - F2
+     - The plan gives the dynamic set arcs from the evaluating clock edges
+       and the setup of each data input to them. On the extracted
+       ``icc_fa_dmla`` no clock edge moves an output: with a clock low and
+       data high the evaluation network beats the 0.30 um precharge device,
+       so ``S`` and ``CO`` follow the static function at every clock level,
+       and a late data edge only delays an output. A trial Liberty with
+       clock arcs and setups had them listed by ``arcs`` as not simulated,
+       since no allowed input sequence shows them.
+     - serious
+     - The dynamic set gives data arcs split by clock level in ``when``
+       (evaluation, sum precharge and precharge phases), each with the one
+       output edge that its phase allows, and no clock arc or setup. The
+       plan is outside the repository, so its section Modes as condition
+       sets stays as it is and the pending row ``plan:dynamic_clock_arcs``
+       says so. The domino slice, which the finding was written for, is
+       not drawn yet.
+     - ``logic``, ``liberty`` and ``arcs`` of ``signoff run
+       signoff/iccarry_dynamic.toml`` in ``make test``, and the unit tests
+       of the dynamic set in ``tests/test_char.tcl``.
    * - F3
      - Operand gates on ``CK`` hold every operand at 0 once ``DYN`` is
        lowered with the clock stopped low, so the array returns a wrong sum.
@@ -1333,3 +1353,35 @@ review of the plan, section Fourth review.
      - Such a carry arrives at the start of its cycle. A carry that is low
        at the cycle's start and never crosses still fails.
      - Unit test ``dynamic.measure.unprecharged_carry``.
+   * - Y3
+     - In the precharge phase the carry falls before its input crosses
+       VDD/2 at 2.5074 ns and 1 fF (down to -132 ps at ``tt``, -84 ps at
+       ``ss``), because ``CON`` precharges as the evaluation network
+       weakens, and the characteriser stopped on the negative delay.
+     - minor
+     - In the dynamic set a delay may be negative down to minus half the
+       input ramp, and below that the run still fails. Edges that a phase
+       does not keep are not measured at all, so no check was loosened for
+       them.
+     - Unit tests of the dynamic set in ``tests/test_char.tcl`` (a delay
+       just inside and just past the limit).
+   * - Y4
+     - In the sum precharge phase ``SN`` is held low against its precharge
+       device in the four states whose sum is 1 (63 uA at ``tt``). Taking
+       off the starting state's leakage gave entries of -1.94 pJ, which
+       failed ``arcs``.
+     - minor
+     - The dynamic set takes off the leakage of the state that the edge
+       ends in, as ``signoff`` does. The static set keeps its own rule.
+     - Unit tests of the end-state rule with the two currents in both
+       orders.
+   * - Y5
+     - ``signoff`` pairs the rising and falling energy of the dynamic set
+       from groups of different phases, since no group holds both. At
+       ``ss`` one pair passes at 1.34 against the limit of 1.35 (18.76
+       against 25.11 fJ), because its window counts about 0.17 ns of
+       contention current before the input moves.
+     - minor
+     - None yet. The margin is named here and in the README, and a change
+       that moves the energy can tip this item.
+     - ``arcs`` of ``signoff run signoff/iccarry_dynamic.toml``.

@@ -168,7 +168,7 @@ test char/screen/no_states {
 
 test char/screen/garbled_delay {
     measure::slowest {{0.1 0.2} {0.1 n/a}}
-} error {measure: delay 'n/a' of state 1 is not a positive number}
+} error {measure: delay 'n/a' of state 1 is not a number}
 
 # Figures from raw points
 
@@ -834,4 +834,317 @@ test char/function/kit_arcs {
     set arcs [function::arcs sg13g2_xor2_1]
     check_equal [lmap arc $arcs {dict get $arc when}] {!B B !A A}
     check_equal [function::evaluate sg13g2_o21ai_1 Y {A1 0 A2 1 B1 1}] 0
+} ok
+
+# Condition sets
+
+namespace eval char_tests {
+    # Every arc of the dynamic set as name, when, sense and kept output edge
+    variable dynamic_arcs {}
+    foreach {phase clocks} {KA1KSA1 KA&KSA KA1KSA0 KA&!KSA} {
+        foreach {input others} {A {B CI} B {A CI} CI {A B}} {
+            lassign $others first second
+            foreach {levels sense edge} {00 positive_unate rise 01 negative_unate fall 10 negative_unate fall 11 positive_unate rise} {
+                lassign [split $levels ""] one two
+                set when "$clocks&[expr {$one ? "" : "!"}]$first&[expr {$two ? "" : "!"}]$second"
+                lappend dynamic_arcs [list $phase-$input-S-$first$one$second$two $when $sense $edge]
+            }
+        }
+        foreach input {A B CI} {
+            lappend dynamic_arcs [list $phase-$input-CO $clocks positive_unate rise]
+        }
+    }
+    foreach input {A B CI} {
+        lappend dynamic_arcs [list KA0KSA0-$input-CO !KA&!KSA positive_unate fall]
+    }
+
+    # Put a copy of the slice's entry with other phases in the table
+    proc with_phases {phases body} {
+        set saved $function::cells
+        dict set function::cells icc_fa_dmla sets dynamic $phases
+        set code [catch {uplevel 1 $body} result]
+        set function::cells $saved
+        return -code $code $result
+    }
+}
+
+test char/set/dynamic_arcs {
+    set arcs [function::arcs icc_fa_dmla dynamic]
+    set found [lmap arc $arcs {
+        list [dict get $arc name] [dict get $arc when] [dict get $arc sense] [dict get $arc edges]
+    }]
+    check_equal [llength $found] 33
+    check_equal $found $char_tests::dynamic_arcs
+    set arc [lsearch -inline -regexp $arcs {name KA1KSA0-B-S-A1CI0 }]
+    check_equal [dict get $arc sdf_cond] {(KA == 1'b1 && KSA == 1'b0 && A == 1'b1 && CI == 1'b0)}
+    set arc [lsearch -inline -regexp $arcs {name KA0KSA0-CI-CO }]
+    check_equal [dict get $arc sdf_cond] {(KA == 1'b0 && KSA == 1'b0)}
+    check_equal [dict get $arc states] {{A 0 B 1} {A 1 B 0}}
+} ok
+
+test char/set/static_arcs_unchanged {
+    # The static set keeps both edges and no clock terms
+    foreach arc [function::arcs icc_fa_dmla] {
+        check_equal [dict get $arc edges] {rise fall}
+        check_equal [dict get $arc phase] ""
+        check_true {![string match *KA* [dict get $arc when]]} "static arc [dict get $arc name] names a clock"
+    }
+    check_equal [llength [function::arcs icc_fa_dmla]] 15
+} ok
+
+test char/set/edge_kept_and_dropped {
+    lassign [function::phases icc_fa_dmla dynamic] evaluate sum_precharge precharge
+
+    # A rising input keeps a falling sum where the sense is negative
+    check_equal [function::output_edges $sum_precharge negative_unate] fall
+    check_equal [function::output_edges $evaluate positive_unate] rise
+
+    # The precharge phase keeps falling carries only and drops the sum
+    check_equal [function::output_edges $precharge positive_unate] fall
+    check_equal [dict get $precharge outputs] CO
+    check_equal [char::switching icc_fa_dmla A {B 1 CI 0} [dict get $precharge outputs]] {CO positive_unate}
+    check_equal [deck::halves $evaluate] 1
+    check_equal [deck::halves $precharge] 2
+    check_equal [deck::halves [lindex [function::phases icc_fa_dmla] 0]] {1 2}
+} ok
+
+test char/set/leakage_states {
+    lassign [function::phases icc_fa_dmla dynamic] evaluate sum_precharge precharge
+    check_equal [llength [function::leakage_states icc_fa_dmla $evaluate]] 8
+    check_equal [function::leakage_states icc_fa_dmla $precharge] {{A 0 B 0 CI 0}}
+    set powers [measure::leakage_figures deck 1.2 {A B CI} {{point 0 idd -1e-10 i_A 0 i_B 0 i_CI 0}} \
+        [function::leakage_states icc_fa_dmla $precharge]]
+    check_near [lindex $powers 0] 120 1e-9
+} ok
+
+test char/set/deck_rise_only {
+    # The transient stops one step after the first half, with no second-half measure
+    set corner [corners::get [file join $char_tests::root signoff iccarry.limits.toml] tt]
+    set phase [lindex [function::phases icc_fa_dmla dynamic] 1]
+    set netlist [file join $char_tests::root build extracted icc_fa_dmla.spice]
+    set text [deck::arc icc_fa_dmla $corner $netlist A {S negative_unate CO positive_unate} \
+        [list [dict create state {B 1 CI 0} slew 0.0966 load 0.0234]] $phase]
+    check_true {[string match "*VTIE_KA KA 0 {vdd}*VTIE_KSA KSA 0 0*" $text]} "clocks not tied at KA 1, KSA 0"
+    check_true {[regexp {tran 0.0568n 4.2703n} $text]} "transient does not stop after the first half"
+    check_true {[string first d1_co $text] > 0 && [string first d2_ $text] < 0 && [string first q2 $text] < 0} \
+        "second half measured"
+    check_true {[string match "*echo RESULT point=0 d1_S=*w1=4.1135\n*" $text]} "result line garbled"
+} ok
+
+test char/set/deck_fall_only {
+    set corner [corners::get [file join $char_tests::root signoff iccarry.limits.toml] tt]
+    set phase [lindex [function::phases icc_fa_dmla dynamic] 2]
+    set netlist [file join $char_tests::root build extracted icc_fa_dmla.spice]
+    set text [deck::arc icc_fa_dmla $corner $netlist A {CO positive_unate} \
+        [list [dict create state {B 1 CI 0} slew 0.0966 load 0.0234]] $phase]
+    check_true {[regexp {tran 0.0568n 8.327n} $text]} "transient does not run both halves"
+    check_true {[string first "d2_co trig v(A) val=0.6 fall=1 targ v(CO) val=0.6 fall=1" $text] > 0} "no falling carry measure"
+    check_true {[string first d1_ $text] < 0 && [string first v(S) $text] < 0} "first half or sum measured"
+    check_equal [measure::arc_keys CO 2] {q2 i0 i1 w2 d2_CO s2_CO v2_CO}
+} ok
+
+namespace eval char_tests {
+    # One second-half point: CO falls 50 ps after the input, settled at 0 V
+    variable fall_point [dict create point 0 d2_CO 5e-11 s2_CO 4e-11 v2_CO 0.0 q2 2e-15 i0 0 i1 0 w2 1.0]
+}
+
+test char/set/figures_second_half_only {
+    set figures [measure::arc_figures deck CO positive_unate 1.2 [list $char_tests::fall_point] {0.001} {0 0} 2 {0.0966}]
+    check_equal [dict keys $figures] fall
+    check_near [dict get [lindex [dict get $figures fall] 0] delay] 0.05 1e-12
+    check_near [dict get [lindex [dict get $figures fall] 0] energy] -0.0024 1e-12
+} ok
+
+test char/set/figures_missing_kept_half {
+    measure::arc_figures deck8 CO positive_unate 1.2 [list [dict remove $char_tests::fall_point s2_CO]] {0.001} {0 0} 2 {0.0966}
+} error {deck deck8: s2_CO is missing or not a number at point 0}
+
+# A 2.5074 ns slew is a 4.179 ns ramp, which crosses VDD/2 2.0895 ns after it starts
+test char/set/negative_delay_just_inside {
+    set point [dict merge $char_tests::fall_point {d2_CO -2.0894e-9}]
+    set figures [measure::arc_figures deck CO positive_unate 1.2 [list $point] {0.001} {0 0} 2 {2.5074}]
+    check_near [dict get [lindex [dict get $figures fall] 0] delay] -2.0894 1e-9
+} ok
+
+test char/set/negative_delay_just_outside {
+    set point [dict merge $char_tests::fall_point {d2_CO -2.0896e-9}]
+    measure::arc_figures deck2 CO positive_unate 1.2 [list $point] {0.001} {0 0} 2 {2.5074}
+} error {deck deck2: fall delay -2.0896 ns is not above -2.0895 ns, or slew 0.04 ns is not positive, at point 0}
+
+test char/set/negative_delay_without_slews {
+    set point [dict merge $char_tests::fall_point {d2_CO -1e-12}]
+    measure::arc_figures deck3 CO positive_unate 1.2 [list $point] {0.001} {0 0} 2
+} error {deck deck3: fall delay -0.001 ns or slew 0.04 ns is not positive at point 0}
+
+# A phase of a named set takes the leakage of the state that the edge ends in.
+# Each case gives the currents before the rise and after it, and the charge
+# they leak over the 1 ns window, in both orders, so that a start state of
+# 50 uA of contention is not taken off for the whole window.
+foreach {char_tests::name char_tests::currents char_tests::leak} {
+    end_state_leakage {i0 -1e-8 i1 -5e-5} -5e-14
+    end_state_leakage_swapped {i0 -5e-5 i1 -1e-8} -1e-17
+} {
+    test char/set/$char_tests::name {
+        set point [dict merge $char_tests::point $char_tests::currents]
+        set figures [measure::arc_figures deck Y positive_unate 1.2 [list $point] {0.01} {1 0} 1 {0.0966}]
+        check_equal [dict keys $figures] rise
+        check_near [dict get [lindex [dict get $figures rise] 0] energy] [expr {-1.2 * (-2e-14 - $char_tests::leak) * 1e12 - 0.0144}] 1e-12
+    } ok
+}
+
+test char/set/end_state_leakage_second_half {
+    # The falling input brings back the state before the rise, so i0 is taken
+    set point [dict merge $char_tests::fall_point {i0 -2e-6 i1 -5e-5}]
+    set figures [measure::arc_figures deck CO positive_unate 1.2 [list $point] {0.001} {0 0} 2 {0.0966}]
+    check_near [dict get [lindex [dict get $figures fall] 0] energy] [expr {-1.2 * (2e-15 + 2e-15) * 1e12}] 1e-12
+} ok
+
+test char/set/slews_count_wrong {
+    measure::arc_figures deck4 CO positive_unate 1.2 [list $char_tests::fall_point] {0.001} {0 0} 2 {0.0966 0.174}
+} error {deck deck4: 2 slews for 1 points}
+
+test char/screen/negative_delays {
+    # State 1 switches later at the slow-input corner, where both cross before the input
+    check_equal [measure::slowest {{0.10 0.20 -0.050 0.40} {0.10 0.20 -0.045 0.40}}] 1
+    check_equal [measure::slowest {{0.10 0.20 -0.045 0.40} {0.10 0.20 -0.050 0.40}}] 0
+} ok
+
+test char/screen/zero_corner {
+    measure::slowest {{0.1 0.0} {0.1 0.0}}
+} error {measure: every delay at corner 1 is zero}
+
+test char/set/no_set {
+    function::arcs icc_fa_mirror dynamic
+} error {function: cell 'icc_fa_mirror' has no condition set 'dynamic'}
+
+foreach {char_tests::name char_tests::phases char_tests::message} {
+    empty {} {*set 'dynamic' on 'icc_fa_dmla' has no phases}
+    odd_phase {{ties {KA 1 KSA 1} edge}} {*is not a list of keys and values}
+    no_edge {{ties {KA 1 KSA 1}}} {*has no 'edge'}
+    garbled_edge {{ties {KA 1 KSA 1} edge both}} {*keeps edge 'both', not rise or fall}
+    garbled_level {{ties {KA 1 KSA H} edge rise}} {*tie of 'KSA' in set 'dynamic' on 'icc_fa_dmla' is 'H', not 0 or 1}
+    tied_input {{ties {KA 1 A 0} edge rise}} {*ties 'A', which is in its function table}
+    other_ports {{ties {KA 1 KSA 1} edge rise} {ties {KA 0} edge fall}} {*tie different ports}
+    twice {{ties {KA 1 KSA 1} edge rise} {ties {KSA 1 KA 1} edge fall}} {*ties KSA1KA1 twice}
+    unknown_output {{ties {KA 0 KSA 0} edge fall outputs {CON}}} {*times 'CON', which is not an output}
+    no_output {{ties {KA 0 KSA 0} edge fall outputs {}}} {*times no output}
+    leakage_name {{ties {KA 0 KSA 0} edge fall leakage {{A 0 Q 0}}}} {*sets 'Q' to '0'}
+    leakage_level {{ties {KA 0 KSA 0} edge fall leakage {{A 2}}}} {*sets 'A' to '2'}
+    unknown_key {{ties {KA 1 KSA 1} edge rise clock KA}} {*has an unknown key 'clock'}
+} {
+    test char/set/garbled_$char_tests::name {
+        char_tests::with_phases $char_tests::phases {
+            function::arcs icc_fa_dmla dynamic
+        }
+    } error $char_tests::message
+}
+
+test char/set/option_names_library {
+    # Stand in for the characteriser so that no run starts
+    rename char::characterise char_tests::characterise
+    proc char::characterise {options cells} {
+        return [list [dict get $options set] [dict get $options name]]
+    }
+    set code [catch {
+        check_equal [char::main {-corner tt -out x.lib -set dynamic icc_fa_dmla}] {dynamic iccarry_dynamic_{corner}}
+        check_equal [char::main {-corner tt -out x.lib -name own_{corner} -set dynamic icc_fa_dmla}] {dynamic own_{corner}}
+    } message]
+    rename char::characterise {}
+    rename char_tests::characterise char::characterise
+    if {$code} {
+        error $message
+    }
+} ok
+
+test char/set/option_needs_value {
+    char::main {-corner tt -out x.lib icc_fa_dmla -set}
+} error {char: -set needs a value}
+
+# Liberty of one phase's arcs
+
+namespace eval char_tests {
+    proc rows {value} {
+        return [lrepeat [llength $char::slews] [lrepeat [llength $char::loads] $value]]
+    }
+}
+
+test char/set/liberty_kept_tables {
+    set arc [dict create name KA1KSA0-A-S-B1CI0 input A output S sense negative_unate \
+        when KA&!KSA&B&!CI sdf_cond {(KA == 1'b1 && KSA == 1'b0 && B == 1'b1 && CI == 1'b0)} \
+        tables [dict create cell_fall [char_tests::rows 0.2] fall_transition [char_tests::rows 0.1] fall_power [char_tests::rows 0.01]]]
+    set cap {rise 0.002 fall 0.002 mean 0.002}
+    set cell [dict create name icc_probe area 1 pins [dict create A $cap KA $cap] outputs {S A} \
+        arcs [list $arc] leakage {KA&A 1.0 !KA&!A 2.0} clocks {KA}]
+    set path [file join $char_tests::scratch kept.lib]
+    liberty::write $path probe_tt {name tt vdd 1.2 temp 25} [list $cell] dynamic
+    set text [char_tests::read_file $path]
+    check_true {[string match "/\* probe_tt: Liberty of condition set dynamic at corner tt.*" $text]} "title"
+    set library [libread::read $path]
+    set cell [lindex [libread::children $library cell icc_probe] 0]
+    check_equal [libread::attribute [lindex [libread::children $cell pin KA] 0] clock] true
+    check_equal [libread::attribute [lindex [libread::children $cell pin A] 0] clock] ""
+    set pin [lindex [libread::children $cell pin S] 0]
+    set timing [lindex [libread::children $pin timing] 0]
+    check_equal [llength [libread::children $timing cell_rise]] 0
+    check_equal [llength [libread::children $timing rise_transition]] 0
+    check_equal [libread::entry [lindex [libread::children $timing cell_fall] 0] 0.0966 0.0234] 0.2
+    set power [lindex [libread::children $pin internal_power] 0]
+    check_equal [libread::attribute $power when] KA&!KSA&B&!CI
+    check_equal [llength [libread::children $power rise_power]] 0
+    check_equal [llength [libread::children $power fall_power]] 1
+} ok
+
+test char/set/liberty_no_tables {
+    set arc [dict create name KA1KSA1-A-CO input A output CO sense positive_unate when KA&KSA sdf_cond {} \
+        tables [dict create rise_power [char_tests::rows 0.01]]]
+    set cell [dict create name icc_probe area 1 pins {} outputs {CO A} arcs [list $arc] leakage {A 1.0} clocks {}]
+    liberty::write [file join $char_tests::scratch empty.lib] probe_tt {name tt vdd 1.2 temp 25} [list $cell] dynamic
+} error {liberty: arc KA1KSA1-A-CO of icc_probe has no delay table}
+
+# Dynamic set through ngspice
+#
+# The drawn slice on a grid of two slews and two loads, so that every phase
+# runs end to end and the Liberty holds only the kept tables.
+
+test char/set/whole_run {
+    foreach path [list [file join $char_tests::root build extracted icc_fa_dmla.spice] \
+            [file join $char_tests::root build lef icc_fa_dmla.lef]] {
+        if {![file readable $path]} {
+            error "no $path, run make views extract"
+        }
+    }
+    set saved [list $char::slews $char::loads]
+    set char::slews {0.0186 2.5074}
+    set char::loads {0.001 0.0234}
+    set out [file join $char_tests::scratch dynamic.lib]
+    set options [dict create config [file join $char_tests::root signoff iccarry.limits.toml] \
+        netlists [file join $char_tests::root build extracted] lef [file join $char_tests::root build lef {{cell}.lef}] \
+        work [file join $char_tests::scratch dynamic] corner tt out $out name iccarry_dynamic_{corner} set dynamic]
+    set code [catch {char::characterise $options icc_fa_dmla} message]
+    lassign $saved char::slews char::loads
+    if {$code} {
+        error $message
+    }
+
+    set library [libread::read $out]
+    set cell [lindex [libread::children $library cell icc_fa_dmla] 0]
+    check_equal [llength [libread::children $cell leakage_power]] 17
+    foreach pin {KA KSA} {
+        check_equal [libread::attribute [lindex [libread::children $cell pin $pin] 0] clock] true
+    }
+    set groups 0
+    foreach output {S CO} {
+        set pin [lindex [libread::children $cell pin $output] 0]
+        foreach timing [libread::children $pin timing] {
+            incr groups
+            set when [libread::attribute $timing when]
+            set rises [llength [libread::children $timing cell_rise]]
+            set falls [llength [libread::children $timing cell_fall]]
+            check_true {$rises + $falls == 1} "$output from [libread::attribute $timing related_pin] when $when has $rises rise and $falls fall tables"
+            if {[string match !KA* $when]} {
+                check_equal [list $output $falls] {CO 1}
+            }
+        }
+    }
+    check_equal $groups 33
 } ok

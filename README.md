@@ -11,8 +11,8 @@ Every slice is drawn from hand-written SPICE netlists with the kit's `sg13_lv_nm
 | `icc_fa_mirror` | `SN = !(A^B^CI)`, `CON = !maj(A,B,CI)` | 24, drawn as 34 fingers | 6.72 by 8.16 um | drawn at the kit's `_1` drive, with the carry stacks at the sizing step's widths as two fingers, characterised at `tt` and `ss`; `drc`, `lvs`, `pex`, `lef`, `original`, `rebuilt`, `logic`, `liberty` and `arcs` pass |
 | `icc_add8_mirror` | 8-bit ripple adder of eight mirror slices, operands `A0 AN1 ... AN7`, sums `SN0 S1 ... S7`, true `CO` | 192, drawn as 272 fingers | 53.76 by 8.16 um | tiled by abutment, with a Verilog model built from the slice's; `drc`, `lvs`, `pex`, `lef`, `original`, `rebuilt`, `logic` and `liberty` pass, and `add8_static_mirror` adds every vector right at both corners |
 | `icc_flip2_mirror` | two mirror slices, the second flipped about its vertical axis | 48, drawn as 68 fingers | 13.44 by 8.16 um | layout test of flipped abutment; the same checks pass, and the `flip2` testbench stands in for `logic` |
-| `icc_fa_dmla` | `S = A^B^CI`, `CO = maj(A,B,CI)`, DML Type A, static while `KA` and `KSA` are high | 30, drawn as 33 fingers | 6.72 by 8.16 um | drawn with its carry evaluation stacks as two fingers, and characterised in static mode (`KA` and `KSA` tied high); `drc`, `lvs`, `pex`, `lef`, `original`, `rebuilt`, `logic`, `liberty` and `arcs` pass, `iddq_dmla` holds its quiescent current in all eight input states, and `faults` catches the cut of its carry-bar node and the precharge gated from `A` |
-| `icc_add8_dmla` | 8-bit ripple adder of eight DML Type A slices, true operands `A0 ... A7`, sums `S0 ... S7` and `CO`, clocks `KA` and `KSA` through every bit | 240, drawn as 264 fingers | 53.76 by 8.16 um | tiled by abutment and signed off in static mode (`KA` and `KSA` tied high), with a Verilog model built from the slice's; `drc`, `lvs`, `pex`, `lef`, `original`, `rebuilt`, `logic` and `liberty` pass, `add8_static_dmla` adds every vector right at both corners, and `iddq_add8_dmla` holds its quiescent current over vectors that take every slice through its eight states |
+| `icc_fa_dmla` | `S = A^B^CI`, `CO = maj(A,B,CI)`, DML Type A, static while `KA` and `KSA` are high | 30, drawn as 33 fingers | 6.72 by 8.16 um | drawn with its carry evaluation stacks as two fingers, and characterised in static mode (`KA` and `KSA` tied high) and in the dynamic condition set; `drc`, `lvs`, `pex`, `lef`, `original`, `rebuilt`, `logic`, `liberty` and `arcs` pass, `iddq_dmla` holds its quiescent current in all eight input states, `faults` catches the cut of its carry-bar node and the precharge gated from `A`, and `logic`, `liberty` and `arcs` of `signoff/iccarry_dynamic.toml` pass |
+| `icc_add8_dmla` | 8-bit ripple adder of eight DML Type A slices, true operands `A0 ... A7`, sums `S0 ... S7` and `CO`, clocks `KA` and `KSA` through every bit | 240, drawn as 264 fingers | 53.76 by 8.16 um | tiled by abutment and signed off in static mode (`KA` and `KSA` tied high), with a Verilog model built from the slice's; `drc`, `lvs`, `pex`, `lef`, `original`, `rebuilt`, `logic` and `liberty` pass, `add8_static_dmla` adds every vector right at both corners, `iddq_add8_dmla` holds its quiescent current over vectors that take every slice through its eight states, and the dynamic benches add every vector right in the adopted case at both corners |
 
 The states above are those of `signoff run signoff/iccarry.toml` as `.ci/run` calls it. The netlists of the other four slices are drafted in `cells/` for the column budget in `doc/template.md` and are not drawn yet; their function was checked once in ngspice at the typical corner, outside CI. Everything else of the first release is listed in `signoff/pending`, one row per missing cell, array, bench, study part, view and fault, with its reason.
 
@@ -39,7 +39,7 @@ On a fresh machine two commands do all the work:
 
 ```
 make          # build every cell's views into build/ and run the sizing study
-make test     # unit tests, template and drive checks, then signoff run on both configurations
+make test     # unit tests, template and drive checks, then signoff run on every configuration
 ```
 
 `make` draws each cell into `build/gds/CELL.gds`, writes its abstract to `build/lef/CELL.lef`, characterises the slices into `build/liberty/`, writes their Verilog models into `build/verilog/` and characterises five kit cells into `build/kit/` (see Kit cells as a reference). The committed abstracts in `lef/`, Liberty files in `liberty/` and models in `verilog/` must equal the rebuilt ones, which `signoff` checks. After a change to a layout, the template or the characteriser, run `make update-views` and commit `lef/`, `liberty/`, `verilog/` and `tests/cases/icc_fa_mirror.magic.lef`, the LEF writer's round-trip case.
@@ -94,7 +94,7 @@ The DML Type A slice follows its plan in `doc/template.md`. The devices of its c
 
 Each corner also names its Liberty file (`liberty/iccarry_tt.lib`, `liberty/iccarry_ss.lib`), and `[library]` names the Verilog models in `verilog/`. The committed Liberty files, slice models, ripple and quiescent current decks, bench vectors, expected outputs and logic vectors must equal the rebuilt ones in `build/` (Liberty figures within 1%), which `signoff` checks.
 
-The stretch rows `mirror_area` and `dmla_area` hold each slice's area against the kit-cell full adder's 59.9 um² (two `sg13g2_xor2_1`, three `sg13g2_nand2_1` and one `sg13g2_nand3_1`). They are printed on every run and gate nothing. The stretch rows `mirror_*` and `dmla_*` of each corner hold the drawn arrays' carry delay per bit and energy per addition against the kit's a21oi/o21ai ripple, and the configuration names the run that gave their bounds. The static DML cells are signed off with their clocks tied high by `bias`, and the characteriser ties them the same way (the `ties` of each cell in `char/functions.tcl`).
+The stretch rows `mirror_area` and `dmla_area` hold each slice's area against the kit-cell full adder's 59.9 um² (two `sg13g2_xor2_1`, three `sg13g2_nand2_1` and one `sg13g2_nand3_1`). They are printed on every run and gate nothing. The stretch rows `mirror_*` and `dmla_*` of each corner hold the drawn arrays' carry delay per bit and energy per addition against the kit's a21oi/o21ai ripple, and the configuration names the run that gave their bounds. The static DML cells are signed off with their clocks tied high by `bias`, and the characteriser ties them the same way (the `ties` of each cell in `char/functions.tcl`). Their dynamic mode is signed off by `signoff/iccarry_dynamic.toml` (see Dynamic condition set), and its Liberty files are compared with the rebuilt ones by `signoff/iccarry.toml`, whose `liberty/*.lib` covers them.
 
 An array is a block (`row = false`) with no Liberty of its own, because a reduced-grid Liberty of each array would need about 97 runs of the whole ripple per array and corner (design review, finding F1). `signoff` notes that it has none, and a block that uses an array times it from the slices' Liberty. The array's Verilog model instantiates its slice's model once per bit, so its delays are the slice's `specify` delays. The `verilog` key of each array lists both files, because `signoff` compiles each cell's model on its own. `logic` compares each extracted array with its model at both corners on the bench vectors (see Testbenches), which hold full ripples in both senses. These vectors are written by `benches/add8.tcl` into `signoff/iccarry.vectors.toml`, which `signoff/iccarry.toml` includes, rather than left to `signoff`'s random sample of 225 steps, in which a carry rarely ripples through all eight bits.
 
@@ -149,6 +149,31 @@ The energy has two second sources in the unit tests. `char/charge/large_load_poi
 
 The estimate of the fastest output edge is loose. In the characteriser review's runs at `tt` (design review, case K11) the fastest edges came out 2.5 to 2.7 steps long rather than 4. A scratch run of one arc at seven grid points with a hundred steps an edge and `reltol=1e-6` agreed with these settings within 1.2% on every delay and slew.
 
+### Dynamic condition set
+
+`make liberty` also characterises `icc_fa_dmla` in its dynamic condition set with `char/char.tcl -set dynamic`, into `build/liberty/iccarry_dynamic_tt.lib` and `_ss.lib`. The set is a list of phases in the cell's `sets` entry of `char/functions.tcl`. Each phase ties the clocks at one level and keeps one input edge:
+
+| Phase | `KA` | `KSA` | Input edge | Outputs timed | Leakage states |
+|---|---|---|---|---|---|
+| evaluation | 1 | 1 | rising | `S`, `CO` | all eight |
+| sum precharge | 1 | 0 | rising | `S`, `CO` | all eight |
+| precharge | 0 | 0 | falling | `CO` | `A`, `B`, `CI` low |
+
+The inputs rise only while `KA` is high and fall while both clocks are low, which is the conditioned operand case of a Type A array. Each arc therefore has one output edge, and its timing group holds either `cell_rise` and `rise_transition` or `cell_fall` and `fall_transition`, with the matching table in its `internal_power`. The arcs are found as in the static set, and the phase's clock levels lead every `when`, `sdf_cond` and leakage condition (for example `KA&!KSA&B&!CI`). `KA` and `KSA` are marked `clock : true`. A run of a rising phase stops after the rising edge. A run of the precharge phase raises the input first, to reach the state that the fall starts from, and measures the fall only. The edges that the set does not give are never measured.
+
+The set has no clock arcs and no setup. Scratch ngspice runs on the extracted slice, outside CI, showed that the evaluation network beats the 0.30 um precharge device in every state, so `S` and `CO` follow the static function at every clock level and a `KA` edge moves no output. A data edge that comes late only delays an output. A trial Liberty with clock arcs and setups got them listed by `signoff` as not simulated, since no allowed input sequence shows them.
+
+Two measurements differ from the static set:
+
+| Figure | Dynamic set | Reason |
+|---|---|---|
+| internal energy | the supply charge less the leakage of the state that the edge ends in, over the whole window | in the sum precharge phase `SN` is held low against its precharge device in the four states whose sum is 1, which draws 63 uA at `tt` (35 uA at `ss`) and appears as 75 uW of leakage; `signoff` takes the end state's current too |
+| delay | may be negative, down to minus half the input ramp | while both clocks are low, `CON` precharges as the evaluation network weakens, so at 2.5074 ns and 1 fF the carry falls before its input crosses VDD/2 (down to -132 ps at `tt`) |
+
+`signoff/iccarry_dynamic.toml` is of kind `models` and repeats the corners of `signoff/iccarry.limits.toml`. It sets `precharge = "!KA"` on the slice, so that `signoff` moves the inputs monotonically while `KA` is high, and uses the committed static model `verilog/icc_fa_dmla.v`. Do not add `legal = "KA | !KSA"`, because with `precharge` it stops every input while both clocks are high, and the sum arcs of the evaluation phase are then never simulated. `signoff` compares a rise and a fall energy from groups of different phases, because no group holds both. In the run that the committed files passed, its pair at `ss` (a sum rise of the evaluation phase and a sum fall of the sum precharge phase) came within 1.34 of ngspice against a bound of 1.35 (18.76 against 25.11 fJ). Its window counts the contention current from before the input moves, and the gap is that current for about 0.17 ns.
+
+The dynamic set takes 34 ngspice runs a corner: three screens, the pin run, three leakage runs and 27 grid runs.
+
 ### Kit cells as a reference
 
 `signoff/iccarry_kit.toml` is a configuration of kind `models` that holds the method against a library not written here. `make kit-liberty` extracts `sg13g2_inv_1`, `sg13g2_nand3_1`, `sg13g2_a21oi_1`, `sg13g2_o21ai_1` and `sg13g2_xor2_1` from the kit's layout with `signoff extract` (`parasitics = "c"`, the netlist that `signoff` simulates for them), characterises them with `char/char.tcl` into `build/kit/iccarry_kit_tt.lib` and `_ss.lib`, and `make test` runs `signoff run signoff/iccarry_kit.toml` whole. Its `reference` check compares every delay and slew with the kit's own tables at the same corner and allows a median error of 10%. The functions of these cells sit at the end of the table in `char/functions.tcl`, and their areas are read from the kit's cell LEF.
@@ -157,7 +182,7 @@ Kind `models` also compares each table with ngspice halfway between index points
 
 In `make test` on 2026-12-23, after the charge repair, all five cells passed `logic`, `liberty`, `arcs` and `reference` at both corners. Against the kit's tables the median error was 3.05% at `tt` and 2.48% at `ss` over 18,200 entries each. The project's figures are the faster ones in 87% (`tt`) and 85% (`ss`) of the entries, with a signed median of -2.4% and -1.8%, so the kit's tables are a few percent slower for the same cells. The inverter lies furthest (median 5.7% at `tt`) and the XOR nearest (1.7%). The delays lie further than the slews (median -2.8% to -3.2% against -0.6% to -1.9%). An earlier run outside the project traced the difference to the straight input ramp and to the extraction, which is not the one behind the kit's tables. The two parts have not been measured apart here.
 
-One run of `make liberty` for `icc_fa_mirror` and `icc_fa_dmla` with two workers took 4 min 25 s wall and 8.0 min CPU for both corners (56 ngspice runs). `.ci/run` prints the run count and times of its own run.
+One run of `make liberty` with two workers took 8 min 3 s wall and 15.1 min CPU for both corners (124 ngspice runs). Of these, 8.6 min went to `icc_fa_mirror` and `icc_fa_dmla` in the static set (56 runs) and 6.4 min to `icc_fa_dmla` in the dynamic set (68 runs). `.ci/run` prints the run count and times of its own run.
 
 ## Verilog models
 
@@ -345,6 +370,6 @@ The slice deck runs all eight states of `A`, `B` and `CI`. The array's 131,072 i
 
 ## Tests
 
-`tclsh tests/run.tcl` (or `make unit`) runs the unit tests of the template reader, the LEF writer, the GDS reader and template check, the testbench's counting logic, the ripple benches' vectors, expected outputs, measurement and second-source check, the quiescent current vectors, decks and second-source check, the characteriser, the ratio check and the logical-effort arithmetic. The ripple measurement is run end to end on waveforms of ideal arrays, and the second-source check on a small Liberty file (`tests/cases/add8_check/`) whose predictions are worked by hand in the test. The quiescent current tests pass the coverage check on a hand-made set of nine additions that reaches every slice state and fail it one state short, and run both decks in ngspice on stand-in cells of resistors whose draw is worked by hand, with the worst state or vector first and last. The characteriser's tests run ngspice on small resistor and capacitor decks to show that an ngspice error, a missing measure and a garbled result each stop a run, characterise a carry gate alone on a two-by-two grid so that the side-state screen runs end to end, check each edge's energy against a second simulation, hold the supply charge to a resistor and capacitor worked by hand and one large-load point of the kit inverter to a fine run, read a cell's size from LEF files of many macros, and compare every `specify` delay of the committed models with its Liberty entry. A test that is known to fail is listed in `tests/misses.txt` with its reason, and is reported but does not fail the run.
+`tclsh tests/run.tcl` (or `make unit`) runs the unit tests of the template reader, the LEF writer, the GDS reader and template check, the testbench's counting logic, the ripple benches' vectors, expected outputs, measurement and second-source check, the quiescent current vectors, decks and second-source check, the characteriser, the ratio check and the logical-effort arithmetic. The ripple measurement is run end to end on waveforms of ideal arrays, and the second-source check on a small Liberty file (`tests/cases/add8_check/`) whose predictions are worked by hand in the test. The quiescent current tests pass the coverage check on a hand-made set of nine additions that reaches every slice state and fail it one state short, and run both decks in ngspice on stand-in cells of resistors whose draw is worked by hand, with the worst state or vector first and last. The characteriser's tests run ngspice on small resistor and capacitor decks to show that an ngspice error, a missing measure and a garbled result each stop a run, characterise a carry gate alone on a two-by-two grid so that the side-state screen runs end to end, check each edge's energy against a second simulation, find the arcs, kept edges and conditions of the dynamic set, refuse a garbled condition set, characterise the DML Type A slice in that set on a two-by-two grid, hold the supply charge to a resistor and capacitor worked by hand and one large-load point of the kit inverter to a fine run, read a cell's size from LEF files of many macros, and compare every `specify` delay of the committed models with its Liberty entry. A test that is known to fail is listed in `tests/misses.txt` with its reason, and is reported but does not fail the run.
 
 The design review of the plan, with the failing case, fix and covering test of each finding, is kept in `doc/design_review.rst`.
