@@ -113,6 +113,11 @@ proc char::has_run {needed cell input state {phase ""}} {
     return 0
 }
 
+# Name an input state by its levels in input order
+proc char::state_key {cell state} {
+    return [join [lmap name [function::inputs $cell] {dict get $state $name}] ""]
+}
+
 # Name the leakage run of a phase
 proc char::leakage_name {tag} {
     return [expr {$tag eq "" ? "leakage" : "leakage-$tag"}]
@@ -254,7 +259,7 @@ proc char::characterise {options cells} {
             set job [job $work $corner $cell $name [deck::leakage $cell $corner $netlist $phase]]
             lappend jobs $job
             dict set keys [dict get $job name] [concat idd [lmap name [function::inputs $cell] {string cat i_ $name}]]
-            dict set counts [dict get $job name] [llength [function::leakage_states $cell $phase]]
+            dict set counts [dict get $job name] [expr {1 << [llength [function::inputs $cell]]}]
         }
     }
     puts "char: screens, pins and leakage, [llength $jobs] runs"
@@ -334,11 +339,21 @@ proc char::characterise {options cells} {
             [dict get [lindex $phases 0] ties]]
         set leakage {}
         set clocks {}
+        set quiescent {}
         foreach phase $phases {
             set name [leakage_name [dict get $phase tag]]
+
+            # Keep every state's supply current for the arcs' energies
+            set points [dict get $first $cell/$name]
+            foreach state [function::states [function::inputs $cell]] point $points {
+                dict set quiescent [dict get $phase tag] [state_key $cell $state] [dict get $point idd]
+            }
+
+            # Give the Liberty the phase's own states
             set states [function::leakage_states $cell $phase]
+            set kept [lmap state $states {lindex $points [lsearch -exact [function::states [function::inputs $cell]] $state]}]
             set powers [measure::leakage_figures [file join $work [dict get $corner name] $cell $name deck.sp] $vdd [function::inputs $cell] \
-                [dict get $first $cell/$name] $states]
+                $kept $states]
             foreach state $states power $powers {
                 lappend leakage [function::minterm [dict merge [dict get $phase clocks] $state]] $power
             }
@@ -364,14 +379,6 @@ proc char::characterise {options cells} {
             set tag [dict get $arc phase]
             set halves [deck::halves [phase $phases $tag]]
 
-            # Give a named set's runs their input slews, which takes each
-            # edge's leakage from the state it ends in (see arc_figures). The
-            # static set keeps the starting state's, because its states
-            # differ by a few pW.
-            set ramps {}
-            if {$tag ne ""} {
-                set ramps $slews
-            }
             set figures_of {}
             foreach state [dict get $arc states] {
                 if {![has_run $needed $cell $input $state $tag]} {
@@ -380,8 +387,13 @@ proc char::characterise {options cells} {
                 set name $cell/[run_name $input $state $tag]
                 set deck [file join $work [dict get $corner name] $name deck.sp]
                 set rises [measure::rising_outputs $cell $input $state]
+                set currents [lmap level {0 1} {
+                    dict get $quiescent $tag [state_key $cell [dict merge $state [dict create $input $level]]]
+                }]
+
+                # Let the ratioed DML stages of a named set cross before their input
                 dict set figures_of $state [measure::arc_figures $deck $output [dict get $arc sense] $vdd \
-                    [dict get $second $name] $loads $rises $halves $ramps]
+                    [dict get $second $name] $loads $rises $slews $currents $halves [expr {$tag ne ""}]]
             }
             switch -- [dict get $plan mode] {
                 single {

@@ -230,21 +230,16 @@ proc deck::arc {cell corner netlist input measured points {phase {}}} {
             }
         }
 
-        # Measure each half's supply charge and the leakage of the states on either side
+        # Measure each half's supply charge
         set window2 [format %.6g [expr {$last - $edge2}]]
         set starts [dict create 1 $t0 2 $edge2]
         set windows [dict create 1 $half 2 $window2]
-        set currents [dict create 1 [expr {$t0 / 2}] 2 $edge2]
         foreach n $halves {
             lappend lines {*}[charge_meas q$n VVDD [dict get $starts $n] [dict get $ends $n]]
-        }
-        foreach n {1 2} {
-            lappend lines "meas tran i[expr {$n - 1}] find i(VVDD) at=[dict get $currents $n]n"
         }
         foreach n $halves {
             append fields " q$n=\$&q$n"
         }
-        append fields " i0=\$&i0 i1=\$&i1"
         foreach n $halves {
             append fields " w$n=[dict get $windows $n]"
         }
@@ -329,10 +324,12 @@ proc deck::pins {cell corner netlist {phase {}}} {
     return [join $lines \n]\n
 }
 
-# Write a leakage deck, one operating point per input state of the phase
+# Write a leakage deck, one operating point per input state
 #
 # Each input source's current is printed too, because the gate leakage that
-# a high input drives into the cell is part of the cell's leakage.
+# a high input drives into the cell is part of the cell's leakage. Every
+# state is run in every phase, because the arcs' energies take the supply
+# current of the states on either side of each edge from here.
 proc deck::leakage {cell corner netlist {phase {}}} {
     set phase [phase $cell $phase]
     set vdd [dict get $corner vdd]
@@ -346,7 +343,7 @@ proc deck::leakage {cell corner netlist {phase {}}} {
     lappend lines [instance $cell $ports 1 $phase] "" ".control" "set num_threads=1"
 
     set index 0
-    foreach state [function::leakage_states $cell $phase] {
+    foreach state [function::states $inputs] {
         lappend lines "" "* point $index: $state"
         lappend lines {*}[side_levels $vdd $state]
         set fields "point=$index idd=\$&idd"

@@ -3,15 +3,11 @@
 namespace eval measure {}
 
 # Keys of an arc run that measures the given outputs in the given halves
-#
-# Both leakage currents are read in every run, because a run of one half
-# also needs the current of the state that its edge ends in.
 proc measure::arc_keys {outputs {halves {1 2}}} {
     set keys {}
     foreach n $halves {
         lappend keys q$n
     }
-    lappend keys i0 i1
     foreach n $halves {
         lappend keys w$n
     }
@@ -115,28 +111,32 @@ proc measure::rising_outputs {cell input state} {
 #
 # Times come out in ns and energies in pJ. The supply energy of each half,
 # less the leakage over the half's window and the C V^2 of every load that
-# rises, is the edge's energy. i0 is the supply current before the first
-# edge and i1 before the second, w1 and w2 the windows in ns. rises gives the
-# number of rising outputs in each half. Only the halves given are read, and
-# only their edges come back.
+# rises, is the edge's energy. w1 and w2 are the windows in ns and slews the
+# input slew of each point. currents gives the quiescent supply current (as
+# i(VVDD), in A) of the run's side state with the input low and with it high,
+# from the leakage run. rises gives the number of rising outputs in each
+# half. Only the halves given are read, and only their edges come back.
 #
-# Without slews the leakage is that of the state that the half starts from,
-# and every delay must be positive. The characteriser gives the input slew
-# of each point in the phases of a named set, and two things change:
+# The leakage is that of the state that the half ends in, over the whole
+# window, as signoff takes it. A DML phase can hold a precharge device
+# against its evaluation network in one state of an edge only (up to 75 uW
+# at tt), so the choice matters there: the fight of the starting state
+# before the input crosses counts as the edge's energy. In the static set
+# the two states differ by a few pA. The currents come from operating
+# points, because a transient sample at the end of a half can still hold
+# the tail of a slow node (tens of nA at 2.5074 ns).
 #
-# - The leakage is that of the state that the half ends in, over the whole
-#   window, which starts as the input leaves its rail. A DML phase can hold a
-#   precharge device against its evaluation network in one of the two states
-#   only, drawing up to 75 uW at tt, and the starting state's current would
-#   then be taken off for the whole window. signoff takes the end state's.
-# - A delay may be negative, because a ratioed stage, such as a DML node
-#   that precharges against a weakening evaluation network, can cross VDD/2
-#   before a slow input does. The output must still cross after the input
-#   has left its rail, so no delay may be shorter than minus half the ramp.
-proc measure::arc_figures {deck output sense vdd points loads rises {halves {1 2}} {slews {}}} {
-    set ramped [expr {[llength $slews] > 0}]
-    if {$ramped && [llength $slews] != [llength $points]} {
+# ratioed lets a delay be negative, because a ratioed stage, such as a DML
+# node that precharges against a weakening evaluation network, can cross
+# VDD/2 before a slow input does. The output must still cross after the
+# input has left its rail, so no delay may be shorter than minus half the
+# ramp. Otherwise every delay must be positive.
+proc measure::arc_figures {deck output sense vdd points loads rises slews currents {halves {1 2}} {ratioed 0}} {
+    if {[llength $slews] != [llength $points]} {
         error "deck $deck: [llength $slews] slews for [llength $points] points"
+    }
+    if {[llength $currents] != 2 || ![results::finite [lindex $currents 0]] || ![results::finite [lindex $currents 1]]} {
+        error "deck $deck: quiescent currents '$currents' are not two numbers"
     }
     set span [expr {($char::slew_high_pct - $char::slew_low_pct) / 100.0}]
     set kept [lmap n $halves {lindex [edges $sense] [expr {$n - 1}]}]
@@ -155,13 +155,6 @@ proc measure::arc_figures {deck output sense vdd points loads rises {halves {1 2
     foreach n $halves {
         lappend keys q$n
     }
-    if {$ramped} {
-        lappend keys i0 i1
-    } else {
-        foreach n $halves {
-            lappend keys i[expr {$n - 1}]
-        }
-    }
     foreach n $halves {
         lappend keys w$n
     }
@@ -173,14 +166,9 @@ proc measure::arc_figures {deck output sense vdd points loads rises {halves {1 2
                 error "deck $deck: $key is missing or not a number at point $index"
             }
         }
+        set middle [expr {$slew_in / $span / 2}]
         foreach edge $kept n $halves {
-            set window [dict get $point w$n]
-            if {$ramped} {
-                set leak [expr {[dict get $point i[expr {2 - $n}]] * $window * 1e-9}]
-                set earliest [expr {-$slew_in / $span / 2}]
-            } else {
-                set leak [expr {[dict get $point i[expr {$n - 1}]] * $window * 1e-9}]
-            }
+            set leak [expr {[lindex $currents [expr {2 - $n}]] * [dict get $point w$n] * 1e-9}]
 
             set level [dict get $point v${n}_$output]
             set target [expr {$edge eq "rise" ? $vdd : 0.0}]
@@ -189,9 +177,9 @@ proc measure::arc_figures {deck output sense vdd points loads rises {halves {1 2
             }
             set delay [expr {[dict get $point d${n}_$output] * 1e9}]
             set slew [expr {[dict get $point s${n}_$output] * 1e9}]
-            if {$ramped} {
-                if {$delay <= $earliest || $slew <= 0} {
-                    error "deck $deck: $edge delay $delay ns is not above [format %.6g $earliest] ns, or slew $slew ns is not positive, at point $index"
+            if {$ratioed} {
+                if {$delay <= -$middle || $slew <= 0} {
+                    error "deck $deck: $edge delay $delay ns is not above [format %.6g [expr {-$middle}]] ns, or slew $slew ns is not positive, at point $index"
                 }
             } elseif {$delay <= 0 || $slew <= 0} {
                 error "deck $deck: $edge delay $delay ns or slew $slew ns is not positive at point $index"

@@ -1232,8 +1232,9 @@ the characteriser and by ``signoff run signoff/iccarry_kit.toml``.
        the other state and its window is one step shorter. Below 0.03 fJ on
        the drawn slices.
      - minor
-     - Each deck measures the supply current just before the second edge,
-       and each edge takes off its own state's leakage over its own window.
+     - Each edge takes off its own window's leakage. The state is now the
+       one the edge ends in, for both sets, and its current comes from the
+       leakage run (case X5).
      - Unit tests ``char/figures/leakage_per_state`` and
        ``leakage_per_state_swapped`` (leakage of the two states unequal in
        both orders) and ``char/figures/missing_second_leakage``.
@@ -1371,17 +1372,48 @@ review of the plan, section Fourth review.
        off the starting state's leakage gave entries of -1.94 pJ, which
        failed ``arcs``.
      - minor
-     - The dynamic set takes off the leakage of the state that the edge
-       ends in, as ``signoff`` does. The static set keeps its own rule.
+     - Every set takes off the leakage of the state that the edge ends in,
+       as ``signoff`` does. Edges that end in a fighting state still give
+       negative entries (273 of 1617 at ``tt``, down to -194 fJ), listed in
+       the pending row ``char:dynamic_negative_energy``.
      - Unit tests of the end-state rule with the two currents in both
        orders.
    * - Y5
      - ``signoff`` pairs the rising and falling energy of the dynamic set
        from groups of different phases, since no group holds both. At
-       ``ss`` one pair passes at 1.34 against the limit of 1.35 (18.76
-       against 25.11 fJ), because its window counts about 0.17 ns of
-       contention current before the input moves.
+       ``ss`` one pair passes at 1.33 against the limit of 1.35 (18.94
+       against 25.11 fJ, after case X5), because its window counts about
+       0.17 ns of contention current before the input moves.
      - minor
      - None yet. The margin is named here and in the README, and a change
        that moves the energy can tip this item.
      - ``arcs`` of ``signoff run signoff/iccarry_dynamic.toml``.
+
+Found in the last reading of the dynamic set
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 32 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X5
+     - The arc decks sampled the supply current at the start of each half
+       as the states' leakage. At 2.5074 ns the first half has not settled
+       there: ``icc_fa_dmla``, ``CI`` rising with A=B=0 at 1 fF, gave
+       29.7 nA where the state leaks 0.22 nA, and the fall's energy was off
+       by 0.3 fJ (2.5%). The static set took the starting state and the
+       dynamic set the end state, two rules for one measurement.
+     - minor
+     - The decks no longer sample the current. Every phase's leakage run
+       gives all eight states, and each edge takes off the quiescent supply
+       current of the state it ends in, in both sets. The static Liberty
+       moved by up to 0.31 fJ, with no delay changed.
+     - Unit tests ``char/figures/leakage_per_state``, ``_swapped``,
+       ``missing_second_leakage`` and ``garbled_leakage``, and ``arcs`` of
+       both configurations.
+

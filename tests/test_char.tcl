@@ -175,12 +175,12 @@ test char/screen/garbled_delay {
 namespace eval char_tests {
     # One point: 100 ps and 80 ps delays, supply charges of -20 fC and 5 fC
     variable point [dict create point 0 d1_Y 1e-10 d2_Y 8e-11 s1_Y 5e-11 s2_Y 4e-11 \
-        q1 -2e-14 q2 5e-15 i0 0 i1 0 v1_Y 1.2 v2_Y 0.0 w1 1.0 w2 0.9]
+        q1 -2e-14 q2 5e-15 v1_Y 1.2 v2_Y 0.0 w1 1.0 w2 0.9]
 }
 
 test char/figures/rise_energy_less_load {
     # Supply gives 1.2 V x 20 fC = 24 fJ, the 10 fF load takes 14.4 fJ
-    set figures [measure::arc_figures deck Y positive_unate 1.2 [list $char_tests::point] {0.01} {1 0}]
+    set figures [measure::arc_figures deck Y positive_unate 1.2 [list $char_tests::point] {0.01} {1 0} {0.0186} {0 0}]
     set rise [lindex [dict get $figures rise] 0]
     check_near [dict get $rise energy] [expr {0.024 - 0.0144}] 1e-12
     check_near [dict get $rise delay] 0.1 1e-12
@@ -191,7 +191,7 @@ test char/figures/rise_energy_less_load {
 
 test char/figures/two_rising_loads {
     # Both outputs rise in the first half: 24 fJ less two loads of 1.44 fJ
-    set figures [measure::arc_figures deck Y positive_unate 1.2 [list $char_tests::point] {0.001} {2 0}]
+    set figures [measure::arc_figures deck Y positive_unate 1.2 [list $char_tests::point] {0.001} {2 0} {0.0186} {0 0}]
     check_near [dict get [lindex [dict get $figures rise] 0] energy] [expr {0.024 - 2 * 0.00144}] 1e-12
 } ok
 
@@ -212,7 +212,7 @@ test char/figures/slowest_each_point_uneven {
 } error {measure: runs differ in their edges or points}
 
 test char/figures/missing_output_measure {
-    measure::arc_figures deck9 Z positive_unate 1.2 [list $char_tests::point] {0.001} {1 0}
+    measure::arc_figures deck9 Z positive_unate 1.2 [list $char_tests::point] {0.001} {1 0} {0.0186} {0 0}
 } error {deck deck9: d1_Z is missing or not a number at point 0}
 
 test char/plan/switching_outputs {
@@ -242,19 +242,19 @@ test char/figures/rising_outputs {
 test char/figures/negative_unate_edges {
     # The first half is the falling output
     set point [dict merge $char_tests::point {v1_Y 0.0 v2_Y 1.2}]
-    set figures [measure::arc_figures deck Y negative_unate 1.2 [list $point] {0.001} {0 1}]
+    set figures [measure::arc_figures deck Y negative_unate 1.2 [list $point] {0.001} {0 1} {0.0186} {0 0}]
     check_near [dict get [lindex [dict get $figures fall] 0] delay] 0.1 1e-12
     check_near [dict get [lindex [dict get $figures rise] 0] delay] 0.08 1e-12
 } ok
 
 test char/figures/settle_just_inside {
     set point [dict merge $char_tests::point {v1_Y 1.0801}]
-    measure::arc_figures deck Y positive_unate 1.2 [list $point] {0.001} {1 0}
+    measure::arc_figures deck Y positive_unate 1.2 [list $point] {0.001} {1 0} {0.0186} {0 0}
 } ok
 
 test char/figures/settle_just_outside {
     set point [dict merge $char_tests::point {v1_Y 1.0799}]
-    measure::arc_figures deck7 Y positive_unate 1.2 [list $point] {0.001} {1 0}
+    measure::arc_figures deck7 Y positive_unate 1.2 [list $point] {0.001} {1 0} {0.0186} {0 0}
 } error {deck deck7: Y at 1.080 V after the rise edge at point 0, not settled}
 
 test char/figures/pin_capacitance {
@@ -709,26 +709,30 @@ test char/lef/no_macro {
     char::area [char_tests::write other.lef [char_tests::macro icc_other {4.8 BY 3.78}]] icc_wanted
 } error {char: * has no MACRO 'icc_wanted'}
 
-# Leakage of each edge's starting state
-
-# Each case gives the two states' currents and the charge they leak over
-# windows of 1 ns and 0.9 ns, in both orders
+# Leakage of the state that each edge ends in
+#
+# Each case gives the quiescent currents of the low and the high state, in
+# both orders: the rise ends high over its 1 ns window, the fall ends low
+# over its 0.9 ns window.
 foreach {char_tests::name char_tests::currents char_tests::leaks} {
-    leakage_per_state {i0 -1e-8 i1 -5e-8} {-1e-17 -4.5e-17}
-    leakage_per_state_swapped {i0 -5e-8 i1 -1e-8} {-5e-17 -9e-18}
+    leakage_per_state {-1e-8 -5e-8} {-5e-17 -9e-18}
+    leakage_per_state_swapped {-5e-8 -1e-8} {-1e-17 -4.5e-17}
 } {
     test char/figures/$char_tests::name {
         lassign $char_tests::leaks first second
-        set point [dict merge $char_tests::point $char_tests::currents]
-        set figures [measure::arc_figures deck Y positive_unate 1.2 [list $point] {0.01} {1 0}]
+        set figures [measure::arc_figures deck Y positive_unate 1.2 [list $char_tests::point] {0.01} {1 0} {0.0966} $char_tests::currents]
         check_near [dict get [lindex [dict get $figures rise] 0] energy] [expr {-1.2 * (-2e-14 - $first) * 1e12 - 0.0144}] 1e-12
         check_near [dict get [lindex [dict get $figures fall] 0] energy] [expr {-1.2 * (5e-15 - $second) * 1e12}] 1e-12
     } ok
 }
 
 test char/figures/missing_second_leakage {
-    measure::arc_figures deck6 Y positive_unate 1.2 [list [dict remove $char_tests::point i1]] {0.01} {1 0}
-} error {deck deck6: i1 is missing or not a number at point 0}
+    measure::arc_figures deck6 Y positive_unate 1.2 [list $char_tests::point] {0.01} {1 0} {0.0186} {-1e-8}
+} error {deck deck6: quiescent currents '-1e-8' are not two numbers}
+
+test char/figures/garbled_leakage {
+    measure::arc_figures deck6 Y positive_unate 1.2 [list $char_tests::point] {0.01} {1 0} {0.0186} {-1e-8 nan}
+} error {deck deck6: quiescent currents '-1e-8 nan' are not two numbers}
 
 # Supply charge through ngspice
 #
@@ -769,7 +773,8 @@ proc char_tests::inverter_run {name text} {
     set job [dict create name inverter/$name folder [file join $scratch inverter $name] text $text]
     set keys [measure::arc_keys Y]
     set points [dict get [char::run_jobs [list $job] [dict create inverter/$name $keys] [dict create inverter/$name 1]] inverter/$name]
-    return [measure::arc_figures $name Y negative_unate 1.2 $points {0.3} {0 1}]
+    # Leakage of 31 pA over the windows is below 0.01 fJ, so both runs take none
+    return [measure::arc_figures $name Y negative_unate 1.2 $points {0.3} {0 1} {0.0186} {0 0}]
 }
 
 test char/charge/large_load_point {
@@ -940,67 +945,64 @@ test char/set/deck_fall_only {
     check_true {[regexp {tran 0.0568n 8.327n} $text]} "transient does not run both halves"
     check_true {[string first "d2_co trig v(A) val=0.6 fall=1 targ v(CO) val=0.6 fall=1" $text] > 0} "no falling carry measure"
     check_true {[string first d1_ $text] < 0 && [string first v(S) $text] < 0} "first half or sum measured"
-    check_equal [measure::arc_keys CO 2] {q2 i0 i1 w2 d2_CO s2_CO v2_CO}
+    check_equal [measure::arc_keys CO 2] {q2 w2 d2_CO s2_CO v2_CO}
 } ok
 
 namespace eval char_tests {
     # One second-half point: CO falls 50 ps after the input, settled at 0 V
-    variable fall_point [dict create point 0 d2_CO 5e-11 s2_CO 4e-11 v2_CO 0.0 q2 2e-15 i0 0 i1 0 w2 1.0]
+    variable fall_point [dict create point 0 d2_CO 5e-11 s2_CO 4e-11 v2_CO 0.0 q2 2e-15 w2 1.0]
 }
 
 test char/set/figures_second_half_only {
-    set figures [measure::arc_figures deck CO positive_unate 1.2 [list $char_tests::fall_point] {0.001} {0 0} 2 {0.0966}]
+    set figures [measure::arc_figures deck CO positive_unate 1.2 [list $char_tests::fall_point] {0.001} {0 0} {0.0966} {0 0} 2 1]
     check_equal [dict keys $figures] fall
     check_near [dict get [lindex [dict get $figures fall] 0] delay] 0.05 1e-12
     check_near [dict get [lindex [dict get $figures fall] 0] energy] -0.0024 1e-12
 } ok
 
 test char/set/figures_missing_kept_half {
-    measure::arc_figures deck8 CO positive_unate 1.2 [list [dict remove $char_tests::fall_point s2_CO]] {0.001} {0 0} 2 {0.0966}
+    measure::arc_figures deck8 CO positive_unate 1.2 [list [dict remove $char_tests::fall_point s2_CO]] {0.001} {0 0} {0.0966} {0 0} 2 1
 } error {deck deck8: s2_CO is missing or not a number at point 0}
 
-# A 2.5074 ns slew is a 4.179 ns ramp, which crosses VDD/2 2.0895 ns after it starts
+# A 2.5074 ns slew is a 4.179 ns ramp, which crosses VDD/2 2.0895 ns after it
+# starts, inside a window of 10 ns
 test char/set/negative_delay_just_inside {
-    set point [dict merge $char_tests::fall_point {d2_CO -2.0894e-9}]
-    set figures [measure::arc_figures deck CO positive_unate 1.2 [list $point] {0.001} {0 0} 2 {2.5074}]
+    set point [dict merge $char_tests::fall_point {d2_CO -2.0894e-9 w2 10.0}]
+    set figures [measure::arc_figures deck CO positive_unate 1.2 [list $point] {0.001} {0 0} {2.5074} {0 0} 2 1]
     check_near [dict get [lindex [dict get $figures fall] 0] delay] -2.0894 1e-9
 } ok
 
 test char/set/negative_delay_just_outside {
-    set point [dict merge $char_tests::fall_point {d2_CO -2.0896e-9}]
-    measure::arc_figures deck2 CO positive_unate 1.2 [list $point] {0.001} {0 0} 2 {2.5074}
+    set point [dict merge $char_tests::fall_point {d2_CO -2.0896e-9 w2 10.0}]
+    measure::arc_figures deck2 CO positive_unate 1.2 [list $point] {0.001} {0 0} {2.5074} {0 0} 2 1
 } error {deck deck2: fall delay -2.0896 ns is not above -2.0895 ns, or slew 0.04 ns is not positive, at point 0}
 
-test char/set/negative_delay_without_slews {
-    set point [dict merge $char_tests::fall_point {d2_CO -1e-12}]
-    measure::arc_figures deck3 CO positive_unate 1.2 [list $point] {0.001} {0 0} 2
+test char/set/negative_delay_not_ratioed {
+    set point [dict merge $char_tests::fall_point {d2_CO -1e-12 w2 10.0}]
+    measure::arc_figures deck3 CO positive_unate 1.2 [list $point] {0.001} {0 0} {2.5074} {0 0} 2
 } error {deck deck3: fall delay -0.001 ns or slew 0.04 ns is not positive at point 0}
 
-# A phase of a named set takes the leakage of the state that the edge ends in.
-# Each case gives the currents before the rise and after it, and the charge
-# they leak over the 1 ns window, in both orders, so that a start state of
-# 50 uA of contention is not taken off for the whole window.
+# A named set takes the same rule, so that 50 uA of contention in the state
+# that a rise starts from is not taken off its energy
 foreach {char_tests::name char_tests::currents char_tests::leak} {
-    end_state_leakage {i0 -1e-8 i1 -5e-5} -5e-14
-    end_state_leakage_swapped {i0 -5e-5 i1 -1e-8} -1e-17
+    end_state_leakage {-1e-8 -5e-5} -5e-14
+    end_state_leakage_swapped {-5e-5 -1e-8} -1e-17
 } {
     test char/set/$char_tests::name {
-        set point [dict merge $char_tests::point $char_tests::currents]
-        set figures [measure::arc_figures deck Y positive_unate 1.2 [list $point] {0.01} {1 0} 1 {0.0966}]
+        set figures [measure::arc_figures deck Y positive_unate 1.2 [list $char_tests::point] {0.01} {1 0} {0.0966} $char_tests::currents 1 1]
         check_equal [dict keys $figures] rise
         check_near [dict get [lindex [dict get $figures rise] 0] energy] [expr {-1.2 * (-2e-14 - $char_tests::leak) * 1e12 - 0.0144}] 1e-12
     } ok
 }
 
 test char/set/end_state_leakage_second_half {
-    # The falling input brings back the state before the rise, so i0 is taken
-    set point [dict merge $char_tests::fall_point {i0 -2e-6 i1 -5e-5}]
-    set figures [measure::arc_figures deck CO positive_unate 1.2 [list $point] {0.001} {0 0} 2 {0.0966}]
+    # The falling input brings back the low state, whose 2 uA is taken
+    set figures [measure::arc_figures deck CO positive_unate 1.2 [list $char_tests::fall_point] {0.001} {0 0} {0.0966} {-2e-6 -5e-5} 2 1]
     check_near [dict get [lindex [dict get $figures fall] 0] energy] [expr {-1.2 * (2e-15 + 2e-15) * 1e12}] 1e-12
 } ok
 
 test char/set/slews_count_wrong {
-    measure::arc_figures deck4 CO positive_unate 1.2 [list $char_tests::fall_point] {0.001} {0 0} 2 {0.0966 0.174}
+    measure::arc_figures deck4 CO positive_unate 1.2 [list $char_tests::fall_point] {0.001} {0 0} {0.0966 0.174} {0 0} 2 1
 } error {deck deck4: 2 slews for 1 points}
 
 test char/screen/negative_delays {

@@ -139,7 +139,7 @@ The other figures are measured as follows:
 |---|---|
 | pin capacitance | charge delivered by the input's source over one rise and one fall at 96.6 ps, divided by VDD and averaged over the states of the other inputs, with the outputs unloaded |
 | leakage | one operating point per input state, the power from the supply and from every input held high |
-| internal energy | supply charge over each output edge times VDD, less the leakage of the state that the edge starts from over the edge's window and the C V² of every output load that rises |
+| internal energy | supply charge over each output edge times VDD, less the leakage of the state that the edge ends in over the edge's window and the C V² of every output load that rises; the leakage is the state's quiescent supply current from the leakage run |
 
 Every charge is taken from a current-controlled source that copies the current of the supply (or of the input's source) into a 1 fF capacitor, so the capacitor's voltage in volts is the charge in fC. ngspice integrates that capacitor with the circuit's own method and steps. A `meas ... integ` over the stored points, which the characteriser used before, depends on the step: for `sg13g2_inv_1` at `tt`, 18.6 ps and 0.3 pF it gave a rising-edge energy of 3.837 fJ where the probe and a run with a 0.1 ps step at `reltol=1e-6` both give 4.183 fJ. The leakage before the second edge is the supply current at the moment the input starts to fall back.
 
@@ -163,14 +163,9 @@ The inputs rise only while `KA` is high and fall while both clocks are low, whic
 
 The set has no clock arcs and no setup. Scratch ngspice runs on the extracted slice, outside CI, showed that the evaluation network beats the 0.30 um precharge device in every state, so `S` and `CO` follow the static function at every clock level and a `KA` edge moves no output. A data edge that comes late only delays an output. A trial Liberty with clock arcs and setups got them listed by `signoff` as not simulated, since no allowed input sequence shows them.
 
-Two measurements differ from the static set:
+One measurement differs from the static set: a delay may be negative, down to minus half the input ramp, because while both clocks are low `CON` precharges as the evaluation network weakens, so at 2.5074 ns and 1 fF the carry falls before its input crosses VDD/2 (down to -132 ps at `tt`). The energy rule is the static set's, and here it matters. In the sum precharge phase `SN` is held low against its precharge device in the four states whose sum is 1, which draws 63 uA at `tt` (35 uA at `ss`) and appears as 75 uW of leakage. An edge that ends in such a state has that current taken off over its whole window, as `signoff` does, also before the fight starts, so 273 of the 1617 energy entries at `tt` (266 at `ss`) are negative, down to -194 fJ. The adopted clocking ties `KSA` to `KA` and never enters this phase.
 
-| Figure | Dynamic set | Reason |
-|---|---|---|
-| internal energy | the supply charge less the leakage of the state that the edge ends in, over the whole window | in the sum precharge phase `SN` is held low against its precharge device in the four states whose sum is 1, which draws 63 uA at `tt` (35 uA at `ss`) and appears as 75 uW of leakage; `signoff` takes the end state's current too |
-| delay | may be negative, down to minus half the input ramp | while both clocks are low, `CON` precharges as the evaluation network weakens, so at 2.5074 ns and 1 fF the carry falls before its input crosses VDD/2 (down to -132 ps at `tt`) |
-
-`signoff/iccarry_dynamic.toml` is of kind `models` and repeats the corners of `signoff/iccarry.limits.toml`. It sets `precharge = "!KA"` on the slice, so that `signoff` moves the inputs monotonically while `KA` is high, and uses the committed static model `verilog/icc_fa_dmla.v`. Do not add `legal = "KA | !KSA"`, because with `precharge` it stops every input while both clocks are high, and the sum arcs of the evaluation phase are then never simulated. `signoff` compares a rise and a fall energy from groups of different phases, because no group holds both. In the run that the committed files passed, its pair at `ss` (a sum rise of the evaluation phase and a sum fall of the sum precharge phase) came within 1.34 of ngspice against a bound of 1.35 (18.76 against 25.11 fJ). Its window counts the contention current from before the input moves, and the gap is that current for about 0.17 ns.
+`signoff/iccarry_dynamic.toml` is of kind `models` and repeats the corners of `signoff/iccarry.limits.toml`. It sets `precharge = "!KA"` on the slice, so that `signoff` moves the inputs monotonically while `KA` is high, and uses the committed static model `verilog/icc_fa_dmla.v`. Do not add `legal = "KA | !KSA"`, because with `precharge` it stops every input while both clocks are high, and the sum arcs of the evaluation phase are then never simulated. `signoff` compares a rise and a fall energy from groups of different phases, because no group holds both. In `signoff run signoff/iccarry_dynamic.toml` on the committed files of the commit that takes the quiescent currents from the leakage run, its pair at `ss` (a sum rise of the evaluation phase and a sum fall of the sum precharge phase) came within 1.33 of ngspice against a bound of 1.35 (18.94 against 25.11 fJ). Its window counts the contention current from before the input moves, and the gap is that current for about 0.17 ns.
 
 The dynamic set takes 34 ngspice runs a corner: three screens, the pin run, three leakage runs and 27 grid runs.
 
