@@ -25,12 +25,21 @@ namespace eval dynamic {
     # not timed
     variable untimed {high}
 
+    # Held operands can keep a carry from precharging; every other timed case
+    # must have each carry low when KA rises
+    variable unprecharged {held}
+
     # Scales of the whole cycle for the shortest period of the adopted case;
     # the input and clock edges keep their 20 ps
     variable period_deck add8_dynamic_period
     variable period_case conditioned
     variable period_clocking tied
     variable scales {1.0 0.75 0.625 0.5 0.375 0.25}
+
+    # The raw operands of the scaled runs change this long after the raw
+    # clock falls, because their inverters drive the operand gates alone and
+    # would otherwise pass a pulse through before the buffered KA is low
+    variable operand_late_ps 250
 
     variable decks [dict create \
         add8_dynamic_delayed [dict create clocking delayed cases {conditioned held high}] \
@@ -109,7 +118,7 @@ proc dynamic::exit_indices {vectors} {
 #
 # inverted gives the complement of each level, for a source that drives a
 # kit inverter.
-proc dynamic::pwl {name node times levels {inverted 0} {scaled 0}} {
+proc dynamic::pwl {name node times levels {inverted 0} {scaled 0} {late_ps 0}} {
     set rail [lmap level $levels {expr {($level ^ $inverted) ? "{vdd}" : 0}}]
     set points [list 0 [lindex $rail 0]]
     for {set i 1} {$i < [llength $levels]} {incr i} {
@@ -118,8 +127,9 @@ proc dynamic::pwl {name node times levels {inverted 0} {scaled 0}} {
         }
         set t [lindex $times $i]
         if {$scaled} {
-            set edge [format %gp [expr {$add8::edge_ns * 1000}]]
-            lappend points [format "{%.3fn*scale}" $t] [lindex $rail [expr {$i - 1}]] \
+            set edge [format %gp [expr {$late_ps + $add8::edge_ns * 1000}]]
+            set start [expr {$late_ps == 0 ? [format "{%.3fn*scale}" $t] : [format "{%.3fn*scale+%gp}" $t $late_ps]}]
+            lappend points $start [lindex $rail [expr {$i - 1}]] \
                 [format "{%.3fn*scale+%s}" $t $edge] [lindex $rail $i]
         } else {
             lappend points [format %.3fn $t] [lindex $rail [expr {$i - 1}]] \
@@ -332,7 +342,7 @@ proc dynamic::write_period_deck {vectors path} {
         incr index
     }
     dict for {port list} $levels {
-        lappend lines [pwl $port DR$port $times $list 1 1] "XD$port R$port DR$port VDRV VSS sg13g2_inv_1"
+        lappend lines [pwl $port DR$port $times $list 1 1 $dynamic::operand_late_ps] "XD$port R$port DR$port VDRV VSS sg13g2_inv_1"
     }
     lassign [clock_wave $count 0] times list
     lappend lines "" "* Drive the raw clock" [pwl KA CKA [lrange $times 0 end-2] [lrange $list 0 end-2] 0 1] ""

@@ -10,45 +10,18 @@ proc dynamic::clock_edge {data node vdd t0 t1 what} {
     measure::last_crossing [measure::column $data time] [measure::column $data v($node)] [expr {$vdd / 2.0}] $t0 $t1 $what
 }
 
-# Give the arrival of every carry that ends high in one cycle, in s
-#
-# A carry that is high at the sample arrives at its last crossing of half
-# the supply in the cycle. One that never fell, because a held input kept
-# its bit from precharging, arrives at the start of the cycle.
-proc dynamic::carry_arrivals {data case index vdd} {
-    set times [measure::column $data time]
-    set t0 [expr {[start_ns $index] * 1e-9}]
-    set t1 [expr {[sample_ns $index] * 1e-9}]
-    set half [expr {$vdd / 2.0}]
-    set arrivals {}
-    for {set k 1} {$k <= 8} {incr k} {
-        set node [expr {$k == 8 ? "${case}_CO" : "x$case.C$k"}]
-        set values [measure::column $data v($node)]
-        if {[measure::value_at $times $values $t1] <= $half} {
-            continue
-        }
-        if {[catch {measure::last_crossing $times $values $half $t0 $t1 "$node of cycle $index"} arrival]} {
-            if {[measure::value_at $times $values $t0] <= $half} {
-                error $arrival
-            }
-            set arrival $t0
-        }
-        dict set arrivals $k $arrival
-    }
-    return $arrivals
+# Give the carry nodes of a case, into bits 1 to 8
+proc dynamic::carry_nodes {case} {
+    concat [lmap k {1 2 3 4 5 6 7} {string cat x$case.C $k}] ${case}_CO
 }
 
-# Give the last time that any sum crosses half the supply after KA, in s
-#
-# A sum that an early carry turned the wrong way crosses again when its
-# static network restores it, so this is when the sums have settled. It is
-# empty where no sum moves after KA.
-proc dynamic::last_sum {data case index vdd ka} {
+# Give the last time that any of the nodes crosses half the supply in
+# [t0, t1], in s, or nothing where none moves
+proc dynamic::last_move {data nodes vdd t0 t1} {
     set times [measure::column $data time]
-    set t1 [expr {[sample_ns $index] * 1e-9}]
     set last {}
-    for {set k 0} {$k < 8} {incr k} {
-        if {![catch {measure::last_crossing $times [measure::column $data v(${case}_S$k)] [expr {$vdd / 2.0}] $ka $t1 S$k} crossing]} {
+    foreach node $nodes {
+        if {![catch {measure::last_crossing $times [measure::column $data v($node)] [expr {$vdd / 2.0}] $t0 $t1 $node} crossing]} {
             if {$last eq "" || $crossing > $last} {
                 set last $crossing
             }
@@ -57,6 +30,33 @@ proc dynamic::last_sum {data case index vdd ka} {
         }
     }
     return $last
+}
+
+# Fail where a carry is not precharged when KA rises
+proc dynamic::check_precharged {data case index vdd ka} {
+    set times [measure::column $data time]
+    foreach node [carry_nodes $case] {
+        set value [measure::value_at $times [measure::column $data v($node)] $ka]
+        if {$value > 0.1 * $vdd} {
+            error "measure: $node is at [format %.3f $value] V when KA rises in cycle $index, not precharged"
+        }
+    }
+}
+
+# Give the arrival of every carry that ends high in one evaluation, in s
+proc dynamic::carry_arrivals {data case index vdd ka} {
+    set times [measure::column $data time]
+    set t1 [expr {[sample_ns $index] * 1e-9}]
+    set arrivals {}
+    set k 0
+    foreach node [carry_nodes $case] {
+        incr k
+        set values [measure::column $data v($node)]
+        if {[measure::value_at $times $values $t1] > $vdd / 2.0} {
+            dict set arrivals $k [measure::last_crossing $times $values [expr {$vdd / 2.0}] $ka $t1 "$node of cycle $index"]
+        }
+    }
+    return $arrivals
 }
 
 # Count the sampled outputs of one case off by more than 10% of VDD
@@ -90,8 +90,8 @@ proc dynamic::ripple_slope {data case vectors settled vdd} {
     set slopes {}
     foreach index [add8::indices $vectors rise] {
         lassign [lindex $settled $index] ka
-        set arrivals [carry_arrivals $data $case $index $vdd]
-        if {[dict size $arrivals] != 8 || [tcl::mathfunc::min {*}[dict values $arrivals]] < $ka} {
+        set arrivals [carry_arrivals $data $case $index $vdd $ka]
+        if {[dict size $arrivals] != 8} {
             error "measure: $case cycle $index is a full ripple, but not every carry rose after KA"
         }
         lappend slopes [measure::slope [dict keys $arrivals] [dict values $arrivals]]
@@ -100,7 +100,6 @@ proc dynamic::ripple_slope {data case vectors settled vdd} {
         error "measure: [llength $slopes] full ripples in the vectors where two are due"
     }
     lindex [measure::worst $slopes] 0
-
 }
 
 # Measure one operand case and return its figures
@@ -118,26 +117,35 @@ proc dynamic::case_figures {data case clocking vectors expected vdd} {
         set t1 [expr {[sample_ns $i] * 1e-9}]
         set ka [clock_edge $data ${case}_KA $vdd $t0 $t1 "${case}_KA of cycle $i"]
         set ksa [expr {$clocking eq "delayed" ? [clock_edge $data ${case}_KSA $vdd $t0 $t1 "${case}_KSA of cycle $i"] : $ka}]
-        set arrivals [carry_arrivals $data $case $i $vdd]
-        set last [tcl::mathfunc::max $ka {*}[dict values $arrivals]]
-        if {[dict size $arrivals]} {
+        if {$case in $dynamic::untimed} {
+            lappend settled [list $ka $ka $ksa]
+            continue
+        }
+        if {$case ni $dynamic::unprecharged} {
+            check_precharged $data $case $i $vdd $ka
+        }
+
+        # Take the last carry to move after KA in either direction, since a
+        # held operand can also lower a carry that did not precharge
+        set moved [last_move $data [carry_nodes $case] $vdd $ka $t1]
+        set last $ka
+        if {$moved ne ""} {
+            set last [expr {max($ka, $moved)}]
             lappend spans [expr {$last - $ka}]
         }
         lappend margins [expr {$ksa - $last}]
         lappend settled [list $ka $last $ksa]
-        set sum_last [last_sum $data $case $i $vdd $ka]
+        set sum_last [last_move $data [lmap k {0 1 2 3 4 5 6 7} {string cat ${case}_S $k}] $vdd $ka $t1]
         if {$sum_last ne ""} {
             lappend sum_spans [expr {$sum_last - $ka}]
         }
     }
-    dict set figures ka_to_sum_ps [expr {[lindex [measure::worst $sum_spans] 0] * 1e12}]
-    dict set figures ka_to_carry_ps [expr {[lindex [measure::worst $spans] 0] * 1e12}]
-    dict set figures sum_margin_ps [expr {-[lindex [measure::worst [lmap margin $margins {expr {-$margin}}]] 0] * 1e12}]
 
     # Leave the ripple timing out where the carries do not precharge
-    if {$case in $dynamic::untimed} {
-        set figures [dict remove $figures ka_to_carry_ps ka_to_sum_ps sum_margin_ps]
-    } else {
+    if {$case ni $dynamic::untimed} {
+        dict set figures ka_to_sum_ps [expr {[lindex [measure::worst $sum_spans] 0] * 1e12}]
+        dict set figures ka_to_carry_ps [expr {[lindex [measure::worst $spans] 0] * 1e12}]
+        dict set figures sum_margin_ps [expr {-[lindex [measure::worst [lmap margin $margins {expr {-$margin}}]] 0] * 1e12}]
         dict set figures rise_ps_per_bit [expr {[ripple_slope $data $case $vectors $settled $vdd] * 1e12}]
     }
 

@@ -6,201 +6,220 @@ VDRV VDRV 0 {vdd}
 VSS VSS 0 0
 
 * Drive the raw inputs
-VA0 DRA0 0 PWL( 0 {vdd} {5.000n*scale} {vdd} {5.000n*scale+20p} 0 {9.000n*scale} 0 {9.000n*scale+20p} {vdd}
-+ {13.000n*scale} {vdd} {13.000n*scale+20p} 0 {25.000n*scale} 0 {25.000n*scale+20p} {vdd} {49.000n*scale} {vdd}
-+ {49.000n*scale+20p} 0 {53.000n*scale} 0 {53.000n*scale+20p} {vdd} {57.000n*scale} {vdd} {57.000n*scale+20p} 0
-+ {65.000n*scale} 0 {65.000n*scale+20p} {vdd} {69.000n*scale} {vdd} {69.000n*scale+20p} 0 {73.000n*scale} 0
-+ {73.000n*scale+20p} {vdd} {85.000n*scale} {vdd} {85.000n*scale+20p} 0 {97.000n*scale} 0 {97.000n*scale+20p} {vdd}
-+ {101.000n*scale} {vdd} {101.000n*scale+20p} 0 {105.000n*scale} 0 {105.000n*scale+20p} {vdd}
-+ {109.000n*scale} {vdd} {109.000n*scale+20p} 0 {113.000n*scale} 0 {113.000n*scale+20p} {vdd}
-+ {129.000n*scale} {vdd} {129.000n*scale+20p} 0 {141.000n*scale} 0 {141.000n*scale+20p} {vdd}
-+ {145.000n*scale} {vdd} {145.000n*scale+20p} 0 {153.000n*scale} 0 {153.000n*scale+20p} {vdd}
-+ {165.000n*scale} {vdd} {165.000n*scale+20p} 0 {185.000n*scale} 0 {185.000n*scale+20p} {vdd}
-+ {189.000n*scale} {vdd} {189.000n*scale+20p} 0 )
+VA0 DRA0 0 PWL( 0 {vdd} {5.000n*scale+250p} {vdd} {5.000n*scale+270p} 0 {9.000n*scale+250p} 0
++ {9.000n*scale+270p} {vdd} {13.000n*scale+250p} {vdd} {13.000n*scale+270p} 0 {25.000n*scale+250p} 0
++ {25.000n*scale+270p} {vdd} {49.000n*scale+250p} {vdd} {49.000n*scale+270p} 0 {53.000n*scale+250p} 0
++ {53.000n*scale+270p} {vdd} {57.000n*scale+250p} {vdd} {57.000n*scale+270p} 0 {65.000n*scale+250p} 0
++ {65.000n*scale+270p} {vdd} {69.000n*scale+250p} {vdd} {69.000n*scale+270p} 0 {73.000n*scale+250p} 0
++ {73.000n*scale+270p} {vdd} {85.000n*scale+250p} {vdd} {85.000n*scale+270p} 0 {97.000n*scale+250p} 0
++ {97.000n*scale+270p} {vdd} {101.000n*scale+250p} {vdd} {101.000n*scale+270p} 0 {105.000n*scale+250p} 0
++ {105.000n*scale+270p} {vdd} {109.000n*scale+250p} {vdd} {109.000n*scale+270p} 0 {113.000n*scale+250p} 0
++ {113.000n*scale+270p} {vdd} {129.000n*scale+250p} {vdd} {129.000n*scale+270p} 0 {141.000n*scale+250p} 0
++ {141.000n*scale+270p} {vdd} {145.000n*scale+250p} {vdd} {145.000n*scale+270p} 0 {153.000n*scale+250p} 0
++ {153.000n*scale+270p} {vdd} {165.000n*scale+250p} {vdd} {165.000n*scale+270p} 0 {185.000n*scale+250p} 0
++ {185.000n*scale+270p} {vdd} {189.000n*scale+250p} {vdd} {189.000n*scale+270p} 0 )
 XDA0 RA0 DRA0 VDRV VSS sg13g2_inv_1
-VB0 DRB0 0 PWL( 0 {vdd} {25.000n*scale} {vdd} {25.000n*scale+20p} 0 {37.000n*scale} 0 {37.000n*scale+20p} {vdd}
-+ {41.000n*scale} {vdd} {41.000n*scale+20p} 0 {53.000n*scale} 0 {53.000n*scale+20p} {vdd} {61.000n*scale} {vdd}
-+ {61.000n*scale+20p} 0 {65.000n*scale} 0 {65.000n*scale+20p} {vdd} {73.000n*scale} {vdd} {73.000n*scale+20p} 0
-+ {89.000n*scale} 0 {89.000n*scale+20p} {vdd} {93.000n*scale} {vdd} {93.000n*scale+20p} 0 {97.000n*scale} 0
-+ {97.000n*scale+20p} {vdd} {101.000n*scale} {vdd} {101.000n*scale+20p} 0 {125.000n*scale} 0
-+ {125.000n*scale+20p} {vdd} {137.000n*scale} {vdd} {137.000n*scale+20p} 0 {141.000n*scale} 0
-+ {141.000n*scale+20p} {vdd} {153.000n*scale} {vdd} {153.000n*scale+20p} 0 {157.000n*scale} 0
-+ {157.000n*scale+20p} {vdd} {161.000n*scale} {vdd} {161.000n*scale+20p} 0 {165.000n*scale} 0
-+ {165.000n*scale+20p} {vdd} {173.000n*scale} {vdd} {173.000n*scale+20p} 0 {181.000n*scale} 0
-+ {181.000n*scale+20p} {vdd} {185.000n*scale} {vdd} {185.000n*scale+20p} 0 {189.000n*scale} 0
-+ {189.000n*scale+20p} {vdd} )
+VB0 DRB0 0 PWL( 0 {vdd} {25.000n*scale+250p} {vdd} {25.000n*scale+270p} 0 {37.000n*scale+250p} 0
++ {37.000n*scale+270p} {vdd} {41.000n*scale+250p} {vdd} {41.000n*scale+270p} 0 {53.000n*scale+250p} 0
++ {53.000n*scale+270p} {vdd} {61.000n*scale+250p} {vdd} {61.000n*scale+270p} 0 {65.000n*scale+250p} 0
++ {65.000n*scale+270p} {vdd} {73.000n*scale+250p} {vdd} {73.000n*scale+270p} 0 {89.000n*scale+250p} 0
++ {89.000n*scale+270p} {vdd} {93.000n*scale+250p} {vdd} {93.000n*scale+270p} 0 {97.000n*scale+250p} 0
++ {97.000n*scale+270p} {vdd} {101.000n*scale+250p} {vdd} {101.000n*scale+270p} 0 {125.000n*scale+250p} 0
++ {125.000n*scale+270p} {vdd} {137.000n*scale+250p} {vdd} {137.000n*scale+270p} 0 {141.000n*scale+250p} 0
++ {141.000n*scale+270p} {vdd} {153.000n*scale+250p} {vdd} {153.000n*scale+270p} 0 {157.000n*scale+250p} 0
++ {157.000n*scale+270p} {vdd} {161.000n*scale+250p} {vdd} {161.000n*scale+270p} 0 {165.000n*scale+250p} 0
++ {165.000n*scale+270p} {vdd} {173.000n*scale+250p} {vdd} {173.000n*scale+270p} 0 {181.000n*scale+250p} 0
++ {181.000n*scale+270p} {vdd} {185.000n*scale+250p} {vdd} {185.000n*scale+270p} 0 {189.000n*scale+250p} 0
++ {189.000n*scale+270p} {vdd} )
 XDB0 RB0 DRB0 VDRV VSS sg13g2_inv_1
-VA1 DRA1 0 PWL( 0 {vdd} {13.000n*scale} {vdd} {13.000n*scale+20p} 0 {25.000n*scale} 0 {25.000n*scale+20p} {vdd}
-+ {37.000n*scale} {vdd} {37.000n*scale+20p} 0 {41.000n*scale} 0 {41.000n*scale+20p} {vdd} {45.000n*scale} {vdd}
-+ {45.000n*scale+20p} 0 {49.000n*scale} 0 {49.000n*scale+20p} {vdd} {69.000n*scale} {vdd} {69.000n*scale+20p} 0
-+ {77.000n*scale} 0 {77.000n*scale+20p} {vdd} {89.000n*scale} {vdd} {89.000n*scale+20p} 0 {97.000n*scale} 0
-+ {97.000n*scale+20p} {vdd} {101.000n*scale} {vdd} {101.000n*scale+20p} 0 {105.000n*scale} 0
-+ {105.000n*scale+20p} {vdd} {109.000n*scale} {vdd} {109.000n*scale+20p} 0 {125.000n*scale} 0
-+ {125.000n*scale+20p} {vdd} {137.000n*scale} {vdd} {137.000n*scale+20p} 0 {141.000n*scale} 0
-+ {141.000n*scale+20p} {vdd} {149.000n*scale} {vdd} {149.000n*scale+20p} 0 {161.000n*scale} 0
-+ {161.000n*scale+20p} {vdd} {169.000n*scale} {vdd} {169.000n*scale+20p} 0 {173.000n*scale} 0
-+ {173.000n*scale+20p} {vdd} {177.000n*scale} {vdd} {177.000n*scale+20p} 0 {181.000n*scale} 0
-+ {181.000n*scale+20p} {vdd} {185.000n*scale} {vdd} {185.000n*scale+20p} 0 {189.000n*scale} 0
-+ {189.000n*scale+20p} {vdd} {193.000n*scale} {vdd} {193.000n*scale+20p} 0 )
+VA1 DRA1 0 PWL( 0 {vdd} {13.000n*scale+250p} {vdd} {13.000n*scale+270p} 0 {25.000n*scale+250p} 0
++ {25.000n*scale+270p} {vdd} {37.000n*scale+250p} {vdd} {37.000n*scale+270p} 0 {41.000n*scale+250p} 0
++ {41.000n*scale+270p} {vdd} {45.000n*scale+250p} {vdd} {45.000n*scale+270p} 0 {49.000n*scale+250p} 0
++ {49.000n*scale+270p} {vdd} {69.000n*scale+250p} {vdd} {69.000n*scale+270p} 0 {77.000n*scale+250p} 0
++ {77.000n*scale+270p} {vdd} {89.000n*scale+250p} {vdd} {89.000n*scale+270p} 0 {97.000n*scale+250p} 0
++ {97.000n*scale+270p} {vdd} {101.000n*scale+250p} {vdd} {101.000n*scale+270p} 0 {105.000n*scale+250p} 0
++ {105.000n*scale+270p} {vdd} {109.000n*scale+250p} {vdd} {109.000n*scale+270p} 0 {125.000n*scale+250p} 0
++ {125.000n*scale+270p} {vdd} {137.000n*scale+250p} {vdd} {137.000n*scale+270p} 0 {141.000n*scale+250p} 0
++ {141.000n*scale+270p} {vdd} {149.000n*scale+250p} {vdd} {149.000n*scale+270p} 0 {161.000n*scale+250p} 0
++ {161.000n*scale+270p} {vdd} {169.000n*scale+250p} {vdd} {169.000n*scale+270p} 0 {173.000n*scale+250p} 0
++ {173.000n*scale+270p} {vdd} {177.000n*scale+250p} {vdd} {177.000n*scale+270p} 0 {181.000n*scale+250p} 0
++ {181.000n*scale+270p} {vdd} {185.000n*scale+250p} {vdd} {185.000n*scale+270p} 0 {189.000n*scale+250p} 0
++ {189.000n*scale+270p} {vdd} {193.000n*scale+250p} {vdd} {193.000n*scale+270p} 0 )
 XDA1 RA1 DRA1 VDRV VSS sg13g2_inv_1
-VB1 DRB1 0 PWL( 0 {vdd} {25.000n*scale} {vdd} {25.000n*scale+20p} 0 {37.000n*scale} 0 {37.000n*scale+20p} {vdd}
-+ {45.000n*scale} {vdd} {45.000n*scale+20p} 0 {49.000n*scale} 0 {49.000n*scale+20p} {vdd} {57.000n*scale} {vdd}
-+ {57.000n*scale+20p} 0 {61.000n*scale} 0 {61.000n*scale+20p} {vdd} {69.000n*scale} {vdd} {69.000n*scale+20p} 0
-+ {73.000n*scale} 0 {73.000n*scale+20p} {vdd} {77.000n*scale} {vdd} {77.000n*scale+20p} 0 {93.000n*scale} 0
-+ {93.000n*scale+20p} {vdd} {121.000n*scale} {vdd} {121.000n*scale+20p} 0 {125.000n*scale} 0
-+ {125.000n*scale+20p} {vdd} {129.000n*scale} {vdd} {129.000n*scale+20p} 0 {133.000n*scale} 0
-+ {133.000n*scale+20p} {vdd} {137.000n*scale} {vdd} {137.000n*scale+20p} 0 {141.000n*scale} 0
-+ {141.000n*scale+20p} {vdd} {145.000n*scale} {vdd} {145.000n*scale+20p} 0 {169.000n*scale} 0
-+ {169.000n*scale+20p} {vdd} {173.000n*scale} {vdd} {173.000n*scale+20p} 0 {177.000n*scale} 0
-+ {177.000n*scale+20p} {vdd} {181.000n*scale} {vdd} {181.000n*scale+20p} 0 {185.000n*scale} 0
-+ {185.000n*scale+20p} {vdd} )
+VB1 DRB1 0 PWL( 0 {vdd} {25.000n*scale+250p} {vdd} {25.000n*scale+270p} 0 {37.000n*scale+250p} 0
++ {37.000n*scale+270p} {vdd} {45.000n*scale+250p} {vdd} {45.000n*scale+270p} 0 {49.000n*scale+250p} 0
++ {49.000n*scale+270p} {vdd} {57.000n*scale+250p} {vdd} {57.000n*scale+270p} 0 {61.000n*scale+250p} 0
++ {61.000n*scale+270p} {vdd} {69.000n*scale+250p} {vdd} {69.000n*scale+270p} 0 {73.000n*scale+250p} 0
++ {73.000n*scale+270p} {vdd} {77.000n*scale+250p} {vdd} {77.000n*scale+270p} 0 {93.000n*scale+250p} 0
++ {93.000n*scale+270p} {vdd} {121.000n*scale+250p} {vdd} {121.000n*scale+270p} 0 {125.000n*scale+250p} 0
++ {125.000n*scale+270p} {vdd} {129.000n*scale+250p} {vdd} {129.000n*scale+270p} 0 {133.000n*scale+250p} 0
++ {133.000n*scale+270p} {vdd} {137.000n*scale+250p} {vdd} {137.000n*scale+270p} 0 {141.000n*scale+250p} 0
++ {141.000n*scale+270p} {vdd} {145.000n*scale+250p} {vdd} {145.000n*scale+270p} 0 {169.000n*scale+250p} 0
++ {169.000n*scale+270p} {vdd} {173.000n*scale+250p} {vdd} {173.000n*scale+270p} 0 {177.000n*scale+250p} 0
++ {177.000n*scale+270p} {vdd} {181.000n*scale+250p} {vdd} {181.000n*scale+270p} 0 {185.000n*scale+250p} 0
++ {185.000n*scale+270p} {vdd} )
 XDB1 RB1 DRB1 VDRV VSS sg13g2_inv_1
-VA2 DRA2 0 PWL( 0 {vdd} {13.000n*scale} {vdd} {13.000n*scale+20p} 0 {25.000n*scale} 0 {25.000n*scale+20p} {vdd}
-+ {45.000n*scale} {vdd} {45.000n*scale+20p} 0 {53.000n*scale} 0 {53.000n*scale+20p} {vdd} {57.000n*scale} {vdd}
-+ {57.000n*scale+20p} 0 {61.000n*scale} 0 {61.000n*scale+20p} {vdd} {65.000n*scale} {vdd} {65.000n*scale+20p} 0
-+ {73.000n*scale} 0 {73.000n*scale+20p} {vdd} {77.000n*scale} {vdd} {77.000n*scale+20p} 0 {81.000n*scale} 0
-+ {81.000n*scale+20p} {vdd} {85.000n*scale} {vdd} {85.000n*scale+20p} 0 {97.000n*scale} 0 {97.000n*scale+20p} {vdd}
-+ {105.000n*scale} {vdd} {105.000n*scale+20p} 0 {109.000n*scale} 0 {109.000n*scale+20p} {vdd}
-+ {113.000n*scale} {vdd} {113.000n*scale+20p} 0 {117.000n*scale} 0 {117.000n*scale+20p} {vdd}
-+ {121.000n*scale} {vdd} {121.000n*scale+20p} 0 {137.000n*scale} 0 {137.000n*scale+20p} {vdd}
-+ {165.000n*scale} {vdd} {165.000n*scale+20p} 0 {177.000n*scale} 0 {177.000n*scale+20p} {vdd} )
+VA2 DRA2 0 PWL( 0 {vdd} {13.000n*scale+250p} {vdd} {13.000n*scale+270p} 0 {25.000n*scale+250p} 0
++ {25.000n*scale+270p} {vdd} {45.000n*scale+250p} {vdd} {45.000n*scale+270p} 0 {53.000n*scale+250p} 0
++ {53.000n*scale+270p} {vdd} {57.000n*scale+250p} {vdd} {57.000n*scale+270p} 0 {61.000n*scale+250p} 0
++ {61.000n*scale+270p} {vdd} {65.000n*scale+250p} {vdd} {65.000n*scale+270p} 0 {73.000n*scale+250p} 0
++ {73.000n*scale+270p} {vdd} {77.000n*scale+250p} {vdd} {77.000n*scale+270p} 0 {81.000n*scale+250p} 0
++ {81.000n*scale+270p} {vdd} {85.000n*scale+250p} {vdd} {85.000n*scale+270p} 0 {97.000n*scale+250p} 0
++ {97.000n*scale+270p} {vdd} {105.000n*scale+250p} {vdd} {105.000n*scale+270p} 0 {109.000n*scale+250p} 0
++ {109.000n*scale+270p} {vdd} {113.000n*scale+250p} {vdd} {113.000n*scale+270p} 0 {117.000n*scale+250p} 0
++ {117.000n*scale+270p} {vdd} {121.000n*scale+250p} {vdd} {121.000n*scale+270p} 0 {137.000n*scale+250p} 0
++ {137.000n*scale+270p} {vdd} {165.000n*scale+250p} {vdd} {165.000n*scale+270p} 0 {177.000n*scale+250p} 0
++ {177.000n*scale+270p} {vdd} )
 XDA2 RA2 DRA2 VDRV VSS sg13g2_inv_1
-VB2 DRB2 0 PWL( 0 {vdd} {25.000n*scale} {vdd} {25.000n*scale+20p} 0 {37.000n*scale} 0 {37.000n*scale+20p} {vdd}
-+ {65.000n*scale} {vdd} {65.000n*scale+20p} 0 {73.000n*scale} 0 {73.000n*scale+20p} {vdd} {81.000n*scale} {vdd}
-+ {81.000n*scale+20p} 0 {85.000n*scale} 0 {85.000n*scale+20p} {vdd} {93.000n*scale} {vdd} {93.000n*scale+20p} 0
-+ {101.000n*scale} 0 {101.000n*scale+20p} {vdd} {109.000n*scale} {vdd} {109.000n*scale+20p} 0
-+ {121.000n*scale} 0 {121.000n*scale+20p} {vdd} {125.000n*scale} {vdd} {125.000n*scale+20p} 0
-+ {129.000n*scale} 0 {129.000n*scale+20p} {vdd} {133.000n*scale} {vdd} {133.000n*scale+20p} 0
-+ {141.000n*scale} 0 {141.000n*scale+20p} {vdd} {149.000n*scale} {vdd} {149.000n*scale+20p} 0
-+ {153.000n*scale} 0 {153.000n*scale+20p} {vdd} {165.000n*scale} {vdd} {165.000n*scale+20p} 0
-+ {169.000n*scale} 0 {169.000n*scale+20p} {vdd} {173.000n*scale} {vdd} {173.000n*scale+20p} 0
-+ {177.000n*scale} 0 {177.000n*scale+20p} {vdd} {181.000n*scale} {vdd} {181.000n*scale+20p} 0
-+ {189.000n*scale} 0 {189.000n*scale+20p} {vdd} )
+VB2 DRB2 0 PWL( 0 {vdd} {25.000n*scale+250p} {vdd} {25.000n*scale+270p} 0 {37.000n*scale+250p} 0
++ {37.000n*scale+270p} {vdd} {65.000n*scale+250p} {vdd} {65.000n*scale+270p} 0 {73.000n*scale+250p} 0
++ {73.000n*scale+270p} {vdd} {81.000n*scale+250p} {vdd} {81.000n*scale+270p} 0 {85.000n*scale+250p} 0
++ {85.000n*scale+270p} {vdd} {93.000n*scale+250p} {vdd} {93.000n*scale+270p} 0 {101.000n*scale+250p} 0
++ {101.000n*scale+270p} {vdd} {109.000n*scale+250p} {vdd} {109.000n*scale+270p} 0 {121.000n*scale+250p} 0
++ {121.000n*scale+270p} {vdd} {125.000n*scale+250p} {vdd} {125.000n*scale+270p} 0 {129.000n*scale+250p} 0
++ {129.000n*scale+270p} {vdd} {133.000n*scale+250p} {vdd} {133.000n*scale+270p} 0 {141.000n*scale+250p} 0
++ {141.000n*scale+270p} {vdd} {149.000n*scale+250p} {vdd} {149.000n*scale+270p} 0 {153.000n*scale+250p} 0
++ {153.000n*scale+270p} {vdd} {165.000n*scale+250p} {vdd} {165.000n*scale+270p} 0 {169.000n*scale+250p} 0
++ {169.000n*scale+270p} {vdd} {173.000n*scale+250p} {vdd} {173.000n*scale+270p} 0 {177.000n*scale+250p} 0
++ {177.000n*scale+270p} {vdd} {181.000n*scale+250p} {vdd} {181.000n*scale+270p} 0 {189.000n*scale+250p} 0
++ {189.000n*scale+270p} {vdd} )
 XDB2 RB2 DRB2 VDRV VSS sg13g2_inv_1
-VA3 DRA3 0 PWL( 0 {vdd} {13.000n*scale} {vdd} {13.000n*scale+20p} 0 {25.000n*scale} 0 {25.000n*scale+20p} {vdd}
-+ {37.000n*scale} {vdd} {37.000n*scale+20p} 0 {41.000n*scale} 0 {41.000n*scale+20p} {vdd} {61.000n*scale} {vdd}
-+ {61.000n*scale+20p} 0 {73.000n*scale} 0 {73.000n*scale+20p} {vdd} {77.000n*scale} {vdd} {77.000n*scale+20p} 0
-+ {81.000n*scale} 0 {81.000n*scale+20p} {vdd} {85.000n*scale} {vdd} {85.000n*scale+20p} 0 {105.000n*scale} 0
-+ {105.000n*scale+20p} {vdd} {109.000n*scale} {vdd} {109.000n*scale+20p} 0 {117.000n*scale} 0
-+ {117.000n*scale+20p} {vdd} {129.000n*scale} {vdd} {129.000n*scale+20p} 0 {137.000n*scale} 0
-+ {137.000n*scale+20p} {vdd} {145.000n*scale} {vdd} {145.000n*scale+20p} 0 {149.000n*scale} 0
-+ {149.000n*scale+20p} {vdd} {157.000n*scale} {vdd} {157.000n*scale+20p} 0 {161.000n*scale} 0
-+ {161.000n*scale+20p} {vdd} {165.000n*scale} {vdd} {165.000n*scale+20p} 0 {169.000n*scale} 0
-+ {169.000n*scale+20p} {vdd} {185.000n*scale} {vdd} {185.000n*scale+20p} 0 {189.000n*scale} 0
-+ {189.000n*scale+20p} {vdd} )
+VA3 DRA3 0 PWL( 0 {vdd} {13.000n*scale+250p} {vdd} {13.000n*scale+270p} 0 {25.000n*scale+250p} 0
++ {25.000n*scale+270p} {vdd} {37.000n*scale+250p} {vdd} {37.000n*scale+270p} 0 {41.000n*scale+250p} 0
++ {41.000n*scale+270p} {vdd} {61.000n*scale+250p} {vdd} {61.000n*scale+270p} 0 {73.000n*scale+250p} 0
++ {73.000n*scale+270p} {vdd} {77.000n*scale+250p} {vdd} {77.000n*scale+270p} 0 {81.000n*scale+250p} 0
++ {81.000n*scale+270p} {vdd} {85.000n*scale+250p} {vdd} {85.000n*scale+270p} 0 {105.000n*scale+250p} 0
++ {105.000n*scale+270p} {vdd} {109.000n*scale+250p} {vdd} {109.000n*scale+270p} 0 {117.000n*scale+250p} 0
++ {117.000n*scale+270p} {vdd} {129.000n*scale+250p} {vdd} {129.000n*scale+270p} 0 {137.000n*scale+250p} 0
++ {137.000n*scale+270p} {vdd} {145.000n*scale+250p} {vdd} {145.000n*scale+270p} 0 {149.000n*scale+250p} 0
++ {149.000n*scale+270p} {vdd} {157.000n*scale+250p} {vdd} {157.000n*scale+270p} 0 {161.000n*scale+250p} 0
++ {161.000n*scale+270p} {vdd} {165.000n*scale+250p} {vdd} {165.000n*scale+270p} 0 {169.000n*scale+250p} 0
++ {169.000n*scale+270p} {vdd} {185.000n*scale+250p} {vdd} {185.000n*scale+270p} 0 {189.000n*scale+250p} 0
++ {189.000n*scale+270p} {vdd} )
 XDA3 RA3 DRA3 VDRV VSS sg13g2_inv_1
-VB3 DRB3 0 PWL( 0 {vdd} {25.000n*scale} {vdd} {25.000n*scale+20p} 0 {37.000n*scale} 0 {37.000n*scale+20p} {vdd}
-+ {53.000n*scale} {vdd} {53.000n*scale+20p} 0 {65.000n*scale} 0 {65.000n*scale+20p} {vdd} {73.000n*scale} {vdd}
-+ {73.000n*scale+20p} 0 {77.000n*scale} 0 {77.000n*scale+20p} {vdd} {81.000n*scale} {vdd} {81.000n*scale+20p} 0
-+ {93.000n*scale} 0 {93.000n*scale+20p} {vdd} {109.000n*scale} {vdd} {109.000n*scale+20p} 0
-+ {121.000n*scale} 0 {121.000n*scale+20p} {vdd} {129.000n*scale} {vdd} {129.000n*scale+20p} 0
-+ {133.000n*scale} 0 {133.000n*scale+20p} {vdd} {141.000n*scale} {vdd} {141.000n*scale+20p} 0
-+ {173.000n*scale} 0 {173.000n*scale+20p} {vdd} {181.000n*scale} {vdd} {181.000n*scale+20p} 0
-+ {185.000n*scale} 0 {185.000n*scale+20p} {vdd} {189.000n*scale} {vdd} {189.000n*scale+20p} 0 )
+VB3 DRB3 0 PWL( 0 {vdd} {25.000n*scale+250p} {vdd} {25.000n*scale+270p} 0 {37.000n*scale+250p} 0
++ {37.000n*scale+270p} {vdd} {53.000n*scale+250p} {vdd} {53.000n*scale+270p} 0 {65.000n*scale+250p} 0
++ {65.000n*scale+270p} {vdd} {73.000n*scale+250p} {vdd} {73.000n*scale+270p} 0 {77.000n*scale+250p} 0
++ {77.000n*scale+270p} {vdd} {81.000n*scale+250p} {vdd} {81.000n*scale+270p} 0 {93.000n*scale+250p} 0
++ {93.000n*scale+270p} {vdd} {109.000n*scale+250p} {vdd} {109.000n*scale+270p} 0 {121.000n*scale+250p} 0
++ {121.000n*scale+270p} {vdd} {129.000n*scale+250p} {vdd} {129.000n*scale+270p} 0 {133.000n*scale+250p} 0
++ {133.000n*scale+270p} {vdd} {141.000n*scale+250p} {vdd} {141.000n*scale+270p} 0 {173.000n*scale+250p} 0
++ {173.000n*scale+270p} {vdd} {181.000n*scale+250p} {vdd} {181.000n*scale+270p} 0 {185.000n*scale+250p} 0
++ {185.000n*scale+270p} {vdd} {189.000n*scale+250p} {vdd} {189.000n*scale+270p} 0 )
 XDB3 RB3 DRB3 VDRV VSS sg13g2_inv_1
-VA4 DRA4 0 PWL( 0 {vdd} {13.000n*scale} {vdd} {13.000n*scale+20p} 0 {25.000n*scale} 0 {25.000n*scale+20p} {vdd}
-+ {45.000n*scale} {vdd} {45.000n*scale+20p} 0 {49.000n*scale} 0 {49.000n*scale+20p} {vdd} {53.000n*scale} {vdd}
-+ {53.000n*scale+20p} 0 {57.000n*scale} 0 {57.000n*scale+20p} {vdd} {69.000n*scale} {vdd} {69.000n*scale+20p} 0
-+ {81.000n*scale} 0 {81.000n*scale+20p} {vdd} {85.000n*scale} {vdd} {85.000n*scale+20p} 0 {93.000n*scale} 0
-+ {93.000n*scale+20p} {vdd} {97.000n*scale} {vdd} {97.000n*scale+20p} 0 {101.000n*scale} 0 {101.000n*scale+20p} {vdd}
-+ {113.000n*scale} {vdd} {113.000n*scale+20p} 0 {121.000n*scale} 0 {121.000n*scale+20p} {vdd}
-+ {129.000n*scale} {vdd} {129.000n*scale+20p} 0 {141.000n*scale} 0 {141.000n*scale+20p} {vdd}
-+ {145.000n*scale} {vdd} {145.000n*scale+20p} 0 {149.000n*scale} 0 {149.000n*scale+20p} {vdd}
-+ {153.000n*scale} {vdd} {153.000n*scale+20p} 0 {161.000n*scale} 0 {161.000n*scale+20p} {vdd}
-+ {169.000n*scale} {vdd} {169.000n*scale+20p} 0 {173.000n*scale} 0 {173.000n*scale+20p} {vdd}
-+ {181.000n*scale} {vdd} {181.000n*scale+20p} 0 {193.000n*scale} 0 {193.000n*scale+20p} {vdd} )
+VA4 DRA4 0 PWL( 0 {vdd} {13.000n*scale+250p} {vdd} {13.000n*scale+270p} 0 {25.000n*scale+250p} 0
++ {25.000n*scale+270p} {vdd} {45.000n*scale+250p} {vdd} {45.000n*scale+270p} 0 {49.000n*scale+250p} 0
++ {49.000n*scale+270p} {vdd} {53.000n*scale+250p} {vdd} {53.000n*scale+270p} 0 {57.000n*scale+250p} 0
++ {57.000n*scale+270p} {vdd} {69.000n*scale+250p} {vdd} {69.000n*scale+270p} 0 {81.000n*scale+250p} 0
++ {81.000n*scale+270p} {vdd} {85.000n*scale+250p} {vdd} {85.000n*scale+270p} 0 {93.000n*scale+250p} 0
++ {93.000n*scale+270p} {vdd} {97.000n*scale+250p} {vdd} {97.000n*scale+270p} 0 {101.000n*scale+250p} 0
++ {101.000n*scale+270p} {vdd} {113.000n*scale+250p} {vdd} {113.000n*scale+270p} 0 {121.000n*scale+250p} 0
++ {121.000n*scale+270p} {vdd} {129.000n*scale+250p} {vdd} {129.000n*scale+270p} 0 {141.000n*scale+250p} 0
++ {141.000n*scale+270p} {vdd} {145.000n*scale+250p} {vdd} {145.000n*scale+270p} 0 {149.000n*scale+250p} 0
++ {149.000n*scale+270p} {vdd} {153.000n*scale+250p} {vdd} {153.000n*scale+270p} 0 {161.000n*scale+250p} 0
++ {161.000n*scale+270p} {vdd} {169.000n*scale+250p} {vdd} {169.000n*scale+270p} 0 {173.000n*scale+250p} 0
++ {173.000n*scale+270p} {vdd} {181.000n*scale+250p} {vdd} {181.000n*scale+270p} 0 {193.000n*scale+250p} 0
++ {193.000n*scale+270p} {vdd} )
 XDA4 RA4 DRA4 VDRV VSS sg13g2_inv_1
-VB4 DRB4 0 PWL( 0 {vdd} {25.000n*scale} {vdd} {25.000n*scale+20p} 0 {37.000n*scale} 0 {37.000n*scale+20p} {vdd}
-+ {45.000n*scale} {vdd} {45.000n*scale+20p} 0 {49.000n*scale} 0 {49.000n*scale+20p} {vdd} {61.000n*scale} {vdd}
-+ {61.000n*scale+20p} 0 {93.000n*scale} 0 {93.000n*scale+20p} {vdd} {97.000n*scale} {vdd} {97.000n*scale+20p} 0
-+ {101.000n*scale} 0 {101.000n*scale+20p} {vdd} {113.000n*scale} {vdd} {113.000n*scale+20p} 0
-+ {133.000n*scale} 0 {133.000n*scale+20p} {vdd} {149.000n*scale} {vdd} {149.000n*scale+20p} 0
-+ {153.000n*scale} 0 {153.000n*scale+20p} {vdd} {165.000n*scale} {vdd} {165.000n*scale+20p} 0
-+ {169.000n*scale} 0 {169.000n*scale+20p} {vdd} {193.000n*scale} {vdd} {193.000n*scale+20p} 0 )
+VB4 DRB4 0 PWL( 0 {vdd} {25.000n*scale+250p} {vdd} {25.000n*scale+270p} 0 {37.000n*scale+250p} 0
++ {37.000n*scale+270p} {vdd} {45.000n*scale+250p} {vdd} {45.000n*scale+270p} 0 {49.000n*scale+250p} 0
++ {49.000n*scale+270p} {vdd} {61.000n*scale+250p} {vdd} {61.000n*scale+270p} 0 {93.000n*scale+250p} 0
++ {93.000n*scale+270p} {vdd} {97.000n*scale+250p} {vdd} {97.000n*scale+270p} 0 {101.000n*scale+250p} 0
++ {101.000n*scale+270p} {vdd} {113.000n*scale+250p} {vdd} {113.000n*scale+270p} 0 {133.000n*scale+250p} 0
++ {133.000n*scale+270p} {vdd} {149.000n*scale+250p} {vdd} {149.000n*scale+270p} 0 {153.000n*scale+250p} 0
++ {153.000n*scale+270p} {vdd} {165.000n*scale+250p} {vdd} {165.000n*scale+270p} 0 {169.000n*scale+250p} 0
++ {169.000n*scale+270p} {vdd} {193.000n*scale+250p} {vdd} {193.000n*scale+270p} 0 )
 XDB4 RB4 DRB4 VDRV VSS sg13g2_inv_1
-VA5 DRA5 0 PWL( 0 {vdd} {13.000n*scale} {vdd} {13.000n*scale+20p} 0 {25.000n*scale} 0 {25.000n*scale+20p} {vdd}
-+ {37.000n*scale} {vdd} {37.000n*scale+20p} 0 {49.000n*scale} 0 {49.000n*scale+20p} {vdd} {69.000n*scale} {vdd}
-+ {69.000n*scale+20p} 0 {77.000n*scale} 0 {77.000n*scale+20p} {vdd} {89.000n*scale} {vdd} {89.000n*scale+20p} 0
-+ {93.000n*scale} 0 {93.000n*scale+20p} {vdd} {101.000n*scale} {vdd} {101.000n*scale+20p} 0
-+ {105.000n*scale} 0 {105.000n*scale+20p} {vdd} {109.000n*scale} {vdd} {109.000n*scale+20p} 0
-+ {113.000n*scale} 0 {113.000n*scale+20p} {vdd} {121.000n*scale} {vdd} {121.000n*scale+20p} 0
-+ {125.000n*scale} 0 {125.000n*scale+20p} {vdd} {137.000n*scale} {vdd} {137.000n*scale+20p} 0
-+ {145.000n*scale} 0 {145.000n*scale+20p} {vdd} {153.000n*scale} {vdd} {153.000n*scale+20p} 0
-+ {157.000n*scale} 0 {157.000n*scale+20p} {vdd} {165.000n*scale} {vdd} {165.000n*scale+20p} 0
-+ {173.000n*scale} 0 {173.000n*scale+20p} {vdd} {177.000n*scale} {vdd} {177.000n*scale+20p} 0
-+ {189.000n*scale} 0 {189.000n*scale+20p} {vdd} {193.000n*scale} {vdd} {193.000n*scale+20p} 0 )
+VA5 DRA5 0 PWL( 0 {vdd} {13.000n*scale+250p} {vdd} {13.000n*scale+270p} 0 {25.000n*scale+250p} 0
++ {25.000n*scale+270p} {vdd} {37.000n*scale+250p} {vdd} {37.000n*scale+270p} 0 {49.000n*scale+250p} 0
++ {49.000n*scale+270p} {vdd} {69.000n*scale+250p} {vdd} {69.000n*scale+270p} 0 {77.000n*scale+250p} 0
++ {77.000n*scale+270p} {vdd} {89.000n*scale+250p} {vdd} {89.000n*scale+270p} 0 {93.000n*scale+250p} 0
++ {93.000n*scale+270p} {vdd} {101.000n*scale+250p} {vdd} {101.000n*scale+270p} 0 {105.000n*scale+250p} 0
++ {105.000n*scale+270p} {vdd} {109.000n*scale+250p} {vdd} {109.000n*scale+270p} 0 {113.000n*scale+250p} 0
++ {113.000n*scale+270p} {vdd} {121.000n*scale+250p} {vdd} {121.000n*scale+270p} 0 {125.000n*scale+250p} 0
++ {125.000n*scale+270p} {vdd} {137.000n*scale+250p} {vdd} {137.000n*scale+270p} 0 {145.000n*scale+250p} 0
++ {145.000n*scale+270p} {vdd} {153.000n*scale+250p} {vdd} {153.000n*scale+270p} 0 {157.000n*scale+250p} 0
++ {157.000n*scale+270p} {vdd} {165.000n*scale+250p} {vdd} {165.000n*scale+270p} 0 {173.000n*scale+250p} 0
++ {173.000n*scale+270p} {vdd} {177.000n*scale+250p} {vdd} {177.000n*scale+270p} 0 {189.000n*scale+250p} 0
++ {189.000n*scale+270p} {vdd} {193.000n*scale+250p} {vdd} {193.000n*scale+270p} 0 )
 XDA5 RA5 DRA5 VDRV VSS sg13g2_inv_1
-VB5 DRB5 0 PWL( 0 {vdd} {25.000n*scale} {vdd} {25.000n*scale+20p} 0 {37.000n*scale} 0 {37.000n*scale+20p} {vdd}
-+ {45.000n*scale} {vdd} {45.000n*scale+20p} 0 {53.000n*scale} 0 {53.000n*scale+20p} {vdd} {61.000n*scale} {vdd}
-+ {61.000n*scale+20p} 0 {69.000n*scale} 0 {69.000n*scale+20p} {vdd} {73.000n*scale} {vdd} {73.000n*scale+20p} 0
-+ {81.000n*scale} 0 {81.000n*scale+20p} {vdd} {85.000n*scale} {vdd} {85.000n*scale+20p} 0 {89.000n*scale} 0
-+ {89.000n*scale+20p} {vdd} {97.000n*scale} {vdd} {97.000n*scale+20p} 0 {105.000n*scale} 0 {105.000n*scale+20p} {vdd}
-+ {109.000n*scale} {vdd} {109.000n*scale+20p} 0 {121.000n*scale} 0 {121.000n*scale+20p} {vdd}
-+ {141.000n*scale} {vdd} {141.000n*scale+20p} 0 {149.000n*scale} 0 {149.000n*scale+20p} {vdd}
-+ {153.000n*scale} {vdd} {153.000n*scale+20p} 0 {165.000n*scale} 0 {165.000n*scale+20p} {vdd}
-+ {169.000n*scale} {vdd} {169.000n*scale+20p} 0 {173.000n*scale} 0 {173.000n*scale+20p} {vdd}
-+ {177.000n*scale} {vdd} {177.000n*scale+20p} 0 {185.000n*scale} 0 {185.000n*scale+20p} {vdd}
-+ {189.000n*scale} {vdd} {189.000n*scale+20p} 0 )
+VB5 DRB5 0 PWL( 0 {vdd} {25.000n*scale+250p} {vdd} {25.000n*scale+270p} 0 {37.000n*scale+250p} 0
++ {37.000n*scale+270p} {vdd} {45.000n*scale+250p} {vdd} {45.000n*scale+270p} 0 {53.000n*scale+250p} 0
++ {53.000n*scale+270p} {vdd} {61.000n*scale+250p} {vdd} {61.000n*scale+270p} 0 {69.000n*scale+250p} 0
++ {69.000n*scale+270p} {vdd} {73.000n*scale+250p} {vdd} {73.000n*scale+270p} 0 {81.000n*scale+250p} 0
++ {81.000n*scale+270p} {vdd} {85.000n*scale+250p} {vdd} {85.000n*scale+270p} 0 {89.000n*scale+250p} 0
++ {89.000n*scale+270p} {vdd} {97.000n*scale+250p} {vdd} {97.000n*scale+270p} 0 {105.000n*scale+250p} 0
++ {105.000n*scale+270p} {vdd} {109.000n*scale+250p} {vdd} {109.000n*scale+270p} 0 {121.000n*scale+250p} 0
++ {121.000n*scale+270p} {vdd} {141.000n*scale+250p} {vdd} {141.000n*scale+270p} 0 {149.000n*scale+250p} 0
++ {149.000n*scale+270p} {vdd} {153.000n*scale+250p} {vdd} {153.000n*scale+270p} 0 {165.000n*scale+250p} 0
++ {165.000n*scale+270p} {vdd} {169.000n*scale+250p} {vdd} {169.000n*scale+270p} 0 {173.000n*scale+250p} 0
++ {173.000n*scale+270p} {vdd} {177.000n*scale+250p} {vdd} {177.000n*scale+270p} 0 {185.000n*scale+250p} 0
++ {185.000n*scale+270p} {vdd} {189.000n*scale+250p} {vdd} {189.000n*scale+270p} 0 )
 XDB5 RB5 DRB5 VDRV VSS sg13g2_inv_1
-VA6 DRA6 0 PWL( 0 {vdd} {13.000n*scale} {vdd} {13.000n*scale+20p} 0 {25.000n*scale} 0 {25.000n*scale+20p} {vdd}
-+ {37.000n*scale} {vdd} {37.000n*scale+20p} 0 {53.000n*scale} 0 {53.000n*scale+20p} {vdd} {57.000n*scale} {vdd}
-+ {57.000n*scale+20p} 0 {65.000n*scale} 0 {65.000n*scale+20p} {vdd} {77.000n*scale} {vdd} {77.000n*scale+20p} 0
-+ {81.000n*scale} 0 {81.000n*scale+20p} {vdd} {89.000n*scale} {vdd} {89.000n*scale+20p} 0 {93.000n*scale} 0
-+ {93.000n*scale+20p} {vdd} {101.000n*scale} {vdd} {101.000n*scale+20p} 0 {113.000n*scale} 0
-+ {113.000n*scale+20p} {vdd} {117.000n*scale} {vdd} {117.000n*scale+20p} 0 {129.000n*scale} 0
-+ {129.000n*scale+20p} {vdd} {133.000n*scale} {vdd} {133.000n*scale+20p} 0 {141.000n*scale} 0
-+ {141.000n*scale+20p} {vdd} {149.000n*scale} {vdd} {149.000n*scale+20p} 0 {153.000n*scale} 0
-+ {153.000n*scale+20p} {vdd} {157.000n*scale} {vdd} {157.000n*scale+20p} 0 {161.000n*scale} 0
-+ {161.000n*scale+20p} {vdd} {165.000n*scale} {vdd} {165.000n*scale+20p} 0 {173.000n*scale} 0
-+ {173.000n*scale+20p} {vdd} {177.000n*scale} {vdd} {177.000n*scale+20p} 0 {181.000n*scale} 0
-+ {181.000n*scale+20p} {vdd} {193.000n*scale} {vdd} {193.000n*scale+20p} 0 )
+VA6 DRA6 0 PWL( 0 {vdd} {13.000n*scale+250p} {vdd} {13.000n*scale+270p} 0 {25.000n*scale+250p} 0
++ {25.000n*scale+270p} {vdd} {37.000n*scale+250p} {vdd} {37.000n*scale+270p} 0 {53.000n*scale+250p} 0
++ {53.000n*scale+270p} {vdd} {57.000n*scale+250p} {vdd} {57.000n*scale+270p} 0 {65.000n*scale+250p} 0
++ {65.000n*scale+270p} {vdd} {77.000n*scale+250p} {vdd} {77.000n*scale+270p} 0 {81.000n*scale+250p} 0
++ {81.000n*scale+270p} {vdd} {89.000n*scale+250p} {vdd} {89.000n*scale+270p} 0 {93.000n*scale+250p} 0
++ {93.000n*scale+270p} {vdd} {101.000n*scale+250p} {vdd} {101.000n*scale+270p} 0 {113.000n*scale+250p} 0
++ {113.000n*scale+270p} {vdd} {117.000n*scale+250p} {vdd} {117.000n*scale+270p} 0 {129.000n*scale+250p} 0
++ {129.000n*scale+270p} {vdd} {133.000n*scale+250p} {vdd} {133.000n*scale+270p} 0 {141.000n*scale+250p} 0
++ {141.000n*scale+270p} {vdd} {149.000n*scale+250p} {vdd} {149.000n*scale+270p} 0 {153.000n*scale+250p} 0
++ {153.000n*scale+270p} {vdd} {157.000n*scale+250p} {vdd} {157.000n*scale+270p} 0 {161.000n*scale+250p} 0
++ {161.000n*scale+270p} {vdd} {165.000n*scale+250p} {vdd} {165.000n*scale+270p} 0 {173.000n*scale+250p} 0
++ {173.000n*scale+270p} {vdd} {177.000n*scale+250p} {vdd} {177.000n*scale+270p} 0 {181.000n*scale+250p} 0
++ {181.000n*scale+270p} {vdd} {193.000n*scale+250p} {vdd} {193.000n*scale+270p} 0 )
 XDA6 RA6 DRA6 VDRV VSS sg13g2_inv_1
-VB6 DRB6 0 PWL( 0 {vdd} {25.000n*scale} {vdd} {25.000n*scale+20p} 0 {49.000n*scale} 0 {49.000n*scale+20p} {vdd}
-+ {61.000n*scale} {vdd} {61.000n*scale+20p} 0 {77.000n*scale} 0 {77.000n*scale+20p} {vdd} {81.000n*scale} {vdd}
-+ {81.000n*scale+20p} 0 {85.000n*scale} 0 {85.000n*scale+20p} {vdd} {89.000n*scale} {vdd} {89.000n*scale+20p} 0
-+ {93.000n*scale} 0 {93.000n*scale+20p} {vdd} {101.000n*scale} {vdd} {101.000n*scale+20p} 0
-+ {109.000n*scale} 0 {109.000n*scale+20p} {vdd} {117.000n*scale} {vdd} {117.000n*scale+20p} 0
-+ {121.000n*scale} 0 {121.000n*scale+20p} {vdd} {137.000n*scale} {vdd} {137.000n*scale+20p} 0
-+ {149.000n*scale} 0 {149.000n*scale+20p} {vdd} {153.000n*scale} {vdd} {153.000n*scale+20p} 0
-+ {161.000n*scale} 0 {161.000n*scale+20p} {vdd} {165.000n*scale} {vdd} {165.000n*scale+20p} 0
-+ {173.000n*scale} 0 {173.000n*scale+20p} {vdd} {177.000n*scale} {vdd} {177.000n*scale+20p} 0
-+ {181.000n*scale} 0 {181.000n*scale+20p} {vdd} {193.000n*scale} {vdd} {193.000n*scale+20p} 0 )
+VB6 DRB6 0 PWL( 0 {vdd} {25.000n*scale+250p} {vdd} {25.000n*scale+270p} 0 {49.000n*scale+250p} 0
++ {49.000n*scale+270p} {vdd} {61.000n*scale+250p} {vdd} {61.000n*scale+270p} 0 {77.000n*scale+250p} 0
++ {77.000n*scale+270p} {vdd} {81.000n*scale+250p} {vdd} {81.000n*scale+270p} 0 {85.000n*scale+250p} 0
++ {85.000n*scale+270p} {vdd} {89.000n*scale+250p} {vdd} {89.000n*scale+270p} 0 {93.000n*scale+250p} 0
++ {93.000n*scale+270p} {vdd} {101.000n*scale+250p} {vdd} {101.000n*scale+270p} 0 {109.000n*scale+250p} 0
++ {109.000n*scale+270p} {vdd} {117.000n*scale+250p} {vdd} {117.000n*scale+270p} 0 {121.000n*scale+250p} 0
++ {121.000n*scale+270p} {vdd} {137.000n*scale+250p} {vdd} {137.000n*scale+270p} 0 {149.000n*scale+250p} 0
++ {149.000n*scale+270p} {vdd} {153.000n*scale+250p} {vdd} {153.000n*scale+270p} 0 {161.000n*scale+250p} 0
++ {161.000n*scale+270p} {vdd} {165.000n*scale+250p} {vdd} {165.000n*scale+270p} 0 {173.000n*scale+250p} 0
++ {173.000n*scale+270p} {vdd} {177.000n*scale+250p} {vdd} {177.000n*scale+270p} 0 {181.000n*scale+250p} 0
++ {181.000n*scale+270p} {vdd} {193.000n*scale+250p} {vdd} {193.000n*scale+270p} 0 )
 XDB6 RB6 DRB6 VDRV VSS sg13g2_inv_1
-VA7 DRA7 0 PWL( 0 {vdd} {13.000n*scale} {vdd} {13.000n*scale+20p} 0 {25.000n*scale} 0 {25.000n*scale+20p} {vdd}
-+ {37.000n*scale} {vdd} {37.000n*scale+20p} 0 {45.000n*scale} 0 {45.000n*scale+20p} {vdd} {49.000n*scale} {vdd}
-+ {49.000n*scale+20p} 0 {53.000n*scale} 0 {53.000n*scale+20p} {vdd} {81.000n*scale} {vdd} {81.000n*scale+20p} 0
-+ {85.000n*scale} 0 {85.000n*scale+20p} {vdd} {93.000n*scale} {vdd} {93.000n*scale+20p} 0 {97.000n*scale} 0
-+ {97.000n*scale+20p} {vdd} {101.000n*scale} {vdd} {101.000n*scale+20p} 0 {105.000n*scale} 0
-+ {105.000n*scale+20p} {vdd} {125.000n*scale} {vdd} {125.000n*scale+20p} 0 {129.000n*scale} 0
-+ {129.000n*scale+20p} {vdd} {133.000n*scale} {vdd} {133.000n*scale+20p} 0 {141.000n*scale} 0
-+ {141.000n*scale+20p} {vdd} {145.000n*scale} {vdd} {145.000n*scale+20p} 0 {149.000n*scale} 0
-+ {149.000n*scale+20p} {vdd} {157.000n*scale} {vdd} {157.000n*scale+20p} 0 {165.000n*scale} 0
-+ {165.000n*scale+20p} {vdd} {185.000n*scale} {vdd} {185.000n*scale+20p} 0 {189.000n*scale} 0
-+ {189.000n*scale+20p} {vdd} )
+VA7 DRA7 0 PWL( 0 {vdd} {13.000n*scale+250p} {vdd} {13.000n*scale+270p} 0 {25.000n*scale+250p} 0
++ {25.000n*scale+270p} {vdd} {37.000n*scale+250p} {vdd} {37.000n*scale+270p} 0 {45.000n*scale+250p} 0
++ {45.000n*scale+270p} {vdd} {49.000n*scale+250p} {vdd} {49.000n*scale+270p} 0 {53.000n*scale+250p} 0
++ {53.000n*scale+270p} {vdd} {81.000n*scale+250p} {vdd} {81.000n*scale+270p} 0 {85.000n*scale+250p} 0
++ {85.000n*scale+270p} {vdd} {93.000n*scale+250p} {vdd} {93.000n*scale+270p} 0 {97.000n*scale+250p} 0
++ {97.000n*scale+270p} {vdd} {101.000n*scale+250p} {vdd} {101.000n*scale+270p} 0 {105.000n*scale+250p} 0
++ {105.000n*scale+270p} {vdd} {125.000n*scale+250p} {vdd} {125.000n*scale+270p} 0 {129.000n*scale+250p} 0
++ {129.000n*scale+270p} {vdd} {133.000n*scale+250p} {vdd} {133.000n*scale+270p} 0 {141.000n*scale+250p} 0
++ {141.000n*scale+270p} {vdd} {145.000n*scale+250p} {vdd} {145.000n*scale+270p} 0 {149.000n*scale+250p} 0
++ {149.000n*scale+270p} {vdd} {157.000n*scale+250p} {vdd} {157.000n*scale+270p} 0 {165.000n*scale+250p} 0
++ {165.000n*scale+270p} {vdd} {185.000n*scale+250p} {vdd} {185.000n*scale+270p} 0 {189.000n*scale+250p} 0
++ {189.000n*scale+270p} {vdd} )
 XDA7 RA7 DRA7 VDRV VSS sg13g2_inv_1
-VB7 DRB7 0 PWL( 0 {vdd} {25.000n*scale} {vdd} {25.000n*scale+20p} 0 {49.000n*scale} 0 {49.000n*scale+20p} {vdd}
-+ {53.000n*scale} {vdd} {53.000n*scale+20p} 0 {73.000n*scale} 0 {73.000n*scale+20p} {vdd} {77.000n*scale} {vdd}
-+ {77.000n*scale+20p} 0 {81.000n*scale} 0 {81.000n*scale+20p} {vdd} {85.000n*scale} {vdd} {85.000n*scale+20p} 0
-+ {101.000n*scale} 0 {101.000n*scale+20p} {vdd} {105.000n*scale} {vdd} {105.000n*scale+20p} 0
-+ {109.000n*scale} 0 {109.000n*scale+20p} {vdd} {113.000n*scale} {vdd} {113.000n*scale+20p} 0
-+ {117.000n*scale} 0 {117.000n*scale+20p} {vdd} {125.000n*scale} {vdd} {125.000n*scale+20p} 0
-+ {137.000n*scale} 0 {137.000n*scale+20p} {vdd} {149.000n*scale} {vdd} {149.000n*scale+20p} 0
-+ {157.000n*scale} 0 {157.000n*scale+20p} {vdd} {161.000n*scale} {vdd} {161.000n*scale+20p} 0
-+ {165.000n*scale} 0 {165.000n*scale+20p} {vdd} {169.000n*scale} {vdd} {169.000n*scale+20p} 0
-+ {177.000n*scale} 0 {177.000n*scale+20p} {vdd} {185.000n*scale} {vdd} {185.000n*scale+20p} 0 )
+VB7 DRB7 0 PWL( 0 {vdd} {25.000n*scale+250p} {vdd} {25.000n*scale+270p} 0 {49.000n*scale+250p} 0
++ {49.000n*scale+270p} {vdd} {53.000n*scale+250p} {vdd} {53.000n*scale+270p} 0 {73.000n*scale+250p} 0
++ {73.000n*scale+270p} {vdd} {77.000n*scale+250p} {vdd} {77.000n*scale+270p} 0 {81.000n*scale+250p} 0
++ {81.000n*scale+270p} {vdd} {85.000n*scale+250p} {vdd} {85.000n*scale+270p} 0 {101.000n*scale+250p} 0
++ {101.000n*scale+270p} {vdd} {105.000n*scale+250p} {vdd} {105.000n*scale+270p} 0 {109.000n*scale+250p} 0
++ {109.000n*scale+270p} {vdd} {113.000n*scale+250p} {vdd} {113.000n*scale+270p} 0 {117.000n*scale+250p} 0
++ {117.000n*scale+270p} {vdd} {125.000n*scale+250p} {vdd} {125.000n*scale+270p} 0 {137.000n*scale+250p} 0
++ {137.000n*scale+270p} {vdd} {149.000n*scale+250p} {vdd} {149.000n*scale+270p} 0 {157.000n*scale+250p} 0
++ {157.000n*scale+270p} {vdd} {161.000n*scale+250p} {vdd} {161.000n*scale+270p} 0 {165.000n*scale+250p} 0
++ {165.000n*scale+270p} {vdd} {169.000n*scale+250p} {vdd} {169.000n*scale+270p} 0 {177.000n*scale+250p} 0
++ {177.000n*scale+270p} {vdd} {185.000n*scale+250p} {vdd} {185.000n*scale+270p} 0 )
 XDB7 RB7 DRB7 VDRV VSS sg13g2_inv_1
-VCI DRCI 0 PWL( 0 {vdd} {17.000n*scale} {vdd} {17.000n*scale+20p} 0 {21.000n*scale} 0 {21.000n*scale+20p} {vdd}
-+ {29.000n*scale} {vdd} {29.000n*scale+20p} 0 {33.000n*scale} 0 {33.000n*scale+20p} {vdd} {37.000n*scale} {vdd}
-+ {37.000n*scale+20p} 0 {41.000n*scale} 0 {41.000n*scale+20p} {vdd} {57.000n*scale} {vdd} {57.000n*scale+20p} 0
-+ {61.000n*scale} 0 {61.000n*scale+20p} {vdd} {65.000n*scale} {vdd} {65.000n*scale+20p} 0 {69.000n*scale} 0
-+ {69.000n*scale+20p} {vdd} {81.000n*scale} {vdd} {81.000n*scale+20p} 0 {89.000n*scale} 0 {89.000n*scale+20p} {vdd}
-+ {93.000n*scale} {vdd} {93.000n*scale+20p} 0 {97.000n*scale} 0 {97.000n*scale+20p} {vdd} {105.000n*scale} {vdd}
-+ {105.000n*scale+20p} 0 {109.000n*scale} 0 {109.000n*scale+20p} {vdd} {113.000n*scale} {vdd}
-+ {113.000n*scale+20p} 0 {121.000n*scale} 0 {121.000n*scale+20p} {vdd} {125.000n*scale} {vdd}
-+ {125.000n*scale+20p} 0 {129.000n*scale} 0 {129.000n*scale+20p} {vdd} {133.000n*scale} {vdd}
-+ {133.000n*scale+20p} 0 {137.000n*scale} 0 {137.000n*scale+20p} {vdd} {141.000n*scale} {vdd}
-+ {141.000n*scale+20p} 0 {145.000n*scale} 0 {145.000n*scale+20p} {vdd} {153.000n*scale} {vdd}
-+ {153.000n*scale+20p} 0 )
+VCI DRCI 0 PWL( 0 {vdd} {17.000n*scale+250p} {vdd} {17.000n*scale+270p} 0 {21.000n*scale+250p} 0
++ {21.000n*scale+270p} {vdd} {29.000n*scale+250p} {vdd} {29.000n*scale+270p} 0 {33.000n*scale+250p} 0
++ {33.000n*scale+270p} {vdd} {37.000n*scale+250p} {vdd} {37.000n*scale+270p} 0 {41.000n*scale+250p} 0
++ {41.000n*scale+270p} {vdd} {57.000n*scale+250p} {vdd} {57.000n*scale+270p} 0 {61.000n*scale+250p} 0
++ {61.000n*scale+270p} {vdd} {65.000n*scale+250p} {vdd} {65.000n*scale+270p} 0 {69.000n*scale+250p} 0
++ {69.000n*scale+270p} {vdd} {81.000n*scale+250p} {vdd} {81.000n*scale+270p} 0 {89.000n*scale+250p} 0
++ {89.000n*scale+270p} {vdd} {93.000n*scale+250p} {vdd} {93.000n*scale+270p} 0 {97.000n*scale+250p} 0
++ {97.000n*scale+270p} {vdd} {105.000n*scale+250p} {vdd} {105.000n*scale+270p} 0 {109.000n*scale+250p} 0
++ {109.000n*scale+270p} {vdd} {113.000n*scale+250p} {vdd} {113.000n*scale+270p} 0 {121.000n*scale+250p} 0
++ {121.000n*scale+270p} {vdd} {125.000n*scale+250p} {vdd} {125.000n*scale+270p} 0 {129.000n*scale+250p} 0
++ {129.000n*scale+270p} {vdd} {133.000n*scale+250p} {vdd} {133.000n*scale+270p} 0 {137.000n*scale+250p} 0
++ {137.000n*scale+270p} {vdd} {141.000n*scale+250p} {vdd} {141.000n*scale+270p} 0 {145.000n*scale+250p} 0
++ {145.000n*scale+270p} {vdd} {153.000n*scale+250p} {vdd} {153.000n*scale+270p} 0 )
 XDCI RCI DRCI VDRV VSS sg13g2_inv_1
 
 * Drive the raw clock

@@ -15,11 +15,13 @@
 # sdf_cond of its arcs and leakage.
 #
 # In the dynamic set of a DML Type A slice the inputs only rise while KA is
-# high, and fall while both clocks are low, where they then rest. The
-# precharge phase therefore times the carry's fall only and gives the
-# leakage of the all-low state only. A KA edge moves no output, because the
-# evaluation network beats the 0.30 um precharge device in every state, so
-# the set has no clock arcs.
+# high, and fall while both clocks are low, where they then rest, so the
+# precharge phase gives the leakage of the all-low state only. It times the
+# carry's fall only. The sum moves too as the inputs fall, but it glitches
+# while its precharge device fights the weakening evaluation network, and
+# those arcs are left out (signoff/pending). A KA edge moves no output,
+# because the evaluation network beats the 0.30 um precharge device in
+# every state, so the set has no clock arcs.
 #
 # The kit cells at the end are characterised only to hold the method against
 # the kit's own tables (signoff/iccarry_kit.toml).

@@ -1417,3 +1417,92 @@ Found in the last reading of the dynamic set
        ``missing_second_leakage`` and ``garbled_leakage``, and ``arcs`` of
        both configurations.
 
+Review of the dynamic-mode changes
+----------------------------------
+
+A helper that had no part in the dynamic benches, the dynamic condition
+set, the quiescent current benches or the characteriser repair read them
+and the documents, ran the unit tests and split-supply reruns of
+``add8_dynamic_tied`` at both corners in a scratch copy, and analysed the
+waveforms of ``make test``. It did not run ``make``, ``signoff run``, the
+planted faults or the delayed and period decks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 32 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Z1
+     - No dynamic bench figure and no dynamic Liberty energy has a second
+       source. The unit tests check arithmetic on ideal waveforms only, so
+       a miswired supply in a deck would pass.
+     - serious
+     - None yet.
+     - Pending row ``bench:second_sources``.
+   * - Z2
+     - The benches take about 50 to 55 core-minutes against the plan's 20.
+     - serious
+     - None yet. The measured figures are written down.
+     - Pending row ``budget:benches``.
+   * - Z3
+     - For held operands the carry figures counted only carries that end
+       high. At ``ss`` a carry that did not precharge fell 2.43 ns after
+       ``KA``, after the delayed ``KSA``, so the margin of -439 ps was
+       printed as +614 ps.
+     - minor
+     - The last carry to cross in either direction after ``KA`` is taken.
+       The README's held figures at ``ss`` were measured again.
+     - Unit test ``dynamic.measure.held_carry_falls_late``.
+   * - Z4
+     - The conditioned copy's energy holds its 16 operand gates (208.1 of
+       563.6 fJ at ``tt``), so the array alone is 2.5 times the static
+       energy, not 3.9 times, and the held case's contention is taken over
+       a precharge that includes the gates.
+     - minor
+     - The README gives both figures. The gates are not on a supply of
+       their own yet.
+     - Pending row ``bench:add8_dynamic/gate_supply``.
+   * - Z5
+     - In the period deck the raw operands changed with the raw clock. The
+       operand inverters drive only the gates there, so a conditioned
+       operand rose to 0.757 V 145 ps into the precharge before the
+       buffered ``KA`` fell.
+     - minor
+     - The raw operands of the scaled runs change 250 ps after the raw
+       clock falls. The shortest periods stayed 2.0 ns at ``tt`` and 3.0 ns
+       at ``ss`` (``signoff sim`` of ``add8_dynamic_period``).
+     - ``add8_dynamic_period`` in ``make test``.
+   * - Z6
+     - A carry that never precharged was taken to arrive at the start of
+       its cycle in every case, so a failed precharge in the adopted case
+       passed.
+     - minor
+     - Every carry of a case other than the held one must be within 10% of
+       VDD of ground when ``KA`` rises, or the measurement fails.
+     - Unit test ``dynamic.measure.unprecharged_conditioned``.
+   * - Z7
+     - The tests never gave a worst or least pick unequal values in both
+       orders.
+     - minor
+     - A slower full ripple in the first and then the second ripple cycle,
+       and a later sum in the first and then the last bit.
+     - Unit tests ``dynamic.measure.slower_ripple_4``, ``_7``,
+       ``late_sum_0`` and ``late_sum_7``.
+   * - Z8
+     - 273 of 735 energy entries of the sum precharge phase are negative
+       at ``tt``, down to -194 fJ.
+     - minor
+     - None. The rule is signoff's, and splitting the window failed its
+       energy pairing (case X5).
+     - Pending row ``char:dynamic_negative_energy``.
+   * - Z9
+     - The sum arcs that the dynamic set leaves out were listed nowhere,
+       and a comment gave a reason that did not follow.
+     - minor
+     - The comment gives the reason, and a pending row lists the arcs.
+     - Pending row ``char:dynamic_precharge_sum_arcs``.
+

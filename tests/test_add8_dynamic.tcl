@@ -72,12 +72,19 @@ proc dynamic_tests::carry_index {case name} {
 # plus k per-bit delays after KA, and each sum rises 100 ps after KSA. The
 # supply draws precharge amps while KA is low and evaluate amps while it is
 # high. Options change one output of one cycle (offset), keep a carry low
-# (stuck) or keep a carry that stays high from precharging (unprecharged).
+# (stuck), keep a carry that stays high from precharging (unprecharged),
+# give one cycle its own per-bit delay (slow_cycle: cycle and delay), make
+# one sum later in every cycle (late_sum: bit and extra time), or hold a
+# carry high into one cycle and lower it after KA (late_fall: cycle, carry
+# and time after KA).
 proc dynamic_tests::ideal {case clocking vdd args} {
     variable cases
     variable edge
     set options [dict merge [dict create per_bit 100e-12 precharge 2e-3 evaluate 1e-3 \
-        offset {} stuck {} unprecharged {}] $args]
+        offset {} stuck {} unprecharged {} slow_cycle {} late_sum {} late_fall {}] $args]
+    lassign [dict get $options slow_cycle] slow_index slow_delay
+    lassign [dict get $options late_sum] late_bit late_extra
+    lassign [dict get $options late_fall] fall_index fall_carry fall_after
     set vectors [add8::read_vectors [file join $cases add8_vectors.txt]]
     set count [llength $vectors]
     set waves {}
@@ -121,13 +128,20 @@ proc dynamic_tests::ideal {case clocking vdd args} {
         foreach name $names {
             set points [dict get $outputs $name]
             set k [carry_index $case $name]
+            set per_bit [expr {$index eq $slow_index ? $slow_delay : [dict get $options per_bit]}]
             if {$k} {
                 set level [expr {$k == [dict get $options stuck] ? 0 : [lindex $carries [expr {$k - 1}]]}]
-                set at [expr {$rise_ka + 50e-12 + $k * [dict get $options per_bit]}]
+                set at [expr {$rise_ka + 50e-12 + $k * $per_bit}]
             } else {
                 regexp {S(\d)$} $name -> bit
                 set level [lindex $sums $bit]
-                set at [expr {$rise_ksa + 100e-12}]
+                set at [expr {$rise_ksa + 100e-12 + ($bit eq $late_bit ? $late_extra : 0)}]
+            }
+            if {$k && $index eq $fall_index && $k == $fall_carry} {
+                step points [expr {$start + 10e-12}] $vdd
+                step points [expr {$rise_ka + $fall_after}] 0
+                dict set outputs $name $points
+                continue
             }
             if {!($k && $k == [dict get $options unprecharged] && $level)} {
                 step points [expr {$start + 50e-12}] 0
@@ -283,6 +297,38 @@ namespace eval dynamic_tests {
         check_equal [dict get $figures errors] 0
         check_near [dict get $figures ka_to_carry_ps] 850.0 0.01
     } ok
+
+    test dynamic.measure.unprecharged_conditioned {
+        # A conditioned carry that stays high is a failed precharge
+        measure unprecharged_conditioned conditioned delayed unprecharged 3
+    } error "measure: xconditioned.C3 is at 1.200 V when KA rises in cycle *, not precharged"
+
+    # Cycle 13 adds 0x10 and 0x88 with no carry, so a carry held high through
+    # its precharge and lowered 1.5 ns after KA is the last carry to move
+    test dynamic.measure.held_carry_falls_late {
+        set figures [measure late_fall held delayed late_fall {13 3 1.5e-9}]
+        check_equal [dict get $figures errors] 0
+        check_near [dict get $figures ka_to_carry_ps] 1500.0 0.01
+        check_near [dict get $figures sum_margin_ps] 500.0 0.01
+    } ok
+
+    # Give one full ripple a slower carry, the first and then the second
+    foreach cycle {4 7} {
+        test dynamic.measure.slower_ripple_$cycle {
+            set figures [measure slow$cycle conditioned delayed slow_cycle [list $cycle 130e-12]]
+            check_near [dict get $figures rise_ps_per_bit] 130.0 0.01
+            check_near [dict get $figures ka_to_carry_ps] [expr {50 + 8 * 130.0}] 0.01
+            check_near [dict get $figures sum_margin_ps] [expr {2000 - 50 - 8 * 130.0}] 0.01
+        } ok
+    }
+
+    # Make the first and then the last sum the latest
+    foreach bit {0 7} {
+        test dynamic.measure.late_sum_$bit {
+            set figures [measure late$bit conditioned tied late_sum [list $bit 300e-12]]
+            check_near [dict get $figures ka_to_sum_ps] 400.0 0.01
+        } ok
+    }
 
     # Hold the sum window to its hand figure: from the last carry that rises
     # to KSA at 1 mA, or from KA where no carry rises

@@ -310,7 +310,7 @@ The gates are driven from `KA`, never from the raw clock (fourth review, finding
 |---|---|
 | `errors` | outputs sampled 20 ps before each precharge and before each exit vector ends, against the array's Verilog model (the expected outputs of the static bench) |
 | `rise_ps_per_bit` | slope of the carry arrivals against the bit index in the two full ripples, the worse of the two |
-| `ka_to_carry_ps` | from `KA` crossing VDD/2 to the last carry that rises, the worst cycle |
+| `ka_to_carry_ps` | from `KA` crossing VDD/2 to the last crossing of any carry after it, in either direction, the worst cycle; every carry of a conditioned case must be precharged low when `KA` rises, and only held operands may keep one high |
 | `ka_to_sum_ps` | from `KA` to the last crossing of any sum in the evaluation, the worst cycle; a sum that an early carry turned the wrong way settles only after its restore |
 | `sum_margin_ps` | from the last carry to `KSA` rising, the least over all cycles; negative where `KSA` is tied to `KA` |
 | `energy_fj_per_add` | the copy's supply (array and operand gates) over the 40 random cycles, divided by 40 |
@@ -319,13 +319,13 @@ The gates are driven from `KA`, never from the raw clock (fourth review, finding
 | `precharge_fj_per_add` | the copy's supply from the start of each random cycle to `KA` rising |
 | `contention_fj_per_add` | the precharge energy of a held or high case less that of the conditioned case |
 | `sum_contention_fj_per_add` | the copy's supply from the last carry to `KSA` rising, where the precharging sum gates fight their evaluation networks; a lower bound, because the fight before the last carry is not told apart from switching |
-| `min_period_ps` | the shortest scaled cycle at which every vector adds, and every longer one too (scales 1, 0.75, 0.625, 0.5, 0.375 and 0.25 of the 4 ns cycle) |
+| `min_period_ps` | the shortest scaled cycle at which every vector adds, and every longer one too (scales 1, 0.75, 0.625, 0.5, 0.375 and 0.25 of the 4 ns cycle); the raw operands change 250 ps after the raw clock falls, unscaled |
 
 The ripple timing of the high case is not measured, because its carries do not precharge. Its errors, energies and contention are.
 
 ### Dynamic-mode study
 
-The table gives each case of the Type A array at both corners, from `signoff sim` runs of the three decks on 2026-12-23, beside the static array of the ripple comparison. Energies are per addition over the 40 random vectors, in fJ, and times in ps.
+The table gives each case of the Type A array at both corners, from `signoff sim` runs of the three decks on 2026-12-23, beside the static array of the ripple comparison. The held cases' carry and margin figures at `ss` were measured again from the waveforms of the clean-clone `.ci/run` of the commit that added the dynamic condition set, once the measurement counted carries that fall after `KA`; the decks are deterministic, so the other figures are those of `make test` too. Energies are per addition over the 40 random vectors, in fJ, and times in ps.
 
 | Case | Corner | Errors | Carry per bit | `KA` to last carry | `KA` to last sum | Sum margin | Array energy | Clock drivers | Precharge | Contention | Sum contention |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -336,15 +336,15 @@ The table gives each case of the Type A array at both corners, from `signoff sim
 | high, `KSA` delayed | tt | 10 | | | | | 2130.1 | 145.9 | 1396.2 | 1112.1 | |
 | static (`add8_static_dmla`) | tt | 0 | 95.0 rising, 395.4 falling | | | | 143.6 | | | | |
 | conditioned, `KSA` tied (adopted) | ss | 0 | 151.6 | 1411 | 1773 | -1411 | 448.6 | 117.0 | 217.4 | | |
-| held, `KSA` tied | ss | 0 | 151.8 | 1375 | 2552 | -1375 | 415.1 | 80.1 | 391.1 | 173.7 | |
+| held, `KSA` tied | ss | 0 | 151.8 | 2431 | 2552 | -2431 | 415.1 | 80.1 | 391.1 | 173.7 | |
 | conditioned, `KSA` delayed | ss | 0 | 152.6 | 1412 | 1496 | 544 | 666.1 | 143.2 | 226.6 | | 201.2 |
-| held, `KSA` delayed | ss | 0 | 152.5 | 1375 | 2551 | 614 | 684.3 | 106.2 | 401.4 | 174.9 | 237.5 |
+| held, `KSA` delayed | ss | 0 | 152.5 | 2427 | 2551 | -439 | 684.3 | 106.2 | 401.4 | 174.9 | 237.5 |
 | high, `KSA` delayed | ss | 38 | | | | | 1198.0 | 117.1 | 764.4 | 537.9 | |
 | static (`add8_static_dmla`) | ss | 0 | 151.8 rising, 648.7 falling | | | | 114.7 | | | | |
 
-The library adopts conditioned operands with `KSA` tied to `KA`. It adds every vector at both corners, leaves dynamic mode correctly, and takes the least energy of the dynamic cases at `tt` (563.6 fJ against 1032.3 fJ with the delayed `KSA`) and of the conditioned ones at `ss`. Its shortest period is 2.0 ns at `tt` and 3.0 ns at `ss` (`add8_dynamic_period`, with the 1 ns and 3 ns phases scaled together). A delayed `KSA` does not hold the sums back: the sum gate's 0.74 um evaluation network overcomes its 0.30 um precharge device, so every sum has settled 931 ps after `KA` at `tt`, long before `KSA` rises at 2 ns, and the fight until then costs 448 fJ per addition. Tying `KSA` to `KA` lets an early carry turn a sum the wrong way, and the sum's static network restores it 1098 ps after `KA`, later than with the delayed `KSA` but with no delay chain in the driver.
+The library adopts conditioned operands with `KSA` tied to `KA`. It adds every vector at both corners, leaves dynamic mode correctly, and takes the least energy of the dynamic cases at `tt` (563.6 fJ against 1032.3 fJ with the delayed `KSA`) and of the conditioned ones at `ss`. Its shortest period is 2.0 ns at `tt` and 3.0 ns at `ss` (`signoff sim` of `add8_dynamic_period` on 2026-12-23, with the 1 ns and 3 ns phases scaled together and the raw operands changing 250 ps after the raw clock falls). A delayed `KSA` does not hold the sums back: the sum gate's 0.74 um evaluation network overcomes its 0.30 um precharge device, so every sum has settled 931 ps after `KA` at `tt`, long before `KSA` rises at 2 ns, and the fight until then costs 448 fJ per addition. Tying `KSA` to `KA` lets an early carry turn a sum the wrong way, and the sum's static network restores it 1098 ps after `KA`, later than with the delayed `KSA` but with no delay chain in the driver.
 
-Dynamic mode removes the static falling carry (395.4 ps per bit at `tt`), because every carry is precharged low and only rises. The rising carry per bit is the same as in static mode. A whole addition in the adopted case settles 1.10 ns after `KA` at `tt`, against 3.22 ns from `CI` to `S7` in static mode, for 3.9 times the static energy. That energy includes the operand gates, and 273 fJ of it is drawn during the precharge. Held operands fight the precharge device (431 fJ per addition at `tt`, 174 fJ at `ss`), and at `ss` their last sum settles 2.55 ns after `KA`, against 1.77 ns for conditioned operands. Operands that are high in precharge add wrongly (10 errors at `tt`, 38 at `ss`) and cost 1112 fJ of contention per addition at `tt`, as the plan predicts for such predecessors.
+Dynamic mode removes the static falling carry (395.4 ps per bit at `tt`), because every carry is precharged low and only rises. The rising carry per bit is the same as in static mode. A whole addition in the adopted case settles 1.10 ns after `KA` at `tt`, against 3.22 ns from `CI` to `S7` in static mode, for 3.9 times the static energy. That energy includes the operand gates, and 273 fJ of it is drawn during the precharge. A scratch run of `add8_dynamic_tied` outside CI, with the gates on a supply of their own, put 208.1 fJ of the 563.6 fJ at `tt` in the gates, so the array alone takes 2.5 times the static energy. The benches do not yet split the gates off (pending row `bench:add8_dynamic/gate_supply`), so the contention of the held case is taken over a conditioned precharge that includes the gates. Held operands fight the precharge device (431 fJ per addition at `tt`, 174 fJ at `ss`). At `ss` a carry that a held operand kept from precharging can fall as late as 2.43 ns after `KA`, so with the delayed `KSA` their sum margin is -439 ps, and their last sum settles 2.55 ns after `KA`, against 1.77 ns for conditioned operands. Operands that are high in precharge add wrongly (10 errors at `tt`, 38 at `ss`) and cost 1112 fJ of contention per addition at `tt`, as the plan predicts for such predecessors.
 
 ### Quiescent current benches
 
