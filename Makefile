@@ -135,10 +135,11 @@ $(BUILD)/verilog/%.v: liberty/iccarry_tt.lib $(VERILOG_SOURCES)
 # Write the ripple and quiescent current benches from their seeds
 benches: $(BENCH_OUT)/.done $(IDDQ_OUT)/.done
 
-$(BENCH_OUT)/.done: benches/add8.tcl benches/add8_dynamic.tcl $(ARRAY_MODELS) cells/icc_add8_mirror/icc_add8_mirror.cdl cells/icc_add8_dmla/icc_add8_dmla.cdl
+$(BENCH_OUT)/.done: benches/add8.tcl benches/add8_dynamic.tcl benches/add8_dynamic_second.tcl $(ARRAY_MODELS) cells/icc_add8_mirror/icc_add8_mirror.cdl cells/icc_add8_dmla/icc_add8_dmla.cdl
 	rm -rf $(BENCH_OUT)
 	tclsh benches/add8.tcl $(BENCH_OUT)
 	tclsh benches/add8_dynamic.tcl $(BENCH_OUT)
+	tclsh benches/add8_dynamic_second.tcl $(BENCH_OUT)
 	@touch $@
 
 $(IDDQ_OUT)/.done: benches/iddq.tcl benches/add8.tcl cells/icc_fa_dmla/icc_fa_dmla.cdl cells/icc_add8_dmla/icc_add8_dmla.cdl
@@ -197,6 +198,7 @@ dynamic-signoff: views
 # Check the benches' second sources and the kit ripples' errors
 bench-check: signoff
 	tclsh benches/add8_check.tcl $(BUILD)/signoff/iccarry/spec
+	tclsh benches/add8_dynamic_check.tcl $(BUILD)/signoff/iccarry/spec
 	tclsh benches/iddq_check.tcl $(BUILD)/signoff/iccarry/spec
 
 test: unit sizing-test template-check drive-check signoff kit-signoff dynamic-signoff bench-check

@@ -195,12 +195,21 @@ proc dynamic::clock_wave {count delay} {
     list $times $levels
 }
 
+# Tell whether an operand case has operand gates, which get a supply of
+# their own so that the array's energy is counted apart from theirs
+proc dynamic::gated {case} {
+    expr {$case in {conditioned high}}
+}
+
 # Write the instance of one operand case with its gates and clock drivers
 proc dynamic::instance {case clocking ports} {
     variable clock_buffer
     set lines [list "* Place the $case array on its own supply and clock drivers" \
         "VDD_$case VDD_$case 0 {vdd}" "VCK_$case VCK_$case 0 {vdd}" \
         "XKA_$case ${case}_KA CKA VCK_$case VSS $clock_buffer"]
+    if {[gated $case]} {
+        lappend lines "VGT_$case VGT_$case 0 {vdd}"
+    }
     if {$clocking eq "delayed"} {
         lappend lines "XKSA_$case ${case}_KSA CKS VCK_$case VSS $clock_buffer"
         set ksa ${case}_KSA
@@ -209,7 +218,7 @@ proc dynamic::instance {case clocking ports} {
     }
     lappend lines "XCI_$case ${case}_CI RCI ${case}_KA VCK_$case VSS sg13g2_and2_1"
     if {$case eq "high"} {
-        lappend lines "XKAB_$case ${case}_KAB ${case}_KA VDD_$case VSS sg13g2_inv_1"
+        lappend lines "XKAB_$case ${case}_KAB ${case}_KA VGT_$case VSS sg13g2_inv_1"
     }
 
     # Condition the operands with gates driven from KA
@@ -217,9 +226,9 @@ proc dynamic::instance {case clocking ports} {
         foreach operand {A B} {
             set node ${case}_$operand$k
             switch -- $case {
-                conditioned { lappend lines "XG$node $node R$operand$k ${case}_KA VDD_$case VSS sg13g2_and2_1" }
+                conditioned { lappend lines "XG$node $node R$operand$k ${case}_KA VGT_$case VSS sg13g2_and2_1" }
                 held {}
-                high { lappend lines "XG$node $node R$operand$k ${case}_KAB VDD_$case VSS sg13g2_or2_1" }
+                high { lappend lines "XG$node $node R$operand$k ${case}_KAB VGT_$case VSS sg13g2_or2_1" }
                 default { error "dynamic: unknown operand case '$case'" }
             }
         }
@@ -256,6 +265,9 @@ proc dynamic::probes {case clocking} {
         lappend probes v(${case}_$name)
     }
     lappend probes i(VDD_$case) i(VCK_$case)
+    if {[gated $case]} {
+        lappend probes i(VGT_$case)
+    }
     return $probes
 }
 

@@ -203,24 +203,25 @@ VKSA CKS 0 PWL( 0 0 4.000n 0 4.020n {vdd} 5.000n {vdd} 5.020n 0 8.000n 0 8.020n 
 VDD_conditioned VDD_conditioned 0 {vdd}
 VCK_conditioned VCK_conditioned 0 {vdd}
 XKA_conditioned conditioned_KA CKA VCK_conditioned VSS sg13g2_buf_4
+VGT_conditioned VGT_conditioned 0 {vdd}
 XKSA_conditioned conditioned_KSA CKS VCK_conditioned VSS sg13g2_buf_4
 XCI_conditioned conditioned_CI RCI conditioned_KA VCK_conditioned VSS sg13g2_and2_1
-XGconditioned_A0 conditioned_A0 RA0 conditioned_KA VDD_conditioned VSS sg13g2_and2_1
-XGconditioned_B0 conditioned_B0 RB0 conditioned_KA VDD_conditioned VSS sg13g2_and2_1
-XGconditioned_A1 conditioned_A1 RA1 conditioned_KA VDD_conditioned VSS sg13g2_and2_1
-XGconditioned_B1 conditioned_B1 RB1 conditioned_KA VDD_conditioned VSS sg13g2_and2_1
-XGconditioned_A2 conditioned_A2 RA2 conditioned_KA VDD_conditioned VSS sg13g2_and2_1
-XGconditioned_B2 conditioned_B2 RB2 conditioned_KA VDD_conditioned VSS sg13g2_and2_1
-XGconditioned_A3 conditioned_A3 RA3 conditioned_KA VDD_conditioned VSS sg13g2_and2_1
-XGconditioned_B3 conditioned_B3 RB3 conditioned_KA VDD_conditioned VSS sg13g2_and2_1
-XGconditioned_A4 conditioned_A4 RA4 conditioned_KA VDD_conditioned VSS sg13g2_and2_1
-XGconditioned_B4 conditioned_B4 RB4 conditioned_KA VDD_conditioned VSS sg13g2_and2_1
-XGconditioned_A5 conditioned_A5 RA5 conditioned_KA VDD_conditioned VSS sg13g2_and2_1
-XGconditioned_B5 conditioned_B5 RB5 conditioned_KA VDD_conditioned VSS sg13g2_and2_1
-XGconditioned_A6 conditioned_A6 RA6 conditioned_KA VDD_conditioned VSS sg13g2_and2_1
-XGconditioned_B6 conditioned_B6 RB6 conditioned_KA VDD_conditioned VSS sg13g2_and2_1
-XGconditioned_A7 conditioned_A7 RA7 conditioned_KA VDD_conditioned VSS sg13g2_and2_1
-XGconditioned_B7 conditioned_B7 RB7 conditioned_KA VDD_conditioned VSS sg13g2_and2_1
+XGconditioned_A0 conditioned_A0 RA0 conditioned_KA VGT_conditioned VSS sg13g2_and2_1
+XGconditioned_B0 conditioned_B0 RB0 conditioned_KA VGT_conditioned VSS sg13g2_and2_1
+XGconditioned_A1 conditioned_A1 RA1 conditioned_KA VGT_conditioned VSS sg13g2_and2_1
+XGconditioned_B1 conditioned_B1 RB1 conditioned_KA VGT_conditioned VSS sg13g2_and2_1
+XGconditioned_A2 conditioned_A2 RA2 conditioned_KA VGT_conditioned VSS sg13g2_and2_1
+XGconditioned_B2 conditioned_B2 RB2 conditioned_KA VGT_conditioned VSS sg13g2_and2_1
+XGconditioned_A3 conditioned_A3 RA3 conditioned_KA VGT_conditioned VSS sg13g2_and2_1
+XGconditioned_B3 conditioned_B3 RB3 conditioned_KA VGT_conditioned VSS sg13g2_and2_1
+XGconditioned_A4 conditioned_A4 RA4 conditioned_KA VGT_conditioned VSS sg13g2_and2_1
+XGconditioned_B4 conditioned_B4 RB4 conditioned_KA VGT_conditioned VSS sg13g2_and2_1
+XGconditioned_A5 conditioned_A5 RA5 conditioned_KA VGT_conditioned VSS sg13g2_and2_1
+XGconditioned_B5 conditioned_B5 RB5 conditioned_KA VGT_conditioned VSS sg13g2_and2_1
+XGconditioned_A6 conditioned_A6 RA6 conditioned_KA VGT_conditioned VSS sg13g2_and2_1
+XGconditioned_B6 conditioned_B6 RB6 conditioned_KA VGT_conditioned VSS sg13g2_and2_1
+XGconditioned_A7 conditioned_A7 RA7 conditioned_KA VGT_conditioned VSS sg13g2_and2_1
+XGconditioned_B7 conditioned_B7 RB7 conditioned_KA VGT_conditioned VSS sg13g2_and2_1
 Xconditioned conditioned_A0 conditioned_A1 conditioned_A2 conditioned_A3 conditioned_A4 conditioned_A5 conditioned_A6 conditioned_A7 conditioned_B0 conditioned_B1 conditioned_B2 conditioned_B3 conditioned_B4 conditioned_B5 conditioned_B6 conditioned_B7 conditioned_CI conditioned_S0 conditioned_S1 conditioned_S2 conditioned_S3 conditioned_S4 conditioned_S5 conditioned_S6 conditioned_S7 conditioned_CO conditioned_KA conditioned_KSA VDD_conditioned VSS icc_add8_dmla
 CLconditioned_S0 conditioned_S0 0 5f
 CLconditioned_S1 conditioned_S1 0 5f
@@ -253,25 +254,26 @@ CLheld_CO held_CO 0 5f
 VDD_high VDD_high 0 {vdd}
 VCK_high VCK_high 0 {vdd}
 XKA_high high_KA CKA VCK_high VSS sg13g2_buf_4
+VGT_high VGT_high 0 {vdd}
 XKSA_high high_KSA CKS VCK_high VSS sg13g2_buf_4
 XCI_high high_CI RCI high_KA VCK_high VSS sg13g2_and2_1
-XKAB_high high_KAB high_KA VDD_high VSS sg13g2_inv_1
-XGhigh_A0 high_A0 RA0 high_KAB VDD_high VSS sg13g2_or2_1
-XGhigh_B0 high_B0 RB0 high_KAB VDD_high VSS sg13g2_or2_1
-XGhigh_A1 high_A1 RA1 high_KAB VDD_high VSS sg13g2_or2_1
-XGhigh_B1 high_B1 RB1 high_KAB VDD_high VSS sg13g2_or2_1
-XGhigh_A2 high_A2 RA2 high_KAB VDD_high VSS sg13g2_or2_1
-XGhigh_B2 high_B2 RB2 high_KAB VDD_high VSS sg13g2_or2_1
-XGhigh_A3 high_A3 RA3 high_KAB VDD_high VSS sg13g2_or2_1
-XGhigh_B3 high_B3 RB3 high_KAB VDD_high VSS sg13g2_or2_1
-XGhigh_A4 high_A4 RA4 high_KAB VDD_high VSS sg13g2_or2_1
-XGhigh_B4 high_B4 RB4 high_KAB VDD_high VSS sg13g2_or2_1
-XGhigh_A5 high_A5 RA5 high_KAB VDD_high VSS sg13g2_or2_1
-XGhigh_B5 high_B5 RB5 high_KAB VDD_high VSS sg13g2_or2_1
-XGhigh_A6 high_A6 RA6 high_KAB VDD_high VSS sg13g2_or2_1
-XGhigh_B6 high_B6 RB6 high_KAB VDD_high VSS sg13g2_or2_1
-XGhigh_A7 high_A7 RA7 high_KAB VDD_high VSS sg13g2_or2_1
-XGhigh_B7 high_B7 RB7 high_KAB VDD_high VSS sg13g2_or2_1
+XKAB_high high_KAB high_KA VGT_high VSS sg13g2_inv_1
+XGhigh_A0 high_A0 RA0 high_KAB VGT_high VSS sg13g2_or2_1
+XGhigh_B0 high_B0 RB0 high_KAB VGT_high VSS sg13g2_or2_1
+XGhigh_A1 high_A1 RA1 high_KAB VGT_high VSS sg13g2_or2_1
+XGhigh_B1 high_B1 RB1 high_KAB VGT_high VSS sg13g2_or2_1
+XGhigh_A2 high_A2 RA2 high_KAB VGT_high VSS sg13g2_or2_1
+XGhigh_B2 high_B2 RB2 high_KAB VGT_high VSS sg13g2_or2_1
+XGhigh_A3 high_A3 RA3 high_KAB VGT_high VSS sg13g2_or2_1
+XGhigh_B3 high_B3 RB3 high_KAB VGT_high VSS sg13g2_or2_1
+XGhigh_A4 high_A4 RA4 high_KAB VGT_high VSS sg13g2_or2_1
+XGhigh_B4 high_B4 RB4 high_KAB VGT_high VSS sg13g2_or2_1
+XGhigh_A5 high_A5 RA5 high_KAB VGT_high VSS sg13g2_or2_1
+XGhigh_B5 high_B5 RB5 high_KAB VGT_high VSS sg13g2_or2_1
+XGhigh_A6 high_A6 RA6 high_KAB VGT_high VSS sg13g2_or2_1
+XGhigh_B6 high_B6 RB6 high_KAB VGT_high VSS sg13g2_or2_1
+XGhigh_A7 high_A7 RA7 high_KAB VGT_high VSS sg13g2_or2_1
+XGhigh_B7 high_B7 RB7 high_KAB VGT_high VSS sg13g2_or2_1
 Xhigh high_A0 high_A1 high_A2 high_A3 high_A4 high_A5 high_A6 high_A7 high_B0 high_B1 high_B2 high_B3 high_B4 high_B5 high_B6 high_B7 high_CI high_S0 high_S1 high_S2 high_S3 high_S4 high_S5 high_S6 high_S7 high_CO high_KA high_KSA VDD_high VSS icc_add8_dmla
 CLhigh_S0 high_S0 0 5f
 CLhigh_S1 high_S1 0 5f
@@ -291,6 +293,6 @@ CLhigh_CO high_CO 0 5f
   set wr_singlescale
   set wr_vecnames
   option numdgt = 9
-  wrdata add8.data v(conditioned_KA) v(conditioned_CI) v(conditioned_KSA) v(xconditioned.C1) v(xconditioned.C2) v(xconditioned.C3) v(xconditioned.C4) v(xconditioned.C5) v(xconditioned.C6) v(xconditioned.C7) v(conditioned_S0) v(conditioned_S1) v(conditioned_S2) v(conditioned_S3) v(conditioned_S4) v(conditioned_S5) v(conditioned_S6) v(conditioned_S7) v(conditioned_CO) i(VDD_conditioned) i(VCK_conditioned) v(held_KA) v(held_CI) v(held_KSA) v(xheld.C1) v(xheld.C2) v(xheld.C3) v(xheld.C4) v(xheld.C5) v(xheld.C6) v(xheld.C7) v(held_S0) v(held_S1) v(held_S2) v(held_S3) v(held_S4) v(held_S5) v(held_S6) v(held_S7) v(held_CO) i(VDD_held) i(VCK_held) v(high_KA) v(high_CI) v(high_KSA) v(xhigh.C1) v(xhigh.C2) v(xhigh.C3) v(xhigh.C4) v(xhigh.C5) v(xhigh.C6) v(xhigh.C7) v(high_S0) v(high_S1) v(high_S2) v(high_S3) v(high_S4) v(high_S5) v(high_S6) v(high_S7) v(high_CO) i(VDD_high) i(VCK_high)
+  wrdata add8.data v(conditioned_KA) v(conditioned_CI) v(conditioned_KSA) v(xconditioned.C1) v(xconditioned.C2) v(xconditioned.C3) v(xconditioned.C4) v(xconditioned.C5) v(xconditioned.C6) v(xconditioned.C7) v(conditioned_S0) v(conditioned_S1) v(conditioned_S2) v(conditioned_S3) v(conditioned_S4) v(conditioned_S5) v(conditioned_S6) v(conditioned_S7) v(conditioned_CO) i(VDD_conditioned) i(VCK_conditioned) i(VGT_conditioned) v(held_KA) v(held_CI) v(held_KSA) v(xheld.C1) v(xheld.C2) v(xheld.C3) v(xheld.C4) v(xheld.C5) v(xheld.C6) v(xheld.C7) v(held_S0) v(held_S1) v(held_S2) v(held_S3) v(held_S4) v(held_S5) v(held_S6) v(held_S7) v(held_CO) i(VDD_held) i(VCK_held) v(high_KA) v(high_CI) v(high_KSA) v(xhigh.C1) v(xhigh.C2) v(xhigh.C3) v(xhigh.C4) v(xhigh.C5) v(xhigh.C6) v(xhigh.C7) v(high_S0) v(high_S1) v(high_S2) v(high_S3) v(high_S4) v(high_S5) v(high_S6) v(high_S7) v(high_CO) i(VDD_high) i(VCK_high) i(VGT_high)
 .endc
 .end

@@ -162,7 +162,13 @@ proc dynamic::case_figures {data case clocking vectors expected vdd} {
     set count [llength $random]
     dict set figures energy_fj_per_add [expr {[measure::energy $times $supply $vdd $t0 $t1] / $count * 1e15}]
     dict set figures clock_fj_per_add [expr {[measure::energy $times $clock $vdd $t0 $t1] / $count * 1e15}]
-    dict set figures total_fj_per_add [expr {[dict get $figures energy_fj_per_add] + [dict get $figures clock_fj_per_add]}]
+    set total [expr {[dict get $figures energy_fj_per_add] + [dict get $figures clock_fj_per_add]}]
+    if {[gated $case]} {
+        set gates [measure::column $data i(VGT_$case)]
+        dict set figures gate_fj_per_add [expr {[measure::energy $times $gates $vdd $t0 $t1] / $count * 1e15}]
+        set total [expr {$total + [dict get $figures gate_fj_per_add]}]
+    }
+    dict set figures total_fj_per_add $total
     set precharge 0.0
     set window 0.0
     foreach index $random {

@@ -272,23 +272,24 @@ VKA CKA 0 PWL( 0 0 {2.000n*scale} 0 {2.000n*scale+20p} {vdd} {5.000n*scale} {vdd
 VDD_conditioned VDD_conditioned 0 {vdd}
 VCK_conditioned VCK_conditioned 0 {vdd}
 XKA_conditioned conditioned_KA CKA VCK_conditioned VSS sg13g2_buf_4
+VGT_conditioned VGT_conditioned 0 {vdd}
 XCI_conditioned conditioned_CI RCI conditioned_KA VCK_conditioned VSS sg13g2_and2_1
-XGconditioned_A0 conditioned_A0 RA0 conditioned_KA VDD_conditioned VSS sg13g2_and2_1
-XGconditioned_B0 conditioned_B0 RB0 conditioned_KA VDD_conditioned VSS sg13g2_and2_1
-XGconditioned_A1 conditioned_A1 RA1 conditioned_KA VDD_conditioned VSS sg13g2_and2_1
-XGconditioned_B1 conditioned_B1 RB1 conditioned_KA VDD_conditioned VSS sg13g2_and2_1
-XGconditioned_A2 conditioned_A2 RA2 conditioned_KA VDD_conditioned VSS sg13g2_and2_1
-XGconditioned_B2 conditioned_B2 RB2 conditioned_KA VDD_conditioned VSS sg13g2_and2_1
-XGconditioned_A3 conditioned_A3 RA3 conditioned_KA VDD_conditioned VSS sg13g2_and2_1
-XGconditioned_B3 conditioned_B3 RB3 conditioned_KA VDD_conditioned VSS sg13g2_and2_1
-XGconditioned_A4 conditioned_A4 RA4 conditioned_KA VDD_conditioned VSS sg13g2_and2_1
-XGconditioned_B4 conditioned_B4 RB4 conditioned_KA VDD_conditioned VSS sg13g2_and2_1
-XGconditioned_A5 conditioned_A5 RA5 conditioned_KA VDD_conditioned VSS sg13g2_and2_1
-XGconditioned_B5 conditioned_B5 RB5 conditioned_KA VDD_conditioned VSS sg13g2_and2_1
-XGconditioned_A6 conditioned_A6 RA6 conditioned_KA VDD_conditioned VSS sg13g2_and2_1
-XGconditioned_B6 conditioned_B6 RB6 conditioned_KA VDD_conditioned VSS sg13g2_and2_1
-XGconditioned_A7 conditioned_A7 RA7 conditioned_KA VDD_conditioned VSS sg13g2_and2_1
-XGconditioned_B7 conditioned_B7 RB7 conditioned_KA VDD_conditioned VSS sg13g2_and2_1
+XGconditioned_A0 conditioned_A0 RA0 conditioned_KA VGT_conditioned VSS sg13g2_and2_1
+XGconditioned_B0 conditioned_B0 RB0 conditioned_KA VGT_conditioned VSS sg13g2_and2_1
+XGconditioned_A1 conditioned_A1 RA1 conditioned_KA VGT_conditioned VSS sg13g2_and2_1
+XGconditioned_B1 conditioned_B1 RB1 conditioned_KA VGT_conditioned VSS sg13g2_and2_1
+XGconditioned_A2 conditioned_A2 RA2 conditioned_KA VGT_conditioned VSS sg13g2_and2_1
+XGconditioned_B2 conditioned_B2 RB2 conditioned_KA VGT_conditioned VSS sg13g2_and2_1
+XGconditioned_A3 conditioned_A3 RA3 conditioned_KA VGT_conditioned VSS sg13g2_and2_1
+XGconditioned_B3 conditioned_B3 RB3 conditioned_KA VGT_conditioned VSS sg13g2_and2_1
+XGconditioned_A4 conditioned_A4 RA4 conditioned_KA VGT_conditioned VSS sg13g2_and2_1
+XGconditioned_B4 conditioned_B4 RB4 conditioned_KA VGT_conditioned VSS sg13g2_and2_1
+XGconditioned_A5 conditioned_A5 RA5 conditioned_KA VGT_conditioned VSS sg13g2_and2_1
+XGconditioned_B5 conditioned_B5 RB5 conditioned_KA VGT_conditioned VSS sg13g2_and2_1
+XGconditioned_A6 conditioned_A6 RA6 conditioned_KA VGT_conditioned VSS sg13g2_and2_1
+XGconditioned_B6 conditioned_B6 RB6 conditioned_KA VGT_conditioned VSS sg13g2_and2_1
+XGconditioned_A7 conditioned_A7 RA7 conditioned_KA VGT_conditioned VSS sg13g2_and2_1
+XGconditioned_B7 conditioned_B7 RB7 conditioned_KA VGT_conditioned VSS sg13g2_and2_1
 Xconditioned conditioned_A0 conditioned_A1 conditioned_A2 conditioned_A3 conditioned_A4 conditioned_A5 conditioned_A6 conditioned_A7 conditioned_B0 conditioned_B1 conditioned_B2 conditioned_B3 conditioned_B4 conditioned_B5 conditioned_B6 conditioned_B7 conditioned_CI conditioned_S0 conditioned_S1 conditioned_S2 conditioned_S3 conditioned_S4 conditioned_S5 conditioned_S6 conditioned_S7 conditioned_CO conditioned_KA conditioned_KA VDD_conditioned VSS icc_add8_dmla
 CLconditioned_S0 conditioned_S0 0 5f
 CLconditioned_S1 conditioned_S1 0 5f
@@ -308,26 +309,26 @@ CLconditioned_CO conditioned_CO 0 5f
   alterparam scale=1.0
   reset
   tran 1p 197.1000n 0 0.010n
-  wrdata add8_s1000.data v(conditioned_KA) v(conditioned_CI) v(xconditioned.C1) v(xconditioned.C2) v(xconditioned.C3) v(xconditioned.C4) v(xconditioned.C5) v(xconditioned.C6) v(xconditioned.C7) v(conditioned_S0) v(conditioned_S1) v(conditioned_S2) v(conditioned_S3) v(conditioned_S4) v(conditioned_S5) v(conditioned_S6) v(conditioned_S7) v(conditioned_CO) i(VDD_conditioned) i(VCK_conditioned)
+  wrdata add8_s1000.data v(conditioned_KA) v(conditioned_CI) v(xconditioned.C1) v(xconditioned.C2) v(xconditioned.C3) v(xconditioned.C4) v(xconditioned.C5) v(xconditioned.C6) v(xconditioned.C7) v(conditioned_S0) v(conditioned_S1) v(conditioned_S2) v(conditioned_S3) v(conditioned_S4) v(conditioned_S5) v(conditioned_S6) v(conditioned_S7) v(conditioned_CO) i(VDD_conditioned) i(VCK_conditioned) i(VGT_conditioned)
   alterparam scale=0.75
   reset
   tran 1p 147.8500n 0 0.010n
-  wrdata add8_s0750.data v(conditioned_KA) v(conditioned_CI) v(xconditioned.C1) v(xconditioned.C2) v(xconditioned.C3) v(xconditioned.C4) v(xconditioned.C5) v(xconditioned.C6) v(xconditioned.C7) v(conditioned_S0) v(conditioned_S1) v(conditioned_S2) v(conditioned_S3) v(conditioned_S4) v(conditioned_S5) v(conditioned_S6) v(conditioned_S7) v(conditioned_CO) i(VDD_conditioned) i(VCK_conditioned)
+  wrdata add8_s0750.data v(conditioned_KA) v(conditioned_CI) v(xconditioned.C1) v(xconditioned.C2) v(xconditioned.C3) v(xconditioned.C4) v(xconditioned.C5) v(xconditioned.C6) v(xconditioned.C7) v(conditioned_S0) v(conditioned_S1) v(conditioned_S2) v(conditioned_S3) v(conditioned_S4) v(conditioned_S5) v(conditioned_S6) v(conditioned_S7) v(conditioned_CO) i(VDD_conditioned) i(VCK_conditioned) i(VGT_conditioned)
   alterparam scale=0.625
   reset
   tran 1p 123.2250n 0 0.010n
-  wrdata add8_s0625.data v(conditioned_KA) v(conditioned_CI) v(xconditioned.C1) v(xconditioned.C2) v(xconditioned.C3) v(xconditioned.C4) v(xconditioned.C5) v(xconditioned.C6) v(xconditioned.C7) v(conditioned_S0) v(conditioned_S1) v(conditioned_S2) v(conditioned_S3) v(conditioned_S4) v(conditioned_S5) v(conditioned_S6) v(conditioned_S7) v(conditioned_CO) i(VDD_conditioned) i(VCK_conditioned)
+  wrdata add8_s0625.data v(conditioned_KA) v(conditioned_CI) v(xconditioned.C1) v(xconditioned.C2) v(xconditioned.C3) v(xconditioned.C4) v(xconditioned.C5) v(xconditioned.C6) v(xconditioned.C7) v(conditioned_S0) v(conditioned_S1) v(conditioned_S2) v(conditioned_S3) v(conditioned_S4) v(conditioned_S5) v(conditioned_S6) v(conditioned_S7) v(conditioned_CO) i(VDD_conditioned) i(VCK_conditioned) i(VGT_conditioned)
   alterparam scale=0.5
   reset
   tran 1p 98.6000n 0 0.010n
-  wrdata add8_s0500.data v(conditioned_KA) v(conditioned_CI) v(xconditioned.C1) v(xconditioned.C2) v(xconditioned.C3) v(xconditioned.C4) v(xconditioned.C5) v(xconditioned.C6) v(xconditioned.C7) v(conditioned_S0) v(conditioned_S1) v(conditioned_S2) v(conditioned_S3) v(conditioned_S4) v(conditioned_S5) v(conditioned_S6) v(conditioned_S7) v(conditioned_CO) i(VDD_conditioned) i(VCK_conditioned)
+  wrdata add8_s0500.data v(conditioned_KA) v(conditioned_CI) v(xconditioned.C1) v(xconditioned.C2) v(xconditioned.C3) v(xconditioned.C4) v(xconditioned.C5) v(xconditioned.C6) v(xconditioned.C7) v(conditioned_S0) v(conditioned_S1) v(conditioned_S2) v(conditioned_S3) v(conditioned_S4) v(conditioned_S5) v(conditioned_S6) v(conditioned_S7) v(conditioned_CO) i(VDD_conditioned) i(VCK_conditioned) i(VGT_conditioned)
   alterparam scale=0.375
   reset
   tran 1p 73.9750n 0 0.010n
-  wrdata add8_s0375.data v(conditioned_KA) v(conditioned_CI) v(xconditioned.C1) v(xconditioned.C2) v(xconditioned.C3) v(xconditioned.C4) v(xconditioned.C5) v(xconditioned.C6) v(xconditioned.C7) v(conditioned_S0) v(conditioned_S1) v(conditioned_S2) v(conditioned_S3) v(conditioned_S4) v(conditioned_S5) v(conditioned_S6) v(conditioned_S7) v(conditioned_CO) i(VDD_conditioned) i(VCK_conditioned)
+  wrdata add8_s0375.data v(conditioned_KA) v(conditioned_CI) v(xconditioned.C1) v(xconditioned.C2) v(xconditioned.C3) v(xconditioned.C4) v(xconditioned.C5) v(xconditioned.C6) v(xconditioned.C7) v(conditioned_S0) v(conditioned_S1) v(conditioned_S2) v(conditioned_S3) v(conditioned_S4) v(conditioned_S5) v(conditioned_S6) v(conditioned_S7) v(conditioned_CO) i(VDD_conditioned) i(VCK_conditioned) i(VGT_conditioned)
   alterparam scale=0.25
   reset
   tran 1p 49.3500n 0 0.010n
-  wrdata add8_s0250.data v(conditioned_KA) v(conditioned_CI) v(xconditioned.C1) v(xconditioned.C2) v(xconditioned.C3) v(xconditioned.C4) v(xconditioned.C5) v(xconditioned.C6) v(xconditioned.C7) v(conditioned_S0) v(conditioned_S1) v(conditioned_S2) v(conditioned_S3) v(conditioned_S4) v(conditioned_S5) v(conditioned_S6) v(conditioned_S7) v(conditioned_CO) i(VDD_conditioned) i(VCK_conditioned)
+  wrdata add8_s0250.data v(conditioned_KA) v(conditioned_CI) v(xconditioned.C1) v(xconditioned.C2) v(xconditioned.C3) v(xconditioned.C4) v(xconditioned.C5) v(xconditioned.C6) v(xconditioned.C7) v(conditioned_S0) v(conditioned_S1) v(conditioned_S2) v(conditioned_S3) v(conditioned_S4) v(conditioned_S5) v(conditioned_S6) v(conditioned_S7) v(conditioned_CO) i(VDD_conditioned) i(VCK_conditioned) i(VGT_conditioned)
 .endc
 .end

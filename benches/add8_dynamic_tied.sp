@@ -178,23 +178,24 @@ VKA CKA 0 PWL( 0 0 2.000n 0 2.020n {vdd} 5.000n {vdd} 5.020n 0 6.000n 0 6.020n {
 VDD_conditioned VDD_conditioned 0 {vdd}
 VCK_conditioned VCK_conditioned 0 {vdd}
 XKA_conditioned conditioned_KA CKA VCK_conditioned VSS sg13g2_buf_4
+VGT_conditioned VGT_conditioned 0 {vdd}
 XCI_conditioned conditioned_CI RCI conditioned_KA VCK_conditioned VSS sg13g2_and2_1
-XGconditioned_A0 conditioned_A0 RA0 conditioned_KA VDD_conditioned VSS sg13g2_and2_1
-XGconditioned_B0 conditioned_B0 RB0 conditioned_KA VDD_conditioned VSS sg13g2_and2_1
-XGconditioned_A1 conditioned_A1 RA1 conditioned_KA VDD_conditioned VSS sg13g2_and2_1
-XGconditioned_B1 conditioned_B1 RB1 conditioned_KA VDD_conditioned VSS sg13g2_and2_1
-XGconditioned_A2 conditioned_A2 RA2 conditioned_KA VDD_conditioned VSS sg13g2_and2_1
-XGconditioned_B2 conditioned_B2 RB2 conditioned_KA VDD_conditioned VSS sg13g2_and2_1
-XGconditioned_A3 conditioned_A3 RA3 conditioned_KA VDD_conditioned VSS sg13g2_and2_1
-XGconditioned_B3 conditioned_B3 RB3 conditioned_KA VDD_conditioned VSS sg13g2_and2_1
-XGconditioned_A4 conditioned_A4 RA4 conditioned_KA VDD_conditioned VSS sg13g2_and2_1
-XGconditioned_B4 conditioned_B4 RB4 conditioned_KA VDD_conditioned VSS sg13g2_and2_1
-XGconditioned_A5 conditioned_A5 RA5 conditioned_KA VDD_conditioned VSS sg13g2_and2_1
-XGconditioned_B5 conditioned_B5 RB5 conditioned_KA VDD_conditioned VSS sg13g2_and2_1
-XGconditioned_A6 conditioned_A6 RA6 conditioned_KA VDD_conditioned VSS sg13g2_and2_1
-XGconditioned_B6 conditioned_B6 RB6 conditioned_KA VDD_conditioned VSS sg13g2_and2_1
-XGconditioned_A7 conditioned_A7 RA7 conditioned_KA VDD_conditioned VSS sg13g2_and2_1
-XGconditioned_B7 conditioned_B7 RB7 conditioned_KA VDD_conditioned VSS sg13g2_and2_1
+XGconditioned_A0 conditioned_A0 RA0 conditioned_KA VGT_conditioned VSS sg13g2_and2_1
+XGconditioned_B0 conditioned_B0 RB0 conditioned_KA VGT_conditioned VSS sg13g2_and2_1
+XGconditioned_A1 conditioned_A1 RA1 conditioned_KA VGT_conditioned VSS sg13g2_and2_1
+XGconditioned_B1 conditioned_B1 RB1 conditioned_KA VGT_conditioned VSS sg13g2_and2_1
+XGconditioned_A2 conditioned_A2 RA2 conditioned_KA VGT_conditioned VSS sg13g2_and2_1
+XGconditioned_B2 conditioned_B2 RB2 conditioned_KA VGT_conditioned VSS sg13g2_and2_1
+XGconditioned_A3 conditioned_A3 RA3 conditioned_KA VGT_conditioned VSS sg13g2_and2_1
+XGconditioned_B3 conditioned_B3 RB3 conditioned_KA VGT_conditioned VSS sg13g2_and2_1
+XGconditioned_A4 conditioned_A4 RA4 conditioned_KA VGT_conditioned VSS sg13g2_and2_1
+XGconditioned_B4 conditioned_B4 RB4 conditioned_KA VGT_conditioned VSS sg13g2_and2_1
+XGconditioned_A5 conditioned_A5 RA5 conditioned_KA VGT_conditioned VSS sg13g2_and2_1
+XGconditioned_B5 conditioned_B5 RB5 conditioned_KA VGT_conditioned VSS sg13g2_and2_1
+XGconditioned_A6 conditioned_A6 RA6 conditioned_KA VGT_conditioned VSS sg13g2_and2_1
+XGconditioned_B6 conditioned_B6 RB6 conditioned_KA VGT_conditioned VSS sg13g2_and2_1
+XGconditioned_A7 conditioned_A7 RA7 conditioned_KA VGT_conditioned VSS sg13g2_and2_1
+XGconditioned_B7 conditioned_B7 RB7 conditioned_KA VGT_conditioned VSS sg13g2_and2_1
 Xconditioned conditioned_A0 conditioned_A1 conditioned_A2 conditioned_A3 conditioned_A4 conditioned_A5 conditioned_A6 conditioned_A7 conditioned_B0 conditioned_B1 conditioned_B2 conditioned_B3 conditioned_B4 conditioned_B5 conditioned_B6 conditioned_B7 conditioned_CI conditioned_S0 conditioned_S1 conditioned_S2 conditioned_S3 conditioned_S4 conditioned_S5 conditioned_S6 conditioned_S7 conditioned_CO conditioned_KA conditioned_KA VDD_conditioned VSS icc_add8_dmla
 CLconditioned_S0 conditioned_S0 0 5f
 CLconditioned_S1 conditioned_S1 0 5f
@@ -230,6 +231,6 @@ CLheld_CO held_CO 0 5f
   set wr_singlescale
   set wr_vecnames
   option numdgt = 9
-  wrdata add8.data v(conditioned_KA) v(conditioned_CI) v(xconditioned.C1) v(xconditioned.C2) v(xconditioned.C3) v(xconditioned.C4) v(xconditioned.C5) v(xconditioned.C6) v(xconditioned.C7) v(conditioned_S0) v(conditioned_S1) v(conditioned_S2) v(conditioned_S3) v(conditioned_S4) v(conditioned_S5) v(conditioned_S6) v(conditioned_S7) v(conditioned_CO) i(VDD_conditioned) i(VCK_conditioned) v(held_KA) v(held_CI) v(xheld.C1) v(xheld.C2) v(xheld.C3) v(xheld.C4) v(xheld.C5) v(xheld.C6) v(xheld.C7) v(held_S0) v(held_S1) v(held_S2) v(held_S3) v(held_S4) v(held_S5) v(held_S6) v(held_S7) v(held_CO) i(VDD_held) i(VCK_held)
+  wrdata add8.data v(conditioned_KA) v(conditioned_CI) v(xconditioned.C1) v(xconditioned.C2) v(xconditioned.C3) v(xconditioned.C4) v(xconditioned.C5) v(xconditioned.C6) v(xconditioned.C7) v(conditioned_S0) v(conditioned_S1) v(conditioned_S2) v(conditioned_S3) v(conditioned_S4) v(conditioned_S5) v(conditioned_S6) v(conditioned_S7) v(conditioned_CO) i(VDD_conditioned) i(VCK_conditioned) i(VGT_conditioned) v(held_KA) v(held_CI) v(xheld.C1) v(xheld.C2) v(xheld.C3) v(xheld.C4) v(xheld.C5) v(xheld.C6) v(xheld.C7) v(held_S0) v(held_S1) v(held_S2) v(held_S3) v(held_S4) v(held_S5) v(held_S6) v(held_S7) v(held_CO) i(VDD_held) i(VCK_held)
 .endc
 .end

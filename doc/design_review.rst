@@ -1441,8 +1441,18 @@ planted faults or the delayed and period decks.
        source. The unit tests check arithmetic on ideal waveforms only, so
        a miswired supply in a deck would pass.
      - serious
-     - None yet.
-     - Pending row ``bench:second_sources``.
+     - ``benches/add8_dynamic_second.tcl`` writes a second deck of its
+       own (ideal raw sources, the same kit drivers and gates, only the
+       full ripples and the random additions) that ngspice measures with
+       ``meas``. ``benches/add8_dynamic_check.tcl`` holds every kind of
+       dynamic figure against it after ``signoff run``: energies within
+       25%, times within 30%, the sum margins by hand from its last carry
+       and the shortest period by hand from its last sum, within one step.
+       In the ``signoff sim`` runs of 2026-12-23 the energies agreed within
+       7.4%, the times within 1% and the margins within 9.3%. The dynamic
+       Liberty's energies are re-simulated by ``signoff``'s ``arcs``.
+     - ``make bench-check`` in ``make test``; unit tests ``dcheck.*`` and
+       ``second.*``.
    * - Z2
      - The benches take about 50 to 55 core-minutes against the plan's 20.
      - serious
@@ -1463,9 +1473,14 @@ planted faults or the delayed and period decks.
        energy, not 3.9 times, and the held case's contention is taken over
        a precharge that includes the gates.
      - minor
-     - The README gives both figures. The gates are not on a supply of
-       their own yet.
-     - Pending row ``bench:add8_dynamic/gate_supply``.
+     - The operand gates of each copy have a supply of their own, and the
+       decks print ``gate_fj_per_add`` apart. The array alone takes 355.5
+       fJ per addition at ``tt`` (2.5 times static), and the held case's
+       contention over the array's own precharge is 512.3 fJ.
+     - Unit tests ``dynamic.deck.instances``,
+       ``dynamic.measure.conditioned_by_hand``, ``held_has_no_gates`` and
+       ``gate_supply_missing``; second source ``gate_fj_per_add`` in
+       ``make bench-check``.
    * - Z5
      - In the period deck the raw operands changed with the raw clock. The
        operand inverters drive only the gates there, so a conditioned

@@ -81,7 +81,7 @@ proc dynamic_tests::ideal {case clocking vdd args} {
     variable cases
     variable edge
     set options [dict merge [dict create per_bit 100e-12 precharge 2e-3 evaluate 1e-3 \
-        offset {} stuck {} unprecharged {} slow_cycle {} late_sum {} late_fall {}] $args]
+        offset {} stuck {} unprecharged {} slow_cycle {} late_sum {} late_fall {} no_gates 0] $args]
     lassign [dict get $options slow_cycle] slow_index slow_delay
     lassign [dict get $options late_sum] late_bit late_extra
     lassign [dict get $options late_fall] fall_index fall_carry fall_after
@@ -103,6 +103,9 @@ proc dynamic_tests::ideal {case clocking vdd args} {
     dict set waves v(${case}_CI) $ka
     dict set waves i(VDD_$case) $supply
     dict set waves i(VCK_$case) [list 0 -0.5e-3]
+    if {[dynamic::gated $case] && ![dict get $options no_gates]} {
+        dict set waves i(VGT_$case) [list 0 -0.25e-3]
+    }
     if {$clocking eq "delayed"} {
         lassign [dynamic::clock_wave $count $dynamic::sum_delay_ns] times levels
         set ksa [list 0 0]
@@ -267,7 +270,10 @@ namespace eval dynamic_tests {
         set text [read [set handle [open $path r]]]
         close $handle
         check_true {[regexp -line {^Xheld RA0 RA1 .* held_KA held_KA VDD_held VSS icc_add8_dmla$} $text]} "held array not on raw operands and tied KSA"
-        check_true {[regexp -line {^XGconditioned_A3 conditioned_A3 RA3 conditioned_KA VDD_conditioned VSS sg13g2_and2_1$} $text]} "no gate on A3"
+        check_true {[regexp -line {^XGconditioned_A3 conditioned_A3 RA3 conditioned_KA VGT_conditioned VSS sg13g2_and2_1$} $text]} "no gate on A3 on the gate supply"
+        check_true {[regexp -line {^VGT_conditioned VGT_conditioned 0 \{vdd\}$} $text]} "no gate supply for the conditioned case"
+        check_true {![regexp {VGT_held} $text]} "a gate supply for the held case"
+        check_true {[regexp {i\(VGT_conditioned\)} $text]} "the gate supply is not written out"
         check_equal [regexp -all -line {^X(conditioned|held) } $text] 2
     } ok
 
@@ -288,9 +294,21 @@ namespace eval dynamic_tests {
         check_near [dict get $figures ka_to_sum_ps] 2100.0 0.01
         check_near [dict get $figures energy_fj_per_add] [expr {1.2 * (2.0 + 3.0) * 1000}] 0.5
         check_near [dict get $figures clock_fj_per_add] [expr {1.2 * 0.5 * 4 * 1000}] 0.5
-        check_near [dict get $figures total_fj_per_add] [expr {1.2 * (2.0 + 3.0 + 0.5 * 4) * 1000}] 0.5
+        check_near [dict get $figures gate_fj_per_add] [expr {1.2 * 0.25 * 4 * 1000}] 0.5
+        check_near [dict get $figures total_fj_per_add] [expr {1.2 * (2.0 + 3.0 + 0.5 * 4 + 0.25 * 4) * 1000}] 0.5
         check_near [dict get $figures precharge_fj_per_add] [expr {1.2 * (2.0 + 0.01) * 1000}] 0.5
     } ok
+
+    # Held operands have no gates, and a gated case must have its gate supply
+    test dynamic.measure.held_has_no_gates {
+        set figures [measure nogates held tied]
+        check_true {![dict exists $figures gate_fj_per_add]} "the held case has a gate energy"
+        check_near [dict get $figures total_fj_per_add] [expr {1.2 * (2.0 + 3.0 + 0.5 * 4) * 1000}] 0.5
+    } ok
+
+    test dynamic.measure.gate_supply_missing {
+        measure nogatesupply conditioned tied no_gates 1
+    } error "*i(VGT_conditioned)*"
 
     test dynamic.measure.unprecharged_carry {
         set figures [measure unprecharged held delayed unprecharged 3]

@@ -325,26 +325,28 @@ The ripple timing of the high case is not measured, because its carries do not p
 
 ### Dynamic-mode study
 
-The table gives each case of the Type A array at both corners, from `signoff sim` runs of the three decks on 2026-12-23, beside the static array of the ripple comparison. The held cases' carry and margin figures at `ss` were measured again from the waveforms of the clean-clone `.ci/run` of the commit that added the dynamic condition set, once the measurement counted carries that fall after `KA`; the decks are deterministic, so the other figures are those of `make test` too. Energies are per addition over the 40 random vectors, in fJ, and times in ps.
+The table gives each case of the Type A array at both corners, from `signoff sim` runs of the three decks on 2026-12-23 with the operand gates on a supply of their own, beside the static array of the ripple comparison. The decks are deterministic, so `make test` gives the same figures. Energies are per addition over the 40 random vectors, in fJ, and times in ps. The array energy is drawn by the array alone, the operand gates and the clock drivers (with the `CI` gate) have columns of their own, and the precharge and contention columns are parts of the array energy.
 
-| Case | Corner | Errors | Carry per bit | `KA` to last carry | `KA` to last sum | Sum margin | Array energy | Clock drivers | Precharge | Contention | Sum contention |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| conditioned, `KSA` tied (adopted) | tt | 0 | 94.8 | 880 | 1098 | -880 | 563.6 | 148.2 | 273.1 | | |
-| held, `KSA` tied | tt | 0 | 94.9 | 858 | 1080 | -858 | 729.8 | 99.7 | 703.9 | 430.7 | |
-| conditioned, `KSA` delayed | tt | 0 | 95.4 | 881 | 931 | 1090 | 1032.3 | 180.6 | 284.1 | | 448.3 |
-| held, `KSA` delayed | tt | 0 | 95.4 | 858 | 909 | 1135 | 1263.5 | 132.3 | 716.4 | 432.3 | 493.1 |
-| high, `KSA` delayed | tt | 10 | | | | | 2130.1 | 145.9 | 1396.2 | 1112.1 | |
-| static (`add8_static_dmla`) | tt | 0 | 95.0 rising, 395.4 falling | | | | 143.6 | | | | |
-| conditioned, `KSA` tied (adopted) | ss | 0 | 151.6 | 1411 | 1773 | -1411 | 448.6 | 117.0 | 217.4 | | |
-| held, `KSA` tied | ss | 0 | 151.8 | 2431 | 2552 | -2431 | 415.1 | 80.1 | 391.1 | 173.7 | |
-| conditioned, `KSA` delayed | ss | 0 | 152.6 | 1412 | 1496 | 544 | 666.1 | 143.2 | 226.6 | | 201.2 |
-| held, `KSA` delayed | ss | 0 | 152.5 | 2427 | 2551 | -439 | 684.3 | 106.2 | 401.4 | 174.9 | 237.5 |
-| high, `KSA` delayed | ss | 38 | | | | | 1198.0 | 117.1 | 764.4 | 537.9 | |
-| static (`add8_static_dmla`) | ss | 0 | 151.8 rising, 648.7 falling | | | | 114.7 | | | | |
+| Case | Corner | Errors | Carry per bit | `KA` to last carry | `KA` to last sum | Sum margin | Array energy | Operand gates | Clock drivers | Precharge | Contention | Sum contention |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| conditioned, `KSA` tied (adopted) | tt | 0 | 94.8 | 880 | 1098 | -880 | 355.5 | 208.1 | 148.2 | 191.5 | | |
+| held, `KSA` tied | tt | 0 | 94.9 | 858 | 1080 | -858 | 729.8 | | 99.7 | 703.9 | 512.3 | |
+| conditioned, `KSA` delayed | tt | 0 | 95.4 | 881 | 931 | 1090 | 828.6 | 203.7 | 180.6 | 206.5 | | 446.7 |
+| held, `KSA` delayed | tt | 0 | 95.4 | 858 | 909 | 1135 | 1263.5 | | 132.3 | 716.4 | 509.9 | 493.1 |
+| high, `KSA` delayed | tt | 10 | | | | | 1806.1 | 324.0 | 145.9 | 1138.5 | 931.9 | |
+| static (`add8_static_dmla`) | tt | 0 | 95.0 rising, 395.4 falling | | | | 143.6 | | | | | |
+| conditioned, `KSA` tied (adopted) | ss | 0 | 151.6 | 1411 | 1773 | -1411 | 283.8 | 164.9 | 117.0 | 152.7 | | |
+| held, `KSA` tied | ss | 0 | 151.8 | 2431 | 2552 | -2431 | 415.1 | | 80.1 | 391.1 | 238.5 | |
+| conditioned, `KSA` delayed | ss | 0 | 152.6 | 1412 | 1496 | 544 | 504.4 | 161.7 | 143.2 | 164.8 | | 200.0 |
+| held, `KSA` delayed | ss | 0 | 152.5 | 2427 | 2551 | -439 | 684.3 | | 106.2 | 401.4 | 236.7 | 237.5 |
+| high, `KSA` delayed | ss | 38 | | | | | 947.0 | 251.1 | 117.1 | 567.0 | 402.3 | |
+| static (`add8_static_dmla`) | ss | 0 | 151.8 rising, 648.7 falling | | | | 114.7 | | | | | |
 
-The library adopts conditioned operands with `KSA` tied to `KA`. It adds every vector at both corners, leaves dynamic mode correctly, and takes the least energy of the dynamic cases at `tt` (563.6 fJ against 1032.3 fJ with the delayed `KSA`) and of the conditioned ones at `ss`. Its shortest period is 2.0 ns at `tt` and 3.0 ns at `ss` (`signoff sim` of `add8_dynamic_period` on 2026-12-23, with the 1 ns and 3 ns phases scaled together and the raw operands changing 250 ps after the raw clock falls). A delayed `KSA` does not hold the sums back: the sum gate's 0.74 um evaluation network overcomes its 0.30 um precharge device, so every sum has settled 931 ps after `KA` at `tt`, long before `KSA` rises at 2 ns, and the fight until then costs 448 fJ per addition. Tying `KSA` to `KA` lets an early carry turn a sum the wrong way, and the sum's static network restores it 1098 ps after `KA`, later than with the delayed `KSA` but with no delay chain in the driver.
+The library adopts conditioned operands with `KSA` tied to `KA`. It adds every vector at both corners, leaves dynamic mode correctly, and its array takes the least energy of the dynamic cases at both corners (355.5 fJ at `tt` against 828.6 fJ with the delayed `KSA`). Counting its operand gates and clock drivers, it takes 711.8 fJ in all at `tt` against 829.5 fJ for held operands, but at `ss` the held operands, which need no gates, take less in all (495.2 against 565.7 fJ). Its shortest period is 2.0 ns at `tt` and 3.0 ns at `ss` (`signoff sim` of `add8_dynamic_period` on 2026-12-23, with the 1 ns and 3 ns phases scaled together and the raw operands changing 250 ps after the raw clock falls). A delayed `KSA` does not hold the sums back: the sum gate's 0.74 um evaluation network overcomes its 0.30 um precharge device, so every sum has settled 931 ps after `KA` at `tt`, long before `KSA` rises at 2 ns, and the fight until then costs 447 fJ per addition. Tying `KSA` to `KA` lets an early carry turn a sum the wrong way, and the sum's static network restores it 1098 ps after `KA`, later than with the delayed `KSA` but with no delay chain in the driver.
 
-Dynamic mode removes the static falling carry (395.4 ps per bit at `tt`), because every carry is precharged low and only rises. The rising carry per bit is the same as in static mode. A whole addition in the adopted case settles 1.10 ns after `KA` at `tt`, against 3.22 ns from `CI` to `S7` in static mode, for 3.9 times the static energy. That energy includes the operand gates, and 273 fJ of it is drawn during the precharge. A scratch run of `add8_dynamic_tied` outside CI, with the gates on a supply of their own, put 208.1 fJ of the 563.6 fJ at `tt` in the gates, so the array alone takes 2.5 times the static energy. The benches do not yet split the gates off (pending row `bench:add8_dynamic/gate_supply`), so the contention of the held case is taken over a conditioned precharge that includes the gates. Held operands fight the precharge device (431 fJ per addition at `tt`, 174 fJ at `ss`). At `ss` a carry that a held operand kept from precharging can fall as late as 2.43 ns after `KA`, so with the delayed `KSA` their sum margin is -439 ps, and their last sum settles 2.55 ns after `KA`, against 1.77 ns for conditioned operands. Operands that are high in precharge add wrongly (10 errors at `tt`, 38 at `ss`) and cost 1112 fJ of contention per addition at `tt`, as the plan predicts for such predecessors.
+Dynamic mode removes the static falling carry (395.4 ps per bit at `tt`), because every carry is precharged low and only rises. The rising carry per bit is the same as in static mode. A whole addition in the adopted case settles 1.10 ns after `KA` at `tt`, against 3.22 ns from `CI` to `S7` in static mode. Its array takes 2.5 times the static energy, 192 fJ of it during the precharge, and 5.0 times with the operand gates and clock drivers. Held operands fight the precharge device (512 fJ of contention per addition at `tt`, 238 fJ at `ss`). At `ss` a carry that a held operand kept from precharging can fall as late as 2.43 ns after `KA`, so with the delayed `KSA` their sum margin is -439 ps, and their last sum settles 2.55 ns after `KA`, against 1.77 ns for conditioned operands. Operands that are high in precharge add wrongly (10 errors at `tt`, 38 at `ss`) and cost 932 fJ of contention per addition at `tt`, as the plan predicts for such predecessors.
+
+The dynamic figures have a second source. `benches/add8_dynamic_second.tcl` writes `add8_dynamic_second`, a deck of its own with ideal raw clocks and operands, the same kit drivers and gates, only the two full ripples and the random additions, and no exit to static mode, which ngspice measures by itself with `meas`. After `signoff run`, `benches/add8_dynamic_check.tcl` holds each kind of figure of the adopted case, the held contention and the delayed sum contention against it, energies within 25% and times within 30%, as for the static ripples. The sum margins are worked by hand from the second deck's last carry (minus it with `KSA` tied, 2 ns less it with `KSA` delayed), and the shortest period from its last sum, as the shortest period of the deck whose evaluation phase, less the 20 ps sampling lead, holds that sum, which must lie within one step of the deck's periods. In the `signoff sim` runs of 2026-12-23 every energy agreed within 7.4% (the precharge was the furthest), every time within 1%, the margins within 9.3%, and the hand calculation gave 1.5 ns at `tt` and 2.5 ns at `ss`, one step below the deck's periods. The second deck adds about 3 core-minutes a corner to `make test` (budget row `budget:benches`). The dynamic Liberty's energies are compared with ngspice by `signoff`'s own `arcs` check.
 
 ### Quiescent current benches
 
@@ -365,6 +367,6 @@ The slice deck runs all eight states of `A`, `B` and `CI`. The array's 131,072 i
 
 ## Tests
 
-`tclsh tests/run.tcl` (or `make unit`) runs the unit tests of the template reader, the LEF writer, the GDS reader and template check, the testbench's counting logic, the ripple benches' vectors, expected outputs, measurement and second-source check, the quiescent current vectors, decks and second-source check, the characteriser, the ratio check and the logical-effort arithmetic. The ripple measurement is run end to end on waveforms of ideal arrays, and the second-source check on a small Liberty file (`tests/cases/add8_check/`) whose predictions are worked by hand in the test. The quiescent current tests pass the coverage check on a hand-made set of nine additions that reaches every slice state and fail it one state short, and run both decks in ngspice on stand-in cells of resistors whose draw is worked by hand, with the worst state or vector first and last. The characteriser's tests run ngspice on small resistor and capacitor decks to show that an ngspice error, a missing measure and a garbled result each stop a run, characterise a carry gate alone on a two-by-two grid so that the side-state screen runs end to end, check each edge's energy against a second simulation, find the arcs, kept edges and conditions of the dynamic set, refuse a garbled condition set, characterise the DML Type A slice in that set on a two-by-two grid, hold the supply charge to a resistor and capacitor worked by hand and one large-load point of the kit inverter to a fine run, read a cell's size from LEF files of many macros, and compare every `specify` delay of the committed models with its Liberty entry. A test that is known to fail is listed in `tests/misses.txt` with its reason, and is reported but does not fail the run.
+`tclsh tests/run.tcl` (or `make unit`) runs the unit tests of the template reader, the LEF writer, the GDS reader and template check, the testbench's counting logic, the ripple benches' vectors, expected outputs, measurement and second-source check, the dynamic benches' measurement, second-source deck and check (each limit just inside and just past, the bench above and below its second source, a swapped margin sense, a missing, garbled or zero figure), the quiescent current vectors, decks and second-source check, the characteriser, the ratio check and the logical-effort arithmetic. The ripple measurement is run end to end on waveforms of ideal arrays, and the second-source check on a small Liberty file (`tests/cases/add8_check/`) whose predictions are worked by hand in the test. The quiescent current tests pass the coverage check on a hand-made set of nine additions that reaches every slice state and fail it one state short, and run both decks in ngspice on stand-in cells of resistors whose draw is worked by hand, with the worst state or vector first and last. The characteriser's tests run ngspice on small resistor and capacitor decks to show that an ngspice error, a missing measure and a garbled result each stop a run, characterise a carry gate alone on a two-by-two grid so that the side-state screen runs end to end, check each edge's energy against a second simulation, find the arcs, kept edges and conditions of the dynamic set, refuse a garbled condition set, characterise the DML Type A slice in that set on a two-by-two grid, hold the supply charge to a resistor and capacitor worked by hand and one large-load point of the kit inverter to a fine run, read a cell's size from LEF files of many macros, and compare every `specify` delay of the committed models with its Liberty entry. A test that is known to fail is listed in `tests/misses.txt` with its reason, and is reported but does not fail the run.
 
 The design review of the plan, with the failing case, fix and covering test of each finding, is kept in `doc/design_review.rst`.
