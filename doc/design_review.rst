@@ -1520,4 +1520,12 @@ planted faults or the delayed and period decks.
      - minor
      - The comment gives the reason, and a pending row lists the arcs.
      - Pending row ``char:dynamic_precharge_sum_arcs``.
+   * - Z10
+     - The second-source deck was listed as a bench, but no row named one
+       of its figures, so ``signoff run`` never ran it, and in the
+       clean-clone ``.ci/run`` of the commit that added it the dynamic
+       check stopped on its missing log.
+     - minor
+     - The stretch row ``add8_dynamic_second_carry`` names its last carry.
+     - ``make bench-check`` in ``.ci/run``, which fails on a missing log.
 
