@@ -346,7 +346,7 @@ The library adopts conditioned operands with `KSA` tied to `KA`. It adds every v
 
 Dynamic mode removes the static falling carry (395.4 ps per bit at `tt`), because every carry is precharged low and only rises. The rising carry per bit is the same as in static mode. A whole addition in the adopted case settles 1.10 ns after `KA` at `tt`, against 3.22 ns from `CI` to `S7` in static mode. Its array takes 2.5 times the static energy, 192 fJ of it during the precharge, and 5.0 times with the operand gates and clock drivers. Held operands fight the precharge device (512 fJ of contention per addition at `tt`, 238 fJ at `ss`). At `ss` a carry that a held operand kept from precharging can fall as late as 2.43 ns after `KA`, so with the delayed `KSA` their sum margin is -439 ps, and their last sum settles 2.55 ns after `KA`, against 1.77 ns for conditioned operands. Operands that are high in precharge add wrongly (10 errors at `tt`, 38 at `ss`) and cost 932 fJ of contention per addition at `tt`, as the plan predicts for such predecessors.
 
-The dynamic figures have a second source. `benches/add8_dynamic_second.tcl` writes `add8_dynamic_second`, a deck of its own with ideal raw clocks and operands, the same kit drivers and gates, only the two full ripples and the random additions, and no exit to static mode, which ngspice measures by itself with `meas`. After `signoff run`, `benches/add8_dynamic_check.tcl` holds each kind of figure of the adopted case, the held contention and the delayed sum contention against it, energies within 25% and times within 30%, as for the static ripples. The sum margins are worked by hand from the second deck's last carry (minus it with `KSA` tied, 2 ns less it with `KSA` delayed), and the shortest period from its last sum, as the shortest period of the deck whose evaluation phase, less the 20 ps sampling lead, holds that sum, which must lie within one step of the deck's periods. In the `signoff sim` runs of 2026-12-23 every energy agreed within 7.4% (the precharge was the furthest), every time within 1%, the margins within 9.3%, and the hand calculation gave 1.5 ns at `tt` and 2.5 ns at `ss`, one step below the deck's periods. `signoff run` runs a bench only for the rows that name its figures, so the stretch row `add8_dynamic_second_carry` names the second deck's last carry, which must come within the 3 ns evaluation. The second deck adds about 3 core-minutes a corner to `make test` (budget row `budget:benches`). The dynamic Liberty's energies are compared with ngspice by `signoff`'s own `arcs` check.
+The dynamic figures have a second source. `benches/add8_dynamic_second.tcl` writes `add8_dynamic_second`, a deck of its own with ideal raw clocks and operands, the same kit drivers and gates, only the two full ripples and the random additions, and no exit to static mode, which ngspice measures by itself with `meas`. After `signoff run`, `benches/add8_dynamic_check.tcl` holds each kind of figure of the adopted case, the held contention and the delayed sum contention against it, energies within 25% and times within 30%, as for the static ripples. The sum margins are worked by hand from the second deck's last carry (minus it with `KSA` tied, 2 ns less it with `KSA` delayed), and the shortest period from its last sum, as the shortest period of the deck whose evaluation phase, less the 20 ps sampling lead, holds that sum, which must lie within one step of the deck's periods. In the `signoff sim` runs of 2026-12-23 every energy agreed within 7.4% (the precharge was the furthest), every time within 1%, the margins within 9.3%, and the hand calculation gave 1.5 ns at `tt` and 2.5 ns at `ss`, one step below the deck's periods. `signoff run` runs a bench only for the rows that name its figures, so the stretch row `add8_dynamic_second_carry` names the second deck's last carry, which must come within the 3 ns evaluation. In the clean-clone `.ci/run` of the commit that added this row, the second deck ran about 7.8 minutes a corner on one core each, while other runs shared the machine (budget row `budget:benches`). The dynamic Liberty's energies are compared with ngspice by `signoff`'s own `arcs` check.
 
 ### Quiescent current benches
 
