@@ -1,6 +1,6 @@
 # iccarry build
 
-SLICES := icc_fa_mirror icc_add8_mirror icc_fa_dmla icc_add8_dmla
+SLICES := icc_fa_mirror icc_add8_mirror icc_fa_dmla icc_add8_dmla icc_fa_dmlb icc_add8_dmlb
 PAIRS := icc_flip2_mirror
 CELLS := $(SLICES) $(PAIRS)
 # Read the kit from /opt/pdk unless PDK_ROOT names another place
@@ -18,14 +18,14 @@ GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 LEF := $(CELLS:%=$(BUILD)/lef/%.lef)
 
 # Characterised cells and corners
-CHAR_CELLS := icc_fa_mirror icc_fa_dmla
+CHAR_CELLS := icc_fa_mirror icc_fa_dmla icc_fa_dmlb
 CORNERS := tt ss
 WORKERS ?= 2
 EXTRACTED := $(CHAR_CELLS:%=$(BUILD)/extracted/%.spice)
 LIBERTY := $(CORNERS:%=$(BUILD)/liberty/iccarry_%.lib)
 
 # Cells characterised again in the dynamic condition set
-DYNAMIC_CELLS := icc_fa_dmla
+DYNAMIC_CELLS := icc_fa_dmla icc_fa_dmlb
 DYNAMIC_LIBERTY := $(CORNERS:%=$(BUILD)/liberty/iccarry_dynamic_%.lib)
 VERILOG := $(CHAR_CELLS:%=$(BUILD)/verilog/%.v)
 CHAR_SOURCES := char/char.tcl char/settings.tcl char/functions.tcl char/corners.tcl char/deck.tcl \
@@ -46,7 +46,8 @@ KIT_LIBERTY := $(CORNERS:%=$(BUILD)/kit/iccarry_kit_%.lib)
 
 # Ripple bench decks, vectors and expected outputs
 BENCH_OUT := $(BUILD)/benches
-ARRAY_MODELS := verilog/icc_add8_mirror.v verilog/icc_add8_dmla.v verilog/icc_fa_mirror.v verilog/icc_fa_dmla.v
+ARRAY_MODELS := verilog/icc_add8_mirror.v verilog/icc_add8_dmla.v verilog/icc_add8_dmlb.v \
+    verilog/icc_fa_mirror.v verilog/icc_fa_dmla.v verilog/icc_fa_dmlb.v
 
 # Quiescent current decks and vectors
 IDDQ_OUT := $(BUILD)/iddq
@@ -74,6 +75,7 @@ check-pdk:
 # Rebuild each array when its slice changes
 $(BUILD)/gds/icc_add8_mirror.gds $(BUILD)/gds/icc_flip2_mirror.gds: cells/icc_fa_mirror/icc_fa_mirror.tcl
 $(BUILD)/gds/icc_add8_dmla.gds: cells/icc_fa_dmla/icc_fa_dmla.tcl
+$(BUILD)/gds/icc_add8_dmlb.gds: cells/icc_fa_dmlb/icc_fa_dmlb.tcl
 
 # Draw each cell
 $(BUILD)/gds/%.gds: cells/$$*/$$*.tcl $(LAYOUT_SOURCES) | check-pdk
@@ -135,14 +137,14 @@ $(BUILD)/verilog/%.v: liberty/iccarry_tt.lib $(VERILOG_SOURCES)
 # Write the ripple and quiescent current benches from their seeds
 benches: $(BENCH_OUT)/.done $(IDDQ_OUT)/.done
 
-$(BENCH_OUT)/.done: benches/add8.tcl benches/add8_dynamic.tcl benches/add8_dynamic_second.tcl $(ARRAY_MODELS) cells/icc_add8_mirror/icc_add8_mirror.cdl cells/icc_add8_dmla/icc_add8_dmla.cdl
+$(BENCH_OUT)/.done: benches/add8.tcl benches/add8_dynamic.tcl benches/add8_dynamic_second.tcl $(ARRAY_MODELS) cells/icc_add8_mirror/icc_add8_mirror.cdl cells/icc_add8_dmla/icc_add8_dmla.cdl cells/icc_add8_dmlb/icc_add8_dmlb.cdl
 	rm -rf $(BENCH_OUT)
 	tclsh benches/add8.tcl $(BENCH_OUT)
 	tclsh benches/add8_dynamic.tcl $(BENCH_OUT)
 	tclsh benches/add8_dynamic_second.tcl $(BENCH_OUT)
 	@touch $@
 
-$(IDDQ_OUT)/.done: benches/iddq.tcl benches/add8.tcl cells/icc_fa_dmla/icc_fa_dmla.cdl cells/icc_add8_dmla/icc_add8_dmla.cdl
+$(IDDQ_OUT)/.done: benches/iddq.tcl benches/add8.tcl cells/icc_fa_dmla/icc_fa_dmla.cdl cells/icc_add8_dmla/icc_add8_dmla.cdl cells/icc_fa_dmlb/icc_fa_dmlb.cdl cells/icc_add8_dmlb/icc_add8_dmlb.cdl
 	rm -rf $(IDDQ_OUT)
 	tclsh benches/iddq.tcl $(IDDQ_OUT)
 	@touch $@

@@ -18,13 +18,14 @@ namespace eval add8 {
     variable seed 20261223
     variable random_count 40
 
-    # Describe each ripple: its cell, the sense of each operand and sum port,
-    # and the carry into each bit from 1 to 8 with its sense
+    # Describe each ripple: its deck, its cell and the static level of each
+    # clock pin; add8::port gives the sense of each port
     variable arrays [dict create \
-        mirror [dict create deck add8_static_mirror cell icc_add8_mirror kind static] \
-        dmla [dict create deck add8_static_dmla cell icc_add8_dmla kind static] \
-        kit_fa [dict create deck add8_kit_fa cell {} kind kit] \
-        kit_aoi [dict create deck add8_kit_aoi cell {} kind kit]]
+        mirror [dict create deck add8_static_mirror cell icc_add8_mirror kind static ties {}] \
+        dmla [dict create deck add8_static_dmla cell icc_add8_dmla kind static ties {KA 1 KSA 1}] \
+        dmlb [dict create deck add8_static_dmlb cell icc_add8_dmlb kind static ties {KB 0 KSB 0}] \
+        kit_fa [dict create deck add8_kit_fa cell {} kind kit ties {}] \
+        kit_aoi [dict create deck add8_kit_aoi cell {} kind kit ties {}]]
 }
 
 # Give the port of operand, sum or carry bit k of an array, and its sense
@@ -41,7 +42,7 @@ proc add8::port {array what k} {
                 C { return [carry_node $array $k [list C1N C2 C3N C4 C5N C6 C7N] [expr {$k % 2 == 0}]] }
             }
         }
-        dmla - kit_fa {
+        dmla - dmlb - kit_fa {
             switch -- $what {
                 A - B { return [list $what$k 1] }
                 S { return [list S$k 1] }
@@ -211,10 +212,14 @@ proc add8::output_ports {array} {
 # Run the array's own Verilog model in Icarus and write the expected outputs
 #
 # The model is run with its specify delays, and each vector is sampled ten
-# bench periods after it is applied.
-proc add8::write_expected {array vectors path work} {
+# bench periods after it is applied. The models are read from verilog/ unless
+# another folder is given.
+proc add8::write_expected {array vectors path work {models ""}} {
     variable root
     variable period_ns
+    if {$models eq ""} {
+        set models [file join $root verilog]
+    }
     set cell [dict get $add8::arrays $array cell]
     if {$cell eq ""} {
         error "add8: $array has no Verilog model"
@@ -232,8 +237,8 @@ proc add8::write_expected {array vectors path work} {
     foreach name [concat $inputs $outputs] {
         lappend connections ".$name\($name\)"
     }
-    if {$array eq "dmla"} {
-        lappend connections ".KA(1'b1)" ".KSA(1'b1)"
+    dict for {name level} [dict get $add8::arrays $array ties] {
+        lappend connections ".$name\(1'b$level\)"
     }
     lappend lines "  $cell dut ([join $connections {, }]);"
     lappend lines "  initial begin"
@@ -254,9 +259,14 @@ proc add8::write_expected {array vectors path work} {
     close $handle
 
     # Compile and run
-    set models [list [file join $root verilog $cell.v] [file join $root verilog $slice.v]]
+    set sources [list [file join $models $cell.v] [file join $models $slice.v]]
+    foreach source $sources {
+        if {![file readable $source]} {
+            error "add8: no Verilog model $source"
+        }
+    }
     set binary [file join $work add8_expected_$array.vvp]
-    if {[catch {exec iverilog -g2012 -gspecify -o $binary $bench {*}$models 2>@1} message]} {
+    if {[catch {exec iverilog -g2012 -gspecify -o $binary $bench {*}$sources 2>@1} message]} {
         error "add8: iverilog failed on $bench: $message"
     }
     if {[catch {exec vvp -n $binary} text]} {
@@ -412,12 +422,15 @@ proc add8::write_deck {array vectors path} {
     lappend lines "* Place the ripple"
     if {$cell ne ""} {
         set ports [cell_ports $cell]
+        set ties [dict get $add8::arrays $array ties]
         set nodes {}
         foreach name $ports {
-            switch -- $name {
-                VDD { lappend nodes VDDA }
-                KA - KSA { lappend nodes VDDA }
-                default { lappend nodes $name }
+            if {$name eq "VDD"} {
+                lappend nodes VDDA
+            } elseif {[dict exists $ties $name]} {
+                lappend nodes [expr {[dict get $ties $name] ? "VDDA" : "VSS"}]
+            } else {
+                lappend nodes $name
             }
         }
         lappend lines "Xdut [join $nodes { }] $cell"

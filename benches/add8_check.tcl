@@ -218,7 +218,7 @@ proc check::run {folder liberty_folder corners vdds} {
 # Write the comparison table of every ripple in Markdown
 proc check::table_text {runs corners} {
     set names [dict create mirror "mirror (icc_add8_mirror)" dmla "DML Type A, static (icc_add8_dmla)" \
-        kit_fa "kit full adders (xor2, nand2, nand3)" kit_aoi "kit a21oi and o21ai"]
+        dmlb "DML Type B, static (icc_add8_dmlb)" kit_fa "kit full adders (xor2, nand2, nand3)" kit_aoi "kit a21oi and o21ai"]
     set lines [list "| Ripple | Corner | Rising carry (ps/bit) | Falling carry (ps/bit) | CI to S7 (ps) | Energy (fJ/addition) | Area (um2/bit) |" \
         "|---|---|---|---|---|---|---|"]
     dict for {array by_corner} $runs {

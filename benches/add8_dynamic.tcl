@@ -3,47 +3,77 @@
 source [file join [file dirname [file normalize [info script]]] add8.tcl]
 
 namespace eval dynamic {
-    # Cycle timing in ns: KA is low for the precharge and high for the
-    # evaluation, and the delayed KSA rises sum_delay_ns after KA
+    # Cycle timing in ns: each cycle starts with the precharge, and the
+    # delayed sum clock follows the evaluating edge by sum_delay_ns
     variable precharge_ns 1.0
     variable evaluate_ns 3.0
     variable sum_delay_ns 2.0
 
-    # Leave dynamic mode: the clock stays low for stop_ns, then KA and KSA
-    # rise for good and the exit vectors follow at the static bench's period
+    # Leave dynamic mode: the clocks stay at their precharge level for
+    # stop_ns, then take their static level for good, and the exit vectors
+    # follow at the static bench's period
     variable stop_ns 2.0
     variable exit_kinds {setup rise fall}
     variable exit_random 4
 
-    # Kit cells of the clock drivers and the operand gates
+    # Kit cells of the clock drivers
     variable clock_buffer sg13g2_buf_4
 
-    # Operand cases of each deck: conditioned operands are low while KA is
-    # low, held operands change at the start of precharge, and high operands
-    # are forced high while KA is low
-    # High operands keep the carries from precharging, so their ripple is
-    # not timed
-    variable untimed {high}
+    # Describe each array type: its clock pins and their level in evaluation,
+    # which is also their static level, the level of every carry in
+    # precharge, the kit gate that conditions an operand, the case whose
+    # operands are forced to the wrong level in precharge and its gate, and
+    # the kind of vector that is a full ripple in evaluation
+    variable types [dict create \
+        dmla [dict create title "DML Type A" cell icc_add8_dmla clock KA sum_clock KSA evaluate 1 \
+            precharged 0 gate sg13g2_and2_1 wrong high wrong_gate sg13g2_or2_1 ripple rise] \
+        dmlb [dict create title "DML Type B" cell icc_add8_dmlb clock KB sum_clock KSB evaluate 0 \
+            precharged 1 gate sg13g2_or2_1 wrong low wrong_gate sg13g2_and2_1 ripple fall]]
+
+    # Operand cases of each deck: conditioned operands sit at the carries'
+    # precharge level while the clock precharges, held operands change at the
+    # start of precharge, and high (Type A) or low (Type B) operands are
+    # forced to the other level in precharge
+    # Operands at the wrong level keep the carries from precharging, so their
+    # ripple is not timed
+    variable untimed {high low}
 
     # Held operands can keep a carry from precharging; every other timed case
-    # must have each carry low when KA rises
+    # must have each carry at its precharge level at the evaluating edge
     variable unprecharged {held}
 
     # Scales of the whole cycle for the shortest period of the adopted case;
     # the input and clock edges keep their 20 ps
-    variable period_deck add8_dynamic_period
+    variable period_decks [dict create add8_dynamic_period dmla add8_dynamic_dmlb_period dmlb]
     variable period_case conditioned
     variable period_clocking tied
     variable scales {1.0 0.75 0.625 0.5 0.375 0.25}
 
     # The raw operands of the scaled runs change this long after the raw
-    # clock falls, because their inverters drive the operand gates alone and
-    # would otherwise pass a pulse through before the buffered KA is low
+    # clock enters precharge, because their inverters drive the operand gates
+    # alone and would otherwise pass a pulse through before the buffered
+    # clock has reached its precharge level
     variable operand_late_ps 250
 
     variable decks [dict create \
-        add8_dynamic_delayed [dict create clocking delayed cases {conditioned held high}] \
-        add8_dynamic_tied [dict create clocking tied cases {conditioned held}]]
+        add8_dynamic_delayed [dict create array dmla clocking delayed cases {conditioned held high}] \
+        add8_dynamic_tied [dict create array dmla clocking tied cases {conditioned held}] \
+        add8_dynamic_dmlb_delayed [dict create array dmlb clocking delayed cases {conditioned held low}] \
+        add8_dynamic_dmlb_tied [dict create array dmlb clocking tied cases {conditioned held}]]
+}
+
+# Give one setting of an array type
+proc dynamic::type {array key} {
+    variable types
+    if {![dict exists $types $array]} {
+        error "dynamic: no array type '$array'"
+    }
+    dict get $types $array $key
+}
+
+# Name the evaluating clock edge of an array type, as in "KA rises"
+proc dynamic::edge_words {array} {
+    format "%s %s" [type $array clock] [expr {[type $array evaluate] ? "rises" : "falls"}]
 }
 
 # Give the length of one dynamic cycle in ns
@@ -53,12 +83,12 @@ proc dynamic::period_ns {} {
     expr {$precharge_ns + $evaluate_ns}
 }
 
-# Give the start of dynamic cycle i in ns, where KA falls
+# Give the start of dynamic cycle i in ns, where the precharge starts
 proc dynamic::start_ns {i} {
     expr {$add8::settle_ns + $i * [period_ns]}
 }
 
-# Give the time in ns at which KA rises in cycle i
+# Give the time in ns of the evaluating clock edge in cycle i
 proc dynamic::evaluate_start_ns {i} {
     variable precharge_ns
     expr {[start_ns $i] + $precharge_ns}
@@ -176,6 +206,9 @@ proc dynamic::schedule {vectors} {
 }
 
 # Give the raw clock edges of KA or of a delayed KSA as times and levels
+#
+# The levels are Type A's, 1 in evaluation; a Type B clock is their
+# complement.
 proc dynamic::clock_wave {count delay} {
     variable precharge_ns
     set times [list 0]
@@ -198,38 +231,42 @@ proc dynamic::clock_wave {count delay} {
 # Tell whether an operand case has operand gates, which get a supply of
 # their own so that the array's energy is counted apart from theirs
 proc dynamic::gated {case} {
-    expr {$case in {conditioned high}}
+    expr {$case in {conditioned high low}}
 }
 
 # Write the instance of one operand case with its gates and clock drivers
-proc dynamic::instance {case clocking ports} {
+proc dynamic::instance {array case clocking ports} {
     variable clock_buffer
+    set clock [type $array clock]
+    set sum_clock [type $array sum_clock]
+    set clock_node ${case}_$clock
     set lines [list "* Place the $case array on its own supply and clock drivers" \
         "VDD_$case VDD_$case 0 {vdd}" "VCK_$case VCK_$case 0 {vdd}" \
-        "XKA_$case ${case}_KA CKA VCK_$case VSS $clock_buffer"]
+        "X${clock}_$case $clock_node C$clock VCK_$case VSS $clock_buffer"]
     if {[gated $case]} {
         lappend lines "VGT_$case VGT_$case 0 {vdd}"
     }
     if {$clocking eq "delayed"} {
-        lappend lines "XKSA_$case ${case}_KSA CKS VCK_$case VSS $clock_buffer"
-        set ksa ${case}_KSA
+        lappend lines "X${sum_clock}_$case ${case}_$sum_clock CKS VCK_$case VSS $clock_buffer"
+        set sum_node ${case}_$sum_clock
     } else {
-        set ksa ${case}_KA
+        set sum_node $clock_node
     }
-    lappend lines "XCI_$case ${case}_CI RCI ${case}_KA VCK_$case VSS sg13g2_and2_1"
-    if {$case eq "high"} {
-        lappend lines "XKAB_$case ${case}_KAB ${case}_KA VGT_$case VSS sg13g2_inv_1"
+    lappend lines "XCI_$case ${case}_CI RCI $clock_node VCK_$case VSS [type $array gate]"
+    if {$case eq [type $array wrong]} {
+        lappend lines "X${clock}B_$case ${clock_node}B $clock_node VGT_$case VSS sg13g2_inv_1"
     }
 
-    # Condition the operands with gates driven from KA
+    # Condition the operands with gates driven from the buffered clock
     for {set k 0} {$k < 8} {incr k} {
         foreach operand {A B} {
             set node ${case}_$operand$k
-            switch -- $case {
-                conditioned { lappend lines "XG$node $node R$operand$k ${case}_KA VGT_$case VSS sg13g2_and2_1" }
-                held {}
-                high { lappend lines "XG$node $node R$operand$k ${case}_KAB VGT_$case VSS sg13g2_or2_1" }
-                default { error "dynamic: unknown operand case '$case'" }
+            if {$case eq "conditioned"} {
+                lappend lines "XG$node $node R$operand$k $clock_node VGT_$case VSS [type $array gate]"
+            } elseif {$case eq [type $array wrong]} {
+                lappend lines "XG$node $node R$operand$k ${clock_node}B VGT_$case VSS [type $array wrong_gate]"
+            } elseif {$case ne "held"} {
+                error "dynamic: unknown operand case '$case' of a [type $array title] array"
             }
         }
     }
@@ -237,31 +274,37 @@ proc dynamic::instance {case clocking ports} {
     # Connect the array
     set nodes {}
     foreach name $ports {
-        switch -glob -- $name {
-            VDD { lappend nodes VDD_$case }
-            VSS { lappend nodes VSS }
-            KSA { lappend nodes $ksa }
-            A[0-7] - B[0-7] { lappend nodes [expr {$case eq "held" ? "R$name" : "${case}_$name"}] }
-            default { lappend nodes ${case}_$name }
+        if {$name eq "VDD"} {
+            lappend nodes VDD_$case
+        } elseif {$name eq "VSS"} {
+            lappend nodes VSS
+        } elseif {$name eq $clock} {
+            lappend nodes $clock_node
+        } elseif {$name eq $sum_clock} {
+            lappend nodes $sum_node
+        } elseif {[regexp {^[AB][0-7]$} $name]} {
+            lappend nodes [expr {$case eq "held" ? "R$name" : "${case}_$name"}]
+        } else {
+            lappend nodes ${case}_$name
         }
     }
-    lappend lines "X$case [join $nodes { }] icc_add8_dmla"
-    foreach name [add8::output_ports dmla] {
+    lappend lines "X$case [join $nodes { }] [type $array cell]"
+    foreach name [add8::output_ports $array] {
         lappend lines "CL${case}_$name ${case}_$name 0 ${add8::load_ff}f"
     }
     return $lines
 }
 
 # Give the nodes of one case that the measurement reads
-proc dynamic::probes {case clocking} {
-    set probes [list v(${case}_KA) v(${case}_CI)]
+proc dynamic::probes {array case clocking} {
+    set probes [list v(${case}_[type $array clock]) v(${case}_CI)]
     if {$clocking eq "delayed"} {
-        lappend probes v(${case}_KSA)
+        lappend probes v(${case}_[type $array sum_clock])
     }
     for {set k 1} {$k <= 7} {incr k} {
         lappend probes v(x$case.C$k)
     }
-    foreach name [add8::output_ports dmla] {
+    foreach name [add8::output_ports $array] {
         lappend probes v(${case}_$name)
     }
     lappend probes i(VDD_$case) i(VCK_$case)
@@ -274,12 +317,16 @@ proc dynamic::probes {case clocking} {
 # Write one dynamic deck
 proc dynamic::write_deck {name settings vectors path} {
     variable sum_delay_ns
+    set array [dict get $settings array]
     set clocking [dict get $settings clocking]
     set cases [dict get $settings cases]
     set count [llength $vectors]
     set stop [stop_ns $vectors]
+    set clock [type $array clock]
+    set sum_clock [type $array sum_clock]
+    set inverted [expr {![type $array evaluate]}]
 
-    set lines [list "* Eight-bit dynamic ripple bench: DML Type A, KSA $clocking" \
+    set lines [list "* Eight-bit dynamic ripple bench: [type $array title], $sum_clock $clocking" \
         "* Written by benches/add8_dynamic.tcl from tests/cases/add8_vectors.txt; run make benches." \
         "" "VDRV VDRV 0 {vdd}" "VSS VSS 0 0" ""]
 
@@ -294,18 +341,18 @@ proc dynamic::write_deck {name settings vectors path} {
     # Drive the raw clocks
     lappend lines "* Drive the raw clocks"
     lassign [clock_wave $count 0] times list
-    lappend lines [pwl KA CKA $times $list]
+    lappend lines [pwl $clock C$clock $times $list $inverted]
     if {$clocking eq "delayed"} {
         lassign [clock_wave $count $sum_delay_ns] times list
-        lappend lines [pwl KSA CKS $times $list]
+        lappend lines [pwl $sum_clock CKS $times $list $inverted]
     }
     lappend lines ""
 
-    set ports [regexp -all -inline {\S+} [add8::cell_ports icc_add8_dmla]]
+    set ports [regexp -all -inline {\S+} [add8::cell_ports [type $array cell]]]
     set probes {}
     foreach case $cases {
-        lappend lines {*}[instance $case $clocking $ports] ""
-        lappend probes {*}[probes $case $clocking]
+        lappend lines {*}[instance $array $case $clocking $ports] ""
+        lappend probes {*}[probes $array $case $clocking]
     }
 
     lappend lines [format ".tran 1p %.3fn 0 %.3fn" $stop $add8::max_step_ns] "" \
@@ -332,12 +379,13 @@ proc dynamic::scale_file {scale} {
 #
 # Only the dynamic cycles run, and each scale is a run of its own after
 # alterparam and reset, so every source time is an expression of scale.
-proc dynamic::write_period_deck {vectors path} {
+proc dynamic::write_period_deck {array vectors path} {
     variable period_case
     variable period_clocking
     variable scales
     set count [llength $vectors]
-    set lines [list "* Eight-bit dynamic ripple bench: shortest period of the DML Type A array" \
+    set clock [type $array clock]
+    set lines [list "* Eight-bit dynamic ripple bench: shortest period of the [type $array title] array" \
         "* Written by benches/add8_dynamic.tcl from tests/cases/add8_vectors.txt; run make benches." \
         "" ".param scale=1" "VDRV VDRV 0 {vdd}" "VSS VSS 0 0" ""]
 
@@ -357,10 +405,11 @@ proc dynamic::write_period_deck {vectors path} {
         lappend lines [pwl $port DR$port $times $list 1 1 $dynamic::operand_late_ps] "XD$port R$port DR$port VDRV VSS sg13g2_inv_1"
     }
     lassign [clock_wave $count 0] times list
-    lappend lines "" "* Drive the raw clock" [pwl KA CKA [lrange $times 0 end-2] [lrange $list 0 end-2] 0 1] ""
+    lappend lines "" "* Drive the raw clock" \
+        [pwl $clock C$clock [lrange $times 0 end-2] [lrange $list 0 end-2] [expr {![type $array evaluate]}] 1] ""
 
-    set ports [regexp -all -inline {\S+} [add8::cell_ports icc_add8_dmla]]
-    lappend lines {*}[instance $period_case $period_clocking $ports] ""
+    set ports [regexp -all -inline {\S+} [add8::cell_ports [type $array cell]]]
+    lappend lines {*}[instance $array $period_case $period_clocking $ports] ""
 
     # Run every scale
     lappend lines ".control" "  set num_threads = 1" "  set wr_singlescale" "  set wr_vecnames" "  option numdgt = 9"
@@ -368,7 +417,7 @@ proc dynamic::write_period_deck {vectors path} {
         set stop [expr {([start_ns $count]) * $scale + $add8::tail_ns}]
         lappend lines "  alterparam scale=$scale" "  reset" \
             [format "  tran 1p %.4fn 0 %.3fn" $stop $add8::max_step_ns] \
-            "  wrdata [scale_file $scale] [join [probes $period_case $period_clocking] { }]"
+            "  wrdata [scale_file $scale] [join [probes $array $period_case $period_clocking] { }]"
     }
     lappend lines ".endc" ".end"
     set handle [open $path w]
@@ -386,9 +435,11 @@ proc dynamic::build {folder} {
         write_deck $name $settings $vectors $path
         puts "dynamic: wrote $path"
     }
-    set path [file join $folder $dynamic::period_deck.sp]
-    write_period_deck $vectors $path
-    puts "dynamic: wrote $path"
+    dict for {name array} $dynamic::period_decks {
+        set path [file join $folder $name.sp]
+        write_period_deck $array $vectors $path
+        puts "dynamic: wrote $path"
+    }
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -1,9 +1,9 @@
 # Dynamic ripple check
 #
-# Holds the figures of the dynamic decks against their second source: the
-# deck of benches/add8_dynamic_second.tcl, which ngspice measures by itself,
-# and, for the sum margins and the shortest period, a hand calculation from
-# that deck's figures and the cycle's timing.
+# Holds the figures of each DML array's dynamic decks against their second
+# source: the array's deck from benches/add8_dynamic_second.tcl, which ngspice
+# measures by itself, and, for the sum margins and the shortest period, a hand
+# calculation from that deck's figures and the cycle's timing.
 
 source [file join [file dirname [file normalize [info script]]] add8_dynamic.tcl]
 source [file join $add8::root char corners.tcl]
@@ -13,22 +13,48 @@ namespace eval dcheck {
     variable delay_tolerance 0.30
     variable energy_tolerance 0.25
 
-    # Each figure of a deck, the second source's figure that it is held to,
-    # and its kind
-    variable pairs {
-        add8_dynamic_tied energy_fj_per_add_conditioned second_energy_fj_per_add_cond energy
-        add8_dynamic_tied clock_fj_per_add_conditioned second_clock_fj_per_add_cond energy
-        add8_dynamic_tied gate_fj_per_add_conditioned second_gate_fj_per_add_cond energy
-        add8_dynamic_tied precharge_fj_per_add_conditioned second_precharge_fj_per_add_cond energy
-        add8_dynamic_tied contention_fj_per_add_held second_contention_fj_per_add_held energy
-        add8_dynamic_tied rise_ps_per_bit_conditioned second_rise_ps_per_bit_cond delay
-        add8_dynamic_tied ka_to_carry_ps_conditioned second_ka_to_carry_ps_cond delay
-        add8_dynamic_tied ka_to_sum_ps_conditioned second_ka_to_sum_ps_cond delay
-        add8_dynamic_delayed sum_contention_fj_per_add_conditioned second_sum_contention_fj_per_add_dcond energy
-    }
+    # Decks of each array: the tied and delayed clockings, the shortest
+    # period and the second source
+    variable arrays [dict create \
+        dmla [dict create tied add8_dynamic_tied delayed add8_dynamic_delayed \
+            period add8_dynamic_period second add8_dynamic_second] \
+        dmlb [dict create tied add8_dynamic_dmlb_tied delayed add8_dynamic_dmlb_delayed \
+            period add8_dynamic_dmlb_period second add8_dynamic_dmlb_second]]
 
-    # The deck that the second source's figures come from
-    variable second add8_dynamic_second
+    # Each figure of a clocking's deck, the second source's figure that it is
+    # held to, and its kind; RIPPLE stands for rise or fall, the carries'
+    # move in evaluation
+    variable pairs {
+        tied energy_fj_per_add_conditioned second_energy_fj_per_add_cond energy
+        tied clock_fj_per_add_conditioned second_clock_fj_per_add_cond energy
+        tied gate_fj_per_add_conditioned second_gate_fj_per_add_cond energy
+        tied precharge_fj_per_add_conditioned second_precharge_fj_per_add_cond energy
+        tied contention_fj_per_add_held second_contention_fj_per_add_held energy
+        tied RIPPLE_ps_per_bit_conditioned second_RIPPLE_ps_per_bit_cond delay
+        tied ka_to_carry_ps_conditioned second_ka_to_carry_ps_cond delay
+        tied ka_to_sum_ps_conditioned second_ka_to_sum_ps_cond delay
+        delayed sum_contention_fj_per_add_conditioned second_sum_contention_fj_per_add_dcond energy
+    }
+}
+
+# Give the name of one deck of an array
+proc dcheck::deck {array role} {
+    variable arrays
+    if {![dict exists $arrays $array]} {
+        error "dcheck: no dynamic array '$array'"
+    }
+    dict get $arrays $array $role
+}
+
+# Give the pairs of an array as deck, figure, second-source figure and kind
+proc dcheck::array_pairs {array} {
+    variable pairs
+    set map [list RIPPLE [dynamic::type $array ripple]]
+    set result {}
+    foreach {role figure source kind} $pairs {
+        lappend result [deck $array $role] [string map $map $figure] [string map $map $source] $kind
+    }
+    return $result
 }
 
 # Read the figures that one run printed, failing where any named one is
@@ -51,13 +77,13 @@ proc dcheck::read_log {path names} {
     return $found
 }
 
-# Read every run that the check needs, as a dict of deck and figures
-proc dcheck::read_runs {folder corner} {
-    variable pairs
-    variable second
-    set names [dict create $second {} add8_dynamic_tied {sum_margin_ps_conditioned} \
-        add8_dynamic_delayed {sum_margin_ps_conditioned} $dynamic::period_deck {min_period_ps}]
-    foreach {deck figure source kind} $pairs {
+# Read every run of an array that the check needs, as a dict of deck and
+# figures
+proc dcheck::read_runs {folder corner array} {
+    set second [deck $array second]
+    set names [dict create $second {} [deck $array tied] {sum_margin_ps_conditioned} \
+        [deck $array delayed] {sum_margin_ps_conditioned} [deck $array period] {min_period_ps}]
+    foreach {deck figure source kind} [array_pairs $array] {
         dict lappend names $deck $figure
         dict lappend names $second $source
     }
@@ -114,28 +140,30 @@ proc dcheck::compare_period {what measured predicted} {
     list $ok $line
 }
 
-# Check one corner and return the failures and the report lines
-proc dcheck::run {folder corner} {
-    variable pairs
-    variable second
+# Check one array at one corner and return the failures and the report lines
+proc dcheck::run {folder corner {array dmla}} {
     variable delay_tolerance
     variable energy_tolerance
-    set runs [read_runs $folder $corner]
+    set second [deck $array second]
+    set tied [deck $array tied]
+    set delayed [deck $array delayed]
+    set period [deck $array period]
+    set runs [read_runs $folder $corner $array]
     set reference [dict get $runs $second]
     set failures 0
     set lines {}
     set checks {}
-    foreach {deck figure source kind} $pairs {
+    foreach {deck figure source kind} [array_pairs $array] {
         lappend checks "$deck.$figure $corner" [dict get $runs $deck $figure] [dict get $reference $source] \
             [expr {$kind eq "energy" ? $energy_tolerance : $delay_tolerance}]
     }
 
     # Work the sum margins by hand from the second source's last carry
-    lappend checks "add8_dynamic_tied.sum_margin_ps_conditioned $corner" \
-        [dict get $runs add8_dynamic_tied sum_margin_ps_conditioned] \
+    lappend checks "$tied.sum_margin_ps_conditioned $corner" \
+        [dict get $runs $tied sum_margin_ps_conditioned] \
         [expr {-[dict get $reference second_ka_to_carry_ps_cond]}] $delay_tolerance
-    lappend checks "add8_dynamic_delayed.sum_margin_ps_conditioned $corner" \
-        [dict get $runs add8_dynamic_delayed sum_margin_ps_conditioned] \
+    lappend checks "$delayed.sum_margin_ps_conditioned $corner" \
+        [dict get $runs $delayed sum_margin_ps_conditioned] \
         [expr {$dynamic::sum_delay_ns * 1000 - [dict get $reference second_ka_to_carry_ps_dcond]}] $delay_tolerance
     foreach {what measured predicted tolerance} $checks {
         lassign [compare $what $measured $predicted $tolerance] ok line
@@ -144,8 +172,8 @@ proc dcheck::run {folder corner} {
     }
 
     # Work the shortest period by hand from the second source's last sum
-    lassign [compare_period "$dynamic::period_deck.min_period_ps $corner" \
-        [dict get $runs $dynamic::period_deck min_period_ps] \
+    lassign [compare_period "$period.min_period_ps $corner" \
+        [dict get $runs $period min_period_ps] \
         [predicted_period [dict get $reference second_ka_to_sum_ps_cond]]] ok line
     incr failures [expr {!$ok}]
     lappend lines $line
@@ -163,14 +191,16 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     }
     puts "dcheck: reading the dynamic benches under [lindex $argv 0]"
     set failures 0
-    foreach corner [dict keys $all] {
-        if {[catch {dcheck::run [lindex $argv 0] $corner} result]} {
-            puts stderr $result
-            exit 1
+    foreach array [dict keys $dcheck::arrays] {
+        foreach corner [dict keys $all] {
+            if {[catch {dcheck::run [lindex $argv 0] $corner $array} result]} {
+                puts stderr $result
+                exit 1
+            }
+            lassign $result count lines
+            puts [join $lines \n]
+            incr failures $count
         }
-        lassign $result count lines
-        puts [join $lines \n]
-        incr failures $count
     }
     if {$failures > 0} {
         puts "dcheck: $failures failures"

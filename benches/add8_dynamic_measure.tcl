@@ -5,7 +5,8 @@ source [file join [file dirname [file normalize [info script]]] add8_measure.tcl
 
 namespace eval dynamic {}
 
-# Give the rising crossing of half the supply of a clock in [t0, t1], in s
+# Give the last crossing of half the supply of a clock in [t0, t1], in s,
+# which is its evaluating edge in a cycle's window
 proc dynamic::clock_edge {data node vdd t0 t1 what} {
     measure::last_crossing [measure::column $data time] [measure::column $data v($node)] [expr {$vdd / 2.0}] $t0 $t1 $what
 }
@@ -32,19 +33,22 @@ proc dynamic::last_move {data nodes vdd t0 t1} {
     return $last
 }
 
-# Fail where a carry is not precharged when KA rises
-proc dynamic::check_precharged {data case index vdd ka} {
+# Fail where a carry is not within 10% of VDD of its precharge level at
+# the evaluating clock edge
+proc dynamic::check_precharged {data array case index vdd edge} {
     set times [measure::column $data time]
+    set level [expr {[type $array precharged] * $vdd}]
     foreach node [carry_nodes $case] {
-        set value [measure::value_at $times [measure::column $data v($node)] $ka]
-        if {$value > 0.1 * $vdd} {
-            error "measure: $node is at [format %.3f $value] V when KA rises in cycle $index, not precharged"
+        set value [measure::value_at $times [measure::column $data v($node)] $edge]
+        if {abs($value - $level) > 0.1 * $vdd} {
+            error "measure: $node is at [format %.3f $value] V when [edge_words $array] in cycle $index, not precharged"
         }
     }
 }
 
-# Give the arrival of every carry that ends high in one evaluation, in s
-proc dynamic::carry_arrivals {data case index vdd ka} {
+# Give the arrival of every carry that ends away from its precharge level
+# in one evaluation, in s
+proc dynamic::carry_arrivals {data array case index vdd edge} {
     set times [measure::column $data time]
     set t1 [expr {[sample_ns $index] * 1e-9}]
     set arrivals {}
@@ -52,8 +56,9 @@ proc dynamic::carry_arrivals {data case index vdd ka} {
     foreach node [carry_nodes $case] {
         incr k
         set values [measure::column $data v($node)]
-        if {[measure::value_at $times $values $t1] > $vdd / 2.0} {
-            dict set arrivals $k [measure::last_crossing $times $values [expr {$vdd / 2.0}] $ka $t1 "$node of cycle $index"]
+        set high [expr {[measure::value_at $times $values $t1] > $vdd / 2.0}]
+        if {$high != [type $array precharged]} {
+            dict set arrivals $k [measure::last_crossing $times $values [expr {$vdd / 2.0}] $edge $t1 "$node of cycle $index"]
         }
     }
     return $arrivals
@@ -86,13 +91,18 @@ proc dynamic::errors {data case vectors expected vdd} {
 }
 
 # Give the worse carry delay per bit of the two full ripples, in s
-proc dynamic::ripple_slope {data case vectors settled vdd} {
+#
+# A full ripple takes every carry away from its precharge level, so Type A
+# takes the rising ripples and Type B the falling ones.
+proc dynamic::ripple_slope {data array case vectors settled vdd} {
     set slopes {}
-    foreach index [add8::indices $vectors rise] {
-        lassign [lindex $settled $index] ka
-        set arrivals [carry_arrivals $data $case $index $vdd $ka]
+    set kind [type $array ripple]
+    foreach index [add8::indices $vectors $kind] {
+        lassign [lindex $settled $index] edge
+        set arrivals [carry_arrivals $data $array $case $index $vdd $edge]
         if {[dict size $arrivals] != 8} {
-            error "measure: $case cycle $index is a full ripple, but not every carry rose after KA"
+            set verb [expr {$kind eq "rise" ? "rose" : "fell"}]
+            error "measure: $case cycle $index is a full ripple, but not every carry $verb after [type $array clock]"
         }
         lappend slopes [measure::slope [dict keys $arrivals] [dict values $arrivals]]
     }
@@ -103,11 +113,18 @@ proc dynamic::ripple_slope {data case vectors settled vdd} {
 }
 
 # Measure one operand case and return its figures
-proc dynamic::case_figures {data case clocking vectors expected vdd} {
+#
+# Every time is taken from the evaluating clock edge (KA rising, KB
+# falling), and the figures keep Type A's names ka_to_carry_ps and
+# ka_to_sum_ps for both types. The carry delay per bit is named by the
+# carries' move in evaluation, rise_ps_per_bit or fall_ps_per_bit.
+proc dynamic::case_figures {data array case clocking vectors expected vdd} {
     set times [measure::column $data time]
     set figures [dict create errors [errors $data $case $vectors $expected $vdd]]
+    set clock ${case}_[type $array clock]
+    set sum_clock ${case}_[type $array sum_clock]
 
-    # Time every cycle from KA rising
+    # Time every cycle from the evaluating edge
     set margins {}
     set spans {}
     set sum_spans {}
@@ -115,29 +132,30 @@ proc dynamic::case_figures {data case clocking vectors expected vdd} {
     for {set i 0} {$i < [llength $vectors]} {incr i} {
         set t0 [expr {[start_ns $i] * 1e-9}]
         set t1 [expr {[sample_ns $i] * 1e-9}]
-        set ka [clock_edge $data ${case}_KA $vdd $t0 $t1 "${case}_KA of cycle $i"]
-        set ksa [expr {$clocking eq "delayed" ? [clock_edge $data ${case}_KSA $vdd $t0 $t1 "${case}_KSA of cycle $i"] : $ka}]
+        set edge [clock_edge $data $clock $vdd $t0 $t1 "$clock of cycle $i"]
+        set sum_edge [expr {$clocking eq "delayed" ? [clock_edge $data $sum_clock $vdd $t0 $t1 "$sum_clock of cycle $i"] : $edge}]
         if {$case in $dynamic::untimed} {
-            lappend settled [list $ka $ka $ksa]
+            lappend settled [list $edge $edge $sum_edge]
             continue
         }
         if {$case ni $dynamic::unprecharged} {
-            check_precharged $data $case $i $vdd $ka
+            check_precharged $data $array $case $i $vdd $edge
         }
 
-        # Take the last carry to move after KA in either direction, since a
-        # held operand can also lower a carry that did not precharge
-        set moved [last_move $data [carry_nodes $case] $vdd $ka $t1]
-        set last $ka
+        # Take the last carry to move after the edge in either direction,
+        # since a held operand can also move a carry back that did not
+        # precharge
+        set moved [last_move $data [carry_nodes $case] $vdd $edge $t1]
+        set last $edge
         if {$moved ne ""} {
-            set last [expr {max($ka, $moved)}]
-            lappend spans [expr {$last - $ka}]
+            set last [expr {max($edge, $moved)}]
+            lappend spans [expr {$last - $edge}]
         }
-        lappend margins [expr {$ksa - $last}]
-        lappend settled [list $ka $last $ksa]
-        set sum_last [last_move $data [lmap k {0 1 2 3 4 5 6 7} {string cat ${case}_S $k}] $vdd $ka $t1]
+        lappend margins [expr {$sum_edge - $last}]
+        lappend settled [list $edge $last $sum_edge]
+        set sum_last [last_move $data [lmap k {0 1 2 3 4 5 6 7} {string cat ${case}_S $k}] $vdd $edge $t1]
         if {$sum_last ne ""} {
-            lappend sum_spans [expr {$sum_last - $ka}]
+            lappend sum_spans [expr {$sum_last - $edge}]
         }
     }
 
@@ -146,7 +164,7 @@ proc dynamic::case_figures {data case clocking vectors expected vdd} {
         dict set figures ka_to_sum_ps [expr {[lindex [measure::worst $sum_spans] 0] * 1e12}]
         dict set figures ka_to_carry_ps [expr {[lindex [measure::worst $spans] 0] * 1e12}]
         dict set figures sum_margin_ps [expr {-[lindex [measure::worst [lmap margin $margins {expr {-$margin}}]] 0] * 1e12}]
-        dict set figures rise_ps_per_bit [expr {[ripple_slope $data $case $vectors $settled $vdd] * 1e12}]
+        dict set figures [type $array ripple]_ps_per_bit [expr {[ripple_slope $data $array $case $vectors $settled $vdd] * 1e12}]
     }
 
     # Take the energy of the random additions, the precharges and the
@@ -172,11 +190,11 @@ proc dynamic::case_figures {data case clocking vectors expected vdd} {
     set precharge 0.0
     set window 0.0
     foreach index $random {
-        lassign [lindex $settled $index] ka last ksa
+        lassign [lindex $settled $index] edge last sum_edge
         set start [expr {[start_ns $index] * 1e-9}]
-        set precharge [expr {$precharge + [measure::energy $times $supply $vdd $start $ka]}]
-        if {$ksa > $last && $case ni $dynamic::untimed} {
-            set window [expr {$window + [measure::energy $times $supply $vdd $last $ksa]}]
+        set precharge [expr {$precharge + [measure::energy $times $supply $vdd $start $edge]}]
+        if {$sum_edge > $last && $case ni $dynamic::untimed} {
+            set window [expr {$window + [measure::energy $times $supply $vdd $last $sum_edge]}]
         }
     }
     dict set figures precharge_fj_per_add [expr {$precharge / $count * 1e15}]
@@ -186,24 +204,32 @@ proc dynamic::case_figures {data case clocking vectors expected vdd} {
     return $figures
 }
 
+# Give the folder of the vectors and expected outputs
+proc dynamic::cases_folder {folder} {
+    expr {$folder eq "" ? [file join $add8::root tests cases] : $folder}
+}
+
 # Measure one run of a dynamic deck and return its figures as a dict
 #
 # Each figure of a case is named with the case, and the precharge
 # contention of each case is its precharge energy over that of the
-# conditioned operands.
-proc dynamic::run {deck data_path vdd} {
+# conditioned operands. The vectors and the array's expected outputs are
+# read from tests/cases unless another folder is given.
+proc dynamic::run {deck data_path vdd {cases ""}} {
     variable decks
     if {![dict exists $decks $deck]} {
         error "measure: no dynamic deck '$deck'"
     }
     set settings [dict get $decks $deck]
-    set vectors [add8::read_vectors [file join $add8::root tests cases add8_vectors.txt]]
-    set expected [add8::read_expected [file join $add8::root tests cases add8_expected_dmla.txt] [llength $vectors]]
+    set array [dict get $settings array]
+    set cases [cases_folder $cases]
+    set vectors [add8::read_vectors [file join $cases add8_vectors.txt]]
+    set expected [add8::read_expected [file join $cases add8_expected_$array.txt] [llength $vectors]]
     set data [measure::read_data $data_path]
     set result {}
     set base {}
     foreach case [dict get $settings cases] {
-        set figures [case_figures $data $case [dict get $settings clocking] $vectors $expected $vdd]
+        set figures [case_figures $data $array $case [dict get $settings clocking] $vectors $expected $vdd]
         if {$case eq "conditioned"} {
             set base [dict get $figures precharge_fj_per_add]
         } elseif {$base eq ""} {
@@ -222,11 +248,12 @@ proc dynamic::run {deck data_path vdd} {
 #
 # The shortest period is the shortest scaled cycle at which every vector
 # adds, and every longer one too. Each scale's errors are given as well.
-proc dynamic::period_run {folder vdd} {
+proc dynamic::period_run {array folder vdd {cases ""}} {
     variable scales
     variable period_case
-    set vectors [add8::read_vectors [file join $add8::root tests cases add8_vectors.txt]]
-    set expected [add8::read_expected [file join $add8::root tests cases add8_expected_dmla.txt] [llength $vectors]]
+    set cases [cases_folder $cases]
+    set vectors [add8::read_vectors [file join $cases add8_vectors.txt]]
+    set expected [add8::read_expected [file join $cases add8_expected_$array.txt] [llength $vectors]]
     set result {}
     set shortest {}
     set failed 0
@@ -237,7 +264,7 @@ proc dynamic::period_run {folder vdd} {
         set index 0
         foreach bits $expected {
             set t [expr {(([start_ns $index] + [period_ns]) * $scale - $add8::sample_before_ns) * 1e-9}]
-            foreach name [add8::output_ports dmla] bit [split $bits ""] {
+            foreach name [add8::output_ports $array] bit [split $bits ""] {
                 set value [measure::value_at $times [measure::column $data v(${period_case}_$name)] $t]
                 if {abs($value - $bit * $vdd) > 0.1 * $vdd} {
                     incr errors
@@ -262,13 +289,14 @@ proc dynamic::period_run {folder vdd} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]
-        && [lindex $argv 0] eq $dynamic::period_deck} {
+        && [llength $argv] == 1 && [dict exists $dynamic::period_decks [lindex $argv 0]]} {
     if {![info exists ::env(SIGNOFF_DIR)] || ![info exists ::env(SIGNOFF_VDD)]} {
         puts stderr "measure: SIGNOFF_DIR or SIGNOFF_VDD is not set"
         exit 1
     }
-    puts "measure: reading the scaled runs in $::env(SIGNOFF_DIR)"
-    if {[catch {dynamic::period_run $::env(SIGNOFF_DIR) $::env(SIGNOFF_VDD)} figures]} {
+    set array [dict get $dynamic::period_decks [lindex $argv 0]]
+    puts "measure: reading the scaled runs of the [dynamic::type $array title] array in $::env(SIGNOFF_DIR)"
+    if {[catch {dynamic::period_run $array $::env(SIGNOFF_DIR) $::env(SIGNOFF_VDD)} figures]} {
         puts stderr $figures
         exit 1
     }
@@ -280,7 +308,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] != 1 || ![dict exists $dynamic::decks [lindex $argv 0]]} {
-        puts stderr "usage: tclsh benches/add8_dynamic_measure.tcl [join [concat [dict keys $dynamic::decks] $dynamic::period_deck] |]"
+        puts stderr "usage: tclsh benches/add8_dynamic_measure.tcl [join [concat [dict keys $dynamic::decks] [dict keys $dynamic::period_decks]] |]"
         exit 2
     }
     set deck [lindex $argv 0]

@@ -271,13 +271,22 @@ proc measure::kit_expected {vectors} {
 }
 
 # Measure one run of an array's deck and return its figures as a dict
-proc measure::run {array data_path vdd} {
+#
+# The vectors and expected outputs are read from tests/cases and the array's
+# LEF from lef/, unless other folders are given.
+proc measure::run {array data_path vdd {cases ""} {lefs ""}} {
     set settings [dict get $add8::arrays $array]
-    set vectors [add8::read_vectors [file join $add8::root tests cases add8_vectors.txt]]
+    if {$cases eq ""} {
+        set cases [file join $add8::root tests cases]
+    }
+    if {$lefs eq ""} {
+        set lefs [file join $add8::root lef]
+    }
+    set vectors [add8::read_vectors [file join $cases add8_vectors.txt]]
     if {[dict get $settings kind] eq "kit"} {
         set expected [kit_expected $vectors]
     } else {
-        set expected [add8::read_expected [file join $add8::root tests cases add8_expected_$array.txt] [llength $vectors]]
+        set expected [add8::read_expected [file join $cases add8_expected_$array.txt] [llength $vectors]]
     }
     set data [read_data $data_path]
     set figures [dict create errors [errors $data $array $expected $vdd]]
@@ -314,7 +323,7 @@ proc measure::run {array data_path vdd} {
         dict set figures area_um2_per_bit [kit_area_per_bit $array]
         return $figures
     }
-    set lef [file join $add8::root lef [dict get $settings cell].lef]
+    set lef [file join $lefs [dict get $settings cell].lef]
     dict set figures area_um2_per_bit [area_per_bit $lef]
 
     # Take the energy of the glitch-free event, which only the drawn arrays

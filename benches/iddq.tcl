@@ -9,10 +9,21 @@ namespace eval iddq {
     variable seed 20261224
     variable max_draws 200
 
-    # Slice and array in static mode
-    variable slice icc_fa_dmla
-    variable array icc_add8_dmla
-    variable clocks {KA KSA}
+    # Slices and arrays, with each clock pin at its static level
+    variable types [dict create \
+        dmla [dict create slice icc_fa_dmla array icc_add8_dmla clocks {KA 1 KSA 1}] \
+        dmlb [dict create slice icc_fa_dmlb array icc_add8_dmlb clocks {KB 0 KSB 0}]]
+}
+
+# Give the clock pins of a cell and their static levels
+proc iddq::clocks {cell} {
+    variable types
+    dict for {name settings} $types {
+        if {$cell in [list [dict get $settings slice] [dict get $settings array]]} {
+            return [dict get $settings clocks]
+        }
+    }
+    error "iddq: no clocks known for $cell"
 }
 
 # Give the state (4 A + 2 B + carry in) that each slice of the array sees
@@ -126,13 +137,15 @@ proc iddq::read_vectors {path} {
 # the draw when it is the worst so far
 #
 # levels is a dict of input source and level. The draw is the current
-# delivered by the supply, by both clocks and by every input held high.
-proc iddq::point_lines {label index levels} {
-    variable clocks
+# delivered by the supply, by every clock tied high and by every input held
+# high; a source held at 0 V only returns current that the others deliver.
+proc iddq::point_lines {label index levels clocks} {
     set lines [list "* $label"]
     set sources [list i(VDD)]
-    foreach clock $clocks {
-        lappend sources i(V$clock)
+    dict for {clock level} $clocks {
+        if {$level} {
+            lappend sources i(V$clock)
+        }
     }
     dict for {name level} $levels {
         lappend lines "alter V$name dc = [expr {$level ? {$&vdd_now} : 0}]"
@@ -149,15 +162,17 @@ proc iddq::point_lines {label index levels} {
     return $lines
 }
 
-# Give the head of a deck: supplies, clocks tied high, inputs and the cell
+# Give the head of a deck: supplies, clocks tied for static mode, inputs
+# and the cell
 proc iddq::head {title source cell inputs} {
-    variable clocks
+    set clocks [clocks $cell]
+    set level [expr {[lindex [dict values $clocks] 0] ? "high" : "low"}]
     set lines [list "* $title" \
         "* Written by benches/iddq.tcl$source; run make benches." \
-        "" "* Supply, clocks tied high for static mode" \
+        "" "* Supply, clocks tied $level for static mode" \
         "VDD VDD 0 {vdd}" "VSS VSS 0 0"]
-    foreach clock $clocks {
-        lappend lines "V$clock $clock 0 {vdd}"
+    dict for {clock level} $clocks {
+        lappend lines "V$clock $clock 0 [expr {$level ? "{vdd}" : 0}]"
     }
     lappend lines "" "* Inputs, set by each point"
     foreach name $inputs {
@@ -195,7 +210,7 @@ proc iddq::write_slice_deck {cell path} {
     for {set state 0} {$state < 8} {incr state} {
         set name [state_name $state]
         set levels [dict create A [string index $name 0] B [string index $name 1] CI [string index $name 2]]
-        lappend lines {*}[point_lines "A B CI = $name" $state $levels]
+        lappend lines {*}[point_lines "A B CI = $name" $state $levels [clocks $cell]]
         lappend lines "let state_na = draw * 1e9" \
             "echo \"state_${name}_na = \$&state_na\"" ""
     }
@@ -218,7 +233,7 @@ proc iddq::write_array_deck {cell vectors path} {
     foreach vector $vectors {
         set levels [add8::input_levels dmla $vector]
         set label [format "vector %d: A %02x B %02x CI %d" $index [dict get $vector A] [dict get $vector B] [dict get $vector CI]]
-        lappend lines {*}[point_lines $label $index $levels] ""
+        lappend lines {*}[point_lines $label $index $levels [clocks $cell]] ""
         incr index
     }
     lappend lines {*}[control_close worst_vector]
@@ -227,10 +242,12 @@ proc iddq::write_array_deck {cell vectors path} {
     close $handle
 }
 
-# Write the vectors and both decks into a folder
+# Write the vectors and the decks of every array type into a folder
+#
+# The coverage of the vectors depends only on the additions, so both types
+# share them.
 proc iddq::build {folder} {
-    variable slice
-    variable array
+    variable types
     file mkdir $folder
     set vectors [draw_vectors]
     set path [file join $folder iddq_vectors.txt]
@@ -238,12 +255,14 @@ proc iddq::build {folder} {
     puts "iddq: wrote $path, [llength $vectors] vectors"
     set vectors [read_vectors $path]
     check_coverage $vectors
-    set path [file join $folder iddq_dmla.sp]
-    write_slice_deck $slice $path
-    puts "iddq: wrote $path"
-    set path [file join $folder iddq_add8_dmla.sp]
-    write_array_deck $array $vectors $path
-    puts "iddq: wrote $path"
+    dict for {name settings} $types {
+        set path [file join $folder iddq_$name.sp]
+        write_slice_deck [dict get $settings slice] $path
+        puts "iddq: wrote $path"
+        set path [file join $folder iddq_add8_$name.sp]
+        write_array_deck [dict get $settings array] $vectors $path
+        puts "iddq: wrote $path"
+    }
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -5,7 +5,6 @@ source [file join $iddq::root char liberty_read.tcl]
 source [file join $iddq::root char corners.tcl]
 
 namespace eval iddq_check {
-    variable cell icc_fa_dmla
     variable tolerance 0.05
 }
 
@@ -110,38 +109,41 @@ proc iddq_check::array_prediction {leakage vectors} {
     list $worst $worst_index
 }
 
-# Hold the slice's states and worst, and the array's worst, against the
-# Liberty leakage of the slice
+# Hold each type's slice states and worst, and its array's worst, against
+# the Liberty leakage of the slice
 proc iddq_check::run {folder liberty_folder vector_path corners vdds} {
-    variable cell
     set vectors [iddq::read_vectors $vector_path]
     set failures 0
     set lines {}
     foreach corner $corners vdd $vdds {
         set library [libread::read [file join $liberty_folder iccarry_$corner.lib]]
-        set leakage [leakage_na $library $cell $vdd]
+        dict for {type settings} $iddq::types {
+            set slice_deck iddq_$type
+            set array_deck iddq_add8_$type
+            set leakage [leakage_na $library [dict get $settings slice] $vdd]
 
-        # Compare the slice state by state
-        set figures [read_log [file join $folder iddq_dmla $corner run.log] [slice_figures]]
-        set worst 0.0
-        for {set state 0} {$state < 8} {incr state} {
-            set name [iddq::state_name $state]
-            set predicted [dict get $leakage $state]
-            set worst [expr {max($worst, $predicted)}]
-            lassign [compare "iddq_dmla $corner state $name" [dict get $figures state_${name}_na] $predicted] ok line
+            # Compare the slice state by state
+            set figures [read_log [file join $folder $slice_deck $corner run.log] [slice_figures]]
+            set worst 0.0
+            for {set state 0} {$state < 8} {incr state} {
+                set name [iddq::state_name $state]
+                set predicted [dict get $leakage $state]
+                set worst [expr {max($worst, $predicted)}]
+                lassign [compare "$slice_deck $corner state $name" [dict get $figures state_${name}_na] $predicted] ok line
+                incr failures [expr {!$ok}]
+                lappend lines $line
+            }
+            lassign [compare "$slice_deck $corner max_na" [dict get $figures max_na] $worst] ok line
             incr failures [expr {!$ok}]
             lappend lines $line
-        }
-        lassign [compare "iddq_dmla $corner max_na" [dict get $figures max_na] $worst] ok line
-        incr failures [expr {!$ok}]
-        lappend lines $line
 
-        # Compare the array's worst vector with the worst sum over slices
-        set figures [read_log [file join $folder iddq_add8_dmla $corner run.log] {max_na worst_vector}]
-        lassign [array_prediction $leakage $vectors] predicted index
-        lassign [compare "iddq_add8_dmla $corner max_na" [dict get $figures max_na] $predicted] ok line
-        incr failures [expr {!$ok}]
-        lappend lines [format "%s  (vector %d, Liberty's vector %d)" $line [expr {int([dict get $figures worst_vector])}] $index]
+            # Compare the array's worst vector with the worst sum over slices
+            set figures [read_log [file join $folder $array_deck $corner run.log] {max_na worst_vector}]
+            lassign [array_prediction $leakage $vectors] predicted index
+            lassign [compare "$array_deck $corner max_na" [dict get $figures max_na] $predicted] ok line
+            incr failures [expr {!$ok}]
+            lappend lines [format "%s  (vector %d, Liberty's vector %d)" $line [expr {int([dict get $figures worst_vector])}] $index]
+        }
     }
     list $failures $lines
 }

@@ -23,6 +23,14 @@
 # because the evaluation network beats the 0.30 um precharge device in
 # every state, so the set has no clock arcs.
 #
+# The DML Type B slice is the dual: its inputs only fall while KB is low,
+# and rise while both clocks are high, where they rest. Its set has no
+# precharge phase, because there the 0.30 um discharge device only half wins
+# against the 1.12 um pull-up, and with A and B low and CI high CO already
+# sits at 1.07 V at tt, so the carry's rise from that state has no crossing
+# to time (signoff/pending). While KSB is still high the discharge device
+# holds the sum against its stacked pull-up, so that phase times CO only.
+#
 # The kit cells at the end are characterised only to hold the method against
 # the kit's own tables (signoff/iccarry_kit.toml).
 namespace eval function {
@@ -46,6 +54,20 @@ namespace eval function {
                     {ties {KA 1 KSA 1} edge rise}
                     {ties {KA 1 KSA 0} edge rise}
                     {ties {KA 0 KSA 0} edge fall outputs {CO} leakage {{A 0 B 0 CI 0}}}
+                }
+            }
+        } \
+        icc_fa_dmlb {
+            inputs {A B CI}
+            outputs {
+                S  {A^B^CI}
+                CO {(A&B)|(A&CI)|(B&CI)}
+            }
+            ties {KB 0 KSB 0}
+            sets {
+                dynamic {
+                    {ties {KB 0 KSB 0} edge fall}
+                    {ties {KB 0 KSB 1} edge fall outputs {CO}}
                 }
             }
         } \

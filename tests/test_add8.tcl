@@ -214,7 +214,7 @@ namespace eval add8_tests {
     } ok
 
     # Hold each array's Icarus results against the separate adder
-    foreach array {mirror dmla} {
+    foreach array {mirror dmla dmlb} {
         test add8.expected.$array.every_vector {
             set vectors [add8::read_vectors [file join $cases add8_vectors.txt]]
             set rows [add8::read_expected [file join $cases add8_expected_$array.txt] [llength $vectors]]
@@ -407,4 +407,115 @@ namespace eval add8_tests {
         set path [write stuck.data [ideal dmla 1.2 stuck 4]]
         measure::run dmla $path 1.2
     } error "measure: xdut.C4 of vector 4 does not cross *"
+}
+
+# Write a stand-in model of the Type B slice with no delays
+#
+# Its outputs go unknown unless both clocks sit at the level given, so a
+# bench that ties them to the wrong level samples no line that parses.
+proc add8_tests::dmlb_models {name level} {
+    variable folder
+    set models [file join $folder $name]
+    file mkdir $models
+    file copy -force [file join $harness::root verilog icc_add8_dmlb.v] $models
+    set handle [open [file join $models icc_fa_dmlb.v] w]
+    puts $handle [join [list "`timescale 1ns / 1ps" \
+        "module icc_fa_dmlb (A, B, CI, KB, KSB, S, CO);" \
+        "  input A, B, CI, KB, KSB;" \
+        "  output S, CO;" \
+        "  wire quiet = (KB == 1'b$level) && (KSB == 1'b$level);" \
+        "  assign S = quiet ? A ^ B ^ CI : 1'bx;" \
+        "  assign CO = quiet ? (A & B) | (A & CI) | (B & CI) : 1'bx;" \
+        "endmodule"] \n]
+    close $handle
+    return $models
+}
+
+# Write the Type B array's expected outputs and LEF into a folder of cases
+proc add8_tests::dmlb_cases {name} {
+    variable folder
+    variable cases
+    set path [file join $folder $name]
+    file mkdir $path
+    file copy -force [file join $cases add8_vectors.txt] $path
+    set rows {}
+    set index 0
+    foreach vector [add8::read_vectors [file join $cases add8_vectors.txt]] {
+        lappend rows "$index [behaviour dmlb [dict get $vector A] [dict get $vector B] [dict get $vector CI]]"
+        incr index
+    }
+    write $name/add8_expected_dmlb.txt "[join $rows \n]\n"
+    write $name/icc_add8_dmlb.lef "MACRO icc_add8_dmlb\n  SIZE 53.760 BY 8.160 ;\nEND icc_add8_dmlb\n"
+    return $path
+}
+
+namespace eval add8_tests {
+
+    # Tie the Type B clocks low in the static deck, and leave Type A's high
+    test add8.deck.clock_ties {
+        set vectors [add8::read_vectors [file join $cases add8_vectors.txt]]
+        foreach array {dmla dmlb} {
+            add8::write_deck $array $vectors [file join $folder deck_$array.sp]
+            set handle [open [file join $folder deck_$array.sp] r]
+            dict set text $array [read $handle]
+            close $handle
+        }
+        check_true {[regexp -line { S7 CO VDDA VDDA VDDA VSS icc_add8_dmla$} [dict get $text dmla]]} "Type A clocks not tied high"
+        check_true {[regexp -line { S7 CO VSS VSS VDDA VSS icc_add8_dmlb$} [dict get $text dmlb]]} "Type B clocks not tied low"
+        check_true {[string match "\\* Eight-bit ripple bench: dmlb\n*" [dict get $text dmlb]]} "no title line"
+    } ok
+
+    # Run the Type B array model in Icarus on a stand-in slice
+    test add8.expected.dmlb.stand_in {
+        set vectors [add8::read_vectors [file join $cases add8_vectors.txt]]
+        set path [file join $folder expected_dmlb.txt]
+        add8::write_expected dmlb $vectors $path [file join $folder icarus_low] [dmlb_models low_models 0]
+        set rows [add8::read_expected $path [llength $vectors]]
+        set wrong 0
+        foreach vector $vectors row $rows {
+            if {$row ne [behaviour dmlb [dict get $vector A] [dict get $vector B] [dict get $vector CI]]} {
+                incr wrong
+            }
+        }
+        check_equal "$wrong of [llength $rows]" "0 of 49"
+    } ok
+
+    test add8.expected.dmlb.clocks_high {
+        set vectors [add8::read_vectors [file join $cases add8_vectors.txt]]
+        add8::write_expected dmlb $vectors [file join $folder expected_high.txt] [file join $folder icarus_high] [dmlb_models high_models 1]
+    } error "add8: Icarus gave 0 samples of dmlb for 49 vectors"
+
+    test add8.expected.dmlb.no_slice_model {
+        set models [file join $folder no_slice]
+        file mkdir $models
+        file copy -force [file join $harness::root verilog icc_add8_dmlb.v] $models
+        set vectors [add8::read_vectors [file join $cases add8_vectors.txt]]
+        add8::write_expected dmlb $vectors [file join $folder expected_none.txt] [file join $folder icarus_none] $models
+    } error "add8: no Verilog model *icc_fa_dmlb.v"
+
+    # Measure an ideal Type B array end to end, with either pattern slower
+    foreach {slow rise fall last} {1.2 120.0 180.0 1440.0 0.5 100.0 150.0 1200.0} {
+        test add8.run.dmlb.ideal_slow_$slow {
+            set folder_cases [dmlb_cases dmlb_cases]
+            set figures [measure::run dmlb [write ideal_dmlb_$slow.data [ideal dmlb 1.2 slow $slow]] 1.2 $folder_cases $folder_cases]
+            check_equal [dict get $figures errors] 0
+            check_near [dict get $figures rise_ps_per_bit] $rise 1e-3
+            check_near [dict get $figures fall_ps_per_bit] $fall 1e-3
+            check_near [dict get $figures ci_to_s7_ps] $last 1e-3
+            check_near [dict get $figures area_um2_per_bit] [expr {53.76 * 8.16 / 8}] 1e-9
+        } ok
+    }
+
+    # Count a Type B output just past 10% of the supply, and not one just within
+    foreach {label volts count} {past 0.121 1 within 0.119 0} {
+        test add8.run.dmlb.offset_$label {
+            set folder_cases [dmlb_cases dmlb_cases]
+            set path [write dmlb_$label.data [ideal dmlb 1.2 offset [list 12 S3 $volts]]]
+            check_equal [dict get [measure::run dmlb $path 1.2 $folder_cases $folder_cases] errors] $count
+        } ok
+    }
+
+    test add8.run.dmlb.no_expected {
+        measure::run dmlb [write dmlb_none.data [ideal dmlb 1.2]] 1.2 [file join $folder nowhere]
+    } error "add8: no vector file *nowhere*"
 }

@@ -70,12 +70,12 @@ proc iddq_tests::run_deck {name deck stand_in} {
     return $figures
 }
 
-# Write one run's log of each deck for each corner
+# Write one run's log of each deck of one type for each corner
 #
 # The array's worst is eight slices in the slice's worst state, which the
 # hand cover holds for a worst state of 000 or 111. scale is a dict of
 # figure (array_max_na for the array) and factor on the second source.
-proc iddq_tests::logs {name corners nanoamps {scale {}}} {
+proc iddq_tests::logs {name corners nanoamps {scale {}} {type dmla}} {
     variable folder
     set top [file join $folder $name]
     foreach corner $corners {
@@ -98,25 +98,39 @@ proc iddq_tests::logs {name corners nanoamps {scale {}}} {
             set array [expr {$array * [dict get $scale array_max_na]}]
         }
         lappend lines "max_na = $worst" "worst_state = 0"
-        write [file join $name iddq_dmla $corner run.log] "[join $lines \n]\n"
-        write [file join $name iddq_add8_dmla $corner run.log] "max_na = $array\nworst_vector = 1\n"
+        write [file join $name iddq_$type $corner run.log] "[join $lines \n]\n"
+        write [file join $name iddq_add8_$type $corner run.log] "max_na = $array\nworst_vector = 1\n"
     }
     return $top
 }
 
-# Write a Liberty file of icc_fa_dmla with a leakage in pW per state
-proc iddq_tests::liberty {name corner powers} {
-    set lines [list "library (iddq_probe) \{" "  leakage_power_unit : \"1pW\";" "  cell (icc_fa_dmla) \{"]
-    set state 0
-    foreach power $powers {
-        set when {}
-        foreach input {A B CI} bit [split [iddq::state_name $state] ""] {
-            lappend when [expr {$bit ? $input : "!$input"}]
-        }
-        lappend lines "    leakage_power () \{" "      value : $power;" "      when : \"[join $when &]\";" "    \}"
-        incr state
+# Write a Liberty file with a leakage in pW per state of each slice
+#
+# The Type B slice leaks what powers_b gives, by default the Type A powers
+# in reverse, so that a swap of the two slices is seen. An empty powers_b
+# leaves the Type B slice out.
+proc iddq_tests::liberty {name corner powers {powers_b default}} {
+    if {$powers_b eq "default"} {
+        set powers_b [lreverse $powers]
     }
-    lappend lines "  \}" "\}"
+    set lines [list "library (iddq_probe) \{" "  leakage_power_unit : \"1pW\";"]
+    foreach cell {icc_fa_dmla icc_fa_dmlb} list [list $powers $powers_b] {
+        if {[llength $list] == 0} {
+            continue
+        }
+        lappend lines "  cell ($cell) \{"
+        set state 0
+        foreach power $list {
+            set when {}
+            foreach input {A B CI} bit [split [iddq::state_name $state] ""] {
+                lappend when [expr {$bit ? $input : "!$input"}]
+            }
+            lappend lines "    leakage_power () \{" "      value : $power;" "      when : \"[join $when &]\";" "    \}"
+            incr state
+        }
+        lappend lines "  \}"
+    }
+    lappend lines "\}"
     file dirname [write [file join $name iccarry_$corner.lib] "[join $lines \n]\n"]
 }
 
@@ -130,9 +144,16 @@ proc iddq_tests::hand_vectors {} {
 }
 
 # Run the check on written logs and Liberty at tt
-proc iddq_tests::failures {name powers {scale {}}} {
-    set nanoamps [lmap power $powers {expr {$power / 1.2 * 1e-3}}]
-    set top [logs $name tt $nanoamps $scale]
+#
+# Both types' logs agree with their Liberty but for scale, which applies to
+# the type given.
+proc iddq_tests::failures {name powers {scale {}} {type dmla}} {
+    set scales [dict create dmla {} dmlb {}]
+    dict set scales $type $scale
+    foreach {kind list} [list dmla $powers dmlb [lreverse $powers]] {
+        set nanoamps [lmap power $list {expr {$power / 1.2 * 1e-3}}]
+        set top [logs $name tt $nanoamps [dict get $scales $kind] $kind]
+    }
     lindex [iddq_check::run $top [liberty $name tt $powers] [hand_vectors] tt 1.2] 0
 }
 
@@ -359,6 +380,7 @@ namespace eval iddq_tests {
         set powers {100 200 300 400 500 600 700 800}
         set nanoamps [lmap power [lreverse $powers] {expr {$power / 1.2 * 1e-3}}]
         set top [logs reversed tt $nanoamps]
+        logs reversed tt $nanoamps {} dmlb
         check_equal [lindex [iddq_check::run $top [liberty reversed tt $powers] [hand_vectors] tt 1.2] 0] 8
     } ok
 
@@ -374,4 +396,119 @@ namespace eval iddq_tests {
     test iddq_check.log.figure_missing {
         iddq_check::read_log [write partial.log "state_000_na = 0.2\nmax_na = 0.2\n"] [iddq_check::slice_figures]
     } error "iddq_check: * has no state_001_na"
+}
+
+namespace eval iddq_tests {
+
+    # Tie the Type B clocks low and leave them out of the draw
+    test iddq.dmlb.deck.slice_points {
+        set path [file join $folder slice_dmlb.sp]
+        iddq::write_slice_deck icc_fa_dmlb $path
+        set lines [split [read_file $path] \n]
+        check_equal [llength [lsearch -all -exact $lines op]] 8
+        check_true {[lsearch -exact $lines "VKB KB 0 0"] >= 0 && [lsearch -exact $lines "VKSB KSB 0 0"] >= 0} "clocks not tied low"
+        check_true {[lsearch -exact $lines "* Supply, clocks tied low for static mode"] >= 0} "no clock comment"
+        check_true {[lsearch -exact $lines "let draw = -(i(VDD) + i(VA) + i(VCI))"] >= 0} "no draw of state 101 without the clocks"
+        check_true {[lsearch -exact $lines "Xdut A B CI S CO KB KSB VDD VSS icc_fa_dmlb"] >= 0} "no Type B slice"
+    } ok
+
+    test iddq.dmlb.deck.array_points {
+        set vectors [iddq::read_vectors [file join $cases iddq_vectors.txt]]
+        set path [file join $folder array_dmlb.sp]
+        iddq::write_array_deck icc_add8_dmlb $vectors $path
+        set lines [split [read_file $path] \n]
+        check_equal [llength [lsearch -all -exact $lines op]] [llength $vectors]
+        check_equal [llength [lsearch -all -glob $lines "*i(VK*"]] 0
+        check_true {[lsearch -exact $lines "VKB KB 0 0"] >= 0} "KB not tied low"
+    } ok
+
+    test iddq.dmlb.unknown_cell {
+        iddq::write_slice_deck icc_fa_dmlc [file join $folder slice_dmlc.sp]
+    } error "iddq: no clocks known for icc_fa_dmlc"
+
+    # Write the Type B decks beside Type A's from the same vectors
+    test iddq.dmlb.build {
+        set path [file join $folder build]
+        iddq::build $path
+        check_equal [lsort [glob -tails -directory $path *]] \
+            {iddq_add8_dmla.sp iddq_add8_dmlb.sp iddq_dmla.sp iddq_dmlb.sp iddq_vectors.txt}
+        check_equal [read_file [file join $path iddq_dmla.sp]] [read_file [file join $harness::root benches iddq_dmla.sp]]
+        check_equal [read_file [file join $path iddq_add8_dmla.sp]] [read_file [file join $harness::root benches iddq_add8_dmla.sp]]
+    } ok
+
+    # Run the Type B slice deck on resistors: KB leaks 0.12 nA from VDD into
+    # its 0 V source, which the supply delivers and the draw counts once.
+    # A counted clock source would cancel it.
+    test iddq.dmlb.deck.run_clock_leak {
+        set path [file join $folder sink_dmlb.sp]
+        iddq::write_slice_deck icc_fa_dmlb $path
+        set figures [run_deck sink_dmlb $path [join {
+            ".subckt icc_fa_dmlb A B CI S CO KB KSB VDD VSS"
+            "R1 A VSS 1g" "R2 B VSS 2g" "R3 CI VSS 4g" "R4 VDD KB 10g" ".ends"} \n]]
+        check_near [dict get $figures state_000_na] 0.12 1e-4
+        check_near [dict get $figures state_101_na] [expr {0.12 + 1.2 + 0.3}] 1e-4
+        check_near [dict get $figures max_na] 2.22 1e-4
+        check_near [dict get $figures worst_state] 7 1e-9
+    } ok
+
+    # Run the Type B array deck on resistors with the worst vector first and last
+    foreach {order vectors worst} {
+        first {{A 1 B 128 CI 1} {A 0 B 0 CI 0}} 0
+        last {{A 0 B 0 CI 0} {A 1 B 128 CI 1}} 1
+    } {
+        test iddq.dmlb.deck.run_array_worst_$order {
+            set path [file join $folder array_dmlb_$order.sp]
+            iddq::write_array_deck icc_add8_dmlb $vectors $path
+            set figures [run_deck array_dmlb_$order $path [join {
+                ".subckt icc_add8_dmlb A0 A1 A2 A3 A4 A5 A6 A7 B0 B1 B2 B3 B4 B5 B6 B7"
+                "+ CI S0 S1 S2 S3 S4 S5 S6 S7 CO KB KSB VDD VSS"
+                "R1 A0 VSS 1g" "R2 B7 VSS 2g" "R3 CI VSS 4g" "R4 VDD VSS 10g" ".ends"} \n]]
+            check_near [dict get $figures max_na] 2.22 1e-4
+            check_near [dict get $figures worst_vector] $worst 1e-9
+        } ok
+    }
+
+    # Hold the Type B slice and array to the Type B Liberty on both sides
+    foreach {label scale count} {
+        state_past_above {state_110_na 1.051} 1 state_within_above {state_110_na 1.049} 0
+        state_within_below {state_001_na 0.951} 0 state_past_below {state_001_na 0.949} 1
+        max_double {max_na 2.0} 1
+        array_past_above {array_max_na 1.051} 1 array_within_below {array_max_na 0.951} 0
+        array_past_below {array_max_na 0.949} 1
+    } {
+        test iddq_check.dmlb.$label {
+            check_equal [failures dmlb_$label {100 200 300 400 500 600 700 800} $scale dmlb] $count
+        } ok
+    }
+
+    # Catch each type held against the other's leakage
+    test iddq_check.dmlb.types_swapped {
+        set powers {100 200 300 400 500 600 700 800}
+        foreach {type list} [list dmla [lreverse $powers] dmlb $powers] {
+            set top [logs swapped tt [lmap power $list {expr {$power / 1.2 * 1e-3}}] {} $type]
+        }
+        check_equal [lindex [iddq_check::run $top [liberty swapped tt $powers] [hand_vectors] tt 1.2] 0] 16
+    } ok
+
+    test iddq_check.dmlb.no_slice {
+        set powers {100 200 300 400 500 600 700 800}
+        set top [logs no_slice tt [lmap power $powers {expr {$power / 1.2 * 1e-3}}]]
+        iddq_check::run $top [liberty no_slice tt $powers {}] [hand_vectors] tt 1.2
+    } error "iddq_check: the Liberty holds 0 cells named icc_fa_dmlb"
+
+    test iddq_check.dmlb.missing_log {
+        set powers {100 200 300 400 500 600 700 800}
+        set top [logs dmla_only tt [lmap power $powers {expr {$power / 1.2 * 1e-3}}]]
+        iddq_check::run $top [liberty dmla_only tt $powers] [hand_vectors] tt 1.2
+    } error "iddq_check: no bench log *iddq_dmlb*"
+
+    test iddq_check.dmlb.garbled_log {
+        set powers {100 200 300 400 500 600 700 800}
+        set top [file join $folder garbled_b]
+        foreach {type list} [list dmla $powers dmlb [lreverse $powers]] {
+            logs garbled_b tt [lmap power $list {expr {$power / 1.2 * 1e-3}}] {} $type
+        }
+        write [file join garbled_b iddq_add8_dmlb tt run.log] "max_na = 5.3e\nworst_vector = 1\n"
+        iddq_check::run $top [liberty garbled_b tt $powers] [hand_vectors] tt 1.2
+    } error "iddq_check: * gives max_na as '5.3e', which is not a number"
 }

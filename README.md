@@ -13,8 +13,10 @@ Every slice is drawn from hand-written SPICE netlists with the kit's `sg13_lv_nm
 | `icc_flip2_mirror` | two mirror slices, the second flipped about its vertical axis | 48, drawn as 68 fingers | 13.44 by 8.16 um | layout test of flipped abutment; the same checks pass, and the `flip2` testbench stands in for `logic` |
 | `icc_fa_dmla` | `S = A^B^CI`, `CO = maj(A,B,CI)`, DML Type A, static while `KA` and `KSA` are high | 30, drawn as 33 fingers | 6.72 by 8.16 um | drawn with its carry evaluation stacks as two fingers, and characterised in static mode (`KA` and `KSA` tied high) and in the dynamic condition set; `drc`, `lvs`, `pex`, `lef`, `original`, `rebuilt`, `logic`, `liberty` and `arcs` pass, `iddq_dmla` holds its quiescent current in all eight input states, `faults` catches the cut of its carry-bar node and the precharge gated from `A`, and `logic`, `liberty` and `arcs` of `signoff/iccarry_dynamic.toml` pass |
 | `icc_add8_dmla` | 8-bit ripple adder of eight DML Type A slices, true operands `A0 ... A7`, sums `S0 ... S7` and `CO`, clocks `KA` and `KSA` through every bit | 240, drawn as 264 fingers | 53.76 by 8.16 um | tiled by abutment and signed off in static mode (`KA` and `KSA` tied high), with a Verilog model built from the slice's; `drc`, `lvs`, `pex`, `lef`, `original`, `rebuilt`, `logic` and `liberty` pass, `add8_static_dmla` adds every vector right at both corners, `iddq_add8_dmla` holds its quiescent current over vectors that take every slice through its eight states, and the dynamic benches add every vector right in the adopted case at both corners |
+| `icc_fa_dmlb` | `S = A^B^CI`, `CO = maj(A,B,CI)`, DML Type B, static while `KB` and `KSB` are low | 30, drawn as 33 fingers | 6.72 by 8.16 um | drawn with its carry pull-up on `CI` and the A-or-B pair as two 1.12 um fingers, and characterised in static mode (`KB` and `KSB` tied low) and in the dynamic condition set; `drc`, `lvs`, `pex`, `lef`, `original`, `logic`, `liberty` and `arcs` pass, and `liberty` and `arcs` of `signoff/iccarry_dynamic.toml` pass, while its `logic` there stays open (`signoff/pending`) |
+| `icc_add8_dmlb` | 8-bit ripple adder of eight DML Type B slices, true operands `A0 ... A7`, sums `S0 ... S7` and `CO`, clocks `KB` and `KSB` through every bit | 240, drawn as 264 fingers | 53.76 by 8.16 um | tiled by abutment and signed off in static mode (`KB` and `KSB` tied low), with a Verilog model built from the slice's; `drc`, `lvs`, `pex`, `lef`, `original`, `logic` and `liberty` pass |
 
-The states above are those of `signoff run signoff/iccarry.toml` as `.ci/run` calls it. The netlists of the other four slices are drafted in `cells/` for the column budget in `doc/template.md` and are not drawn yet; their function was checked once in ngspice at the typical corner, outside CI. Everything else of the first release is listed in `signoff/pending`, one row per missing cell, array, bench, study part, view and fault, with its reason.
+The states above are those of `signoff run signoff/iccarry.toml` as `.ci/run` calls it. The netlists of the other three slices are drafted in `cells/` for the column budget in `doc/template.md` and are not drawn yet; their function was checked once in ngspice at the typical corner, outside CI. Everything else of the first release is listed in `signoff/pending`, one row per missing cell, array, bench, study part, view and fault, with its reason.
 
 ## Tools
 

@@ -71,11 +71,11 @@ The mirror's carry gate has five devices in each network, so two fingers each ne
 | two tracks of height (9.12 um, 13 tracks) | 56.9 um² | at most 1.22 um NMOS in one finger, 1.65 times the floor | short of 1.87, and larger than one track of pitch |
 | one track of pitch (8.16 um, 14 tracks) | 54.8 um² | ten gate columns clear of the taps: two fingers of 0.69 um NMOS (1.86 times) and 1.12 um PMOS (2.0 times) | chosen |
 
-The step costs 7.7% of area on every slice (and 438.7 um² in place of 407.4 um² for an 8-bit array). The README gives what it buys in the mirror and DML Type A ripples, measured before and after on the same vectors. In `icc_fa_dmla` the devices on CI and on the A-or-B pair take two fingers each, and the A-B stack keeps one finger, because the carry row has ten gate columns and the carry inverter and the KA precharge device need two of them. The chain is drawn at 0.74 um, 2.0 times the floor for the doubled devices, so that the A-B stack keeps the 0.74 um floor of an evaluation network.
+The step costs 7.7% of area on every slice (and 438.7 um² in place of 407.4 um² for an 8-bit array). The README gives what it buys in the mirror and DML Type A ripples, measured before and after on the same vectors. In `icc_fa_dmla` the devices on CI and on the A-or-B pair take two fingers each, and the A-B stack keeps one finger, because the carry row has ten gate columns and the carry inverter and the KA precharge device need two of them. The chain is drawn at 0.74 um, 2.0 times the floor for the doubled devices, so that the A-B stack keeps the 0.74 um floor of an evaluation network. In `icc_fa_dmlb` the pull-up devices on CI and on the A-or-B pair take two fingers of 1.12 um each, 2.0 times the PMOS floor, and the A-B stack again keeps one finger, because the PMOS chain and the carry inverter fill nine columns and KB takes the tenth.
 
 ## Column budget
 
-Columns are numbered from the left: gate column gk lies between contact columns ck and ck+1, and ck lies at x = 0.655 + 0.51 k um in both drawn slices. "Through" marks gate columns whose poly runs through both rows.
+Columns are numbered from the left: gate column gk lies between contact columns ck and ck+1, and ck lies at x = 0.655 + 0.51 k um in every drawn slice. "Through" marks gate columns whose poly runs through both rows.
 
 ### `icc_fa_mirror` (drawn)
 
@@ -118,14 +118,20 @@ Three details carry over from the 13-track drawing:
 
 On 13 tracks the sum row's 0.30 um PMOS chain was raised 0.18 um above the rail edge of its band to clear the NWell tap. On 14 tracks c10 clears the taps, so both narrow chains lie against the rail edge of their bands and are tied with `slice::tie`.
 
-### `icc_fa_dmlb` (drafted)
+### `icc_fa_dmlb` (drawn)
 
 | Row | Gate columns | Contacts | Breaks | Jumpers | Metal1 levels | Metal2 verticals | Fits |
 |---|---|---|---|---|---|---|---|
-| carry | g2 A, g3 B, g4 CI, g5 A, g6 B, g7 KB/-, g8 -/CON, g9 CON/- (inverter split over g8 and g9) | N: c2 n2, c3 VSS, c4 n2, c5 CON, c6 n1, c7 VSS, c8 CON (0.30 um), c9 CO, c10 VSS (0.74 um). P: c2 p2, c3 VDD, c4 p2, c5 CON, c6 p1, c7 VDD, c8 VDD, c9 CO (1.12 um) | NMOS at g8 (width step), PMOS at g7 | n2 c2-c4 (N), p2 c2-c4 (P), CON c5-c8 (N) | L1: A track 3-g5 with the `A` pin, CON c8-g9 (contacts at g8 and g9). L2: CI edge-g4, CO c9-edge. L3: KB (contact at g7) | CON join c5, CON drop c8 (NMOS to L1), CO join c9 | Yes: 8 columns, three levels |
-| sum | g0 SN (inverter), g1 none, g2 A, g3 B, g4 CI, g5 A, g6 B, g7 CI, g8 CON, g9 KSB/- | N: c0 S, c1 VSS (0.74 um), c2 SN, c3 m1, c4 m2, c5 VSS, c6 m3, c7 VSS, c8 m3, c9 SN, c10 VSS (0.30 um). P: c0 S, c1 VDD, c2 SN, c3 q1, c4 q2, c5 VDD, c6 q3, c7 VDD, c8 q3, c9 SN (1.12 um) | g1 in both bands, PMOS ends at c9 | m3 c6-c8 (N), q3 c6-c8 (P) | L1: SN g0-c9. L2: B g3-g6 with the `B` pin. L3: KSB (contact at g9). N1: CI g4-g7 | S join c0 (the `S` pin), SN joins c2 and c9 | 10 columns, one over. Needs N1 |
+| carry | g0 KB/-, g1 -/CI, g2 A, g3 B, g4 CI, g5 A, g6 B, g7 -/A, g8 -/B, g9 CON (inverter) | N: c0 VSS, c1 CON, c2 n2, c3 VSS, c4 n2, c5 CON, c6 n1, c7 VSS (0.30 um), c9 VSS, c10 CO (0.74 um). P: c1 CON, c2 p2, c3 VDD, c4 p2, c5 CON, c6 p1, c7 VDD, c8 p2, c9 VDD, c10 CO (1.12 um, one chain with the inverter) | NMOS at g1 (KB stands apart) and at g7 and g8 (width step) | n2 c2-c4 (N), p2 c2-c8 with a third via at c4 (P, rail side) | L1: A track 3-g7 with the `A` pin, CON via-g9. L2: CI edge-g4, B g6-g8, CO c10-edge. L3: KB (contact at g0) | CON rises at c1 and c5 to a Metal2 line along the gap side of the PMOS band, which drops at x = 5.25 um onto L1 beside g9; CO join c10 | Yes: 10 columns, three levels |
+| sum | g0 SN (inverter), g1 none, g2 KSB/-, g3 B, g4 CI, g5 A, g6 B, g7 A, g8 CI, g9 CON | N: c0 S, c1 VSS (0.74 um), c2 VSS, c3 SN, c4 m1, c5 m2, c6 VSS, c7 m3, c8 VSS, c9 m3, c10 SN (0.30 um). P: c0 S, c1 VDD, c3 SN, c4 q1, c5 q2, c6 VDD, c7 q3, c8 VDD, c9 q3, c10 SN (1.12 um) | g1 in both bands, PMOS starts at c3 | m3 c7-c9 (N), q3 c7-c9 (P, rail side) | L1: SN g0-drop, B g3-g6 with the `B` pin. L2: CI g4-g8. L3: KSB (contact at g2) | S join c0 (the `S` pin); SN rises at c3 and c10 to a Metal2 line along the gap side of the PMOS band, which drops at x = 1.20 um onto L1 beside g0 | Yes: 10 columns, three levels |
 
-Through-poly joins g2 to g6 and g8, so every input except the second CI reaches the sum row on poly. The carry inverter is split. Its PMOS sits in g8, which is also the NMOS break between the 0.30 um network and the 0.74 um inverter NMOS, and its NMOS sits in g9, so the break costs no column. Both inverter gates sit on the CON segment in L1. 38 of 58,920 row pairs routed with N1 available. The search was not run without N1, so whether the sum row could do without it is not established. The smallest fix is N1 in the sum row at no height cost, plus the tenth column.
+Through-poly joins g3 (B), g4 (CI), g5 (A), g6 (B), g7 (A) and g9 (CON). A is linked in the carry gap alone. B is linked in both gaps, its carry fingers in g6 and g8 on L2 below and its sum gates in g3 and g6 on L1 above, where the `B` pin sits. CI enters on L2 to g1 and g4, and its sum gates in g4 and g8 are linked on L2 of the sum gap. Neither row needs a band level.
+
+With two fingers the carry pull-up has eight gates, and the carry inverter's PMOS shares the chain's last VDD contact at c9, so the PMOS chain fills nine of the ten columns. KB is an NMOS whose poly must reach L3 at the top of the gap, so it cannot share a column with a PMOS finger as KA does in `icc_fa_dmla`. It takes the tenth column, g0, with no PMOS above it. The width step between the 0.30 um NMOS network and the 0.74 um inverter NMOS falls under the PMOS-only fingers in g7 and g8, so it costs no column. No column is left for a second finger of the A-B stack, which therefore stays at one finger of 1.12 um. The sum row is that of `icc_fa_dmla` with the widths of its bands exchanged and KSB in place of KSA.
+
+The arrangement was found by a scratch search in Python (kept in `build/`, not in the repository). It placed Euler paths of the four networks into ten columns under rules 1 to 5, with the carry inverter in g9, the sum inverter in g0 and no PMOS over KB, and then assigned each input's links to either gap on a simplified model of the levels, jumpers and Metal2 verticals. Of 7,930 distinct row pairs that it routed, 3,256 needed no band level. The one drawn has the NMOS and PMOS contacts of CON in the same columns (c1 and c5), and those of SN too (c3 and c10), so each node needs only two verticals.
+
+The plan needs one thing the other slices do not. CON and SN are joined by Metal2 lines along the gap side of the full PMOS bands, 0.40 um from the p2 and q3 jumpers on the rail side, which keeps L1 free for the links. No other Metal2 can then cross the carry PMOS band between c1 and x = 5.35 um, or the sum PMOS band between x = 1.10 um and c10. The contacts of KB and KSB lie at the least distances from the PMOS diffusion that starts in the next column (0.14 um for Cnt.e, 0.07 um of poly for Gat.d). The slice passes the kit's DRC and LVS in `signoff`, and its extracted netlist gives the right S and CO in all eight input states at `tt` with KB and KSB low (an ngspice deck in `build/`, outside the repository).
 
 ### `icc_fa_domino` (drafted)
 
@@ -156,17 +162,17 @@ The carry gap alone does not hold the A and B links. None of 16,668 carry rows r
 
 ### What the drafts mean for the template
 
-The drafts were placed and routed on paper by a search over Euler paths and level assignments under the rules above, and each plan was compared device by device with its netlist. The search and its counts of row pairs in the sections above come from one scratch run of Python scripts that are not in the repository, so you cannot rerun them from here. No layout of them has been drawn, so none has been through the kit's DRC or LVS. The search was bounded, so a plan with fewer resources may exist outside it.
+The drafts were placed and routed on paper by a search over Euler paths and level assignments under the rules above, and each plan was compared device by device with its netlist. The search and its counts of row pairs in the sections above come from one scratch run of Python scripts that are not in the repository, so you cannot rerun them from here. The plan of `icc_fa_dmlb` above comes from a later search of its own and has been drawn. No layout of the other drafts has been drawn, so none of them has been through the kit's DRC or LVS. The search was bounded, so a plan with fewer resources may exist outside it.
 
 | Slice | Gate columns | Levels per gap | Fits the template |
 |---|---|---|---|
 | `icc_fa_mirror` | 10 in the carry row | 3 | yes, drawn |
 | `icc_fa_dmla` | 10 in both rows | 3 and B1 | yes, drawn |
-| `icc_fa_dmlb` | 10 in the sum row | 3 and N1 | yes |
+| `icc_fa_dmlb` | 10 in both rows | 3 | yes, drawn |
 | `icc_maj_dmla` | 8 | 3 and B1 | yes |
 | `icc_maj_dmlb` | 8 | 3, with the A and B links in the empty upper gap | yes |
 | `icc_fa_domino` | 10 in the sum row (9 with a 1.12 um precharge) | 5 in the search's plans | not shown |
 
-Ten gate columns fit between the straps of the 14-track template with no measure of their own. Started at x = 0.655 um, a row's diffusion ends at 5.905 um, 0.245 um from the taps at 6.15 um, whether the device at c10 is NMOS or PMOS, 0.30 um or full width. The drawn slices show both kinds: the mirror's carry row runs NMOS of 0.69 um and PMOS of 1.12 um to c10, and the DML Type A sum row runs NMOS of 0.74 um and PMOS of 0.30 um there, and both pass the kit's DRC. The pSD around c10 ends 0.635 um from the right edge, so a flipped neighbour keeps pSD.b. The substrate tap's pSD is as far from the last NMOS gate (pSD.j asks 0.30 um) in `icc_fa_dmlb`'s drafted rows as in the mirror's carry row, so its ten-column rows fit too, by the same geometry (not drawn).
+Ten gate columns fit between the straps of the 14-track template with no measure of their own. Started at x = 0.655 um, a row's diffusion ends at 5.905 um, 0.245 um from the taps at 6.15 um, whether the device at c10 is NMOS or PMOS, 0.30 um or full width. The drawn slices show both kinds: the mirror's carry row runs NMOS of 0.69 um and PMOS of 1.12 um to c10, the DML Type A sum row runs NMOS of 0.74 um and PMOS of 0.30 um there, and the DML Type B sum row runs NMOS of 0.30 um and PMOS of 1.12 um, and all pass the kit's DRC. The pSD around c10 ends 0.635 um from the right edge, so a flipped neighbour keeps pSD.b.
 
 The domino sum row is the hard case. Its foot node `fs` and the node `m3` alternate along the NMOS diffusion, so the search, which allows one jumper across each band, found no plan on three levels and routed 80 of 90 row pairs only with two extra levels (9.84 um of height, 21 tracks or 10.08 um, 62.9 um² at 13 tracks). Two things the search did not use may avoid that: two Metal2 jumpers across the NMOS band at different heights (0.61 um of the 0.74 um band), and poly contacts and links inside the domino's PMOS band, which is empty over eight of its ten columns. Whether they suffice is settled when the domino slice is drawn. Until then the template is chosen for the five slices whose fit is shown, and the domino stands as an open row in `signoff/pending`.
