@@ -141,7 +141,7 @@ proc dcheck::compare_period {what measured predicted} {
 }
 
 # Check one array at one corner and return the failures and the report lines
-proc dcheck::run {folder corner {array dmla}} {
+proc dcheck::run {folder corner array} {
     variable delay_tolerance
     variable energy_tolerance
     set second [deck $array second]

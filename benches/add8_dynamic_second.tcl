@@ -4,8 +4,10 @@
 # simulation of each DML array in dynamic mode that ngspice measures by itself
 # with meas, for the figures of the dynamic decks that signoff does not
 # re-simulate. Each deck is written apart from benches/add8_dynamic.tcl and
-# shares with it only the cycle's phases, the kit cells of the drivers and
-# gates, the vectors and the output load:
+# shares with it the cycle's phases, the kit cells of the drivers and gates,
+# the vectors, the output load and the table of each array type (clock
+# names, precharge level, evaluating edge and gate cells), so a wrong entry
+# in that table reaches both decks:
 #   - the raw clocks and operands are ideal sources, with no kit inverters;
 #     held operands change as the raw clocks enter precharge, and those of
 #     the operand gates as late after it as in the period deck, so that no

@@ -28,8 +28,9 @@
 # precharge phase, because there the 0.30 um discharge device only half wins
 # against the 1.12 um pull-up, and with A and B low and CI high CO already
 # sits at 1.07 V at tt, so the carry's rise from that state has no crossing
-# to time (signoff/pending). While KSB is still high the discharge device
-# holds the sum against its stacked pull-up, so that phase times CO only.
+# to time (signoff/pending). While KSB is still high the sum-bar node of a
+# state whose sum is 0 sits near mid-rail between the discharge device and
+# the stacked pull-up, so that phase times CO only.
 #
 # The kit cells at the end are characterised only to hold the method against
 # the kit's own tables (signoff/iccarry_kit.toml).

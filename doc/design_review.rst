@@ -1529,3 +1529,83 @@ planted faults or the delayed and period decks.
      - The stretch row ``add8_dynamic_second_carry`` names its last carry.
      - ``make bench-check`` in ``.ci/run``, which fails on a missing log.
 
+
+Review of the DML Type B slice and array
+----------------------------------------
+
+A helper that had no part in the Type B slice, its array, its condition
+sets or its benches read the change and the documents, regenerated every
+bench deck (each Type A deck came out byte for byte as committed), ran the
+unit tests, operating points of the extracted slice at both corners, a
+``logic`` run of a scratch dynamic configuration with vectors, and the tied
+Type B deck at ``tt`` on the slices' extraction inside the hand-written
+array. It did not run ``signoff run`` on the whole configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 32 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - ``signoff/iccarry.toml`` held its ``[[rebuilt]]`` and ``[[fault]]``
+       entries twice, pasted with the Type B kit-comparison rows, so every
+       planted fault would have run twice.
+     - serious
+     - The second copy is gone, and the Type B rows follow the Type A ones.
+     - ``grep -c '^\[\[fault\]\]' signoff/iccarry.toml`` gives 2.
+   * - U2
+     - The pending row on the Type B slice's dynamic ``logic`` said that
+       ``signoff`` could not be told the operand condition, but vectors of
+       the adopted operation pass ``logic`` 16 of 16.
+     - serious
+     - With those vectors ``arcs`` starts each falling arc from the
+       precharged state, and 16 of 376 items then miss by up to 29%,
+       because the characteriser times a falling arc after a rise of the
+       same input in evaluation. The row is no longer a ``tool:`` row. It
+       names the characteriser's start state as the fault, and the vectors
+       are not given until the characteriser starts the Type B arcs from
+       the precharged state.
+     - Pending row ``iccarry_dynamic:logic:icc_fa_dmlb/*``; a scratch
+       ``signoff run signoff/iccarry_dynamic.toml`` with and without the
+       vectors.
+   * - U3
+     - The comments said that the discharge device holds ``S`` high while
+       ``KSB`` is high. ``SN`` sits near mid-rail there (0.57 V at ``tt``,
+       0.60 V at ``ss``), and ``S`` is high at ``tt`` but low at ``ss``.
+     - minor
+     - The comment in ``char/functions.tcl``, the pending row and the
+       README give the mid-rail node and its current.
+     - Pending row ``char:dynamic_dmlb_phases``.
+   * - U4
+     - The second-source deck takes the clock names, levels, evaluating
+       edge and gate cells of each array type from the bench's own table,
+       so a wrong entry reaches both decks, while its header said it shares
+       only the phases, cells, vectors and load.
+     - minor
+     - The header says what it shares. No table of its own is written,
+       because the bench's checks of the precharge level and of every carry
+       moving in a full ripple catch a wrong level or edge.
+     - Unit tests of ``dynamic.measure`` on Type B ideal waveforms.
+   * - U5
+     - Binding Type B rows landed with no recorded run, and the README had
+       no Type B figures.
+     - minor
+     - The clean-clone ``.ci/run`` of the commit that added them gives the
+       figures in the README.
+     - ``.ci/run``.
+   * - U6
+     - ``dcheck::run`` fell back to the Type A array when none was named.
+     - minor
+     - The array is a required argument.
+     - Unit tests ``dcheck.*``.
+   * - U7
+     - The Type B carry pull-up is 2.0 times the PMOS floor against the
+       sizing step's 2.15, and its A-B stack is one finger, because the KB
+       device cannot share a gate column with a PMOS finger.
+     - minor
+     - None. The drawing records it.
+     - Pending row ``sizing:icc_fa_dmlb/stack_widths``.

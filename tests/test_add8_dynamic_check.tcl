@@ -86,7 +86,7 @@ namespace eval dcheck_tests {
     test dcheck.agree {
         lassign [failing agree {}] failures lines
         check_equal $failures 0
-        check_equal [llength [lindex [dcheck::run [logs agree2 {}] tt] 1]] 12
+        check_equal [llength [lindex [dcheck::run [logs agree2 {}] tt dmla] 1]] 12
     } ok
 
     # Take an energy just inside and just past 25%, the bench above and below
@@ -145,23 +145,23 @@ namespace eval dcheck_tests {
     } error "dcheck: no period of the deck holds a last sum 3000 ps after KA"
 
     test dcheck.period.not_on_grid {
-        dcheck::run [logs offgrid [dict create add8_dynamic_period [dict create min_period_ps 1750]]] tt
+        dcheck::run [logs offgrid [dict create add8_dynamic_period [dict create min_period_ps 1750]]] tt dmla
     } error "dcheck: add8_dynamic_period.min_period_ps tt of 1750 ps is not a period of the deck"
 
     test dcheck.missing_figure {
-        dcheck::run [logs missing [dict create add8_dynamic_second [dict create second_gate_fj_per_add_cond drop]]] tt
+        dcheck::run [logs missing [dict create add8_dynamic_second [dict create second_gate_fj_per_add_cond drop]]] tt dmla
     } error "dcheck: * has no second_gate_fj_per_add_cond"
 
     test dcheck.garbled_figure {
-        dcheck::run [logs garbled [dict create add8_dynamic_tied [dict create rise_ps_per_bit_conditioned 9x5]]] tt
+        dcheck::run [logs garbled [dict create add8_dynamic_tied [dict create rise_ps_per_bit_conditioned 9x5]]] tt dmla
     } error "dcheck: * gives rise_ps_per_bit_conditioned as '9x5', which is not a number"
 
     test dcheck.missing_log {
-        dcheck::run [file join $folder nowhere] tt
+        dcheck::run [file join $folder nowhere] tt dmla
     } error "*nowhere*"
 
     test dcheck.zero_second_source {
-        dcheck::run [logs zero [dict create add8_dynamic_second [dict create second_clock_fj_per_add_cond 0]]] tt
+        dcheck::run [logs zero [dict create add8_dynamic_second [dict create second_clock_fj_per_add_cond 0]]] tt dmla
     } error "dcheck: add8_dynamic_tied.clock_fj_per_add_conditioned tt has a second source of zero"
 }
 

@@ -13,8 +13,8 @@ Every slice is drawn from hand-written SPICE netlists with the kit's `sg13_lv_nm
 | `icc_flip2_mirror` | two mirror slices, the second flipped about its vertical axis | 48, drawn as 68 fingers | 13.44 by 8.16 um | layout test of flipped abutment; the same checks pass, and the `flip2` testbench stands in for `logic` |
 | `icc_fa_dmla` | `S = A^B^CI`, `CO = maj(A,B,CI)`, DML Type A, static while `KA` and `KSA` are high | 30, drawn as 33 fingers | 6.72 by 8.16 um | drawn with its carry evaluation stacks as two fingers, and characterised in static mode (`KA` and `KSA` tied high) and in the dynamic condition set; `drc`, `lvs`, `pex`, `lef`, `original`, `rebuilt`, `logic`, `liberty` and `arcs` pass, `iddq_dmla` holds its quiescent current in all eight input states, `faults` catches the cut of its carry-bar node and the precharge gated from `A`, and `logic`, `liberty` and `arcs` of `signoff/iccarry_dynamic.toml` pass |
 | `icc_add8_dmla` | 8-bit ripple adder of eight DML Type A slices, true operands `A0 ... A7`, sums `S0 ... S7` and `CO`, clocks `KA` and `KSA` through every bit | 240, drawn as 264 fingers | 53.76 by 8.16 um | tiled by abutment and signed off in static mode (`KA` and `KSA` tied high), with a Verilog model built from the slice's; `drc`, `lvs`, `pex`, `lef`, `original`, `rebuilt`, `logic` and `liberty` pass, `add8_static_dmla` adds every vector right at both corners, `iddq_add8_dmla` holds its quiescent current over vectors that take every slice through its eight states, and the dynamic benches add every vector right in the adopted case at both corners |
-| `icc_fa_dmlb` | `S = A^B^CI`, `CO = maj(A,B,CI)`, DML Type B, static while `KB` and `KSB` are low | 30, drawn as 33 fingers | 6.72 by 8.16 um | drawn with its carry pull-up on `CI` and the A-or-B pair as two 1.12 um fingers, and characterised in static mode (`KB` and `KSB` tied low) and in the dynamic condition set; `drc`, `lvs`, `pex`, `lef`, `original`, `logic`, `liberty` and `arcs` pass, and `liberty` and `arcs` of `signoff/iccarry_dynamic.toml` pass, while its `logic` there stays open (`signoff/pending`) |
-| `icc_add8_dmlb` | 8-bit ripple adder of eight DML Type B slices, true operands `A0 ... A7`, sums `S0 ... S7` and `CO`, clocks `KB` and `KSB` through every bit | 240, drawn as 264 fingers | 53.76 by 8.16 um | tiled by abutment and signed off in static mode (`KB` and `KSB` tied low), with a Verilog model built from the slice's; `drc`, `lvs`, `pex`, `lef`, `original`, `logic` and `liberty` pass |
+| `icc_fa_dmlb` | `S = A^B^CI`, `CO = maj(A,B,CI)`, DML Type B, static while `KB` and `KSB` are low | 30, drawn as 33 fingers | 6.72 by 8.16 um | drawn with its carry pull-up on `CI` and the A-or-B pair as two 1.12 um fingers, and characterised in static mode (`KB` and `KSB` tied low) and in the dynamic condition set; `drc`, `lvs`, `pex`, `lef`, `original`, `rebuilt`, `logic`, `liberty` and `arcs` pass, `iddq_dmlb` holds its quiescent current in all eight input states, and `liberty` and `arcs` of `signoff/iccarry_dynamic.toml` pass, while its `logic` there stays open (`signoff/pending`) |
+| `icc_add8_dmlb` | 8-bit ripple adder of eight DML Type B slices, true operands `A0 ... A7`, sums `S0 ... S7` and `CO`, clocks `KB` and `KSB` through every bit | 240, drawn as 264 fingers | 53.76 by 8.16 um | tiled by abutment and signed off in static mode (`KB` and `KSB` tied low), with a Verilog model built from the slice's; `drc`, `lvs`, `pex`, `lef`, `original`, `rebuilt`, `logic` and `liberty` pass, `add8_static_dmlb` adds every vector right at both corners, `iddq_add8_dmlb` holds its quiescent current over vectors that take every slice through its eight states, and the dynamic benches add every vector right in the adopted case at both corners |
 
 The states above are those of `signoff run signoff/iccarry.toml` as `.ci/run` calls it. The netlists of the other three slices are drafted in `cells/` for the column budget in `doc/template.md` and are not drawn yet; their function was checked once in ngspice at the typical corner, outside CI. Everything else of the first release is listed in `signoff/pending`, one row per missing cell, array, bench, study part, view and fault, with its reason.
 
@@ -169,7 +169,16 @@ One measurement differs from the static set: a delay may be negative, down to mi
 
 `signoff/iccarry_dynamic.toml` is of kind `models` and repeats the corners of `signoff/iccarry.limits.toml`. It sets `precharge = "!KA"` on the slice, so that `signoff` moves the inputs monotonically while `KA` is high, and uses the committed static model `verilog/icc_fa_dmla.v`. Do not add `legal = "KA | !KSA"`, because with `precharge` it stops every input while both clocks are high, and the sum arcs of the evaluation phase are then never simulated. `signoff` compares a rise and a fall energy from groups of different phases, because no group holds both. In `signoff run signoff/iccarry_dynamic.toml` on the committed files of the commit that takes the quiescent currents from the leakage run, its pair at `ss` (a sum rise of the evaluation phase and a sum fall of the sum precharge phase) came within 1.33 of ngspice against a bound of 1.35 (18.94 against 25.11 fJ). Its window counts the contention current from before the input moves, and the gap is that current for about 0.17 ns.
 
-The dynamic set takes 34 ngspice runs a corner: three screens, the pin run, three leakage runs and 27 grid runs.
+The dynamic set takes 34 ngspice runs a corner for `icc_fa_dmla`: three screens, the pin run, three leakage runs and 27 grid runs.
+
+`icc_fa_dmlb` is characterised in a dynamic set of its own, the dual of the Type A set, with fewer phases:
+
+| Phase | `KB` | `KSB` | Input edge | Outputs timed | Leakage states |
+|---|---|---|---|---|---|
+| evaluation | 0 | 0 | falling | `S`, `CO` | all eight |
+| sum precharge | 0 | 1 | falling | `CO` | all eight |
+
+Its inputs fall only while `KB` is low and rise while both clocks are high, which is the conditioned operand case of a Type B array. The set has no precharge phase, because the 0.30 um discharge devices only half win against the 1.12 um pull-up there. With `A` and `B` low and `CI` high, `CON` sits at 0.57 V and `CO` at 1.07 V at `tt` (an operating point of the extracted slice with both clocks high), so a carry that rises from that state has no crossing to time. For the same reason `SN` sits near mid-rail while `KSB` is high in a state whose sum is 0 (about 0.57 V at `tt` and 0.60 V at `ss`, drawing 109 uA and 58 uA a slice in operating points of the review of this change), so the sum precharge phase times `CO` only. Unlike Type A, a delayed `KSB` holds the sums back until it falls. `signoff/iccarry_dynamic.toml` sets `precharge = "KB"` on the slice. Its `liberty` and `arcs` checks pass, and `signoff` notes the arcs that the set leaves out. Its `logic` check fails on the slice, because it judges the outputs against the static function also while `KB` is high with an input low, and while `KSB` is high alone, which the operand condition and the tied `KSB` never give. Vectors of the adopted operation (inputs high while both clocks are high, the clocks falling together, then the inputs falling) pass `logic`, but `arcs` then starts each falling arc from that precharged state, and 16 of 376 items miss by up to 29%, because `char/char.tcl` times a falling arc after a rise of the same input in evaluation. A `legal` expression that keeps the inputs high while `KB` is high leaves `logic` no sequence that moves `CO`. The item stays open in `signoff/pending` until the characteriser starts the Type B arcs from the precharged state, and the errors of the conditioned Type B decks stand in.
 
 ### Kit cells as a reference
 
@@ -218,6 +227,11 @@ The Python parts run in a virtual environment in `build/venv`, which `make` crea
 | `benches/add8_dynamic_delayed.sp` | `icc_add8_dmla` in dynamic mode with `KSA` rising 2 ns after `KA`, with conditioned, held and high operands | dynamic figures below | stretch rows only |
 | `benches/add8_dynamic_period.sp` | the conditioned case with `KSA` tied to `KA`, its whole cycle scaled from 4 ns down to 1 ns | `min_period_ps` | stretch row only |
 | `benches/iddq_dmla.sp` | `icc_fa_dmla`, `KA` and `KSA` tied high | `max_na`, the worst quiescent current over the eight input states, and `state_ABC_na` for each state | `max_na` at most 20 nA |
+| `benches/add8_static_dmlb.sp` | `icc_add8_dmlb`, `KB` and `KSB` tied low | ripple figures below | `errors` at most 0 |
+| `benches/add8_dynamic_dmlb_tied.sp` | `icc_add8_dmlb` in dynamic mode with `KSB` tied to `KB`, conditioned (a `sg13g2_or2_1` with `KB`) and held operands | dynamic figures, with `fall_ps_per_bit` and times from `KB` falling | `errors` of the conditioned case at most 0 |
+| `benches/add8_dynamic_dmlb_delayed.sp` | as above with `KSB` falling 2 ns after `KB`, and operands forced low while `KB` is high | dynamic figures | stretch rows only |
+| `benches/add8_dynamic_dmlb_period.sp` | the conditioned Type B case with `KSB` tied, its cycle scaled from 4 ns to 1 ns | `min_period_ps` | stretch row only |
+| `benches/iddq_dmlb.sp`, `benches/iddq_add8_dmlb.sp` | `icc_fa_dmlb` and `icc_add8_dmlb`, `KB` and `KSB` tied low | `max_na` | 20 nA and 160 nA |
 | `benches/iddq_add8_dmla.sp` | `icc_add8_dmla`, `KA` and `KSA` tied high | `max_na`, the worst quiescent current over the quiescent current vectors, and `worst_vector` | `max_na` at most 160 nA |
 
 `signoff` runs each testbench at both corners on the extracted netlist. While you work on one, `signoff sim signoff/iccarry.toml flip2 --corner tt` prints its figures.
@@ -268,6 +282,8 @@ The table below is the one that `benches/add8_check.tcl` printed after `signoff 
 | mirror (`icc_add8_mirror`) | ss | 183.3 | 184.7 | 1591 | 111.8 | 54.84 |
 | DML Type A, static (`icc_add8_dmla`) | tt | 95.0 | 395.4 | 3216 | 143.6 | 54.84 |
 | DML Type A, static (`icc_add8_dmla`) | ss | 151.8 | 648.7 | 5274 | 114.7 | 54.84 |
+| DML Type B, static (`icc_add8_dmlb`) | tt | 260.2 | 105.3 | 2152 | 176.7 | 54.84 |
+| DML Type B, static (`icc_add8_dmlb`) | ss | 438.6 | 169.4 | 3621 | 141.8 | 54.84 |
 | kit full adders (xor2, nand2, nand3) | tt | 117.2 | 169.8 | 1275 | 191.1 | 59.88 |
 | kit full adders (xor2, nand2, nand3) | ss | 188.1 | 277.8 | 2084 | 153.5 | 59.88 |
 | kit a21oi and o21ai | tt | 110.9 | 96.3 | 856 | 157.8 | 52.62 |
@@ -275,7 +291,7 @@ The table below is the one that `benches/add8_check.tcl` printed after `signoff 
 
 Every ripple added all 49 vectors right at both corners. The drawn arrays' areas are their bounding boxes, and the kit ripples' areas are the sums of their cells' LEF sizes, unplaced and unrouted.
 
-At `tt` the mirror now beats the kit full-adder ripple in every figure, and comes within 4% of the kit's a21oi/o21ai chain on a rising carry (114.6 against 110.9 ps per bit), but its falling carry is 1.2 times slower than that chain's (115.5 against 96.3 ps), so a whole ripple from `CI` to `S7` takes 995 ps against 856 ps. It adds for 12% less energy than that chain (139.1 against 157.8 fJ) in 4% more area (54.84 against 52.62 um2). Note that the fingers nearly double the carry gate's drive but cut its delay by a quarter only, because `CON` also carries the sum gate's fixed load and the fingers' own drain capacitance grows with them. The DML Type A array rises faster than the kit chain (95.0 against 110.9 ps per bit), but its static falling carry goes through the 0.30 um complementary pull-up and takes 395.4 ps per bit. Its dynamic mode, which it exists for, is not measured yet (`bench:add8_dynamic` in `signoff/pending`).
+At `tt` the mirror now beats the kit full-adder ripple in every figure, and comes within 4% of the kit's a21oi/o21ai chain on a rising carry (114.6 against 110.9 ps per bit), but its falling carry is 1.2 times slower than that chain's (115.5 against 96.3 ps), so a whole ripple from `CI` to `S7` takes 995 ps against 856 ps. It adds for 12% less energy than that chain (139.1 against 157.8 fJ) in 4% more area (54.84 against 52.62 um2). Note that the fingers nearly double the carry gate's drive but cut its delay by a quarter only, because `CON` also carries the sum gate's fixed load and the fingers' own drain capacitance grows with them. The DML Type A array rises faster than the kit chain (95.0 against 110.9 ps per bit), but its static falling carry goes through the 0.30 um complementary pull-up and takes 395.4 ps per bit. Its dynamic mode, which it exists for, is in the section Dynamic-mode study. The DML Type B array is the mirror image: its static falling carry goes through the sized pull-up and takes 105.3 ps per bit, its rising carry through the 0.30 um pull-down and takes 260.2 ps, and it takes 23% more energy than the Type A array (176.7 against 143.6 fJ). In static mode it misses the kit chain in every figure. The Type B rows come from the clean-clone `.ci/run` of the commit that added the Type B slice, whose `add8_check.tcl` printed them, and the Type B second sources agreed within 4.8%.
 
 The second sources agreed within 8.2%: every delay per bit was 3.1% to 8.2% above its Liberty prediction, and every event energy 1.5% to 3.8% above (`make test` on 2026-12-23 after the characteriser's charge repair).
 
@@ -302,11 +318,11 @@ In dynamic mode `KA` is low for a 1 ns precharge and high for a 3 ns evaluation.
 
 | Operand case | Path from the raw operand to the array | During precharge |
 |---|---|---|
-| conditioned | a `sg13g2_and2_1` with `KA`, on the array's supply | low |
+| conditioned | a `sg13g2_and2_1` with `KA`, on a supply of the gates' own | low |
 | held | straight | the new operand, held through precharge and evaluation |
-| high | a `sg13g2_or2_1` with `KA` inverted by a `sg13g2_inv_1`, on the array's supply | high, as from a predecessor that is high in precharge (fourth review, finding F4) |
+| high | a `sg13g2_or2_1` with `KA` inverted by a `sg13g2_inv_1`, on a supply of the gates' own | high, as from a predecessor that is high in precharge (fourth review, finding F4) |
 
-The gates are driven from `KA`, never from the raw clock (fourth review, finding F3), and their energy counts in the array's. After the 49 vectors the clock stops low for 2 ns and the array leaves dynamic mode (`KA` and `KSA` rise for good), as the mode driver does when `DYN` is lowered with the clock stopped. Ten vectors (both full ripples in both senses and four random additions) then run at the static bench's 6 ns period with the operands still passing through their gates. `benches/add8_dynamic.tcl` writes the decks, and `benches/add8_dynamic_measure.tcl` reads their waveforms:
+The gates are driven from `KA`, never from the raw clock (fourth review, finding F3), and their energy is printed apart from the array's. After the 49 vectors the clock stops low for 2 ns and the array leaves dynamic mode (`KA` and `KSA` rise for good), as the mode driver does when `DYN` is lowered with the clock stopped. Ten vectors (both full ripples in both senses and four random additions) then run at the static bench's 6 ns period with the operands still passing through their gates. `benches/add8_dynamic.tcl` writes the decks, and `benches/add8_dynamic_measure.tcl` reads their waveforms:
 
 | Figure | Measurement |
 |---|---|
@@ -315,15 +331,18 @@ The gates are driven from `KA`, never from the raw clock (fourth review, finding
 | `ka_to_carry_ps` | from `KA` crossing VDD/2 to the last crossing of any carry after it, in either direction, the worst cycle; every carry of a conditioned case must be precharged low when `KA` rises, and only held operands may keep one high |
 | `ka_to_sum_ps` | from `KA` to the last crossing of any sum in the evaluation, the worst cycle; a sum that an early carry turned the wrong way settles only after its restore |
 | `sum_margin_ps` | from the last carry to `KSA` rising, the least over all cycles; negative where `KSA` is tied to `KA` |
-| `energy_fj_per_add` | the copy's supply (array and operand gates) over the 40 random cycles, divided by 40 |
+| `energy_fj_per_add` | the array's supply over the 40 random cycles, divided by 40 |
+| `gate_fj_per_add` | the operand gates' supply over the same cycles, where the case has gates |
 | `clock_fj_per_add` | the clock drivers' supply over the same cycles, which charges the clock tracks and the `CI` gate |
-| `total_fj_per_add` | the sum of the two |
-| `precharge_fj_per_add` | the copy's supply from the start of each random cycle to `KA` rising |
+| `total_fj_per_add` | the sum of the array's, the clock drivers' and the gates' energy |
+| `precharge_fj_per_add` | the array's supply from the start of each random cycle to `KA` rising |
 | `contention_fj_per_add` | the precharge energy of a held or high case less that of the conditioned case |
-| `sum_contention_fj_per_add` | the copy's supply from the last carry to `KSA` rising, where the precharging sum gates fight their evaluation networks; a lower bound, because the fight before the last carry is not told apart from switching |
+| `sum_contention_fj_per_add` | the array's supply from the last carry to `KSA` rising, where the precharging sum gates fight their evaluation networks; a lower bound, because the fight before the last carry is not told apart from switching |
 | `min_period_ps` | the shortest scaled cycle at which every vector adds, and every longer one too (scales 1, 0.75, 0.625, 0.5, 0.375 and 0.25 of the 4 ns cycle); the raw operands change 250 ps after the raw clock falls, unscaled |
 
 The ripple timing of the high case is not measured, because its carries do not precharge. Its errors, energies and contention are.
+
+The Type B array has decks of its own (`add8_dynamic_dmlb_tied`, `_delayed`, `_period` and `_second`), built the same way with the levels turned over. `KB` is high for the 1 ns precharge, in which every carry and sum is discharged high, and low for the 3 ns evaluation, in which they only fall. Conditioned operands and `CI` pass through a `sg13g2_or2_1` with `KB`, so they are high in precharge and fall only after `KB` falls. The wrong-level case (`low`) forces the operands low while `KB` is high, through a `sg13g2_and2_1` with `KB` inverted, as from domino outputs or Type A slices. A delayed `KSB` falls 2 ns after `KB`. Every time is taken from `KB` falling, under the same figure names (`ka_to_carry_ps`, `ka_to_sum_ps`), and the carry delay per bit is `fall_ps_per_bit`, taken from the two full ripples whose carries all fall (vectors 5 and 8). To leave dynamic mode the clock stops with `KB` high for 2 ns, then `KB` and `KSB` fall for good.
 
 ### Dynamic-mode study
 
@@ -348,11 +367,30 @@ The library adopts conditioned operands with `KSA` tied to `KA`. It adds every v
 
 Dynamic mode removes the static falling carry (395.4 ps per bit at `tt`), because every carry is precharged low and only rises. The rising carry per bit is the same as in static mode. A whole addition in the adopted case settles 1.10 ns after `KA` at `tt`, against 3.22 ns from `CI` to `S7` in static mode. Its array takes 2.5 times the static energy, 192 fJ of it during the precharge, and 5.0 times with the operand gates and clock drivers. Held operands fight the precharge device (512 fJ of contention per addition at `tt`, 238 fJ at `ss`). At `ss` a carry that a held operand kept from precharging can fall as late as 2.43 ns after `KA`, so with the delayed `KSA` their sum margin is -439 ps, and their last sum settles 2.55 ns after `KA`, against 1.77 ns for conditioned operands. Operands that are high in precharge add wrongly (10 errors at `tt`, 38 at `ss`) and cost 932 fJ of contention per addition at `tt`, as the plan predicts for such predecessors.
 
-The dynamic figures have a second source. `benches/add8_dynamic_second.tcl` writes `add8_dynamic_second`, a deck of its own with ideal raw clocks and operands, the same kit drivers and gates, only the two full ripples and the random additions, and no exit to static mode, which ngspice measures by itself with `meas`. After `signoff run`, `benches/add8_dynamic_check.tcl` holds each kind of figure of the adopted case, the held contention and the delayed sum contention against it, energies within 25% and times within 30%, as for the static ripples. The sum margins are worked by hand from the second deck's last carry (minus it with `KSA` tied, 2 ns less it with `KSA` delayed), and the shortest period from its last sum, as the shortest period of the deck whose evaluation phase, less the 20 ps sampling lead, holds that sum, which must lie within one step of the deck's periods. In the `signoff sim` runs of 2026-12-23 every energy agreed within 7.4% (the precharge was the furthest), every time within 1%, the margins within 9.3%, and the hand calculation gave 1.5 ns at `tt` and 2.5 ns at `ss`, one step below the deck's periods. `signoff run` runs a bench only for the rows that name its figures, so the stretch row `add8_dynamic_second_carry` names the second deck's last carry, which must come within the 3 ns evaluation. In the clean-clone `.ci/run` of the commit that added this row, the second deck ran about 7.8 minutes a corner on one core each, while other runs shared the machine (budget row `budget:benches`). The dynamic Liberty's energies are compared with ngspice by `signoff`'s own `arcs` check.
+The Type B array runs the same study with the levels turned over (section Dynamic ripple benches). The table below comes from the clean-clone `.ci/run` of the commit that added the Type B slice, with every time taken from `KB` falling and the carry delay per bit from the falling full ripples.
+
+| Case | Corner | Errors | Carry per bit | `KB` to last carry | `KB` to last sum | Sum margin | Array energy | Operand gates | Clock drivers | Precharge | Contention | Sum contention |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| conditioned, `KSB` tied (adopted) | tt | 0 | 105.0 | 970 | 1104 | -970 | 349.3 | 225.6 | 155.1 | 104.3 | | |
+| held, `KSB` tied | tt | 0 | 105.5 | 955 | 1090 | -955 | 1081.4 | | 106.8 | 981.6 | 877.3 | |
+| conditioned, `KSB` delayed | tt | 0 | 105.5 | 969 | 2082 | 1009 | 1275.3 | 220.0 | 188.1 | 116.1 | | 870.1 |
+| held, `KSB` delayed | tt | 0 | 105.8 | 953 | 2100 | 1043 | 2141.9 | | 140.1 | 978.3 | 862.2 | 1011.3 |
+| low, `KSB` delayed | tt | 0 | | | | | 2410.1 | 353.5 | 147.2 | 1425.3 | 1309.2 | |
+| static (`add8_static_dmlb`) | tt | 0 | 260.2 rising, 105.3 falling | | | | 176.7 | | | | | |
+| conditioned, `KSB` tied (adopted) | ss | 0 | 169.0 | 1561 | 1790 | -1561 | 280.0 | 178.2 | 123.2 | 86.0 | | |
+| held, `KSB` tied | ss | 0 | 169.6 | 1537 | 1766 | -1537 | 547.8 | | 86.4 | 488.1 | 402.1 | |
+| conditioned, `KSB` delayed | ss | 0 | 170.0 | 1560 | 2126 | 405 | 686.7 | 174.1 | 149.8 | 94.1 | | 367.8 |
+| held, `KSB` delayed | ss | 0 | 170.4 | 1534 | 2155 | 460 | 1066.5 | | 112.9 | 487.0 | 392.9 | 491.8 |
+| low, `KSB` delayed | ss | 15 | | | | | 1162.0 | 279.8 | 118.3 | 691.5 | 597.4 | |
+| static (`add8_static_dmlb`) | ss | 0 | 438.6 rising, 169.4 falling | | | | 141.8 | | | | | |
+
+The library adopts the same clocking for Type B: conditioned operands with `KSB` tied to `KB`. It adds every vector at both corners and takes the least array energy of the Type B cases (349.3 fJ at `tt`, against 1275.3 fJ with the delayed `KSB`). Its shortest period is 2.0 ns at `tt` and 3.0 ns at `ss`, as for Type A (`add8_dynamic_dmlb_period` in the same run). A delayed `KSB` holds the Type B sums back until it falls, 2.08 ns after `KB` at `tt`, and the half-won fight of the discharge device costs 870 fJ per addition meanwhile. Dynamic mode removes the slow static rising carry (260.2 ps per bit at `tt`), because every carry is discharged high and only falls, at 105.0 ps per bit. That is 11% slower than the Type A dynamic carry (94.8 ps), and the array energies are close (349.3 against 355.5 fJ). Held operands cost the Type B array far more than the Type A one (877 fJ of contention per addition at `tt`, against 512 fJ), because its 0.30 um discharge device fights the sized pull-up. Operands forced low in precharge cost 1309 fJ of contention at `tt` and make 15 errors at `ss`, though none at `tt`.
+
+The dynamic figures have a second source. `benches/add8_dynamic_second.tcl` writes `add8_dynamic_second`, a deck of its own with ideal raw clocks and operands, the same kit drivers and gates, only the two full ripples and the random additions, and no exit to static mode, which ngspice measures by itself with `meas`. After `signoff run`, `benches/add8_dynamic_check.tcl` holds each kind of figure of the adopted case, the held contention and the delayed sum contention against it, energies within 25% and times within 30%, as for the static ripples. The sum margins are worked by hand from the second deck's last carry (minus it with `KSA` tied, 2 ns less it with `KSA` delayed), and the shortest period from its last sum, as the shortest period of the deck whose evaluation phase, less the 20 ps sampling lead, holds that sum, which must lie within one step of the deck's periods. For Type A, in the `signoff sim` runs of 2026-12-23 every energy agreed within 7.4% (the precharge was the furthest), every time within 1%, the margins within 9.3%, and the hand calculation gave 1.5 ns at `tt` and 2.5 ns at `ss`, one step below the deck's periods. For Type B, in the clean-clone `.ci/run` of the commit that added the slice, every energy agreed within 13% (the precharge at `tt`, 104.3 against 119.8 fJ), every time within 0.5%, the margins within 9.7%, and the hand period was again one step below. `signoff run` runs a bench only for the rows that name its figures, so the stretch row `add8_dynamic_second_carry` names the second deck's last carry, which must come within the 3 ns evaluation. In the clean-clone `.ci/run` of the commit that added this row, the second deck ran about 7.8 minutes a corner on one core each, while other runs shared the machine (budget row `budget:benches`). The dynamic Liberty's energies are compared with ngspice by `signoff`'s own `arcs` check.
 
 ### Quiescent current benches
 
-The two quiescent current decks hold the DML Type A slice and array in static mode, with `KA` and `KSA` tied high. Each deck sets its inputs with `alter`, takes one operating point per input state or vector, and prints the worst current in nA. The current of a point is the one delivered by the supply, by both clock sources and by every input source held high, because the gate leakage that a high input drives into the cell is drawn from the supply that drives it. The characteriser's leakage counts the same currents apart from the clocks, whose share is below 0.1%.
+The quiescent current decks hold the DML Type A slice and array in static mode, with `KA` and `KSA` tied high, and the Type B slice and array with `KB` and `KSB` tied low. The Type B decks use the same 32 vectors, because the coverage depends only on the additions. Each deck sets its inputs with `alter`, takes one operating point per input state or vector, and prints the worst current in nA. The current of a point is the one delivered by the supply, by both clock sources and by every input source held high, because the gate leakage that a high input drives into the cell is drawn from the supply that drives it. The characteriser's leakage counts the same currents apart from the clocks, whose share is below 0.1%.
 
 A slice in static mode draws only the leakage of its off devices, while a node that a precharge device fights draws tens of microamps. The bound of 20 nA a slice, and 160 nA for the eight slices of the array, therefore lies more than ten times above the clean slices and more than a thousand times below such a fight.
 
@@ -364,6 +402,12 @@ The slice deck runs all eight states of `A`, `B` and `CI`. The array's 131,072 i
 | `iddq_dmla` | ss | 1.396 (state 001) | 35.3 (state 011) | 0.3 s |
 | `iddq_add8_dmla` | tt | 3.08 (vector 7) | 254.8 (vector 13) | 10.8 s |
 | `iddq_add8_dmla` | ss | 10.37 (vector 8) | 141.3 (vector 13) | 9.0 s |
+| `iddq_dmlb` | tt | 0.376 (state 101) | | |
+| `iddq_dmlb` | ss | 2.771 (state 110) | | |
+| `iddq_add8_dmlb` | tt | 2.87 (vector 0) | | |
+| `iddq_add8_dmlb` | ss | 18.65 (vector 7) | | |
+
+The Type B figures come from the clean-clone `.ci/run` of the commit that added the slice, where each agreed with its Liberty leakage within 0.01%. No fault is planted in the Type B slice.
 
 `make test` then runs `benches/iddq_check.tcl` on the runs of `signoff run`. It holds each state of the slice, and its worst, against the `leakage_power` of the same state in the Liberty of the corner divided by VDD, and the array's worst against the greatest sum of its slices' Liberty leakage over the same vectors. Each must agree within 5%. In the run that gave the clean figures above, every state agreed within 0.1%, and the array within 0.07% on the same worst vector (7 at `tt`, 8 at `ss`).
 
