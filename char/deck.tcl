@@ -134,6 +134,9 @@ proc deck::side_levels {vdd state} {
 # A phase that keeps the rising input only stops the transient after the
 # first half. One that keeps the falling input still rises first, to reach
 # the state that the fall starts from, but measures the second half only.
+# A falling phase that starts high holds every input high from the start,
+# lowers the side inputs to their state before t0, and lets the input fall
+# at the second half, as a dynamic gate sees it after its precharge.
 proc deck::arc {cell corner netlist input measured points {phase {}}} {
     set vdd [dict get $corner vdd]
     set ports [ports $netlist $cell]
@@ -155,10 +158,13 @@ proc deck::arc {cell corner netlist input measured points {phase {}}} {
     # run's time.
     set title [join [lmap {output sense} $measured {string cat $output " " $sense}] {, }]
     set lines [head "$cell arc from $input to $title, [dict get $corner name]" $corner $netlist]
+    set start_high [expr {[dict exists $phase start] && [dict get $phase start] eq "high"}]
+    set side_fall_ns 0.02
+    set side_edge_ns 0.02
     lappend lines "V$input $input 0 PWL(0 0 1e-9 0)"
     set others [lsearch -all -inline -exact -not [function::inputs $cell] $input]
     foreach name $others {
-        lappend lines "V$name $name 0 0"
+        lappend lines [expr {$start_high ? "V$name $name 0 PWL(0 0 1e-9 0)" : "V$name $name 0 0"}]
     }
     lappend lines [instance $cell $ports 1 $phase]
     foreach name [function::outputs $cell] {
@@ -183,6 +189,10 @@ proc deck::arc {cell corner netlist input measured points {phase {}}} {
         set ramp [expr {$slew / $span}]
         set times [list 0 $t0 [expr {$t0 + $ramp}] [expr {$t0 + $half}] [expr {$t0 + $half + $ramp}]]
         set levels [list 0 0 $vdd $vdd 0]
+        if {$start_high} {
+            set times [list 0 [expr {$t0 + $half}] [expr {$t0 + $half + $ramp}]]
+            set levels [list $vdd $vdd 0]
+        }
         set wave [join [lmap time $times level $levels {format "%.6g %.6g" [expr {$time * 1e-9}] $level}]]
 
         lappend lines "" "* point $index"
@@ -195,7 +205,13 @@ proc deck::arc {cell corner netlist input measured points {phase {}}} {
             if {![dict exists $state $name]} {
                 error "deck: point $index sets no level for $name"
             }
-            lappend lines "alter V$name = [expr {[dict get $state $name] * $vdd}]"
+            set level [expr {[dict get $state $name] * $vdd}]
+            if {$start_high} {
+                lappend lines [format "alter @V$name\[pwl\] = \[ 0 %.6g %.6g %.6g %.6g %.6g \]" \
+                    $vdd [expr {$side_fall_ns * 1e-9}] $vdd [expr {($side_fall_ns + $side_edge_ns) * 1e-9}] $level]
+            } else {
+                lappend lines "alter V$name = $level"
+            }
         }
         lappend lines "tran ${step}n ${stop}n"
 

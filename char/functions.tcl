@@ -24,7 +24,10 @@
 # every state, so the set has no clock arcs.
 #
 # The DML Type B slice is the dual: its inputs only fall while KB is low,
-# and rise while both clocks are high, where they rest. Its set has no
+# and rise while both clocks are high, where they rest. Its phases start
+# every run from that rest, all inputs high, and lower the side inputs
+# before the timed fall, as the gate sees them after a precharge; a run that
+# raises the input first leaves other charge on the stack nodes. Its set has no
 # precharge phase, because there the 0.30 um discharge device only half wins
 # against the 1.12 um pull-up, and with A and B low and CI high CO already
 # sits at 1.07 V at tt, so the carry's rise from that state has no crossing
@@ -67,8 +70,8 @@ namespace eval function {
             ties {KB 0 KSB 0}
             sets {
                 dynamic {
-                    {ties {KB 0 KSB 0} edge fall}
-                    {ties {KB 0 KSB 1} edge fall outputs {CO}}
+                    {ties {KB 0 KSB 0} edge fall start high}
+                    {ties {KB 0 KSB 1} edge fall outputs {CO} start high}
                 }
             }
         } \
@@ -143,7 +146,7 @@ proc function::phases {name {conditions ""}} {
     set cell [cell $name]
     if {$conditions eq ""} {
         return [list [dict create tag "" ties [ties $name] clocks {} edge both \
-            outputs [outputs $name] leakage [list {}]]]
+            outputs [outputs $name] leakage [list {}] start low]]
     }
     if {![dict exists $cell sets $conditions]} {
         error "function: cell '$name' has no condition set '$conditions'"
@@ -157,7 +160,7 @@ proc function::phases {name {conditions ""}} {
             error "function: phase '$entry' of set '$conditions' on '$name' is not a list of keys and values"
         }
         dict for {key value} $entry {
-            if {$key ni {ties edge outputs leakage}} {
+            if {$key ni {ties edge outputs leakage start}} {
                 error "function: phase of set '$conditions' on '$name' has an unknown key '$key'"
             }
         }
@@ -209,6 +212,13 @@ proc function::phases {name {conditions ""}} {
                 }
             }
         }
+        set start low
+        if {[dict exists $entry start]} {
+            set start [dict get $entry start]
+            if {$start ni {low high} || ($start eq "high" && $edge ne "fall")} {
+                error "function: phase $tag of set '$conditions' on '$name' starts '$start', where only a falling phase may start high"
+            }
+        }
         set leakage [list {}]
         if {[dict exists $entry leakage]} {
             set leakage [dict get $entry leakage]
@@ -226,7 +236,7 @@ proc function::phases {name {conditions ""}} {
                 }
             }
         }
-        lappend phases [dict create tag $tag ties $ties clocks $ties edge $edge outputs $timed leakage $leakage]
+        lappend phases [dict create tag $tag ties $ties clocks $ties edge $edge outputs $timed leakage $leakage start $start]
     }
     if {[llength $phases] == 0} {
         error "function: condition set '$conditions' on '$name' has no phases"

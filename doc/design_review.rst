@@ -1562,16 +1562,20 @@ array. It did not run ``signoff run`` on the whole configuration.
        ``signoff`` could not be told the operand condition, but vectors of
        the adopted operation pass ``logic`` 16 of 16.
      - serious
-     - With those vectors ``arcs`` starts each falling arc from the
-       precharged state, and 16 of 376 items then miss by up to 29%,
-       because the characteriser times a falling arc after a rise of the
-       same input in evaluation. The row is no longer a ``tool:`` row. It
-       names the characteriser's start state as the fault, and the vectors
-       are not given until the characteriser starts the Type B arcs from
-       the precharged state.
-     - Pending row ``iccarry_dynamic:logic:icc_fa_dmlb/*``; a scratch
-       ``signoff run signoff/iccarry_dynamic.toml`` with and without the
-       vectors.
+     - The configuration gives such vectors. A first set lowered all three
+       inputs at once, and ``arcs`` then timed that simultaneous fall
+       against the single-input tables (16 of 376 items missed by up to
+       29%). The vectors lower the inputs one at a time. With them two
+       ``between`` items still missed at ``ss`` by 5.3% and 5.4%, because
+       the characteriser raised each input in evaluation before timing its
+       fall. The Type B phases now start every run from all inputs high
+       and lower the side inputs first (phase key ``start high``), which
+       moved 168 of 1764 delay and slew entries at ``tt`` (181 at ``ss``)
+       by more than 1%, up to 15% and 25 ps. ``logic``, ``liberty`` and
+       ``arcs`` (426 of 426) pass, and the ``tool:`` row is gone.
+     - ``signoff run signoff/iccarry_dynamic.toml`` in ``make test``; unit
+       tests ``char/set/deck_start_high``, ``deck_start_low_kept``,
+       ``garbled_start_rising`` and ``garbled_start_garbled``.
    * - U3
      - The comments said that the discharge device holds ``S`` high while
        ``KSB`` is high. ``SN`` sits near mid-rail there (0.57 V at ``tt``,

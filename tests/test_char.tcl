@@ -948,6 +948,34 @@ test char/set/deck_fall_only {
     check_equal [measure::arc_keys CO 2] {q2 w2 d2_CO s2_CO v2_CO}
 } ok
 
+test char/set/deck_start_high {
+    # Every input starts high, the side inputs fall before t0, and only the
+    # input's fall at the second half is measured
+    set corner [corners::get [file join $char_tests::root signoff iccarry.limits.toml] tt]
+    set phase [lindex [function::phases icc_fa_dmlb dynamic] 0]
+    check_equal [dict get $phase start] high
+    set netlist [file join $char_tests::root build extracted icc_fa_dmlb.spice]
+    set text [deck::arc icc_fa_dmlb $corner $netlist A {S positive_unate} \
+        [list [dict create state {B 0 CI 1} slew 0.0966 load 0.0234]] $phase]
+    check_true {[string match "*VB B 0 PWL(0 0 1e-9 0)*VCI CI 0 PWL(0 0 1e-9 0)*" $text]} "side inputs are not sources of their own"
+    check_true {[string first "alter @VB\[pwl\] = \[ 0 1.2 2e-11 1.2 4e-11 0 \]" $text] > 0} "B does not fall before t0"
+    check_true {[string first "alter @VCI\[pwl\] = \[ 0 1.2 2e-11 1.2 4e-11 1.2 \]" $text] > 0} "CI does not stay high"
+    check_true {[regexp {alter @VA\[pwl\] = \[ 0 1.2 (\S+) 1.2 \S+ 0 \]} $text -> fall] && $fall > 1e-10} "A does not start high and fall late"
+    check_true {[string first d1_ $text] < 0 && [string first "d2_s trig v(A) val=0.6 fall=1" $text] > 0} "first half measured"
+    check_true {[string first "val=0.96 fall=1" $text] > 0} "slew threshold lost"
+} ok
+
+test char/set/deck_start_low_kept {
+    # The Type A phases keep the input's rise and DC side inputs
+    set corner [corners::get [file join $char_tests::root signoff iccarry.limits.toml] tt]
+    set phase [lindex [function::phases icc_fa_dmla dynamic] 2]
+    check_equal [dict get $phase start] low
+    set netlist [file join $char_tests::root build extracted icc_fa_dmla.spice]
+    set text [deck::arc icc_fa_dmla $corner $netlist A {CO positive_unate} \
+        [list [dict create state {B 1 CI 0} slew 0.0966 load 0.0234]] $phase]
+    check_true {[string first "VB B 0 0" $text] > 0 && [string first "alter VB = 1.2" $text] > 0} "side inputs not DC"
+} ok
+
 namespace eval char_tests {
     # One second-half point: CO falls 50 ps after the input, settled at 0 V
     variable fall_point [dict create point 0 d2_CO 5e-11 s2_CO 4e-11 v2_CO 0.0 q2 2e-15 w2 1.0]
@@ -1033,6 +1061,8 @@ foreach {char_tests::name char_tests::phases char_tests::message} {
     leakage_name {{ties {KA 0 KSA 0} edge fall leakage {{A 0 Q 0}}}} {*sets 'Q' to '0'}
     leakage_level {{ties {KA 0 KSA 0} edge fall leakage {{A 2}}}} {*sets 'A' to '2'}
     unknown_key {{ties {KA 1 KSA 1} edge rise clock KA}} {*has an unknown key 'clock'}
+    start_rising {{ties {KA 1 KSA 1} edge rise start high}} {*only a falling phase may start high}
+    start_garbled {{ties {KA 0 KSA 0} edge fall start up}} {*starts 'up', where only a falling phase may start high}
 } {
     test char/set/garbled_$char_tests::name {
         char_tests::with_phases $char_tests::phases {

@@ -13,7 +13,7 @@ Every slice is drawn from hand-written SPICE netlists with the kit's `sg13_lv_nm
 | `icc_flip2_mirror` | two mirror slices, the second flipped about its vertical axis | 48, drawn as 68 fingers | 13.44 by 8.16 um | layout test of flipped abutment; the same checks pass, and the `flip2` testbench stands in for `logic` |
 | `icc_fa_dmla` | `S = A^B^CI`, `CO = maj(A,B,CI)`, DML Type A, static while `KA` and `KSA` are high | 30, drawn as 33 fingers | 6.72 by 8.16 um | drawn with its carry evaluation stacks as two fingers, and characterised in static mode (`KA` and `KSA` tied high) and in the dynamic condition set; `drc`, `lvs`, `pex`, `lef`, `original`, `rebuilt`, `logic`, `liberty` and `arcs` pass, `iddq_dmla` holds its quiescent current in all eight input states, `faults` catches the cut of its carry-bar node and the precharge gated from `A`, and `logic`, `liberty` and `arcs` of `signoff/iccarry_dynamic.toml` pass |
 | `icc_add8_dmla` | 8-bit ripple adder of eight DML Type A slices, true operands `A0 ... A7`, sums `S0 ... S7` and `CO`, clocks `KA` and `KSA` through every bit | 240, drawn as 264 fingers | 53.76 by 8.16 um | tiled by abutment and signed off in static mode (`KA` and `KSA` tied high), with a Verilog model built from the slice's; `drc`, `lvs`, `pex`, `lef`, `original`, `rebuilt`, `logic` and `liberty` pass, `add8_static_dmla` adds every vector right at both corners, `iddq_add8_dmla` holds its quiescent current over vectors that take every slice through its eight states, and the dynamic benches add every vector right in the adopted case at both corners |
-| `icc_fa_dmlb` | `S = A^B^CI`, `CO = maj(A,B,CI)`, DML Type B, static while `KB` and `KSB` are low | 30, drawn as 33 fingers | 6.72 by 8.16 um | drawn with its carry pull-up on `CI` and the A-or-B pair as two 1.12 um fingers, and characterised in static mode (`KB` and `KSB` tied low) and in the dynamic condition set; `drc`, `lvs`, `pex`, `lef`, `original`, `rebuilt`, `logic`, `liberty` and `arcs` pass, `iddq_dmlb` holds its quiescent current in all eight input states, and `liberty` and `arcs` of `signoff/iccarry_dynamic.toml` pass, while its `logic` there stays open (`signoff/pending`) |
+| `icc_fa_dmlb` | `S = A^B^CI`, `CO = maj(A,B,CI)`, DML Type B, static while `KB` and `KSB` are low | 30, drawn as 33 fingers | 6.72 by 8.16 um | drawn with its carry pull-up on `CI` and the A-or-B pair as two 1.12 um fingers, and characterised in static mode (`KB` and `KSB` tied low) and in the dynamic condition set; `drc`, `lvs`, `pex`, `lef`, `original`, `rebuilt`, `logic`, `liberty` and `arcs` pass, `iddq_dmlb` holds its quiescent current in all eight input states, and `logic`, `liberty` and `arcs` of `signoff/iccarry_dynamic.toml` pass on vectors of the adopted operation |
 | `icc_add8_dmlb` | 8-bit ripple adder of eight DML Type B slices, true operands `A0 ... A7`, sums `S0 ... S7` and `CO`, clocks `KB` and `KSB` through every bit | 240, drawn as 264 fingers | 53.76 by 8.16 um | tiled by abutment and signed off in static mode (`KB` and `KSB` tied low), with a Verilog model built from the slice's; `drc`, `lvs`, `pex`, `lef`, `original`, `rebuilt`, `logic` and `liberty` pass, `add8_static_dmlb` adds every vector right at both corners, `iddq_add8_dmlb` holds its quiescent current over vectors that take every slice through its eight states, and the dynamic benches add every vector right in the adopted case at both corners |
 
 The states above are those of `signoff run signoff/iccarry.toml` as `.ci/run` calls it. The netlists of the other three slices are drafted in `cells/` for the column budget in `doc/template.md` and are not drawn yet; their function was checked once in ngspice at the typical corner, outside CI. Everything else of the first release is listed in `signoff/pending`, one row per missing cell, array, bench, study part, view and fault, with its reason.
@@ -178,7 +178,7 @@ The dynamic set takes 34 ngspice runs a corner for `icc_fa_dmla`: three screens,
 | evaluation | 0 | 0 | falling | `S`, `CO` | all eight |
 | sum precharge | 0 | 1 | falling | `CO` | all eight |
 
-Its inputs fall only while `KB` is low and rise while both clocks are high, which is the conditioned operand case of a Type B array. The set has no precharge phase, because the 0.30 um discharge devices only half win against the 1.12 um pull-up there. With `A` and `B` low and `CI` high, `CON` sits at 0.57 V and `CO` at 1.07 V at `tt` (an operating point of the extracted slice with both clocks high), so a carry that rises from that state has no crossing to time. For the same reason `SN` sits near mid-rail while `KSB` is high in a state whose sum is 0 (about 0.57 V at `tt` and 0.60 V at `ss`, drawing 109 uA and 58 uA a slice in operating points of the review of this change), so the sum precharge phase times `CO` only. Unlike Type A, a delayed `KSB` holds the sums back until it falls. `signoff/iccarry_dynamic.toml` sets `precharge = "KB"` on the slice. Its `liberty` and `arcs` checks pass, and `signoff` notes the arcs that the set leaves out. Its `logic` check fails on the slice, because it judges the outputs against the static function also while `KB` is high with an input low, and while `KSB` is high alone, which the operand condition and the tied `KSB` never give. Vectors of the adopted operation (inputs high while both clocks are high, the clocks falling together, then the inputs falling) pass `logic`, but `arcs` then starts each falling arc from that precharged state, and 16 of 376 items miss by up to 29%, because `char/char.tcl` times a falling arc after a rise of the same input in evaluation. A `legal` expression that keeps the inputs high while `KB` is high leaves `logic` no sequence that moves `CO`. The item stays open in `signoff/pending` until the characteriser starts the Type B arcs from the precharged state, and the errors of the conditioned Type B decks stand in.
+Its inputs fall only while `KB` is low and rise while both clocks are high, which is the conditioned operand case of a Type B array. Every run of these phases starts from that rest, all inputs high, lowers the side inputs first and then times the input's fall (phase key `start high` in `char/functions.tcl`), because a run that raises the input in evaluation first leaves other charge on the stack nodes and moved some entries by up to 15%. The set has no precharge phase, because the 0.30 um discharge devices only half win against the 1.12 um pull-up there. With `A` and `B` low and `CI` high, `CON` sits at 0.57 V and `CO` at 1.07 V at `tt` (an operating point of the extracted slice with both clocks high), so a carry that rises from that state has no crossing to time. For the same reason `SN` sits near mid-rail while `KSB` is high in a state whose sum is 0 (about 0.57 V at `tt` and 0.60 V at `ss`, drawing 109 uA and 58 uA a slice in operating points of the review of this change), so the sum precharge phase times `CO` only. Unlike Type A, a delayed `KSB` holds the sums back until it falls. `signoff/iccarry_dynamic.toml` sets `precharge = "KB"` on the slice. Its `liberty` and `arcs` checks pass, and `signoff` notes the arcs that the set leaves out. Its `logic` check would fail on the slice if it chose the input sequences itself, because it judges the outputs against the static function also while `KB` is high with an input low, and while `KSB` is high alone, which the operand condition and the tied `KSB` never give. The configuration therefore gives `vectors` of the adopted operation: the inputs rise while both clocks are high, the clocks fall together, and the inputs fall one at a time, so that `arcs` sees every falling arc of the evaluation phase with its side inputs already settled. With those vectors `logic`, `liberty` and `arcs` pass. Vectors that lowered all three inputs at once made `arcs` time a simultaneous fall against the single-input tables, and 16 of 376 items missed by up to 29%. The arcs of the sum precharge phase and the energy of `CO` are not simulated, since no vector holds `KSB` high alone, and `signoff` notes them.
 
 ### Kit cells as a reference
 
