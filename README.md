@@ -413,6 +413,6 @@ The Type B figures come from the clean-clone `.ci/run` of the commit that added 
 
 ## Tests
 
-`tclsh tests/run.tcl` (or `make unit`) runs the unit tests of the template reader, the LEF writer, the GDS reader and template check, the testbench's counting logic, the ripple benches' vectors, expected outputs, measurement and second-source check, the dynamic benches' measurement, second-source deck and check (each limit just inside and just past, the bench above and below its second source, a swapped margin sense, a missing, garbled or zero figure), the quiescent current vectors, decks and second-source check, the characteriser, the ratio check and the logical-effort arithmetic. The ripple measurement is run end to end on waveforms of ideal arrays, and the second-source check on a small Liberty file (`tests/cases/add8_check/`) whose predictions are worked by hand in the test. The quiescent current tests pass the coverage check on a hand-made set of nine additions that reaches every slice state and fail it one state short, and run both decks in ngspice on stand-in cells of resistors whose draw is worked by hand, with the worst state or vector first and last. The characteriser's tests run ngspice on small resistor and capacitor decks to show that an ngspice error, a missing measure and a garbled result each stop a run, characterise a carry gate alone on a two-by-two grid so that the side-state screen runs end to end, check each edge's energy against a second simulation, find the arcs, kept edges and conditions of the dynamic set, refuse a garbled condition set, characterise the DML Type A slice in that set on a two-by-two grid, hold the supply charge to a resistor and capacitor worked by hand and one large-load point of the kit inverter to a fine run, read a cell's size from LEF files of many macros, and compare every `specify` delay of the committed models with its Liberty entry. A test that is known to fail is listed in `tests/misses.txt` with its reason, and is reported but does not fail the run.
+`tclsh tests/run.tcl` (or `make unit`) runs the unit tests of the template reader, the LEF writer, the GDS reader and template check, the testbench's counting logic, the ripple benches' vectors, expected outputs, measurement and second-source check, the dynamic benches' measurement, second-source deck and check for both DML arrays (each limit just inside and just past, the bench above and below its second source, a swapped margin sense, a missing, garbled or zero figure, and the Type B levels, falling ripples and wrong-level case on ideal waveforms), the quiescent current vectors, decks and second-source check, the characteriser, the ratio check and the logical-effort arithmetic. The ripple measurement is run end to end on waveforms of ideal arrays, and the second-source check on a small Liberty file (`tests/cases/add8_check/`) whose predictions are worked by hand in the test. The quiescent current tests pass the coverage check on a hand-made set of nine additions that reaches every slice state and fail it one state short, and run both decks in ngspice on stand-in cells of resistors whose draw is worked by hand, with the worst state or vector first and last. The characteriser's tests run ngspice on small resistor and capacitor decks to show that an ngspice error, a missing measure and a garbled result each stop a run, characterise a carry gate alone on a two-by-two grid so that the side-state screen runs end to end, check each edge's energy against a second simulation, find the arcs, kept edges and conditions of the dynamic set, refuse a garbled condition set, characterise the DML Type A slice in that set on a two-by-two grid, write the Type B arc decks that start from all inputs high and refuse a rising phase that would, hold the supply charge to a resistor and capacitor worked by hand and one large-load point of the kit inverter to a fine run, read a cell's size from LEF files of many macros, and compare every `specify` delay of the committed models with its Liberty entry. A test that is known to fail is listed in `tests/misses.txt` with its reason, and is reported but does not fail the run.
 
 The design review of the plan, with the failing case, fix and covering test of each finding, is kept in `doc/design_review.rst`.
