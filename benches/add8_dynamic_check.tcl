@@ -5,21 +5,13 @@
 # measures by itself, and, for the sum margins and the shortest period, a hand
 # calculation from that deck's figures and the cycle's timing.
 
-source [file join [file dirname [file normalize [info script]]] add8_dynamic.tcl]
+source [file join [file dirname [file normalize [info script]]] add8_dynamic_second.tcl]
 source [file join $add8::root char corners.tcl]
 
 namespace eval dcheck {
     # Tolerances of the second source, as for the static ripple benches
     variable delay_tolerance 0.30
     variable energy_tolerance 0.25
-
-    # Decks of each array: the tied and delayed clockings, the shortest
-    # period and the second source
-    variable arrays [dict create \
-        dmla [dict create tied add8_dynamic_tied delayed add8_dynamic_delayed \
-            period add8_dynamic_period second add8_dynamic_second] \
-        dmlb [dict create tied add8_dynamic_dmlb_tied delayed add8_dynamic_dmlb_delayed \
-            period add8_dynamic_dmlb_period second add8_dynamic_dmlb_second]]
 
     # Each figure of a clocking's deck, the second source's figure that it is
     # held to, and its kind; RIPPLE stands for rise or fall, the carries'
@@ -37,13 +29,30 @@ namespace eval dcheck {
     }
 }
 
-# Give the name of one deck of an array
+# Give the name of one deck of an array, from the tables of the deck writers
+#
+# role is a clocking (tied or delayed), period or second, and exactly one
+# deck must answer it.
 proc dcheck::deck {array role} {
-    variable arrays
-    if {![dict exists $arrays $array]} {
+    if {![dict exists $second::decks $array]} {
         error "dcheck: no dynamic array '$array'"
     }
-    dict get $arrays $array $role
+    switch -- $role {
+        second { return [dict get $second::decks $array] }
+        period { set found [dict keys [dict filter $dynamic::period_decks value $array]] }
+        default {
+            set found {}
+            dict for {name settings} $dynamic::decks {
+                if {[dict get $settings array] eq $array && [dict get $settings clocking] eq $role} {
+                    lappend found $name
+                }
+            }
+        }
+    }
+    if {[llength $found] != 1} {
+        error "dcheck: [llength $found] $role decks of array '$array' where one is due"
+    }
+    lindex $found 0
 }
 
 # Give the pairs of an array as deck, figure, second-source figure and kind
@@ -191,7 +200,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     }
     puts "dcheck: reading the dynamic benches under [lindex $argv 0]"
     set failures 0
-    foreach array [dict keys $dcheck::arrays] {
+    foreach array [dict keys $second::decks] {
         foreach corner [dict keys $all] {
             if {[catch {dcheck::run [lindex $argv 0] $corner $array} result]} {
                 puts stderr $result

@@ -323,6 +323,24 @@ namespace eval dcheck_tests {
         dcheck::run [logs dmla_only {}] tt dmlb
     } error "dcheck: no bench log *add8_dynamic_dmlb_*"
 
+    # Take every deck name from the deck writers' tables
+    test dcheck.deck_names {
+        check_equal [lmap role {tied delayed period second} {dcheck::deck dmla $role}] \
+            {add8_dynamic_tied add8_dynamic_delayed add8_dynamic_period add8_dynamic_second}
+        check_equal [lmap role {tied delayed period second} {dcheck::deck dmlb $role}] \
+            {add8_dynamic_dmlb_tied add8_dynamic_dmlb_delayed add8_dynamic_dmlb_period add8_dynamic_dmlb_second}
+    } ok
+
+    test dcheck.deck_missing {
+        set saved $dynamic::decks
+        dict unset dynamic::decks add8_dynamic_dmlb_delayed
+        set code [catch {dcheck::deck dmlb delayed} message]
+        set dynamic::decks $saved
+        if {$code} {
+            error $message
+        }
+    } error "dcheck: 0 delayed decks of array 'dmlb' where one is due"
+
     test dcheck.unknown_array {
         dcheck::run [logs unknown {}] tt dmlc
     } error "dcheck: no dynamic array 'dmlc'"
