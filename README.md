@@ -291,7 +291,7 @@ The table below is the one that `benches/add8_check.tcl` printed after `signoff 
 
 Every ripple added all 49 vectors right at both corners. The drawn arrays' areas are their bounding boxes, and the kit ripples' areas are the sums of their cells' LEF sizes, unplaced and unrouted.
 
-At `tt` the mirror now beats the kit full-adder ripple in every figure, and comes within 4% of the kit's a21oi/o21ai chain on a rising carry (114.6 against 110.9 ps per bit), but its falling carry is 1.2 times slower than that chain's (115.5 against 96.3 ps), so a whole ripple from `CI` to `S7` takes 995 ps against 856 ps. It adds for 12% less energy than that chain (139.1 against 157.8 fJ) in 4% more area (54.84 against 52.62 um2). Note that the fingers nearly double the carry gate's drive but cut its delay by a quarter only, because `CON` also carries the sum gate's fixed load and the fingers' own drain capacitance grows with them. The DML Type A array rises faster than the kit chain (95.0 against 110.9 ps per bit), but its static falling carry goes through the 0.30 um complementary pull-up and takes 395.4 ps per bit. Its dynamic mode, which it exists for, is in the section Dynamic-mode study. The DML Type B array is the mirror image: its static falling carry goes through the sized pull-up and takes 105.3 ps per bit, its rising carry through the 0.30 um pull-down and takes 260.2 ps, and it takes 23% more energy than the Type A array (176.7 against 143.6 fJ). In static mode it misses the kit chain in every figure. The Type B rows come from the clean-clone `.ci/run` of the commit that added the Type B slice, whose `add8_check.tcl` printed them, and the Type B second sources agreed within 4.8%.
+At `tt` the mirror now beats the kit full-adder ripple in every figure, and comes within 4% of the kit's a21oi/o21ai chain on a rising carry (114.6 against 110.9 ps per bit), but its falling carry is 1.2 times slower than that chain's (115.5 against 96.3 ps), so a whole ripple from `CI` to `S7` takes 995 ps against 856 ps. It adds for 12% less energy than that chain (139.1 against 157.8 fJ) in 4% more area (54.84 against 52.62 um2). Note that the fingers nearly double the carry gate's drive but cut its delay by a quarter only, because `CON` also carries the sum gate's fixed load and the fingers' own drain capacitance grows with them. The DML Type A array rises faster than the kit chain (95.0 against 110.9 ps per bit), but its static falling carry goes through the 0.30 um complementary pull-up and takes 395.4 ps per bit. Its dynamic mode, which it exists for, is in the section Dynamic-mode study. The DML Type B array is the mirror image: its static falling carry goes through the sized pull-up and takes 105.3 ps per bit, its rising carry through the 0.30 um pull-down and takes 260.2 ps, and it takes 23% more energy than the Type A array (176.7 against 143.6 fJ). In static mode it misses the kit chain in every figure. The Type B rows come from the clean-clone `.ci/run` of the commit "Name the Type B cases in the README's list of unit tests" (the same figures as in that of the commit that added the Type B slice), whose `add8_check.tcl` printed them, and the Type B second sources agreed within 4.8%.
 
 The second sources agreed within 8.2%: every delay per bit was 3.1% to 8.2% above its Liberty prediction, and every event energy 1.5% to 3.8% above (`make test` on 2026-12-23 after the characteriser's charge repair).
 
@@ -367,7 +367,7 @@ The library adopts conditioned operands with `KSA` tied to `KA`. It adds every v
 
 Dynamic mode removes the static falling carry (395.4 ps per bit at `tt`), because every carry is precharged low and only rises. The rising carry per bit is the same as in static mode. A whole addition in the adopted case settles 1.10 ns after `KA` at `tt`, against 3.22 ns from `CI` to `S7` in static mode. Its array takes 2.5 times the static energy, 192 fJ of it during the precharge, and 5.0 times with the operand gates and clock drivers. Held operands fight the precharge device (512 fJ of contention per addition at `tt`, 238 fJ at `ss`). At `ss` a carry that a held operand kept from precharging can fall as late as 2.43 ns after `KA`, so with the delayed `KSA` their sum margin is -439 ps, and their last sum settles 2.55 ns after `KA`, against 1.77 ns for conditioned operands. Operands that are high in precharge add wrongly (10 errors at `tt`, 38 at `ss`) and cost 932 fJ of contention per addition at `tt`, as the plan predicts for such predecessors.
 
-The Type B array runs the same study with the levels turned over (section Dynamic ripple benches). The table below comes from the clean-clone `.ci/run` of the commit that added the Type B slice, with every time taken from `KB` falling and the carry delay per bit from the falling full ripples.
+The Type B array runs the same study with the levels turned over (section Dynamic ripple benches). The table below comes from the clean-clone `.ci/run` of the commit "Name the Type B cases in the README's list of unit tests" (the same figures as in that of the commit that added the Type B slice), with every time taken from `KB` falling and the carry delay per bit from the falling full ripples.
 
 | Case | Corner | Errors | Carry per bit | `KB` to last carry | `KB` to last sum | Sum margin | Array energy | Operand gates | Clock drivers | Precharge | Contention | Sum contention |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -386,7 +386,7 @@ The Type B array runs the same study with the levels turned over (section Dynami
 
 The library adopts the same clocking for Type B: conditioned operands with `KSB` tied to `KB`. It adds every vector at both corners and takes the least array energy of the Type B cases (349.3 fJ at `tt`, against 1275.3 fJ with the delayed `KSB`). Its shortest period is 2.0 ns at `tt` and 3.0 ns at `ss`, as for Type A (`add8_dynamic_dmlb_period` in the same run). A delayed `KSB` holds the Type B sums back until it falls, 2.08 ns after `KB` at `tt`, and the half-won fight of the discharge device costs 870 fJ per addition meanwhile. Dynamic mode removes the slow static rising carry (260.2 ps per bit at `tt`), because every carry is discharged high and only falls, at 105.0 ps per bit. That is 11% slower than the Type A dynamic carry (94.8 ps), and the array energies are close (349.3 against 355.5 fJ). Held operands cost the Type B array far more than the Type A one (877 fJ of contention per addition at `tt`, against 512 fJ), because its 0.30 um discharge device fights the sized pull-up. Operands forced low in precharge cost 1309 fJ of contention at `tt` and make 15 errors at `ss`, though none at `tt`.
 
-The dynamic figures have a second source. `benches/add8_dynamic_second.tcl` writes `add8_dynamic_second`, a deck of its own with ideal raw clocks and operands, the same kit drivers and gates, only the two full ripples and the random additions, and no exit to static mode, which ngspice measures by itself with `meas`. After `signoff run`, `benches/add8_dynamic_check.tcl` holds each kind of figure of the adopted case, the held contention and the delayed sum contention against it, energies within 25% and times within 30%, as for the static ripples. The sum margins are worked by hand from the second deck's last carry (minus it with `KSA` tied, 2 ns less it with `KSA` delayed), and the shortest period from its last sum, as the shortest period of the deck whose evaluation phase, less the 20 ps sampling lead, holds that sum, which must lie within one step of the deck's periods. For Type A, in the `signoff sim` runs of 2026-12-23 every energy agreed within 7.4% (the precharge was the furthest), every time within 1%, the margins within 9.3%, and the hand calculation gave 1.5 ns at `tt` and 2.5 ns at `ss`, one step below the deck's periods. For Type B, in the clean-clone `.ci/run` of the commit that added the slice, every energy agreed within 13% (the precharge at `tt`, 104.3 against 119.8 fJ), every time within 0.5%, the margins within 9.7%, and the hand period was again one step below. `signoff run` runs a bench only for the rows that name its figures, so the stretch row `add8_dynamic_second_carry` names the second deck's last carry, which must come within the 3 ns evaluation. In the clean-clone `.ci/run` of the commit that added this row, the second deck ran about 7.8 minutes a corner on one core each, while other runs shared the machine (budget row `budget:benches`). The dynamic Liberty's energies are compared with ngspice by `signoff`'s own `arcs` check.
+The dynamic figures have a second source. `benches/add8_dynamic_second.tcl` writes `add8_dynamic_second`, a deck of its own with ideal raw clocks and operands, the same kit drivers and gates, only the two full ripples and the random additions, and no exit to static mode, which ngspice measures by itself with `meas`. After `signoff run`, `benches/add8_dynamic_check.tcl` holds each kind of figure of the adopted case, the held contention and the delayed sum contention against it, energies within 25% and times within 30%, as for the static ripples. The sum margins are worked by hand from the second deck's last carry (minus it with `KSA` tied, 2 ns less it with `KSA` delayed), and the shortest period from its last sum, as the shortest period of the deck whose evaluation phase, less the 20 ps sampling lead, holds that sum, which must lie within one step of the deck's periods. For Type A, in the `signoff sim` runs of 2026-12-23 every energy agreed within 7.4% (the precharge was the furthest), every time within 1%, the margins within 9.3%, and the hand calculation gave 1.5 ns at `tt` and 2.5 ns at `ss`, one step below the deck's periods. For Type B, in the clean-clone `.ci/run` of the commit "Name the Type B cases in the README's list of unit tests", every energy agreed within 13% (the precharge at `tt`, 104.3 against 119.8 fJ), every time within 0.5%, the margins within 9.7%, and the hand period was again one step below. `signoff run` runs a bench only for the rows that name its figures, so the stretch row `add8_dynamic_second_carry` names the second deck's last carry, which must come within the 3 ns evaluation. In the clean-clone `.ci/run` of the commit that added this row, the second deck ran about 7.8 minutes a corner on one core each, while other runs shared the machine (budget row `budget:benches`). The dynamic Liberty's energies are compared with ngspice by `signoff`'s own `arcs` check.
 
 ### Quiescent current benches
 
@@ -407,7 +407,7 @@ The slice deck runs all eight states of `A`, `B` and `CI`. The array's 131,072 i
 | `iddq_add8_dmlb` | tt | 2.87 (vector 0) | | |
 | `iddq_add8_dmlb` | ss | 18.65 (vector 7) | | |
 
-The Type B figures come from the clean-clone `.ci/run` of the commit that added the slice, where each agreed with its Liberty leakage within 0.01%. No fault is planted in the Type B slice.
+The Type B figures come from the clean-clone `.ci/run` of the commit "Name the Type B cases in the README's list of unit tests", where each agreed with its Liberty leakage within 0.01%. No fault is planted in the Type B slice.
 
 `make test` then runs `benches/iddq_check.tcl` on the runs of `signoff run`. It holds each state of the slice, and its worst, against the `leakage_power` of the same state in the Liberty of the corner divided by VDD, and the array's worst against the greatest sum of its slices' Liberty leakage over the same vectors. Each must agree within 5%. In the run that gave the clean figures above, every state agreed within 0.1%, and the array within 0.07% on the same worst vector (7 at `tt`, 8 at `ss`).
 
