@@ -65,7 +65,7 @@ proc dynamic::carry_arrivals {data array case index vdd edge} {
 }
 
 # Count the sampled outputs of one case off by more than 10% of VDD
-proc dynamic::errors {data case vectors expected vdd} {
+proc dynamic::errors {data array case vectors expected vdd} {
     set times [measure::column $data time]
     set count [llength $vectors]
     set samples {}
@@ -79,7 +79,7 @@ proc dynamic::errors {data case vectors expected vdd} {
     }
     set errors 0
     foreach {t bits} $samples {
-        foreach name [add8::output_ports dmla] bit [split $bits ""] {
+        foreach name [add8::output_ports $array] bit [split $bits ""] {
             set value [measure::value_at $times [measure::column $data v(${case}_$name)] [expr {$t * 1e-9}]]
             if {abs($value - $bit * $vdd) > 0.1 * $vdd} {
                 incr errors
@@ -120,7 +120,7 @@ proc dynamic::ripple_slope {data array case vectors settled vdd} {
 # carries' move in evaluation, rise_ps_per_bit or fall_ps_per_bit.
 proc dynamic::case_figures {data array case clocking vectors expected vdd} {
     set times [measure::column $data time]
-    set figures [dict create errors [errors $data $case $vectors $expected $vdd]]
+    set figures [dict create errors [errors $data $array $case $vectors $expected $vdd]]
     set clock ${case}_[type $array clock]
     set sum_clock ${case}_[type $array sum_clock]
 
