@@ -178,7 +178,7 @@ The dynamic set takes 34 ngspice runs a corner for `icc_fa_dmla`: three screens,
 | evaluation | 0 | 0 | falling | `S`, `CO` | all eight |
 | sum precharge | 0 | 1 | falling | `CO` | all eight |
 
-Its inputs fall only while `KB` is low and rise while both clocks are high, which is the conditioned operand case of a Type B array. Every run of these phases starts from that rest, all inputs high, lowers the side inputs first and then times the input's fall (phase key `start high` in `char/functions.tcl`), because a run that raises the input in evaluation first leaves other charge on the stack nodes. Comparing the committed dynamic libraries before and after the commit that made this change, it moved 168 of the 1764 delay and slew entries of the slice by more than 1% at `tt` (181 at `ss`), by up to 15% and 25 ps. The set has no precharge phase, because the 0.30 um discharge devices only half win against the 1.12 um pull-up there. With `A` and `B` low and `CI` high, `CON` sits at 0.57 V and `CO` at 1.07 V at `tt` (an ngspice operating point of the extracted slice with both clocks high, run by hand outside CI while the slice was characterised), so a carry that rises from that state has no crossing to time. For the same reason `SN` sits near mid-rail while `KSB` is high in a state whose sum is 0 (about 0.57 V at `tt` and 0.60 V at `ss`, drawing 109 uA and 58 uA a slice in operating points of the review of this change), so the sum precharge phase times `CO` only. Unlike Type A, a delayed `KSB` holds the sums back until it falls. `signoff/iccarry_dynamic.toml` sets `precharge = "KB"` on the slice. Its `liberty` and `arcs` checks pass, and `signoff` notes the arcs that the set leaves out. Its `logic` check would fail on the slice if it chose the input sequences itself, because it judges the outputs against the static function also while `KB` is high with an input low, and while `KSB` is high alone, which the operand condition and the tied `KSB` never give. The configuration therefore gives `vectors` of the adopted operation: the inputs rise while both clocks are high, the clocks fall together, and the inputs fall one at a time, so that `arcs` sees every falling arc of the evaluation phase with its side inputs already settled. With those vectors `logic`, `liberty` and `arcs` pass. Vectors that lowered all three inputs at once made `arcs` time a simultaneous fall against the single-input tables, and 16 of 376 items missed by up to 29%. The arcs of the sum precharge phase and the energy of `CO` are not simulated, since no vector holds `KSB` high alone, and `signoff` notes them.
+Its inputs fall only while `KB` is low and rise while both clocks are high, which is the conditioned operand case of a Type B array. Every run of these phases starts from that rest, all inputs high, lowers the side inputs first and then times the input's fall (phase key `start high` in `char/functions.tcl`), because a run that raises the input in evaluation first leaves other charge on the stack nodes. Comparing the committed dynamic libraries before and after the commit that made this change, it moved 168 of the 1764 delay and slew entries of the slice by more than 1% at `tt` (181 at `ss`), by up to 15% and 25 ps. The set has no precharge phase, because the 0.30 um discharge devices only half win against the 1.12 um pull-up there. With `A` and `B` low and `CI` high, `CON` sits at 0.57 V and `CO` at 1.07 V at `tt` (an ngspice operating point of the extracted slice with both clocks high, run outside CI while the slice was characterised), so a carry that rises from that state has no crossing to time. For the same reason `SN` sits near mid-rail while `KSB` is high in a state whose sum is 0 (about 0.57 V at `tt` and 0.60 V at `ss`, drawing 109 uA and 58 uA a slice in operating points of the review of this change), so the sum precharge phase times `CO` only. Unlike Type A, a delayed `KSB` holds the sums back until it falls. `signoff/iccarry_dynamic.toml` sets `precharge = "KB"` on the slice. Its `liberty` and `arcs` checks pass, and `signoff` notes the arcs that the set leaves out. Its `logic` check would fail on the slice if it chose the input sequences itself, because it judges the outputs against the static function also while `KB` is high with an input low, and while `KSB` is high alone, which the operand condition and the tied `KSB` never give. The configuration therefore gives `vectors` of the adopted operation: the inputs rise while both clocks are high, the clocks fall together, and the inputs fall one at a time, so that `arcs` sees every falling arc of the evaluation phase with its side inputs already settled. With those vectors `logic`, `liberty` and `arcs` pass. Vectors that lowered all three inputs at once made `arcs` time a simultaneous fall against the single-input tables, and 16 of 376 items missed by up to 29%. The arcs of the sum precharge phase and the energy of `CO` are not simulated, since no vector holds `KSB` high alone, and `signoff` notes them.
 
 ### Kit cells as a reference
 
