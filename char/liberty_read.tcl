@@ -205,22 +205,66 @@ proc libread::entry {table slew load} {
 # Interpolate a table between its grid points
 #
 # The table is read bilinearly between the two index points on each side of
-# slew and load. A point outside the grid is refused, because extrapolated
-# figures would not be the table's.
-proc libread::lookup {table slew load} {
+# slew and load. A table with a third index, the load on a related output,
+# is read trilinearly and needs that load too; a table without one does not
+# follow it, as a timer reads it, so related is then not read. A point
+# outside the grid is refused, because extrapolated figures would not be
+# the table's.
+proc libread::lookup {table slew load {related ""}} {
     set index_1 [lindex [numbers $table index_1] 0]
     set index_2 [lindex [numbers $table index_2] 0]
     set values [numbers $table values]
-    if {[llength $values] != [llength $index_1] || [llength [lindex $values 0]] != [llength $index_2]} {
+    set third [expr {[has $table index_3]}]
+    if {$third} {
+        set index_3 [lindex [numbers $table index_3] 0]
+        if {$related eq ""} {
+            error "liberty: [dict get $table type] has a third index and no related load was given"
+        }
+        set size [llength $index_3]
+    } else {
+        set index_3 {}
+        set size [llength $index_2]
+    }
+    set rows [expr {$third ? [llength $index_1] * [llength $index_2] : [llength $index_1]}]
+    if {[llength $values] != $rows} {
         error "liberty: [dict get $table type] does not match its indices"
+    }
+    foreach row $values {
+        if {[llength $row] != $size} {
+            error "liberty: [dict get $table type] does not match its indices"
+        }
     }
     lassign [bracket $index_1 $slew slew] i fi
     lassign [bracket $index_2 $load load] j fj
-    set v00 [lindex $values $i $j]
-    set v01 [lindex $values $i [expr {$j + 1}]]
-    set v10 [lindex $values [expr {$i + 1}] $j]
-    set v11 [lindex $values [expr {$i + 1}] [expr {$j + 1}]]
-    expr {(1 - $fi) * ((1 - $fj) * $v00 + $fj * $v01) + $fi * ((1 - $fj) * $v10 + $fj * $v11)}
+    if {!$third} {
+        set v00 [lindex $values $i $j]
+        set v01 [lindex $values $i [expr {$j + 1}]]
+        set v10 [lindex $values [expr {$i + 1}] $j]
+        set v11 [lindex $values [expr {$i + 1}] [expr {$j + 1}]]
+        return [expr {(1 - $fi) * ((1 - $fj) * $v00 + $fj * $v01) + $fi * ((1 - $fj) * $v10 + $fj * $v11)}]
+    }
+    lassign [bracket $index_3 $related "related load"] k fk
+    set columns [llength $index_2]
+    set total 0.0
+    foreach di {0 1} wi [list [expr {1 - $fi}] $fi] {
+        foreach dj {0 1} wj [list [expr {1 - $fj}] $fj] {
+            set row [lindex $values [expr {($i + $di) * $columns + $j + $dj}]]
+            foreach dk {0 1} wk [list [expr {1 - $fk}] $fk] {
+                set total [expr {$total + $wi * $wj * $wk * [lindex $row [expr {$k + $dk}]]}]
+            }
+        }
+    }
+    return $total
+}
+
+# Does a group hold a complex attribute of a name
+proc libread::has {group name} {
+    foreach pair [dict get $group complex] {
+        if {[lindex $pair 0] eq $name} {
+            return 1
+        }
+    }
+    return 0
 }
 
 # Find the grid interval that holds a value, and the value's share of it

@@ -1,0 +1,219 @@
+# Sum load bench tests
+
+source [file join $harness::root benches sum_load.tcl]
+
+namespace eval sumload_tests {
+    # Pick the scratch folder
+    variable base /tmp
+    if {[info exists ::env(TMPDIR)] && $::env(TMPDIR) ne ""} {
+        set base $::env(TMPDIR)
+    }
+    variable folder [file join $base iccarry-sumload-tests-[pid]]
+    file delete -force $folder
+    file mkdir $folder
+    harness::cleanup [list file delete -force $folder]
+
+    # A Liberty of the mirror slice with two CI to SN groups: one without a
+    # third index (A&!B), one with the load on CON as its third (!A&B).
+    # Every table rises by 0.1 ns a step of slew, 1 ns a pF on SN and 2 ns a
+    # pF on CON, from 0.1 ns, so each lookup can be worked by hand.
+    variable liberty {library (probe) {
+  cell (icc_fa_mirror) {
+    pin (CI) { direction : input; capacitance : 0.011; }
+    pin (SN) {
+      direction : output;
+      timing () {
+        related_pin : "CI";
+        when : "A&!B";
+        cell_rise (delay_2x2) { index_1 ("0.05, 0.15"); index_2 ("0.001, 0.011"); values ("0.1, 0.11", "0.11, 0.12"); }
+        cell_fall (delay_2x2) { index_1 ("0.05, 0.15"); index_2 ("0.001, 0.011"); values ("0.2, 0.21", "0.21, 0.22"); }
+      }
+      timing () {
+        related_pin : "CI";
+        related_output_pin : "CON";
+        when : "!A&B";
+        cell_rise (delay_2x2x2) { index_1 ("0.05, 0.15"); index_2 ("0.001, 0.011"); index_3 ("0.001, 0.301");
+          values ("0.1, 0.7", "0.11, 0.71", "0.11, 0.71", "0.12, 0.72"); }
+        cell_fall (delay_2x2x2) { index_1 ("0.05, 0.15"); index_2 ("0.001, 0.011"); index_3 ("0.001, 0.301");
+          values ("0.2, 0.8", "0.21, 0.81", "0.21, 0.81", "0.22, 0.82"); }
+      }
+    }
+    pin (CON) { direction : output; max_capacitance : 0.301; }
+  }
+}
+}
+}
+
+# Write a text file in the scratch folder and return its path
+proc sumload_tests::write {name text} {
+    variable folder
+    set path [file join $folder $name]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+# Read the probe Liberty, with one string replaced
+proc sumload_tests::library {{from ""} {to ""}} {
+    variable liberty
+    set text $liberty
+    if {$from ne ""} {
+        set text [string map [list $from $to] $text]
+    }
+    return [libread::read [write probe.lib $text]]
+}
+
+# Compare one simulated pair of delays of one state and load with the probe
+proc sumload_tests::one {state load d1 d2} {
+    set case [dict create state $state load_name test load $load edges {rise fall}]
+    return [sumload::compare [library] [list $case] [list [list $d1 $d2]]]
+}
+
+test sumload/loads/from_liberty {
+    check_equal [sumload::related_loads [sumload_tests::library]] {equal 0.005 carry 0.011 max 0.301}
+} ok
+
+test sumload/loads/no_max_capacitance {
+    sumload::related_loads [sumload_tests::library "max_capacitance : 0.301;" ""]
+} error "sum_load: pin CON has no max_capacitance above 0"
+
+test sumload/loads/garbled_capacitance {
+    sumload::related_loads [sumload_tests::library "capacitance : 0.011;" "capacitance : 11f;"]
+} error "sum_load: pin CI has no capacitance above 0"
+
+# At 96.6 ps and 5 fF the 2D table gives 0.1 + 0.0466 * 0.1 + 0.004
+test sumload/lookup/two_index_ignores_con {
+    set rows [sumload_tests::one {A 1 B 0} 0.3 0.10866 0.20866]
+    check_near [dict get [lindex $rows 0] table] 0.10866 1e-9
+    check_near [dict get [lindex $rows 1] table] 0.20866 1e-9
+} ok
+
+# The third index adds 2 ns a pF above 1 fF on CON: 0.02 ns at 11 fF
+test sumload/lookup/third_index_follows_con {
+    set rows [sumload_tests::one {A 0 B 1} 0.011 0.12866 0.22866]
+    check_near [dict get [lindex $rows 0] table] 0.12866 1e-9
+    check_near [dict get [lindex $rows 1] table] 0.22866 1e-9
+    check_equal [lmap row $rows {dict get $row miss}] {0 0}
+} ok
+
+test sumload/lookup/con_beyond_index {
+    sumload_tests::one {A 0 B 1} 0.35 0.1 0.2
+} error "liberty: related load 0.35 lies outside the table's index (0.001 to 0.301)"
+
+test sumload/lookup/no_group_for_state {
+    sumload_tests::one {A 1 B 1} 0.005 0.1 0.2
+} error "sum_load: the Liberty has 0 timing groups of CI to SN when A&B"
+
+# The table gives 0.10866 ns; 5% of a simulated delay decides
+test sumload/compare/just_inside_five_percent {
+    set rows [sumload_tests::one {A 1 B 0} 0.005 [expr {0.10866 / 1.0499}] [expr {0.20866 / 0.9501}]]
+    check_equal [lmap row $rows {dict get $row miss}] {0 0}
+} ok
+
+test sumload/compare/just_past_five_percent_low {
+    set rows [sumload_tests::one {A 1 B 0} 0.005 [expr {0.10866 / 0.9499}] 0.20866]
+    check_equal [lmap row $rows {dict get $row miss}] {1 0}
+} ok
+
+test sumload/compare/just_past_five_percent_high {
+    set rows [sumload_tests::one {A 1 B 0} 0.005 0.10866 [expr {0.20866 / 1.0501}]]
+    check_equal [lmap row $rows {dict get $row miss}] {0 1}
+} ok
+
+# Under 40 ps 2 ps is the wider bound: 1.9 ps apart passes, 2.1 ps fails
+test sumload/compare/two_picosecond_floor {
+    set library [sumload_tests::library "0.1, 0.11\", \"0.11, 0.12" "0.01, 0.011\", \"0.011, 0.012"]
+    set case [dict create state {A 1 B 0} load_name test load 0.005 edges {rise fall}]
+    set table [expr {0.01 + 0.0466 * 0.01 + 0.0004}]
+    set rows [sumload::compare $library [list $case] [list [list [expr {$table - 0.0019}] 0.20866]]]
+    check_equal [dict get [lindex $rows 0] miss] 0
+    set rows [sumload::compare $library [list $case] [list [list [expr {$table - 0.0021}] 0.20866]]]
+    check_equal [dict get [lindex $rows 0] miss] 1
+} ok
+
+test sumload/compare/count_mismatch {
+    set case [dict create state {A 1 B 0} load_name test load 0.005 edges {rise fall}]
+    sumload::compare [sumload_tests::library] [list $case $case] [list {0.1 0.2}]
+} error "sum_load: 1 results for 2 cases"
+
+# The worst error is the greatest, whichever row holds it
+test sumload/report/worst_first {
+    set case [dict create state {A 1 B 0} load_name test load 0.005]
+    set rows [list [dict create case $case edge rise simulated 0.1 table 0.08 ratio 0.8 miss 1] \
+        [dict create case $case edge fall simulated 0.1 table 0.11 ratio 1.1 miss 1]]
+    check_equal [lrange [sumload::report $rows] end-1 end] {{misses = 2} {worst_error_pct = 20.00}}
+} ok
+
+test sumload/report/worst_last {
+    set case [dict create state {A 1 B 0} load_name test load 0.005]
+    set rows [list [dict create case $case edge rise simulated 0.1 table 0.11 ratio 1.1 miss 1] \
+        [dict create case $case edge fall simulated 0.1 table 0.08 ratio 0.8 miss 1]]
+    check_equal [lrange [sumload::report $rows] end-1 end] {{misses = 2} {worst_error_pct = 20.00}}
+} ok
+
+test sumload/report/no_rows {
+    sumload::report {}
+} error "sum_load: no cases to report"
+
+test sumload/parse/good {
+    set text "noise\nRESULT case=0 d1=1.5e-10 d2=2e-10\nRESULT case=1 d1=1e-9 d2=1.2e-09\n"
+    set results [sumload::parse $text 2]
+    check_near [lindex $results 0 0] 0.15 1e-12
+    check_near [lindex $results 1 1] 1.2 1e-12
+} ok
+
+test sumload/parse/missing_case {
+    sumload::parse "RESULT case=0 d1=1.5e-10 d2=2e-10\n" 2
+} error "sum_load: the log holds 1 results for 2 cases"
+
+test sumload/parse/failed_measure {
+    sumload::parse "RESULT case=0 d1=failed d2=2e-10\n" 1
+} error "sum_load: case 0 has delay 'failed', not a positive number"
+
+test sumload/parse/garbled_line {
+    sumload::parse "RESULT case=0 d1=1e-10\n" 1
+} error "sum_load: result line 'RESULT case=0 d1=1e-10' is garbled"
+
+test sumload/parse/out_of_order {
+    sumload::parse "RESULT case=1 d1=1e-10 d2=1e-10\n" 1
+} error "sum_load: result of case 1 comes where case 0 is due"
+
+# The sum follows CI in both propagate states, so each case times SN
+# rising on CI's rise and falling on its fall
+test sumload/deck/edges_and_loads {
+    set cases [sumload::cases {equal 0.005 carry 0.011 max 0.3}]
+    check_equal [llength $cases] 6
+    check_equal [lsort -unique [lmap case $cases {dict get $case edges}]] {{rise fall}}
+    set text [sumload::deck header.spice cells.spice $cases 1.2]
+    check_true [string match "*meas tran d1 trig v(CI) val=0.6 rise=1 targ v(SN) val=0.6 rise=1*" $text] "rising sum measured"
+    check_true [string match "*meas tran d2 trig v(CI) val=0.6 fall=1 targ v(SN) val=0.6 fall=1*" $text] "falling sum measured"
+    check_true [string match "*alter CLOAD_CON = 3e-13*" $text] "CON at 0.3 pF"
+    check_true [string match "*CLOAD_SN SN 0 0.005p*" $text] "SN at 5 fF"
+    check_equal [regexp -all {alter VA = 1.2} $text] 3
+    check_equal [regexp -all {alter VB = 1.2} $text] 3
+} ok
+
+test sumload/main/needs_signoff {
+    set saved [array get ::env SIGNOFF_*]
+    foreach {name value} $saved {
+        unset ::env($name)
+    }
+    set code [catch {sumload::main} message]
+    array set ::env $saved
+    check_equal $code 1
+    check_true [string match "sum_load: SIGNOFF_CORNER is not set*" $message] $message
+} ok
+
+test sumload/main/no_liberty_for_corner {
+    set saved [array get ::env SIGNOFF_*]
+    array set ::env [list SIGNOFF_CORNER nocorner SIGNOFF_HEADER h SIGNOFF_NETLIST n \
+        SIGNOFF_DIR $sumload_tests::folder SIGNOFF_VDD 1.2]
+    set code [catch {sumload::main} message]
+    foreach name {SIGNOFF_CORNER SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
+        unset -nocomplain ::env($name)
+    }
+    array set ::env $saved
+    check_equal $code 1
+    check_true [string match "liberty: cannot read *iccarry_nocorner.lib*" $message] $message
+} ok
