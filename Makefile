@@ -20,7 +20,8 @@ LEF := $(CELLS:%=$(BUILD)/lef/%.lef)
 # Characterised cells and corners
 CHAR_CELLS := icc_fa_mirror icc_fa_dmla icc_fa_dmlb
 CORNERS := tt ss
-WORKERS ?= 2
+# Run as many ngspice processes at once as the machine has cores
+WORKERS ?= $(shell nproc 2>/dev/null || echo 2)
 EXTRACTED := $(CHAR_CELLS:%=$(BUILD)/extracted/%.spice)
 LIBERTY := $(CORNERS:%=$(BUILD)/liberty/iccarry_%.lib)
 

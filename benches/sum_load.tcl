@@ -283,7 +283,7 @@ proc sumload::main {} {
     close $handle
     puts "sum_load: running [llength $cases] cases"
     flush stdout
-    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
+    if {[catch {exec ngspice -b $deck >& $log} message]} {
         error "sum_load: ngspice failed: $message"
     }
     set text [read_text $log "ngspice log"]

@@ -150,6 +150,82 @@ proc char::switching {cell input state {outputs {}}} {
     return $measured
 }
 
+# Output whose load the measured outputs of a run follow, or nothing
+#
+# A run whose measured outputs include both an output and the output whose
+# load its delay follows (function::related) takes its points again at each
+# related load. A run has one such output at most.
+proc char::related_output {cell measured} {
+    set found {}
+    foreach output [dict keys $measured] {
+        set related [function::related $cell $output]
+        if {$related ne "" && [dict exists $measured $related] && $related ni $found} {
+            lappend found $related
+        }
+    }
+    if {[llength $found] > 1} {
+        error "char: a run of $cell measures outputs that follow the loads of [join $found { and }]"
+    }
+    return [lindex $found 0]
+}
+
+# Points of one grid run: every slew and load, then again at each related load
+proc char::grid_points {state related} {
+    set points {}
+    foreach slew $char::slews {
+        foreach load $char::loads {
+            lappend points [dict create state $state slew $slew load $load]
+        }
+    }
+    if {$related ne ""} {
+        foreach other $char::related_loads {
+            foreach slew $char::slews {
+                foreach load $char::loads {
+                    lappend points [dict create state $state slew $slew load $load loads [dict create $related $other]]
+                }
+            }
+        }
+    }
+    return $points
+}
+
+# Split a grid run's points into its own grid and one grid per related load
+proc char::split_points {points related name} {
+    set count [expr {[llength $char::slews] * [llength $char::loads]}]
+    set grids [expr {$related eq "" ? 1 : 1 + [llength $char::related_loads]}]
+    if {[llength $points] != $count * $grids} {
+        error "char: $name has [llength $points] points for $grids grids of $count"
+    }
+    set result {}
+    for {set k 0} {$k < $grids} {incr k} {
+        lappend result [lrange $points [expr {$k * $count}] [expr {($k + 1) * $count - 1}]]
+    }
+    return $result
+}
+
+# Delay and slew tables of one edge, by slew, load and, if given, related load
+#
+# figures is the edge's list of point figures over the grid; related is a
+# list of such lists, one per related load, which puts that load as a third
+# index inside each entry.
+proc char::delay_rows {figures key {related {}}} {
+    set rows {}
+    set columns [llength $char::loads]
+    for {set row 0} {$row < [llength $char::slews]} {incr row} {
+        set cells {}
+        for {set column 0} {$column < $columns} {incr column} {
+            set k [expr {$row * $columns + $column}]
+            if {[llength $related] == 0} {
+                lappend cells [dict get [lindex $figures $k] $key]
+            } else {
+                lappend cells [lmap grid $related {dict get [lindex $grid $k] $key}]
+            }
+        }
+        lappend rows $cells
+    }
+    return $rows
+}
+
 # Run jobs and read their points
 proc char::run_jobs {jobs keys_of count_of} {
     set finished [pool::run $jobs $char::workers]
@@ -168,6 +244,27 @@ proc char::run_jobs {jobs keys_of count_of} {
         error [join $failures \n]
     }
     return $points
+}
+
+# Figures of an arc from its states' figures, as its plan takes them
+proc char::pick {plan figures_of} {
+    set arc [dict get $plan arc]
+    switch -- [dict get $plan mode] {
+        single {
+            return [dict get $figures_of [lindex [dict get $arc states] 0]]
+        }
+        each_point {
+            return [measure::slowest_each_point [dict values $figures_of]]
+        }
+        screen {
+            set figures {}
+            dict for {edge state} [dict get $plan chosen] {
+                dict set figures $edge [dict get $figures_of $state $edge]
+            }
+            return $figures
+        }
+    }
+    error "char: unknown plan mode '[dict get $plan mode]'"
 }
 
 # Characterise cells at one corner and write their Liberty
@@ -311,23 +408,22 @@ proc char::characterise {options cells} {
             lappend slews $slew
         }
     }
+    set related_of {}
     foreach run $needed {
         lassign $run cell input state tag
         set netlist [file join [dict get $options netlists] $cell.spice]
         set phase [phase [dict get $phases_of $cell] $tag]
         set measured [switching $cell $input $state [dict get $phase outputs]]
-        set points {}
-        foreach slew $char::slews {
-            foreach load $char::loads {
-                lappend points [dict create state $state slew $slew load $load]
-            }
-        }
+        set related [related_output $cell $measured]
+        set points [grid_points $state $related]
+        dict set related_of $cell/[run_name $input $state $tag] $related
         set job [job $work $corner $cell [run_name $input $state $tag] [deck::arc $cell $corner $netlist $input $measured $points $phase]]
         lappend jobs $job
         dict set keys [dict get $job name] [measure::arc_keys [dict keys $measured] [deck::halves $phase]]
         dict set counts [dict get $job name] [llength $points]
     }
-    puts "char: grids, [llength $jobs] runs of [llength $loads] points"
+    set extra [llength [lsearch -all -not -exact [dict values $related_of] ""]]
+    puts "char: grids, [llength $jobs] runs of [llength $loads] points, $extra of them again at [llength $char::related_loads] related loads"
     set second [run_jobs $jobs $keys $counts]
 
     # Assemble the cells
@@ -380,6 +476,9 @@ proc char::characterise {options cells} {
             set halves [deck::halves [phase $phases $tag]]
 
             set figures_of {}
+            set grids_of {}
+            set related [function::related $cell $output]
+            set third 0
             foreach state [dict get $arc states] {
                 if {![has_run $needed $cell $input $state $tag]} {
                     continue
@@ -390,38 +489,43 @@ proc char::characterise {options cells} {
                 set currents [lmap level {0 1} {
                     dict get $quiescent $tag [state_key $cell [dict merge $state [dict create $input $level]]]
                 }]
+                set grids [split_points [dict get $second $name] [dict get $related_of $name] $name]
 
                 # Let the ratioed DML stages of a named set cross before their input
                 dict set figures_of $state [measure::arc_figures $deck $output [dict get $arc sense] $vdd \
-                    [dict get $second $name] $loads $rises $slews $currents $halves [expr {$tag ne ""}]]
-            }
-            switch -- [dict get $plan mode] {
-                single {
-                    set figures [dict get $figures_of [lindex [dict get $arc states] 0]]
-                }
-                each_point {
-                    set figures [measure::slowest_each_point [dict values $figures_of]]
-                }
-                screen {
-                    set figures {}
-                    dict for {edge state} [dict get $plan chosen] {
-                        dict set figures $edge [dict get $figures_of $state $edge]
+                    [lindex $grids 0] $loads $rises $slews $currents $halves [expr {$tag ne ""}]]
+
+                # Time the output again at each related load where that output
+                # switches too; where it holds, its load leaves the delay as it is.
+                # Only delays and slews are kept from these grids, because
+                # their loads differ between outputs.
+                if {$related ne ""} {
+                    if {[dict get $related_of $name] eq $related} {
+                        set third 1
+                        dict set grids_of $state [lmap grid [lrange $grids 1 end] {
+                            measure::arc_figures $deck $output [dict get $arc sense] $vdd \
+                                $grid $loads $rises $slews $currents $halves [expr {$tag ne ""}]
+                        }]
+                    } else {
+                        dict set grids_of $state [lrepeat [llength $char::related_loads] [dict get $figures_of $state]]
                     }
                 }
+            }
+            set figures [pick $plan $figures_of]
+            set grids {}
+            if {$third} {
+                for {set k 0} {$k < [llength $char::related_loads]} {incr k} {
+                    lappend grids [pick $plan [dict map {state lists} $grids_of {lindex $lists $k}]]
+                }
+                dict set arc related $related
             }
 
             set tables {}
             dict for {edge values} $figures {
-                foreach {kind key} [list cell_$edge delay ${edge}_transition slew ${edge}_power energy] {
-                    set rows {}
-                    for {set row 0} {$row < [llength $char::slews]} {incr row} {
-                        set start [expr {$row * [llength $char::loads]}]
-                        lappend rows [lmap value [lrange $values $start [expr {$start + [llength $char::loads] - 1}]] {
-                            dict get $value $key
-                        }]
-                    }
-                    dict set tables $kind $rows
-                }
+                set edge_grids [lmap grid $grids {dict get $grid $edge}]
+                dict set tables cell_$edge [delay_rows $values delay $edge_grids]
+                dict set tables ${edge}_transition [delay_rows $values slew $edge_grids]
+                dict set tables ${edge}_power [delay_rows $values energy]
             }
             dict set arc tables $tables
             lappend arcs $arc

@@ -126,7 +126,8 @@ proc deck::side_levels {vdd state} {
 # Write an arc deck
 #
 # One input moves and the others hold a side state. Each point is a dict of
-# state, slew (ns) and load (pF), and every output carries the load. measured
+# state, slew (ns) and load (pF), and every output carries the load unless
+# the point's loads dict gives it another (pF). measured
 # maps each output to measure onto its sense in the points' states. The input
 # rises at t0 and falls half a window later, so one transient gives both
 # edges of every measured output. Every point prints one RESULT line.
@@ -176,10 +177,26 @@ proc deck::arc {cell corner netlist input measured points {phase {}}} {
     foreach point $points {
         set slew [dict get $point slew]
         set load [dict get $point load]
-        set half [times $slew $load]
+
+        # Take another load on the outputs that the point names
+        set output_loads {}
+        foreach name [function::outputs $cell] {
+            dict set output_loads $name $load
+        }
+        if {[dict exists $point loads]} {
+            dict for {name value} [dict get $point loads] {
+                if {![dict exists $output_loads $name] || ![string is double -strict $value] || $value <= 0} {
+                    error "deck: point $index loads '$name' with '$value', not an output with a load above 0"
+                }
+                dict set output_loads $name $value
+            }
+        }
+
+        # Let the heaviest load settle and the lightest set the step
+        set half [times $slew [tcl::mathfunc::max {*}[dict values $output_loads]]]
         set t0 0.1
         set stop [format %.6g [expr {$t0 + 2 * $half}]]
-        set step [step $load]
+        set step [step [tcl::mathfunc::min {*}[dict values $output_loads]]]
         set edge2 [format %.6g [expr {$t0 + $half}]]
         if {$halves eq {1}} {
             set stop [format %.6g [expr {$t0 + $half + $step}]]
@@ -197,8 +214,8 @@ proc deck::arc {cell corner netlist input measured points {phase {}}} {
 
         lappend lines "" "* point $index"
         lappend lines "alter @V$input\[pwl\] = \[ $wave \]"
-        foreach name [function::outputs $cell] {
-            lappend lines "alter CLOAD_$name = [format %.6g [expr {$load * 1e-12}]]"
+        dict for {name value} $output_loads {
+            lappend lines "alter CLOAD_$name = [format %.6g [expr {$value * 1e-12}]]"
         }
         set state [dict get $point state]
         foreach name $others {

@@ -35,6 +35,13 @@
 # state whose sum is 0 sits near mid-rail between the discharge device and
 # the stacked pull-up, so that phase times CO only.
 #
+# related maps an output onto another output whose load its delay follows.
+# The mirror's sum stage reads carry-bar, so wherever CON switches with SN
+# the sum comes as late as the load on CON makes it; those SN arcs get a
+# third index, the load on CON. carry names the input that an output drives
+# in the cell's own array, the next slice's CI, whose capacitance sets that
+# load in the Verilog model.
+#
 # The kit cells at the end are characterised only to hold the method against
 # the kit's own tables (signoff/iccarry_kit.toml).
 namespace eval function {
@@ -45,6 +52,8 @@ namespace eval function {
                 SN  {!(A^B^CI)}
                 CON {!((A&B)|(A&CI)|(B&CI))}
             }
+            related {SN CON}
+            carry {CON CI}
         } \
         icc_fa_dmla {
             inputs {A B CI}
@@ -121,6 +130,32 @@ proc function::inputs {name} {
 
 proc function::outputs {name} {
     return [dict keys [dict get [cell $name] outputs]]
+}
+
+# Output whose load the delays of an output follow, or nothing
+proc function::related {name output} {
+    set cell [cell $name]
+    if {![dict exists $cell related] || ![dict exists [dict get $cell related] $output]} {
+        return ""
+    }
+    set related [dict get $cell related $output]
+    if {$related ni [outputs $name] || $related eq $output} {
+        error "function: '$output' of '$name' follows the load of '$related', which is not another output"
+    }
+    return $related
+}
+
+# Input of the next cell in the array that an output drives, or nothing
+proc function::carry {name output} {
+    set cell [cell $name]
+    if {![dict exists $cell carry] || ![dict exists [dict get $cell carry] $output]} {
+        return ""
+    }
+    set input [dict get $cell carry $output]
+    if {$input ni [inputs $name]} {
+        error "function: '$output' of '$name' drives '$input' of the next cell, which is not an input"
+    }
+    return $input
 }
 
 proc function::ties {name} {

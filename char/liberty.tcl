@@ -11,27 +11,69 @@ proc liberty::index {values} {
 }
 
 # One table of rows by slew and columns by load
-proc liberty::table {kind template rows indent} {
+#
+# With third set, each entry is itself a list over the related loads, the
+# table's third index, and each slew and load gives one line of values.
+proc liberty::table {kind template rows indent {third 0}} {
     set pad [string repeat " " $indent]
     if {[llength $rows] != [llength $char::slews]} {
         error "liberty: $kind has [llength $rows] rows for [llength $char::slews] slews"
     }
     set lines [list "$pad$kind ($template) \{" \
         "$pad  index_1 ([index $char::slews]);" \
-        "$pad  index_2 ([index $char::loads]);" \
-        "$pad  values ( \\"]
-    set last [expr {[llength $rows] - 1}]
+        "$pad  index_2 ([index $char::loads]);"]
+    if {$third} {
+        lappend lines "$pad  index_3 ([index $char::related_loads]);"
+    }
+    lappend lines "$pad  values ( \\"
+    set strings {}
     set k 0
     foreach row $rows {
         if {[llength $row] != [llength $char::loads]} {
             error "liberty: $kind row $k has [llength $row] entries for [llength $char::loads] loads"
         }
+        if {!$third} {
+            lappend strings [index $row]
+        } else {
+            foreach entry $row {
+                if {[llength $entry] != [llength $char::related_loads]} {
+                    error "liberty: $kind row $k has an entry of [llength $entry] values for [llength $char::related_loads] related loads"
+                }
+                lappend strings [index $entry]
+            }
+        }
+        incr k
+    }
+    set last [expr {[llength $strings] - 1}]
+    set k 0
+    foreach string $strings {
         set end [expr {$k == $last ? " \\" : ", \\"}]
-        lappend lines "$pad    [index $row]$end"
+        lappend lines "$pad    $string$end"
         incr k
     }
     lappend lines "$pad  );" "$pad\}"
     return $lines
+}
+
+# Size of a table template, with the related loads if it has a third index
+proc liberty::size {{third 0}} {
+    set size [llength $char::slews]x[llength $char::loads]
+    if {$third} {
+        append size x[llength $char::related_loads]
+    }
+    return $size
+}
+
+# Does any arc of the cells take a related output's load as its third index
+proc liberty::has_third {cells} {
+    foreach cell $cells {
+        foreach arc [dict get $cell arcs] {
+            if {[dict exists $arc related]} {
+                return 1
+            }
+        }
+    }
+    return 0
 }
 
 # Write a library
@@ -97,6 +139,17 @@ proc liberty::write {path name corner cells {conditions ""}} {
         "    index_1 ([index $char::slews]);" \
         "    index_2 ([index $char::loads]);" \
         "  \}"]
+    if {[has_third $cells]} {
+        lappend lines \
+            "  lu_table_template (delay_[size 1]) \{" \
+            "    variable_1 : input_net_transition;" \
+            "    variable_2 : total_output_net_capacitance;" \
+            "    variable_3 : related_out_total_output_net_capacitance;" \
+            "    index_1 ([index $char::slews]);" \
+            "    index_2 ([index $char::loads]);" \
+            "    index_3 ([index $char::related_loads]);" \
+            "  \}"
+    }
 
     foreach cell $cells {
         lappend lines {*}[cell_lines $cell]
@@ -161,13 +214,17 @@ proc liberty::cell_lines {cell} {
                 error "liberty: arc [dict get $arc name] of [dict get $cell name] has no delay table"
             }
             lappend lines "      timing () \{" "        related_pin : \"[dict get $arc input]\";"
+            set third [dict exists $arc related]
+            if {$third} {
+                lappend lines "        related_output_pin : \"[dict get $arc related]\";"
+            }
             lappend lines "        timing_sense : [dict get $arc sense];" "        timing_type : combinational;"
             if {[dict get $arc when] ne ""} {
                 lappend lines "        when : \"[dict get $arc when]\";" "        sdf_cond : \"[dict get $arc sdf_cond]\";"
             }
             foreach kind {cell_rise rise_transition cell_fall fall_transition} {
                 if {[dict exists $tables $kind]} {
-                    lappend lines {*}[table $kind delay_$size [dict get $tables $kind] 8]
+                    lappend lines {*}[table $kind delay_[size $third] [dict get $tables $kind] 8 $third]
                 }
             }
             lappend lines "      \}"

@@ -36,14 +36,18 @@ proc pool::prepare {folder name text} {
 # Start one job
 #
 # A job that cannot be started is recorded as failed with no log, so that
-# the result reader names its deck.
+# the result reader names its deck. The shell waits for ngspice rather than
+# becoming it, so that it holds the job's pipe open until the run ends: an
+# ngspice that wrote to run.log in the shell's place would end the pipe at
+# once, and the blocking close in reap would then wait for that run while
+# every other finished job stayed unread and no new one started.
 proc pool::start {job} {
     variable running
     variable channels
     variable done
     variable finished
     set folder [dict get $job folder]
-    set script {cd "$1" && OMP_NUM_THREADS=1 PDK=ihp-sg13g2 exec ngspice -b deck.sp > run.log 2>&1}
+    set script {cd "$1" && OMP_NUM_THREADS=1 PDK=ihp-sg13g2 ngspice -b deck.sp > run.log 2>&1}
     if {[catch {open |[list sh -c $script sh $folder] r} channel]} {
         puts "char: [dict get $job name] did not start: $channel"
         file delete [dict get $job log]

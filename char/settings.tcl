@@ -14,6 +14,11 @@ namespace eval char {
     variable slews {0.0186 0.0966 0.174 0.3294 0.6408 1.263 2.5074}
     variable loads {0.001 0.0234 0.039 0.0648 0.108 0.18 0.3}
 
+    # Loads on a related output, pF: the third index of an arc whose delay
+    # follows another output's load (functions.tcl, related). Taken from
+    # the load index, so the tables reach the same largest load.
+    variable related_loads {0.001 0.0234 0.0648 0.18 0.3}
+
     # Verilog specify point: second slew, second load
     variable specify_slew 0.0966
     variable specify_load 0.0234

@@ -7,31 +7,62 @@ foreach verilog_file {settings functions liberty_read} {
 
 namespace eval verilog {}
 
+# Load on a related output in the cell's own array, pF
+#
+# The output drives the next cell's carry input (function::carry), so the
+# load is that input's capacitance in the same Liberty.
+proc verilog::related_load {group cell related} {
+    set input [function::carry $cell $related]
+    if {$input eq ""} {
+        error "verilog: $cell names no input that $related drives in its array"
+    }
+    set pins [libread::children $group pin $input]
+    set value [expr {[llength $pins] == 1 ? [libread::attribute [lindex $pins 0] capacitance] : ""}]
+    if {![string is double -strict $value] || $value <= 0} {
+        error "verilog: $cell has no capacitance of pin $input in its Liberty"
+    }
+    return $value
+}
+
 # Specify delays of one cell from its Liberty timing groups
 #
 # Each timing group gives one path, with its when condition as the path's
-# condition, and the rise and fall delays at the specify point.
+# condition, and the rise and fall delays at the specify point. A group
+# whose delays follow the load on a related output is read with that output
+# driving the next cell of the array (related_load), and its path names the
+# output and the load.
 proc verilog::paths {library cell} {
     set groups [libread::children $library cell $cell]
     if {[llength $groups] != 1} {
         error "verilog: the Liberty holds [llength $groups] cells named '$cell'"
     }
+    set group [lindex $groups 0]
     set paths {}
-    foreach pin [libread::children [lindex $groups 0] pin] {
+    foreach pin [libread::children $group pin] {
         set output [lindex [dict get $pin args] 0]
         foreach timing [libread::children $pin timing] {
             set input [libread::attribute $timing related_pin]
             set condition [libread::attribute $timing sdf_cond]
+            set related [libread::attribute $timing related_output_pin]
+            set related_load ""
+            if {$related ne ""} {
+                set related_load [related_load $group $cell $related]
+            }
             set delays {}
             foreach kind {cell_rise cell_fall} {
                 set tables [libread::children $timing $kind]
                 if {[llength $tables] != 1} {
                     error "verilog: $cell $input to $output has [llength $tables] $kind tables"
                 }
-                lappend delays [libread::entry [lindex $tables 0] $char::specify_slew $char::specify_load]
+                set table [lindex $tables 0]
+                if {$related eq ""} {
+                    lappend delays [libread::entry $table $char::specify_slew $char::specify_load]
+                } else {
+                    lappend delays [format %.6g [libread::lookup $table $char::specify_slew $char::specify_load $related_load]]
+                }
             }
             lappend paths [dict create input $input output $output condition $condition \
-                rise [lindex $delays 0] fall [lindex $delays 1]]
+                rise [lindex $delays 0] fall [lindex $delays 1] related $related related_load $related_load]
         }
     }
     if {[llength $paths] == 0} {
@@ -59,8 +90,25 @@ proc verilog::write {path cell liberty_path} {
     foreach output $outputs {
         lappend lines "  assign $output = [function::verilog [function::expression $cell $output]];"
     }
-    lappend lines "" "  specify"
-    foreach item [paths $library $cell] {
+    lappend lines ""
+    set paths [paths $library $cell]
+
+    # Name the load on each related output once
+    set named {}
+    foreach item $paths {
+        set related [dict get $item related]
+        if {$related ne "" && $related ni $named} {
+            lappend named $related
+            lappend lines "  // Delays to [dict get $item output] that follow the load on $related take $related at\
+                [format %.4g [expr {[dict get $item related_load] * 1000}]] fF, the capacitance of\
+                [function::carry $cell $related], which $related drives in the array."
+        }
+    }
+    if {[llength $named] > 0} {
+        lappend lines ""
+    }
+    lappend lines "  specify"
+    foreach item $paths {
         set line "([dict get $item input] => [dict get $item output]) = ([dict get $item rise], [dict get $item fall]);"
         if {[dict get $item condition] ne ""} {
             lappend lines "    if ([dict get $item condition]) $line"

@@ -1613,3 +1613,22 @@ array. It did not run ``signoff run`` on the whole configuration.
      - minor
      - None. The drawing records it.
      - Pending row ``sizing:icc_fa_dmlb/stack_widths``.
+
+Found by the sum load bench
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 32 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - ``SN`` of ``icc_fa_mirror`` reads ``CON``, but its tables held
+       ``CON`` at ``SN``'s load: 15% late at the next slice's ``CI``.
+     - serious
+     - ``SN`` tables take ``CON``'s load as a third index.
+     - Spec row ``sum_load_misses``.

@@ -463,8 +463,18 @@ proc char_tests::compare_specify {verilog liberty cell} {
                 continue
             }
             incr found
-            set table_rise [libread::entry [lindex [libread::children $timing cell_rise] 0] 0.0966 0.0234]
-            set table_fall [libread::entry [lindex [libread::children $timing cell_fall] 0] 0.0966 0.0234]
+
+            # A group that follows the load on CON is read with CON at the capacitance of CI
+            set rise_table [lindex [libread::children $timing cell_rise] 0]
+            set fall_table [lindex [libread::children $timing cell_fall] 0]
+            if {[libread::attribute $timing related_output_pin] eq ""} {
+                set table_rise [libread::entry $rise_table 0.0966 0.0234]
+                set table_fall [libread::entry $fall_table 0.0966 0.0234]
+            } else {
+                set load [libread::attribute [lindex [libread::children $cell_group pin CI] 0] capacitance]
+                set table_rise [format %.6g [libread::lookup $rise_table 0.0966 0.0234 $load]]
+                set table_fall [format %.6g [libread::lookup $fall_table 0.0966 0.0234 $load]]
+            }
             if {$rise != $table_rise || $fall != $table_fall} {
                 error "$input to $output if ($condition): specify ($rise, $fall), Liberty ($table_rise, $table_fall)"
             }
@@ -533,6 +543,18 @@ test char/pool/start_fails {
     }
     error $message
 } error {deck */runs/unstarted/deck.sp: no ngspice log*}
+
+# A run that ends first is read first, while a longer one still runs, so
+# that the pool keeps its workers busy
+test char/pool/short_run_read_first {
+    set slow "* slow rc\nV1 in 0 PWL(0 0 0.1n 0 0.2n 1)\nR1 in out 1k\nC1 out 0 1p\n.control\ntran 1p 400n\n.endc\n.end\n"
+    set quick "* quick rc\nV1 in 0 PWL(0 0 0.1n 0 0.2n 1)\nR1 in out 1k\nC1 out 0 1p\n.control\ntran 1p 5n\n.endc\n.end\n"
+    set jobs [list [dict create name order/slow folder [file join $char_tests::scratch order slow] text $slow] \
+        [dict create name order/quick folder [file join $char_tests::scratch order quick] text $quick]]
+    set finished [pool::run $jobs 2]
+    check_equal [lmap job $finished {dict get $job status}] {0 0}
+    check_equal [lmap job $pool::done {dict get $job name}] {order/quick order/slow}
+} ok
 
 # Energy per edge against a second simulation
 #
@@ -1179,4 +1201,247 @@ test char/set/whole_run {
         }
     }
     check_equal $groups 33
+} ok
+
+# Outputs that follow another output's load
+#
+# The mirror's sum reads its own carry-bar, so a run that moves both takes
+# its grid again at each load on CON.
+
+test char/related/mirror_sum_follows_con {
+    check_equal [function::related icc_fa_mirror SN] CON
+    check_equal [function::related icc_fa_mirror CON] ""
+    check_equal [function::related icc_fa_dmla S] ""
+    check_equal [function::carry icc_fa_mirror CON] CI
+    check_equal [function::carry icc_fa_mirror SN] ""
+} ok
+
+test char/related/run_moves_both {
+    check_equal [char::related_output icc_fa_mirror {SN negative_unate CON negative_unate}] CON
+    check_equal [char::related_output icc_fa_mirror {CON negative_unate SN negative_unate}] CON
+    check_equal [char::related_output icc_fa_mirror {SN negative_unate}] ""
+    check_equal [char::related_output icc_fa_mirror {CON negative_unate}] ""
+    check_equal [char::related_output sg13g2_xor2_1 {X positive_unate}] ""
+} ok
+
+test char/related/bad_table_entry {
+    set saved $function::cells
+    dict set function::cells icc_fa_mirror related {SN SN}
+    set code [catch {function::related icc_fa_mirror SN} message]
+    set function::cells $saved
+    check_equal $code 1
+    check_equal $message "function: 'SN' of 'icc_fa_mirror' follows the load of 'SN', which is not another output"
+} ok
+
+test char/related/carry_not_an_input {
+    set saved $function::cells
+    dict set function::cells icc_fa_mirror carry {CON SN}
+    set code [catch {function::carry icc_fa_mirror CON} message]
+    set function::cells $saved
+    check_equal $code 1
+    check_equal $message "function: 'CON' of 'icc_fa_mirror' drives 'SN' of the next cell, which is not an input"
+} ok
+
+test char/related/grid_points {
+    set plain [char::grid_points {A 1 B 0} ""]
+    set grid [expr {[llength $char::slews] * [llength $char::loads]}]
+    check_equal [llength $plain] $grid
+    set points [char::grid_points {A 1 B 0} CON]
+    check_equal [llength $points] [expr {$grid * (1 + [llength $char::related_loads])}]
+    check_equal [dict exists [lindex $points [expr {$grid - 1}]] loads] 0
+    check_equal [dict get [lindex $points $grid] loads] [list CON [lindex $char::related_loads 0]]
+    check_equal [dict get [lindex $points end] loads] [list CON [lindex $char::related_loads end]]
+    check_equal [dict get [lindex $points end] load] [lindex $char::loads end]
+    check_equal [llength [char::split_points $points CON run]] [expr {1 + [llength $char::related_loads]}]
+    check_equal [llength [char::split_points $plain "" run]] 1
+} ok
+
+test char/related/split_count_wrong {
+    char::split_points [lrange [char::grid_points {A 1 B 0} CON] 1 end] CON grid-CI-A1B0
+} error "char: grid-CI-A1B0 has [expr {[llength $char::slews] * [llength $char::loads] * (1 + [llength $char::related_loads]) - 1}] points for [expr {1 + [llength $char::related_loads]}] grids of [expr {[llength $char::slews] * [llength $char::loads]}]"
+
+test char/related/two_related_outputs {
+    set saved $function::cells
+    dict set function::cells icc_fa_mirror related {SN CON CON SN}
+    set code [catch {char::related_output icc_fa_mirror {SN negative_unate CON negative_unate}} message]
+    set function::cells $saved
+    check_equal $code 1
+    check_equal $message "char: a run of icc_fa_mirror measures outputs that follow the loads of CON and SN"
+} ok
+
+# Each point may load one output apart from the others
+test char/related/deck_point_loads {
+    set corner {name tt process tt vdd 1.2 temp 25}
+    set netlist [char_tests::write related/mirror.spice ".subckt icc_fa_mirror A B CI SN CON VDD VSS\n.ends\n"]
+    set points [list [dict create state {A 1 B 0} slew 0.0966 load 0.001 loads {CON 0.3}]]
+    set text [deck::arc icc_fa_mirror $corner $netlist CI {SN positive_unate CON negative_unate} $points]
+    check_true {[string match "*alter CLOAD_SN = 1e-15\nalter CLOAD_CON = 3e-13\n*" $text]} "SN at 1 fF, CON at 0.3 pF"
+
+    # The window is that of 0.3 pF and the step that of 1 fF
+    check_true {[string match "*tran [deck::step 0.001]n [format %.6g [expr {0.1 + 2 * [deck::times 0.0966 0.3]}]]n*" $text]} "window and step"
+} ok
+
+test char/related/deck_load_not_an_output {
+    set corner {name tt process tt vdd 1.2 temp 25}
+    set netlist [char_tests::write related/mirror.spice ".subckt icc_fa_mirror A B CI SN CON VDD VSS\n.ends\n"]
+    set points [list [dict create state {A 1 B 0} slew 0.0966 load 0.001 loads {CI 0.3}]]
+    deck::arc icc_fa_mirror $corner $netlist CI {SN positive_unate} $points
+} error "deck: point 0 loads 'CI' with '0.3', not an output with a load above 0"
+
+test char/related/deck_load_zero {
+    set corner {name tt process tt vdd 1.2 temp 25}
+    set netlist [char_tests::write related/mirror.spice ".subckt icc_fa_mirror A B CI SN CON VDD VSS\n.ends\n"]
+    set points [list [dict create state {A 1 B 0} slew 0.0966 load 0.001 loads {CON 0}]]
+    deck::arc icc_fa_mirror $corner $netlist CI {SN positive_unate} $points
+} error "deck: point 0 loads 'CON' with '0', not an output with a load above 0"
+
+# A table with the related load as its third index, written and read back
+namespace eval char_tests {
+    # Delay of a probe table: 0.1 ns, 0.1 ns a ns of slew, 1 ns a pF on the
+    # output and 2 ns a pF on the related output
+    proc probe_delay {slew load related} {
+        return [expr {0.1 + 0.1 * $slew + $load + 2 * $related}]
+    }
+
+    proc probe_figures {related} {
+        set figures {}
+        foreach slew $char::slews {
+            foreach load $char::loads {
+                lappend figures [dict create delay [probe_delay $slew $load $related] slew 0.05 energy 0.001]
+            }
+        }
+        return $figures
+    }
+
+    proc probe_library {} {
+        set figures [probe_figures 0.0]
+        set grids [lmap related $char::related_loads {probe_figures $related}]
+        set tables {}
+        foreach edge {rise fall} {
+            dict set tables cell_$edge [char::delay_rows $figures delay $grids]
+            dict set tables ${edge}_transition [char::delay_rows $figures slew $grids]
+            dict set tables ${edge}_power [char::delay_rows $figures energy]
+        }
+        set arc [dict create name CI-SN-A1B0 input CI output SN sense positive_unate when A&!B \
+            sdf_cond {(A == 1'b1 && B == 1'b0)} related CON tables $tables]
+        set plain [dict create name CI-SN-A1B1 input CI output SN sense negative_unate when A&B \
+            sdf_cond {(A == 1'b1 && B == 1'b1)} tables [dict create \
+            cell_rise [char::delay_rows $figures delay] rise_transition [char::delay_rows $figures slew] \
+            cell_fall [char::delay_rows $figures delay] fall_transition [char::delay_rows $figures slew]]]
+        set cap {rise 0.011 fall 0.011 mean 0.011}
+        set cell [dict create name icc_fa_mirror area 1 pins [dict create A $cap B $cap CI $cap] \
+            outputs {SN !(A^B^CI) CON !((A&B)|(A&CI)|(B&CI))} arcs [list $arc $plain] leakage {A 1.0} clocks {}]
+        set path [file join $char_tests::scratch related.lib]
+        liberty::write $path probe_tt {name tt vdd 1.2 temp 25} [list $cell]
+        return $path
+    }
+}
+
+test char/related/liberty_third_index {
+    set path [char_tests::probe_library]
+    set text [char_tests::read_file $path]
+    check_true {[string match "*variable_3 : related_out_total_output_net_capacitance;*" $text]} "template"
+    set library [libread::read $path]
+    set pin [lindex [libread::children [lindex [libread::children $library cell icc_fa_mirror] 0] pin SN] 0]
+    lassign [libread::children $pin timing] timing plain
+    check_equal [libread::attribute $timing related_output_pin] CON
+    check_equal [libread::attribute $plain related_output_pin] ""
+    set table [lindex [libread::children $timing cell_rise] 0]
+    check_equal [llength [libread::numbers $table values]] [expr {[llength $char::slews] * [llength $char::loads]}]
+
+    # Read it between points on all three indices
+    check_near [libread::lookup $table 0.1 0.005 0.0111] [char_tests::probe_delay 0.1 0.005 0.0111] 1e-9
+    check_near [libread::lookup $table 0.0186 0.3 0.3] [char_tests::probe_delay 0.0186 0.3 0.3] 1e-9
+
+    # A table without the third index does not follow the related load
+    set flat [lindex [libread::children $plain cell_fall] 0]
+    check_near [libread::lookup $flat 0.1 0.005 0.3] [libread::lookup $flat 0.1 0.005] 1e-12
+} ok
+
+test char/related/lookup_needs_related_load {
+    set library [libread::read [char_tests::probe_library]]
+    set pin [lindex [libread::children [lindex [libread::children $library cell icc_fa_mirror] 0] pin SN] 0]
+    libread::lookup [lindex [libread::children [lindex [libread::children $pin timing] 0] cell_rise] 0] 0.1 0.005
+} error "liberty: cell_rise has a third index and no related load was given"
+
+test char/related/lookup_short_row {
+    set text [char_tests::read_file [char_tests::probe_library]]
+    regsub {(values \( \\\n\s+"[^"]*), [^,"]+"} $text {\1"} text
+    set library [libread::read [char_tests::write related_short.lib $text]]
+    set pin [lindex [libread::children [lindex [libread::children $library cell icc_fa_mirror] 0] pin SN] 0]
+    libread::lookup [lindex [libread::children [lindex [libread::children $pin timing] 0] cell_rise] 0] 0.1 0.005 0.01
+} error "liberty: cell_rise does not match its indices"
+
+test char/related/liberty_entry_count_wrong {
+    set rows [char::delay_rows [char_tests::probe_figures 0.0] delay [list [char_tests::probe_figures 0.0]]]
+    liberty::table cell_rise delay_7x7x5 $rows 8 1
+} error "liberty: cell_rise row 0 has an entry of 1 values for [llength $char::related_loads] related loads"
+
+# The Verilog model takes CON at the capacitance of CI, which it drives in the array
+test char/related/verilog_related_load {
+    set path [char_tests::probe_library]
+    set paths [verilog::paths [libread::read $path] icc_fa_mirror]
+    set path0 [lindex $paths 0]
+    check_equal [dict get $path0 related] CON
+    check_near [dict get $path0 related_load] 0.011 1e-12
+    check_near [dict get $path0 rise] [char_tests::probe_delay 0.0966 0.0234 0.011] 1e-6
+    set out [file join $char_tests::scratch related.v]
+    verilog::write $out icc_fa_mirror $path
+    check_true {[string match "*// Delays to SN that follow the load on CON take CON at 11 fF, the capacitance of CI, which CON drives in the array.*" [char_tests::read_file $out]]} "load named"
+} ok
+
+test char/related/verilog_no_carry {
+    set saved $function::cells
+    dict unset function::cells icc_fa_mirror carry
+    set code [catch {verilog::paths [libread::read [char_tests::probe_library]] icc_fa_mirror} message]
+    set function::cells $saved
+    check_equal $code 1
+    check_equal $message "verilog: icc_fa_mirror names no input that CON drives in its array"
+} ok
+
+# The mirror through ngspice on a grid of two slews, two loads and two
+# related loads: the sum's groups in the propagate states take CON's load
+# as their third index, and a heavier CON makes the sum later
+test char/related/whole_run {
+    foreach path [list [file join $char_tests::root build extracted icc_fa_mirror.spice] \
+            [file join $char_tests::root build lef icc_fa_mirror.lef]] {
+        if {![file readable $path]} {
+            error "no $path, run make views extract"
+        }
+    }
+    set saved [list $char::slews $char::loads $char::related_loads]
+    set char::slews {0.0186 0.6408}
+    set char::loads {0.001 0.0234}
+    set char::related_loads {0.001 0.3}
+    set out [file join $char_tests::scratch mirror_related.lib]
+    set options [dict create config [file join $char_tests::root signoff iccarry.limits.toml] \
+        netlists [file join $char_tests::root build extracted] lef [file join $char_tests::root build lef {{cell}.lef}] \
+        work [file join $char_tests::scratch mirror_related] corner tt out $out name iccarry_{corner}]
+    set code [catch {char::characterise $options icc_fa_mirror} message]
+    if {!$code} {
+        set code [catch {
+            set library [libread::read $out]
+            set cell [lindex [libread::children $library cell icc_fa_mirror] 0]
+            set third {}
+            foreach output {SN CON} {
+                foreach timing [libread::children [lindex [libread::children $cell pin $output] 0] timing] {
+                    set related [libread::attribute $timing related_output_pin]
+                    if {$related ne ""} {
+                        lappend third "[libread::attribute $timing related_pin]-$output-[libread::attribute $timing when]"
+                        foreach kind {cell_rise cell_fall} {
+                            set table [lindex [libread::children $timing $kind] 0]
+                            set light [libread::lookup $table 0.0186 0.001 0.001]
+                            set heavy [libread::lookup $table 0.0186 0.001 0.3]
+                            check_true {$heavy > 3 * $light} "$kind of $output when [libread::attribute $timing when]: $heavy ns with CON at 0.3 pF, $light ns at 1 fF"
+                        }
+                    }
+                }
+            }
+            check_equal [lsort $third] [lsort {A-SN-!B&CI A-SN-B&!CI B-SN-!A&CI B-SN-A&!CI CI-SN-!A&B CI-SN-A&!B}]
+        } message]
+    }
+    lassign $saved char::slews char::loads char::related_loads
+    if {$code} {
+        error $message
+    }
 } ok

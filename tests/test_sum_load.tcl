@@ -217,3 +217,45 @@ test sumload/main/no_liberty_for_corner {
     check_equal $code 1
     check_true [string match "liberty: cannot read *iccarry_nocorner.lib*" $message] $message
 } ok
+
+# OpenSTA on two chained mirror slices of the committed typical Liberty: the
+# second slice's sum in a propagate state, with its CON driving 1 fF and then
+# 0.3 pF. A timer that reads the third index puts the sum several times later
+# under the heavy load. OpenSTA 3.1.0 takes the load on CON as 0 there, so
+# this case is a listed miss (tests/misses.txt).
+test sumload/sta/sum_follows_con_load {
+    set netlist [sumload_tests::write chain.v [join {
+        "module chain (a0, b0, ci, a1, b1, s0, s1, co);"
+        "  input a0, b0, ci, a1, b1;"
+        "  output s0, s1, co;"
+        "  wire c1;"
+        "  icc_fa_mirror u0 (.A(a0), .B(b0), .CI(ci), .SN(s0), .CON(c1));"
+        "  icc_fa_mirror u1 (.A(a1), .B(b1), .CI(c1), .SN(s1), .CON(co));"
+        "endmodule"} \n]\n]
+    set lines [list "read_liberty [file join $harness::root liberty iccarry_tt.lib]" "read_verilog $netlist" \
+        "link_design chain" "create_clock -name v -period 10" "set_input_delay 0 -clock v \[all_inputs\]" \
+        "set_output_delay 0 -clock v \[all_outputs\]" "set_input_transition 0.0966 \[all_inputs\]" \
+        "set_load 0.005 \[get_ports {s0 s1}\]"]
+    foreach port {a0 a1} {
+        lappend lines "set_case_analysis 1 \[get_ports $port\]"
+    }
+    foreach port {b0 b1} {
+        lappend lines "set_case_analysis 0 \[get_ports $port\]"
+    }
+    foreach load {0.001 0.3} {
+        lappend lines "set_load $load \[get_ports co\]" "puts \"load $load\"" \
+            "report_checks -from \[get_ports ci\] -to \[get_ports s1\] -digits 4"
+    }
+    set script [sumload_tests::write chain.tcl [join $lines \n]\n]
+    set text [exec sta -no_init -no_splash -exit $script 2>@1]
+    set delays {}
+    foreach block [lrange [split [string map [list "load " \x01] $text] \x01] 1 end] {
+        if {![regexp -line {^\s+(\S+)\s+(\S+)\s+[v^] u1/SN } $block - delay]} {
+            error "sta gave no u1/SN line: $block"
+        }
+        lappend delays $delay
+    }
+    check_equal [llength $delays] 2
+    lassign $delays light heavy
+    check_true {$heavy > 3 * $light} "OpenSTA puts the sum at $light ns with CON at 1 fF and $heavy ns at 0.3 pF"
+} ok

@@ -124,7 +124,8 @@ The measurement follows the kit's Liberty files:
 | input edge | a straight ramp from rail to rail whose time between the slew thresholds is the slew of the point, so it lasts the slew divided by 0.6 |
 | slew index | 0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074 ns |
 | load index | 0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3 pF |
-| output loads | every output of the cell carries the load of the point |
+| output loads | every output of the cell carries the load of the point, except that an output whose delay follows another output's load is timed again with that output at each related load |
+| related load index | 0.001, 0.0234, 0.0648, 0.18, 0.3 pF, the third index of such an output's delay and slew tables |
 | integration | Gear, `reltol=1e-4`, `trtol=0.1`, largest step a quarter of an estimate of the fastest output edge (40 ps plus 8 kΩ times the load) |
 
 The index grid is the one of the kit's `_1` cells. Every slice is drawn at that drive, so its tables compare point for point with those of `sg13g2_xor2_1` and the other kit cells.
@@ -133,7 +134,9 @@ The arcs come from the cell's function table in `char/functions.tcl`. Where an o
 
 The characteriser runs each input once for each side state that such an arc needs, over the whole grid, and measures every output that moves in that run. The sum arcs of an adder need every side state, so the carry tables come from the same runs. Where a conditionless arc has side states that no run covers, they are first screened at the four corners of the grid (the smallest and largest slew with the smallest and largest load). Each corner's delay is taken over the greatest at that corner, and the state with the greatest sum of these shares is then run over the whole grid, once for each output edge.
 
-Each run's whole grid runs in one ngspice process, with one thread, in its own folder under `build/char/CORNER/CELL/`, and each point changes the input's ramp, the loads and the side state with `alter`, so that the netlist is parsed once. `make liberty WORKERS=N` sets the number of processes that run at once (two by default). A deck that ngspice rejects, a measure that is missing or not a number, a missing point or an output that has not settled to within 10% of its rail stops the run, and the message names the deck.
+The mirror slice computes its sum from its own carry-bar, so in the states where an input moves both `SN` and `CON` (the propagate states of the other two inputs), `SN` comes as late as the load on `CON` makes it. The function table marks this with `related {SN CON}`, and each such run takes its grid once more at each related load, with `SN` at the point's load and `CON` at the related load. These `SN` timing groups carry `related_output_pin : "CON"`, and their delay and slew tables have `related_out_total_output_net_capacitance` as a third index, so that a timer reads them at the load on each net. Their internal energy keeps two indices, taken from the run's own grid. OpenSTA 3.1.0 reads these groups without a warning, but its delay calculation takes the load on `CON` as 0, so in OpenSTA or OpenROAD a mirror sum in a propagate state comes out as if `CON` drove nothing, about 20% early when `CON` drives the next slice (`signoff/pending`, row `sta:related_output_load`). The other `SN` groups and the `CON` groups have two indices, because there `CON` holds or `SN` does not read it. The five related loads were chosen by a scratch run of the characteriser on `icc_fa_mirror` at `tt` and `ss`, outside CI, whose related loads were the load index and its midpoints, 13 in all. Read between the five, every `SN` delay of those runs lay within 2.81% (`tt`) and 2.79% (`ss`) of its own run, and every slew within 2.3%; with four loads (0.001, 0.0234, 0.108 and 0.3 pF) the worst delay was 4.6%.
+
+Each run's whole grid runs in one ngspice process, with one thread, in its own folder under `build/char/CORNER/CELL/`, and each point changes the input's ramp, the loads and the side state with `alter`, so that the netlist is parsed once. `make liberty WORKERS=N` sets the number of processes that run at once (by default the machine's number of cores, from `nproc`). A deck that ngspice rejects, a measure that is missing or not a number, a missing point or an output that has not settled to within 10% of its rail stops the run, and the message names the deck.
 
 The other figures are measured as follows:
 
@@ -194,7 +197,7 @@ One run of `make liberty` with two workers took 8 min 3 s wall and 15.1 min CPU 
 
 The models of the arrays (`verilog/icc_add8_mirror.v`, `verilog/icc_add8_dmla.v`) are written by hand and are not rebuilt. Each holds one instance of the slice's model per bit, connected by name.
 
-`make verilog` writes `verilog/CELL.v` of each slice from the function table and the committed `liberty/iccarry_tt.lib`. Each output is a continuous assignment of its function, and each Liberty timing group becomes one `specify` path with the group's `sdf_cond` as its condition. The path delays are the `cell_rise` and `cell_fall` entries at an input slew of 96.6 ps and a load of 23.4 fF, the second point of each index. The model is written from the committed Liberty rather than the rebuilt one, so that it equals the committed model whenever `signoff` finds the two Liberty files equal.
+`make verilog` writes `verilog/CELL.v` of each slice from the function table and the committed `liberty/iccarry_tt.lib`. Each output is a continuous assignment of its function, and each Liberty timing group becomes one `specify` path with the group's `sdf_cond` as its condition. The path delays are the `cell_rise` and `cell_fall` entries at an input slew of 96.6 ps and a load of 23.4 fF, the second point of each index. The mirror's `SN` paths whose tables follow the load on `CON` take `CON` at the capacitance of `CI` in the same Liberty (11.17 fF), because in the array `CON` drives the next slice's `CI`; the model says so in a comment above its `specify` block. Such a path is later when `CON` carries more, so a model of a slice whose `CON` drives a heavier net is early. The model is written from the committed Liberty rather than the rebuilt one, so that it equals the committed model whenever `signoff` finds the two Liberty files equal.
 
 After a change to a cell or to the characteriser, run `make update-views`. It copies the rebuilt LEF and Liberty over the committed ones, writes the Verilog models from the new Liberty, and copies them too.
 
@@ -233,6 +236,7 @@ The Python parts run in a virtual environment in `build/venv`, which `make` crea
 | `benches/add8_dynamic_dmlb_period.sp` | the conditioned Type B case with `KSB` tied, its cycle scaled from 4 ns to 1 ns | `min_period_ps` | stretch row only |
 | `benches/iddq_dmlb.sp`, `benches/iddq_add8_dmlb.sp` | `icc_fa_dmlb` and `icc_add8_dmlb`, `KB` and `KSB` tied low | `max_na` | 20 nA and 160 nA |
 | `benches/iddq_add8_dmla.sp` | `icc_add8_dmla`, `KA` and `KSA` tied high | `max_na`, the worst quiescent current over the quiescent current vectors, and `worst_vector` | `max_na` at most 160 nA |
+| `benches/sum_load.tcl` | `icc_fa_mirror`, a command bench that writes and runs its own deck | `misses`, `CI` to `SN` delays more than 5% or 2 ps from the Liberty, with `SN` at 5 fF and `CON` at 5 fF, at the capacitance of `CI` and at its `max_capacitance`, `A` and `B` in both propagate states and `CI` a straight ramp of 96.6 ps; `worst_error_pct` | `misses` at most 0 |
 
 `signoff` runs each testbench at both corners on the extracted netlist. While you work on one, `signoff sim signoff/iccarry.toml flip2 --corner tt` prints its figures.
 
@@ -413,6 +417,6 @@ The Type B figures come from the clean-clone `.ci/run` of the commit "Name the T
 
 ## Tests
 
-`tclsh tests/run.tcl` (or `make unit`) runs the unit tests of the template reader, the LEF writer, the GDS reader and template check, the testbench's counting logic, the ripple benches' vectors, expected outputs, measurement and second-source check, the dynamic benches' measurement, second-source deck and check for both DML arrays (each limit just inside and just past, the bench above and below its second source, a swapped margin sense, a missing, garbled or zero figure, and the Type B levels, falling ripples and wrong-level case on ideal waveforms), the quiescent current vectors, decks and second-source check, the characteriser, the ratio check and the logical-effort arithmetic. The ripple measurement is run end to end on waveforms of ideal arrays, and the second-source check on a small Liberty file (`tests/cases/add8_check/`) whose predictions are worked by hand in the test. The quiescent current tests pass the coverage check on a hand-made set of nine additions that reaches every slice state and fail it one state short, and run both decks in ngspice on stand-in cells of resistors whose draw is worked by hand, with the worst state or vector first and last. The characteriser's tests run ngspice on small resistor and capacitor decks to show that an ngspice error, a missing measure and a garbled result each stop a run, characterise a carry gate alone on a two-by-two grid so that the side-state screen runs end to end, check each edge's energy against a second simulation, find the arcs, kept edges and conditions of the dynamic set, refuse a garbled condition set, characterise the DML Type A slice in that set on a two-by-two grid, write the Type B arc decks that start from all inputs high and refuse a rising phase that would, hold the supply charge to a resistor and capacitor worked by hand and one large-load point of the kit inverter to a fine run, read a cell's size from LEF files of many macros, and compare every `specify` delay of the committed models with its Liberty entry. A test that is known to fail is listed in `tests/misses.txt` with its reason, and is reported but does not fail the run.
+`tclsh tests/run.tcl` (or `make unit`) runs the unit tests of the template reader, the LEF writer, the GDS reader and template check, the testbench's counting logic, the ripple benches' vectors, expected outputs, measurement and second-source check, the dynamic benches' measurement, second-source deck and check for both DML arrays (each limit just inside and just past, the bench above and below its second source, a swapped margin sense, a missing, garbled or zero figure, and the Type B levels, falling ripples and wrong-level case on ideal waveforms), the quiescent current vectors, decks and second-source check, the characteriser, the ratio check and the logical-effort arithmetic. The ripple measurement is run end to end on waveforms of ideal arrays, and the second-source check on a small Liberty file (`tests/cases/add8_check/`) whose predictions are worked by hand in the test. The quiescent current tests pass the coverage check on a hand-made set of nine additions that reaches every slice state and fail it one state short, and run both decks in ngspice on stand-in cells of resistors whose draw is worked by hand, with the worst state or vector first and last. The characteriser's tests run ngspice on small resistor and capacitor decks to show that an ngspice error, a missing measure and a garbled result each stop a run, characterise a carry gate alone on a two-by-two grid so that the side-state screen runs end to end, check each edge's energy against a second simulation, find the arcs, kept edges and conditions of the dynamic set, refuse a garbled condition set, characterise the DML Type A slice in that set on a two-by-two grid, write the Type B arc decks that start from all inputs high and refuse a rising phase that would, hold the supply charge to a resistor and capacitor worked by hand and one large-load point of the kit inverter to a fine run, read a cell's size from LEF files of many macros, compare every `specify` delay of the committed models with its Liberty entry, write and read back tables with a related output's load as their third index, characterise the mirror slice with two such loads on a two-by-two grid, and show that the pool reads a short run while a long one still runs. The sum load bench's tests hold its comparison just inside and just past 5% and 2 ps, with the worst error first and last, on a small Liberty worked by hand, and refuse a garbled or missing result. One of them times two chained mirror slices in OpenSTA and is a listed miss (`sta:related_output_load`). A test that is known to fail is listed in `tests/misses.txt` with its reason, and is reported but does not fail the run.
 
 The design review of the plan, with the failing case, fix and covering test of each finding, is kept in `doc/design_review.rst`.
