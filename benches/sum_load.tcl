@@ -1,19 +1,6 @@
 # Sum delay against the carry load
 #
-# The mirror slice computes SN from its own carry-bar CON, so in the states
-# where CI moves both, the sum comes as late as the load on CON makes it.
-# This bench times CI to SN of the extracted icc_fa_mirror with SN at 5 fF
-# and CON at three loads: 5 fF like SN, the capacitance of CI, which CON
-# drives in the slice's own array, and CON's max_capacitance. A and B hold
-# the two propagate states. Each delay is held within 5% or 2 ps of what the
-# corner's Liberty gives for that case, read as a timer reads it: at the
-# input slew and the load on SN, and at the load on CON where the table has
-# that third index.
-#
-# signoff runs it once a corner as a command bench:
-#     tclsh benches/sum_load.tcl
-# with SIGNOFF_CORNER, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set.
-# It prints one line a case and the figures misses and worst_error_pct.
+# Run by signoff as a command bench, once a corner.
 
 namespace eval sumload {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -27,7 +14,7 @@ namespace eval sumload {
     variable slew 0.0966
     variable output_load 0.005
 
-    # Allowed error: the brief's 5% or 2 ps
+    # Allowed error, the specification's 5% or 2 ps
     variable tolerance 0.05
     variable floor_ns 0.002
 

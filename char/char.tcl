@@ -152,14 +152,15 @@ proc char::switching {cell input state {outputs {}}} {
 
 # Output whose load the measured outputs of a run follow, or nothing
 #
-# A run whose measured outputs include both an output and the output whose
-# load its delay follows (function::related) takes its points again at each
-# related load. A run has one such output at most.
-proc char::related_output {cell measured} {
+# A run that measures an output whose delay follows another output's load
+# (function::related), while that other output moves too, takes its points
+# again at each related load. moving holds every output that moves in the
+# run, measured or not. A run has one such output at most.
+proc char::related_output {cell measured moving} {
     set found {}
     foreach output [dict keys $measured] {
         set related [function::related $cell $output]
-        if {$related ne "" && [dict exists $measured $related] && $related ni $found} {
+        if {$related ne "" && [dict exists $moving $related] && $related ni $found} {
             lappend found $related
         }
     }
@@ -414,7 +415,7 @@ proc char::characterise {options cells} {
         set netlist [file join [dict get $options netlists] $cell.spice]
         set phase [phase [dict get $phases_of $cell] $tag]
         set measured [switching $cell $input $state [dict get $phase outputs]]
-        set related [related_output $cell $measured]
+        set related [related_output $cell $measured [switching $cell $input $state]]
         set points [grid_points $state $related]
         dict set related_of $cell/[run_name $input $state $tag] $related
         set job [job $work $corner $cell [run_name $input $state $tag] [deck::arc $cell $corner $netlist $input $measured $points $phase]]
@@ -500,7 +501,11 @@ proc char::characterise {options cells} {
                 # Only delays and slews are kept from these grids, because
                 # their loads differ between outputs.
                 if {$related ne ""} {
-                    if {[dict get $related_of $name] eq $related} {
+                    set moves [expr {[function::sense $cell $related $input $state] ne ""}]
+                    if {$moves != ([dict get $related_of $name] eq $related)} {
+                        error "char: $name [expr {$moves ? "moves" : "holds"}] $related, but its grids at the related loads do not match"
+                    }
+                    if {$moves} {
                         set third 1
                         dict set grids_of $state [lmap grid [lrange $grids 1 end] {
                             measure::arc_figures $deck $output [dict get $arc sense] $vdd \

@@ -55,6 +55,9 @@ proc verilog::paths {library cell} {
                     error "verilog: $cell $input to $output has [llength $tables] $kind tables"
                 }
                 set table [lindex $tables 0]
+                if {($related ne "") != [libread::has $table index_3]} {
+                    error "verilog: $cell $input to $output has a $kind table [expr {$related eq "" ? "with a third index and no related output" : "without the third index of its related output $related"}]"
+                }
                 if {$related eq ""} {
                     lappend delays [libread::entry $table $char::specify_slew $char::specify_load]
                 } else {

@@ -1631,4 +1631,5 @@ Found by the sum load bench
        ``CON`` at ``SN``'s load: 15% late at the next slice's ``CI``.
      - serious
      - ``SN`` tables take ``CON``'s load as a third index.
-     - Spec row ``sum_load_misses``.
+     - Spec row ``sum_load_misses``. OpenSTA still times ``CON`` as
+       unloaded (``sta:related_output_load``).

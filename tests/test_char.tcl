@@ -544,16 +544,30 @@ test char/pool/start_fails {
     error $message
 } error {deck */runs/unstarted/deck.sp: no ngspice log*}
 
-# A run that ends first is read first, while a longer one still runs, so
-# that the pool keeps its workers busy
-test char/pool/short_run_read_first {
+# A running job keeps its pipe open, so the pool goes on serving events
+# while it runs; a pool whose job let go of its pipe at once would block in
+# close until that run ended
+test char/pool/running_job_keeps_pipe {
     set slow "* slow rc\nV1 in 0 PWL(0 0 0.1n 0 0.2n 1)\nR1 in out 1k\nC1 out 0 1p\n.control\ntran 1p 400n\n.endc\n.end\n"
-    set quick "* quick rc\nV1 in 0 PWL(0 0 0.1n 0 0.2n 1)\nR1 in out 1k\nC1 out 0 1p\n.control\ntran 1p 5n\n.endc\n.end\n"
-    set jobs [list [dict create name order/slow folder [file join $char_tests::scratch order slow] text $slow] \
-        [dict create name order/quick folder [file join $char_tests::scratch order quick] text $quick]]
-    set finished [pool::run $jobs 2]
-    check_equal [lmap job $finished {dict get $job status}] {0 0}
-    check_equal [lmap job $pool::done {dict get $job name}] {order/quick order/slow}
+    set folder [file join $char_tests::scratch order slow]
+    pool::prepare $folder order/slow $slow
+    set job [dict create name order/slow folder $folder text $slow log [file join $folder run.log] deck [file join $folder deck.sp]]
+    set pool::queue {}
+    set pool::done {}
+    set pool::finished 0
+    set pool::total 1
+    set pool::workers 1
+    set started [clock milliseconds]
+    pool::start $job
+    after 200 {set char_tests::waited 1}
+    vwait char_tests::waited
+    set open [dict size $pool::channels]
+    set elapsed [expr {[clock milliseconds] - $started}]
+    while {$pool::running > 0} {
+        vwait pool::running
+    }
+    check_equal [dict get [lindex $pool::done 0] status] 0
+    check_true {$open == 1} "after $elapsed ms the pool held $open running jobs, where one was due"
 } ok
 
 # Energy per edge against a second simulation
@@ -1217,11 +1231,17 @@ test char/related/mirror_sum_follows_con {
 } ok
 
 test char/related/run_moves_both {
-    check_equal [char::related_output icc_fa_mirror {SN negative_unate CON negative_unate}] CON
-    check_equal [char::related_output icc_fa_mirror {CON negative_unate SN negative_unate}] CON
-    check_equal [char::related_output icc_fa_mirror {SN negative_unate}] ""
-    check_equal [char::related_output icc_fa_mirror {CON negative_unate}] ""
-    check_equal [char::related_output sg13g2_xor2_1 {X positive_unate}] ""
+    set both {SN negative_unate CON negative_unate}
+    check_equal [char::related_output icc_fa_mirror $both $both] CON
+    check_equal [char::related_output icc_fa_mirror {CON negative_unate SN negative_unate} $both] CON
+    check_equal [char::related_output icc_fa_mirror {SN negative_unate} {SN negative_unate}] ""
+    check_equal [char::related_output icc_fa_mirror {CON negative_unate} $both] ""
+    check_equal [char::related_output sg13g2_xor2_1 {X positive_unate} {X positive_unate}] ""
+} ok
+
+# A phase that times SN alone still loads CON where CON moves
+test char/related/untimed_related_output_moves {
+    check_equal [char::related_output icc_fa_mirror {SN negative_unate} {SN negative_unate CON negative_unate}] CON
 } ok
 
 test char/related/bad_table_entry {
@@ -1263,7 +1283,7 @@ test char/related/split_count_wrong {
 test char/related/two_related_outputs {
     set saved $function::cells
     dict set function::cells icc_fa_mirror related {SN CON CON SN}
-    set code [catch {char::related_output icc_fa_mirror {SN negative_unate CON negative_unate}} message]
+    set code [catch {char::related_output icc_fa_mirror {SN negative_unate CON negative_unate} {SN negative_unate CON negative_unate}} message]
     set function::cells $saved
     check_equal $code 1
     check_equal $message "char: a run of icc_fa_mirror measures outputs that follow the loads of CON and SN"
@@ -1347,7 +1367,18 @@ test char/related/liberty_third_index {
     check_equal [libread::attribute $timing related_output_pin] CON
     check_equal [libread::attribute $plain related_output_pin] ""
     set table [lindex [libread::children $timing cell_rise] 0]
-    check_equal [llength [libread::numbers $table values]] [expr {[llength $char::slews] * [llength $char::loads]}]
+    set strings [libread::numbers $table values]
+    check_equal [llength $strings] [expr {[llength $char::slews] * [llength $char::loads]}]
+
+    # Write the load fastest, then the slew: the second line is the first slew at the second load
+    set expected [lmap related $char::related_loads {char_tests::probe_delay [lindex $char::slews 0] [lindex $char::loads 1] $related}]
+    foreach value [lindex $strings 1] want $expected {
+        check_near $value $want 1e-6
+    }
+    set expected [lmap related $char::related_loads {char_tests::probe_delay [lindex $char::slews 1] [lindex $char::loads 0] $related}]
+    foreach value [lindex $strings [llength $char::loads]] want $expected {
+        check_near $value $want 1e-6
+    }
 
     # Read it between points on all three indices
     check_near [libread::lookup $table 0.1 0.005 0.0111] [char_tests::probe_delay 0.1 0.005 0.0111] 1e-9
@@ -1389,6 +1420,16 @@ test char/related/verilog_related_load {
     verilog::write $out icc_fa_mirror $path
     check_true {[string match "*// Delays to SN that follow the load on CON take CON at 11 fF, the capacitance of CI, which CON drives in the array.*" [char_tests::read_file $out]]} "load named"
 } ok
+
+test char/related/verilog_third_index_without_related_output {
+    set text [string map {{related_output_pin : "CON";} {}} [char_tests::read_file [char_tests::probe_library]]]
+    verilog::paths [libread::read [char_tests::write related_plain.lib $text]] icc_fa_mirror
+} error "verilog: icc_fa_mirror CI to SN has a cell_rise table with a third index and no related output"
+
+test char/related/verilog_related_output_without_third_index {
+    set text [string map {{when : "A&B";} {related_output_pin : "CON"; when : "A&B";}} [char_tests::read_file [char_tests::probe_library]]]
+    verilog::paths [libread::read [char_tests::write related_flat.lib $text]] icc_fa_mirror
+} error "verilog: icc_fa_mirror CI to SN has a cell_rise table without the third index of its related output CON"
 
 test char/related/verilog_no_carry {
     set saved $function::cells

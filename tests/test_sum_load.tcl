@@ -15,8 +15,9 @@ namespace eval sumload_tests {
 
     # A Liberty of the mirror slice with two CI to SN groups: one without a
     # third index (A&!B), one with the load on CON as its third (!A&B).
-    # Every table rises by 0.1 ns a step of slew, 1 ns a pF on SN and 2 ns a
-    # pF on CON, from 0.1 ns, so each lookup can be worked by hand.
+    # Every table rises by 0.1 ns a ns of slew, 3 ns a pF on SN and 2 ns a
+    # pF on CON, from 0.1 ns, so each lookup can be worked by hand and a
+    # swapped index gives another figure.
     variable liberty {library (probe) {
   cell (icc_fa_mirror) {
     pin (CI) { direction : input; capacitance : 0.011; }
@@ -25,17 +26,17 @@ namespace eval sumload_tests {
       timing () {
         related_pin : "CI";
         when : "A&!B";
-        cell_rise (delay_2x2) { index_1 ("0.05, 0.15"); index_2 ("0.001, 0.011"); values ("0.1, 0.11", "0.11, 0.12"); }
-        cell_fall (delay_2x2) { index_1 ("0.05, 0.15"); index_2 ("0.001, 0.011"); values ("0.2, 0.21", "0.21, 0.22"); }
+        cell_rise (delay_2x2) { index_1 ("0.05, 0.15"); index_2 ("0.001, 0.011"); values ("0.1, 0.13", "0.11, 0.14"); }
+        cell_fall (delay_2x2) { index_1 ("0.05, 0.15"); index_2 ("0.001, 0.011"); values ("0.2, 0.23", "0.21, 0.24"); }
       }
       timing () {
         related_pin : "CI";
         related_output_pin : "CON";
         when : "!A&B";
         cell_rise (delay_2x2x2) { index_1 ("0.05, 0.15"); index_2 ("0.001, 0.011"); index_3 ("0.001, 0.301");
-          values ("0.1, 0.7", "0.11, 0.71", "0.11, 0.71", "0.12, 0.72"); }
+          values ("0.1, 0.7", "0.13, 0.73", "0.11, 0.71", "0.14, 0.74"); }
         cell_fall (delay_2x2x2) { index_1 ("0.05, 0.15"); index_2 ("0.001, 0.011"); index_3 ("0.001, 0.301");
-          values ("0.2, 0.8", "0.21, 0.81", "0.21, 0.81", "0.22, 0.82"); }
+          values ("0.2, 0.8", "0.23, 0.83", "0.21, 0.81", "0.24, 0.84"); }
       }
     }
     pin (CON) { direction : output; max_capacitance : 0.301; }
@@ -82,18 +83,18 @@ test sumload/loads/garbled_capacitance {
     sumload::related_loads [sumload_tests::library "capacitance : 0.011;" "capacitance : 11f;"]
 } error "sum_load: pin CI has no capacitance above 0"
 
-# At 96.6 ps and 5 fF the 2D table gives 0.1 + 0.0466 * 0.1 + 0.004
+# At 96.6 ps and 5 fF the 2D table gives 0.1 + 0.0466 * 0.1 + 0.004 * 3
 test sumload/lookup/two_index_ignores_con {
-    set rows [sumload_tests::one {A 1 B 0} 0.3 0.10866 0.20866]
-    check_near [dict get [lindex $rows 0] table] 0.10866 1e-9
-    check_near [dict get [lindex $rows 1] table] 0.20866 1e-9
+    set rows [sumload_tests::one {A 1 B 0} 0.3 0.11666 0.21666]
+    check_near [dict get [lindex $rows 0] table] 0.11666 1e-9
+    check_near [dict get [lindex $rows 1] table] 0.21666 1e-9
 } ok
 
 # The third index adds 2 ns a pF above 1 fF on CON: 0.02 ns at 11 fF
 test sumload/lookup/third_index_follows_con {
-    set rows [sumload_tests::one {A 0 B 1} 0.011 0.12866 0.22866]
-    check_near [dict get [lindex $rows 0] table] 0.12866 1e-9
-    check_near [dict get [lindex $rows 1] table] 0.22866 1e-9
+    set rows [sumload_tests::one {A 0 B 1} 0.011 0.13666 0.23666]
+    check_near [dict get [lindex $rows 0] table] 0.13666 1e-9
+    check_near [dict get [lindex $rows 1] table] 0.23666 1e-9
     check_equal [lmap row $rows {dict get $row miss}] {0 0}
 } ok
 
@@ -105,30 +106,30 @@ test sumload/lookup/no_group_for_state {
     sumload_tests::one {A 1 B 1} 0.005 0.1 0.2
 } error "sum_load: the Liberty has 0 timing groups of CI to SN when A&B"
 
-# The table gives 0.10866 ns; 5% of a simulated delay decides
+# The table gives 0.11666 ns; 5% of a simulated delay decides
 test sumload/compare/just_inside_five_percent {
-    set rows [sumload_tests::one {A 1 B 0} 0.005 [expr {0.10866 / 1.0499}] [expr {0.20866 / 0.9501}]]
+    set rows [sumload_tests::one {A 1 B 0} 0.005 [expr {0.11666 / 1.0499}] [expr {0.21666 / 0.9501}]]
     check_equal [lmap row $rows {dict get $row miss}] {0 0}
 } ok
 
 test sumload/compare/just_past_five_percent_low {
-    set rows [sumload_tests::one {A 1 B 0} 0.005 [expr {0.10866 / 0.9499}] 0.20866]
+    set rows [sumload_tests::one {A 1 B 0} 0.005 [expr {0.11666 / 0.9499}] 0.21666]
     check_equal [lmap row $rows {dict get $row miss}] {1 0}
 } ok
 
 test sumload/compare/just_past_five_percent_high {
-    set rows [sumload_tests::one {A 1 B 0} 0.005 0.10866 [expr {0.20866 / 1.0501}]]
+    set rows [sumload_tests::one {A 1 B 0} 0.005 0.11666 [expr {0.21666 / 1.0501}]]
     check_equal [lmap row $rows {dict get $row miss}] {0 1}
 } ok
 
 # Under 40 ps 2 ps is the wider bound: 1.9 ps apart passes, 2.1 ps fails
 test sumload/compare/two_picosecond_floor {
-    set library [sumload_tests::library "0.1, 0.11\", \"0.11, 0.12" "0.01, 0.011\", \"0.011, 0.012"]
+    set library [sumload_tests::library "0.1, 0.13\", \"0.11, 0.14" "0.01, 0.013\", \"0.011, 0.014"]
     set case [dict create state {A 1 B 0} load_name test load 0.005 edges {rise fall}]
-    set table [expr {0.01 + 0.0466 * 0.01 + 0.0004}]
-    set rows [sumload::compare $library [list $case] [list [list [expr {$table - 0.0019}] 0.20866]]]
+    set table [expr {0.01 + 0.0466 * 0.01 + 0.0012}]
+    set rows [sumload::compare $library [list $case] [list [list [expr {$table - 0.0019}] 0.21666]]]
     check_equal [dict get [lindex $rows 0] miss] 0
-    set rows [sumload::compare $library [list $case] [list [list [expr {$table - 0.0021}] 0.20866]]]
+    set rows [sumload::compare $library [list $case] [list [list [expr {$table - 0.0021}] 0.21666]]]
     check_equal [dict get [lindex $rows 0] miss] 1
 } ok
 
@@ -218,13 +219,18 @@ test sumload/main/no_liberty_for_corner {
     check_true [string match "liberty: cannot read *iccarry_nocorner.lib*" $message] $message
 } ok
 
-# OpenSTA on two chained mirror slices of the committed typical Liberty: the
-# second slice's sum in a propagate state, with its CON driving 1 fF and then
-# 0.3 pF. A timer that reads the third index puts the sum several times later
-# under the heavy load. OpenSTA 3.1.0 takes the load on CON as 0 there, so
-# this case is a listed miss (tests/misses.txt).
-test sumload/sta/sum_follows_con_load {
-    set netlist [sumload_tests::write chain.v [join {
+# OpenSTA on two chained mirror slices of the committed typical Liberty:
+# the second slice's sum in a propagate state, with its CON driving 1 fF and
+# then 0.3 pF. OpenSTA must read the Liberty without a warning and time the
+# sum. A timer that reads the third index puts the sum several times later
+# under the heavy load, but OpenSTA 3.1.0 takes the load on CON as 0 there,
+# so that case is a listed miss (tests/misses.txt).
+proc sumload_tests::sta_run {} {
+    variable sta_result
+    if {[info exists sta_result]} {
+        return $sta_result
+    }
+    set netlist [write chain.v [join {
         "module chain (a0, b0, ci, a1, b1, s0, s1, co);"
         "  input a0, b0, ci, a1, b1;"
         "  output s0, s1, co;"
@@ -246,16 +252,29 @@ test sumload/sta/sum_follows_con_load {
         lappend lines "set_load $load \[get_ports co\]" "puts \"load $load\"" \
             "report_checks -from \[get_ports ci\] -to \[get_ports s1\] -digits 4"
     }
-    set script [sumload_tests::write chain.tcl [join $lines \n]\n]
+    set script [write chain.tcl [join $lines \n]\n]
     set text [exec sta -no_init -no_splash -exit $script 2>@1]
+
+    # Take the sum's delay from each report
     set delays {}
     foreach block [lrange [split [string map [list "load " \x01] $text] \x01] 1 end] {
-        if {![regexp -line {^\s+(\S+)\s+(\S+)\s+[v^] u1/SN } $block - delay]} {
-            error "sta gave no u1/SN line: $block"
+        if {![regexp -line {^\s+(\S+)\s+(\S+)\s+[v^] u1/SN } $block - delay] || ![string is double -strict $delay]} {
+            error "sta gave no u1/SN delay: $block"
         }
         lappend delays $delay
     }
+    set sta_result [list $text $delays]
+    return $sta_result
+}
+
+test sumload/sta/reads_liberty {
+    lassign [sumload_tests::sta_run] text delays
+    check_equal [regexp -line -nocase {^.*(warning|error).*$} $text line] 0
     check_equal [llength $delays] 2
-    lassign $delays light heavy
+    check_true {[lindex $delays 0] > 0} "sum delay [lindex $delays 0] ns"
+} ok
+
+test sumload/sta/sum_follows_con_load {
+    lassign [lindex [sumload_tests::sta_run] 1] light heavy
     check_true {$heavy > 3 * $light} "OpenSTA puts the sum at $light ns with CON at 1 fF and $heavy ns at 0.3 pF"
 } ok

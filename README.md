@@ -134,7 +134,7 @@ The arcs come from the cell's function table in `char/functions.tcl`. Where an o
 
 The characteriser runs each input once for each side state that such an arc needs, over the whole grid, and measures every output that moves in that run. The sum arcs of an adder need every side state, so the carry tables come from the same runs. Where a conditionless arc has side states that no run covers, they are first screened at the four corners of the grid (the smallest and largest slew with the smallest and largest load). Each corner's delay is taken over the greatest at that corner, and the state with the greatest sum of these shares is then run over the whole grid, once for each output edge.
 
-The mirror slice computes its sum from its own carry-bar, so in the states where an input moves both `SN` and `CON` (the propagate states of the other two inputs), `SN` comes as late as the load on `CON` makes it. The function table marks this with `related {SN CON}`, and each such run takes its grid once more at each related load, with `SN` at the point's load and `CON` at the related load. These `SN` timing groups carry `related_output_pin : "CON"`, and their delay and slew tables have `related_out_total_output_net_capacitance` as a third index, so that a timer reads them at the load on each net. Their internal energy keeps two indices, taken from the run's own grid. OpenSTA 3.1.0 reads these groups without a warning, but its delay calculation takes the load on `CON` as 0, so in OpenSTA or OpenROAD a mirror sum in a propagate state comes out as if `CON` drove nothing, about 20% early when `CON` drives the next slice (`signoff/pending`, row `sta:related_output_load`). The other `SN` groups and the `CON` groups have two indices, because there `CON` holds or `SN` does not read it. The five related loads were chosen by a scratch run of the characteriser on `icc_fa_mirror` at `tt` and `ss`, outside CI, whose related loads were the load index and its midpoints, 13 in all. Read between the five, every `SN` delay of those runs lay within 2.81% (`tt`) and 2.79% (`ss`) of its own run, and every slew within 2.3%; with four loads (0.001, 0.0234, 0.108 and 0.3 pF) the worst delay was 4.6%.
+The mirror slice computes its sum from its own carry-bar, so in the states where an input moves both `SN` and `CON` (the propagate states of the other two inputs), `SN` comes as late as the load on `CON` makes it. The function table marks this with `related {SN CON}`, and each such run takes its grid once more at each related load, with `SN` at the point's load and `CON` at the related load. These `SN` timing groups carry `related_output_pin : "CON"`, and their delay and slew tables have `related_out_total_output_net_capacitance` as a third index, so that a timer reads them at the load on each net. Their internal energy keeps two indices, taken from the run's own grid. OpenSTA 3.1.0 reads these groups without a warning, but its delay calculation takes the load on `CON` as 0. In OpenSTA or OpenROAD a mirror sum in a propagate state therefore comes out as if `CON` drove nothing, whatever it drives: 152.2 ps at `tt` for a 96.6 ps input slew and 5 fF on `SN`, where ngspice gives 189.5 ps with `CON` at the next slice's `CI` and 965 ps with `CON` at 0.3 pF. Add that margin to such paths until your timer reads the related load (`signoff/pending`, row `sta:related_output_load`). The other `SN` groups and the `CON` groups have two indices, because there `CON` holds or `SN` does not read it. Between these five loads the tables hold every `SN` delay within 2.81% (`tt`) and 2.79% (`ss`), and every slew within 2.3%, against a characteriser run outside CI whose loads on `CON` were the load index and its midpoints, 13 in all. The delay rises more steeply at light loads on `CON` than at heavy ones, so a table read between its points comes out early. In `benches/sum_load.tcl` every delay from the tables lay 1.2% to 3.5% below ngspice.
 
 Each run's whole grid runs in one ngspice process, with one thread, in its own folder under `build/char/CORNER/CELL/`, and each point changes the input's ramp, the loads and the side state with `alter`, so that the netlist is parsed once. `make liberty WORKERS=N` sets the number of processes that run at once (by default the machine's number of cores, from `nproc`). A deck that ngspice rejects, a measure that is missing or not a number, a missing point or an output that has not settled to within 10% of its rail stops the run, and the message names the deck.
 
@@ -191,7 +191,7 @@ Kind `models` also compares each table with ngspice halfway between index points
 
 In `make test` on 2026-12-23, after the charge repair, all five cells passed `logic`, `liberty`, `arcs` and `reference` at both corners. Against the kit's tables the median error was 3.05% at `tt` and 2.48% at `ss` over 18,200 entries each. The project's figures are the faster ones in 87% (`tt`) and 85% (`ss`) of the entries, with a signed median of -2.4% and -1.8%, so the kit's tables are a few percent slower for the same cells. The inverter lies furthest (median 5.7% at `tt`) and the XOR nearest (1.7%). The delays lie further than the slews (median -2.8% to -3.2% against -0.6% to -1.9%). An earlier run outside the project traced the difference to the straight input ramp and to the extraction, which is not the one behind the kit's tables. The two parts have not been measured apart here.
 
-One run of `make liberty` with two workers took 8 min 3 s wall and 15.1 min CPU for both corners (124 ngspice runs). Of these, 8.6 min went to `icc_fa_mirror` and `icc_fa_dmla` in the static set (56 runs) and 6.4 min to `icc_fa_dmla` in the dynamic set (68 runs). `.ci/run` prints the run count and times of its own run.
+One run of `make liberty` with six workers, outside CI, took 11.8 min wall and 65.6 min CPU for the three slices in both sets at both corners. That is over the specification's budget of 40 core-minutes for the whole library (`signoff/pending`, row `char:budget`), mostly because of the mirror's related-load grids. `.ci/run` prints the run count and times of its own run.
 
 ## Verilog models
 
@@ -236,7 +236,7 @@ The Python parts run in a virtual environment in `build/venv`, which `make` crea
 | `benches/add8_dynamic_dmlb_period.sp` | the conditioned Type B case with `KSB` tied, its cycle scaled from 4 ns to 1 ns | `min_period_ps` | stretch row only |
 | `benches/iddq_dmlb.sp`, `benches/iddq_add8_dmlb.sp` | `icc_fa_dmlb` and `icc_add8_dmlb`, `KB` and `KSB` tied low | `max_na` | 20 nA and 160 nA |
 | `benches/iddq_add8_dmla.sp` | `icc_add8_dmla`, `KA` and `KSA` tied high | `max_na`, the worst quiescent current over the quiescent current vectors, and `worst_vector` | `max_na` at most 160 nA |
-| `benches/sum_load.tcl` | `icc_fa_mirror`, a command bench that writes and runs its own deck | `misses`, `CI` to `SN` delays more than 5% or 2 ps from the Liberty, with `SN` at 5 fF and `CON` at 5 fF, at the capacitance of `CI` and at its `max_capacitance`, `A` and `B` in both propagate states and `CI` a straight ramp of 96.6 ps; `worst_error_pct` | `misses` at most 0 |
+| `benches/sum_load.tcl` | `icc_fa_mirror`, a command bench that writes and runs its own deck | `misses`, `CI` to `SN` delays more than 5% or 2 ps from the Liberty, with `SN` at 5 fF and `CON` at 5 fF, at the capacitance of `CI` and at its `max_capacitance`, `A` and `B` in both propagate states and a straight ramp on `CI` whose 20-80% slew is 96.6 ps; `worst_error_pct` | `misses` at most 0 |
 
 `signoff` runs each testbench at both corners on the extracted netlist. While you work on one, `signoff sim signoff/iccarry.toml flip2 --corner tt` prints its figures.
 
