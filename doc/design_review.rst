@@ -1633,3 +1633,23 @@ Found by the sum load bench
      - ``SN`` tables take ``CON``'s load as a third index.
      - Spec row ``sum_load_misses``. OpenSTA still times ``CON`` as
        unloaded (``sta:related_output_load``).
+
+Found in a reading of the README
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 32 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Three README statements claimed more than their runs: array timing
+       from the slices' Liberty, energy per addition beyond the bench's 40
+       additions, and quiescent bounds beyond ``tt`` and ``ss``.
+     - minor
+     - Each statement now names its condition or margin.
+     - A reading of the README.

@@ -98,7 +98,7 @@ Each corner also names its Liberty file (`liberty/iccarry_tt.lib`, `liberty/icca
 
 The stretch rows `mirror_area` and `dmla_area` hold each slice's area against the kit-cell full adder's 59.9 um² (two `sg13g2_xor2_1`, three `sg13g2_nand2_1` and one `sg13g2_nand3_1`). They are printed on every run and gate nothing. The stretch rows `mirror_*` and `dmla_*` of each corner hold the drawn arrays' carry delay per bit and energy per addition against the kit's a21oi/o21ai ripple, and the configuration names the run that gave their bounds. The static DML cells are signed off with their clocks tied high by `bias`, and the characteriser ties them the same way (the `ties` of each cell in `char/functions.tcl`). Their dynamic mode is signed off by `signoff/iccarry_dynamic.toml` (see Dynamic condition set), and its Liberty files are compared with the rebuilt ones by `signoff/iccarry.toml`, whose `liberty/*.lib` covers them.
 
-An array is a block (`row = false`) with no Liberty of its own, because a reduced-grid Liberty of each array would need about 97 runs of the whole ripple per array and corner (design review, finding F1). `signoff` notes that it has none, and a block that uses an array times it from the slices' Liberty. The array's Verilog model instantiates its slice's model once per bit, so its delays are the slice's `specify` delays. The `verilog` key of each array lists both files, because `signoff` compiles each cell's model on its own. `logic` compares each extracted array with its model at both corners on the bench vectors (see Testbenches), which hold full ripples in both senses. These vectors are written by `benches/add8.tcl` into `signoff/iccarry.vectors.toml`, which `signoff/iccarry.toml` includes, rather than left to `signoff`'s random sample of 225 steps, in which a carry rarely ripples through all eight bits.
+An array is a block (`row = false`) with no Liberty of its own, because a reduced-grid Liberty of each array would need about 97 runs of the whole ripple per array and corner (design review, finding F1). `signoff` notes that it has none, and a block that uses an array times it from the slices' Liberty. Such timing comes out early: in the clean-clone `.ci/run` of the commit "Mend what the review of the sum load change found", every extracted array's carry delay per bit was 3.1% to 8.2% above its Liberty prediction (section Ripple comparison), so add that margin to a path through an array. The array's Verilog model instantiates its slice's model once per bit, so its delays are the slice's `specify` delays. The `verilog` key of each array lists both files, because `signoff` compiles each cell's model on its own. `logic` compares each extracted array with its model at both corners on the bench vectors (see Testbenches), which hold full ripples in both senses. These vectors are written by `benches/add8.tcl` into `signoff/iccarry.vectors.toml`, which `signoff/iccarry.toml` includes, rather than left to `signoff`'s random sample of 225 steps, in which a carry rarely ripples through all eight bits.
 
 ## Planted faults
 
@@ -263,7 +263,7 @@ The expected outputs of each drawn array come from its own Verilog model, run wi
 | `errors` | sampled outputs that are not within 10% of VDD of the expected rail |
 | `rise_ps_per_bit`, `fall_ps_per_bit` | slope of a least-squares line through the arrival of the carry into bits 1 to 8 against the bit index, for a rising and a falling carry in, the worse of the two patterns; each arrival is the last crossing of VDD/2 in the vector |
 | `ci_to_s7_ps` | from `CI` crossing VDD/2 to the last crossing of `S7`, the worst of the four ripples |
-| `energy_fj_per_add` | energy from the ripple's own supply over the 40 random vectors, divided by 40 |
+| `energy_fj_per_add` | energy from the ripple's own supply over the 40 random vectors, divided by 40; it holds for these 40 additions only and moves with the draw |
 | `event_fj` | energy from the ripple's supply over the two event vectors (drawn arrays only) |
 | `area_um2_per_bit` | the array's LEF size over 8, or for the kit ripples the kit's LEF sizes of their cells over 8, unplaced |
 
@@ -295,7 +295,7 @@ The table below is the one that `benches/add8_check.tcl` printed after `signoff 
 
 Every ripple added all 49 vectors right at both corners. The drawn arrays' areas are their bounding boxes, and the kit ripples' areas are the sums of their cells' LEF sizes, unplaced and unrouted.
 
-At `tt` the mirror now beats the kit full-adder ripple in every figure, and comes within 4% of the kit's a21oi/o21ai chain on a rising carry (114.6 against 110.9 ps per bit), but its falling carry is 1.2 times slower than that chain's (115.5 against 96.3 ps), so a whole ripple from `CI` to `S7` takes 995 ps against 856 ps. It adds for 12% less energy than that chain (139.1 against 157.8 fJ) in 4% more area (54.84 against 52.62 um2). Note that the fingers nearly double the carry gate's drive but cut its delay by a quarter only, because `CON` also carries the sum gate's fixed load and the fingers' own drain capacitance grows with them. The DML Type A array rises faster than the kit chain (95.0 against 110.9 ps per bit), but its static falling carry goes through the 0.30 um complementary pull-up and takes 395.4 ps per bit. Its dynamic mode, which it exists for, is in the section Dynamic-mode study. The DML Type B array is the mirror image: its static falling carry goes through the sized pull-up and takes 105.3 ps per bit, its rising carry through the 0.30 um pull-down and takes 260.2 ps, and it takes 23% more energy than the Type A array (176.7 against 143.6 fJ). In static mode it misses the kit chain in every figure. The Type B rows come from the clean-clone `.ci/run` of the commit "Name the Type B cases in the README's list of unit tests" (the same figures as in that of the commit that added the Type B slice), whose `add8_check.tcl` printed them, and the Type B second sources agreed within 4.8%.
+At `tt` the mirror now beats the kit full-adder ripple in every figure, and comes within 4% of the kit's a21oi/o21ai chain on a rising carry (114.6 against 110.9 ps per bit), but its falling carry is 1.2 times slower than that chain's (115.5 against 96.3 ps), so a whole ripple from `CI` to `S7` takes 995 ps against 856 ps. It adds for 12% less energy than that chain (139.1 against 157.8 fJ) in 4% more area (54.84 against 52.62 um2). Note that the fingers nearly double the carry gate's drive but cut its delay by a quarter only, because `CON` also carries the sum gate's fixed load and the fingers' own drain capacitance grows with them. The DML Type A array rises faster than the kit chain (95.0 against 110.9 ps per bit), but its static falling carry goes through the 0.30 um complementary pull-up and takes 395.4 ps per bit. Its dynamic mode, which it exists for, is in the section Dynamic-mode study. The DML Type B array is the mirror image: its static falling carry goes through the sized pull-up and takes 105.3 ps per bit, its rising carry through the 0.30 um pull-down and takes 260.2 ps, and on the bench's 40 random additions it takes 23% more energy than the Type A array (176.7 against 143.6 fJ). In static mode it misses the kit chain in every figure. The Type B rows come from the clean-clone `.ci/run` of the commit "Name the Type B cases in the README's list of unit tests" (the same figures as in that of the commit that added the Type B slice), whose `add8_check.tcl` printed them, and the Type B second sources agreed within 4.8%.
 
 The second sources agreed within 8.2%: every delay per bit was 3.1% to 8.2% above its Liberty prediction, and every event energy 1.5% to 3.8% above (`make test` on 2026-12-23 after the characteriser's charge repair).
 
@@ -335,7 +335,7 @@ The gates are driven from `KA`, never from the raw clock (fourth review, finding
 | `ka_to_carry_ps` | from `KA` crossing VDD/2 to the last crossing of any carry after it, in either direction, the worst cycle; every carry of a conditioned case must be precharged low when `KA` rises, and only held operands may keep one high |
 | `ka_to_sum_ps` | from `KA` to the last crossing of any sum in the evaluation, the worst cycle; a sum that an early carry turned the wrong way settles only after its restore |
 | `sum_margin_ps` | from the last carry to `KSA` rising, the least over all cycles; negative where `KSA` is tied to `KA` |
-| `energy_fj_per_add` | the array's supply over the 40 random cycles, divided by 40 |
+| `energy_fj_per_add` | the array's supply over the 40 random cycles, divided by 40; it holds for these 40 additions only and moves with the draw |
 | `gate_fj_per_add` | the operand gates' supply over the same cycles, where the case has gates |
 | `clock_fj_per_add` | the clock drivers' supply over the same cycles, which charges the clock tracks and the `CI` gate |
 | `total_fj_per_add` | the sum of the array's, the clock drivers' and the gates' energy |
@@ -388,7 +388,7 @@ The Type B array runs the same study with the levels turned over (section Dynami
 | low, `KSB` delayed | ss | 15 | | | | | 1162.0 | 279.8 | 118.3 | 691.5 | 597.4 | |
 | static (`add8_static_dmlb`) | ss | 0 | 438.6 rising, 169.4 falling | | | | 141.8 | | | | | |
 
-The library adopts the same clocking for Type B: conditioned operands with `KSB` tied to `KB`. It adds every vector at both corners and takes the least array energy of the Type B cases (349.3 fJ at `tt`, against 1275.3 fJ with the delayed `KSB`). Its shortest period is 2.0 ns at `tt` and 3.0 ns at `ss`, as for Type A (`add8_dynamic_dmlb_period` in the same run). A delayed `KSB` holds the Type B sums back until it falls, 2.08 ns after `KB` at `tt`, and the half-won fight of the discharge device costs 870 fJ per addition meanwhile. Dynamic mode removes the slow static rising carry (260.2 ps per bit at `tt`), because every carry is discharged high and only falls, at 105.0 ps per bit. That is 11% slower than the Type A dynamic carry (94.8 ps), and the array energies are close (349.3 against 355.5 fJ). Held operands cost the Type B array far more than the Type A one (877 fJ of contention per addition at `tt`, against 512 fJ), because its 0.30 um discharge device fights the sized pull-up. Operands forced low in precharge cost 1309 fJ of contention at `tt` and make 15 errors at `ss`, though none at `tt`.
+The library adopts the same clocking for Type B: conditioned operands with `KSB` tied to `KB`. It adds every vector at both corners and takes the least array energy of the Type B cases (349.3 fJ at `tt`, against 1275.3 fJ with the delayed `KSB`). Its shortest period is 2.0 ns at `tt` and 3.0 ns at `ss`, as for Type A (`add8_dynamic_dmlb_period` in the same run). A delayed `KSB` holds the Type B sums back until it falls, 2.08 ns after `KB` at `tt`, and the half-won fight of the discharge device costs 870 fJ per addition meanwhile. Dynamic mode removes the slow static rising carry (260.2 ps per bit at `tt`), because every carry is discharged high and only falls, at 105.0 ps per bit. That is 11% slower than the Type A dynamic carry (94.8 ps), and on the bench's 40 random additions the array energies are close (349.3 against 355.5 fJ). Held operands cost the Type B array far more than the Type A one (877 fJ of contention per addition at `tt`, against 512 fJ), because its 0.30 um discharge device fights the sized pull-up. Operands forced low in precharge cost 1309 fJ of contention at `tt` and make 15 errors at `ss`, though none at `tt`.
 
 The dynamic figures have a second source. `benches/add8_dynamic_second.tcl` writes `add8_dynamic_second`, a deck of its own with ideal raw clocks and operands, the same kit drivers and gates, only the two full ripples and the random additions, and no exit to static mode, which ngspice measures by itself with `meas`. After `signoff run`, `benches/add8_dynamic_check.tcl` holds each kind of figure of the adopted case, the held contention and the delayed sum contention against it, energies within 25% and times within 30%, as for the static ripples. The sum margins are worked by hand from the second deck's last carry (minus it with `KSA` tied, 2 ns less it with `KSA` delayed), and the shortest period from its last sum, as the shortest period of the deck whose evaluation phase, less the 20 ps sampling lead, holds that sum, which must lie within one step of the deck's periods. For Type A, in the `signoff sim` runs of 2026-12-23 every energy agreed within 7.4% (the precharge was the furthest), every time within 1%, the margins within 9.3%, and the hand calculation gave 1.5 ns at `tt` and 2.5 ns at `ss`, one step below the deck's periods. For Type B, in the clean-clone `.ci/run` of the commit "Name the Type B cases in the README's list of unit tests", every energy agreed within 13% (the precharge at `tt`, 104.3 against 119.8 fJ), every time within 0.5%, the margins within 9.7%, and the hand period was again one step below. `signoff run` runs a bench only for the rows that name its figures, so the stretch row `add8_dynamic_second_carry` names the second deck's last carry, which must come within the 3 ns evaluation. In the clean-clone `.ci/run` of the commit that added this row, the second deck ran about 7.8 minutes a corner on one core each, while other runs shared the machine (budget row `budget:benches`). The dynamic Liberty's energies are compared with ngspice by `signoff`'s own `arcs` check.
 
@@ -396,7 +396,7 @@ The dynamic figures have a second source. `benches/add8_dynamic_second.tcl` writ
 
 The quiescent current decks hold the DML Type A slice and array in static mode, with `KA` and `KSA` tied high, and the Type B slice and array with `KB` and `KSB` tied low. The Type B decks use the same 32 vectors, because the coverage depends only on the additions. Each deck sets its inputs with `alter`, takes one operating point per input state or vector, and prints the worst current in nA. The current of a point is the one delivered by the supply, by both clock sources and by every input source held high, because the gate leakage that a high input drives into the cell is drawn from the supply that drives it. The characteriser's leakage counts the same currents apart from the clocks, whose share is below 0.1%.
 
-A slice in static mode draws only the leakage of its off devices, while a node that a precharge device fights draws tens of microamps. The bound of 20 nA a slice, and 160 nA for the eight slices of the array, therefore lies more than ten times above the clean slices and more than a thousand times below such a fight.
+A slice in static mode draws only the leakage of its off devices, while a node that a precharge device fights draws tens of microamps. At `tt` and `ss` the bound of 20 nA a slice, and 160 nA for the eight slices of the array, therefore lies at least seven times above the clean slices and more than a thousand times below such a fight. A faster or hotter die leaks more than these bounds allow. At the kit's fast corner (`mos_ff`, 1.32 V, 125 C) the same decks on the extracted slices, run outside CI, gave 57.5 nA for the clean Type A slice, 90.5 nA for Type B, and 435 nA and 620 nA for their arrays, so screen such a die with bounds of its own.
 
 The slice deck runs all eight states of `A`, `B` and `CI`. The array's 131,072 input states do not fit the budget (fourth review, finding F5), so `benches/iddq.tcl` draws additions from the ripple benches' generator with seed 20261224 until every one of the eight slices has gone through all eight of its states, counting the carry that the lower bits give each slice. That takes 32 vectors, which are kept in `tests/cases/iddq_vectors.txt`. The generator fails when 200 draws do not reach every state. `make benches` writes the decks and the vectors into `build/iddq/`, and `make update-benches` copies them into `benches/` and `tests/cases/`.
 
