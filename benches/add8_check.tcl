@@ -88,19 +88,6 @@ proc check::table {group name} {
     lindex $tables 0
 }
 
-# Give the capacitance of a cell's pin in pF
-proc check::pin_capacitance {cell pin} {
-    set pins [libread::children $cell pin $pin]
-    if {[llength $pins] != 1} {
-        error "check: no pin $pin"
-    }
-    set value [libread::attribute [lindex $pins 0] capacitance]
-    if {![string is double -strict $value]} {
-        error "check: pin $pin has no capacitance"
-    }
-    return $value
-}
-
 # Give the carry delay per bit in ps that the Liberty predicts for a ripple
 #
 # Each bit drives the next slice's CI. The slew is the one that the chain
@@ -110,7 +97,7 @@ proc check::pin_capacitance {cell pin} {
 proc check::predicted_per_bit {library cell sense} {
     variable event_slew
     lassign [carry_arc $library $cell] group timing unate
-    set load [pin_capacitance $group CI]
+    set load [libread::pin_number $group CI capacitance]
     if {$unate eq "positive_unate"} {
         set edges [list $sense]
     } elseif {$unate eq "negative_unate"} {

@@ -48,16 +48,6 @@ proc sumload::cell_group {library} {
     return [lindex $groups 0]
 }
 
-# Give a number attribute of one pin, pF
-proc sumload::pin_number {group pin attribute} {
-    set pins [libread::children $group pin $pin]
-    set value [expr {[llength $pins] == 1 ? [libread::attribute [lindex $pins 0] $attribute] : ""}]
-    if {![string is double -strict $value] || $value <= 0} {
-        error "sum_load: pin $pin has no $attribute above 0"
-    }
-    return $value
-}
-
 # Name the loads on CON that the bench takes, pF
 #
 # equal is SN's own load, the case that the characteriser runs; carry is
@@ -68,8 +58,8 @@ proc sumload::related_loads {library} {
     variable related
     variable output_load
     set group [cell_group $library]
-    return [list equal $output_load carry [pin_number $group $input capacitance] \
-        max [pin_number $group $related max_capacitance]]
+    return [list equal $output_load carry [libread::pin_number $group $input capacitance] \
+        max [libread::pin_number $group $related max_capacitance]]
 }
 
 # List the cases: each state and load on CON, with the sum's edge for each CI edge

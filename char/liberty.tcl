@@ -84,7 +84,7 @@ proc liberty::has_third {cells} {
 # if any.
 proc liberty::write {path name corner cells {conditions ""}} {
     set vdd [dict get $corner vdd]
-    set size [llength $char::slews]x[llength $char::loads]
+    set size [size]
     if {$conditions eq ""} {
         set title "/* $name: Liberty at corner [dict get $corner name]."
     } else {
@@ -163,7 +163,7 @@ proc liberty::write {path name corner cells {conditions ""}} {
 }
 
 proc liberty::cell_lines {cell} {
-    set size [llength $char::slews]x[llength $char::loads]
+    set size [size]
     set leakage [dict get $cell leakage]
     set total 0.0
     foreach {when power} $leakage {

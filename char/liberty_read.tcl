@@ -257,6 +257,16 @@ proc libread::lookup {table slew load {related ""}} {
     return $total
 }
 
+# A number attribute of one pin of a cell group, above 0
+proc libread::pin_number {cell pin attribute} {
+    set pins [children $cell pin $pin]
+    set value [expr {[llength $pins] == 1 ? [attribute [lindex $pins 0] $attribute] : ""}]
+    if {![string is double -strict $value] || $value <= 0} {
+        error "liberty: pin $pin has no $attribute above 0"
+    }
+    return $value
+}
+
 # Does a group hold a complex attribute of a name
 proc libread::has {group name} {
     foreach pair [dict get $group complex] {

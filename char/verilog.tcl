@@ -16,12 +16,7 @@ proc verilog::related_load {group cell related} {
     if {$input eq ""} {
         error "verilog: $cell names no input that $related drives in its array"
     }
-    set pins [libread::children $group pin $input]
-    set value [expr {[llength $pins] == 1 ? [libread::attribute [lindex $pins 0] capacitance] : ""}]
-    if {![string is double -strict $value] || $value <= 0} {
-        error "verilog: $cell has no capacitance of pin $input in its Liberty"
-    }
-    return $value
+    return [libread::pin_number $group $input capacitance]
 }
 
 # Specify delays of one cell from its Liberty timing groups

@@ -77,11 +77,11 @@ test sumload/loads/from_liberty {
 
 test sumload/loads/no_max_capacitance {
     sumload::related_loads [sumload_tests::library "max_capacitance : 0.301;" ""]
-} error "sum_load: pin CON has no max_capacitance above 0"
+} error "liberty: pin CON has no max_capacitance above 0"
 
 test sumload/loads/garbled_capacitance {
     sumload::related_loads [sumload_tests::library "capacitance : 0.011;" "capacitance : 11f;"]
-} error "sum_load: pin CI has no capacitance above 0"
+} error "liberty: pin CI has no capacitance above 0"
 
 # At 96.6 ps and 5 fF the 2D table gives 0.1 + 0.0466 * 0.1 + 0.004 * 3
 test sumload/lookup/two_index_ignores_con {
