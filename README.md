@@ -134,7 +134,7 @@ The arcs come from the cell's function table in `char/functions.tcl`. Where an o
 
 The characteriser runs each input once for each side state that such an arc needs, over the whole grid, and measures every output that moves in that run. The sum arcs of an adder need every side state, so the carry tables come from the same runs. Where a conditionless arc has side states that no run covers, they are first screened at the four corners of the grid (the smallest and largest slew with the smallest and largest load). Each corner's delay is taken over the greatest at that corner, and the state with the greatest sum of these shares is then run over the whole grid, once for each output edge.
 
-The mirror slice computes its sum from its own carry-bar, so in the states where an input moves both `SN` and `CON` (the propagate states of the other two inputs), `SN` comes as late as the load on `CON` makes it. The function table marks this with `related {SN CON}`, and each such run takes its grid once more at each related load, with `SN` at the point's load and `CON` at the related load. These `SN` timing groups carry `related_output_pin : "CON"`, and their delay and slew tables have `related_out_total_output_net_capacitance` as a third index, so that a timer reads them at the load on each net. Their internal energy keeps two indices, taken from the run's own grid. OpenSTA 3.1.0 reads these groups without a warning, but its delay calculation takes the load on `CON` as 0. In OpenSTA or OpenROAD a mirror sum in a propagate state therefore comes out as if `CON` drove nothing, whatever it drives: 152.2 ps at `tt` for a 96.6 ps input slew and 5 fF on `SN` (unit test `sumload/sta/sum_follows_con_load`), where ngspice gives 189.5 ps with `CON` at the next slice's `CI` and 965 ps with `CON` at 0.3 pF (`sum_load` in the clean-clone `.ci/run` of the commit "Mend what the review of the sum load change found"). Add that margin to such paths until your timer reads the related load (`signoff/pending`, row `sta:related_output_load`). The other `SN` groups and the `CON` groups have two indices, because there `CON` holds or `SN` does not read it. Between these five loads the tables hold every `SN` delay within 2.81% (`tt`) and 2.79% (`ss`), and every slew within 2.3%, against a characteriser run outside CI whose loads on `CON` were the load index and its midpoints, 13 in all. The delay rises more steeply at light loads on `CON` than at heavy ones, so a table read between its points comes out early. In `benches/sum_load.tcl` every delay from the tables lay 1.2% to 3.5% below ngspice, in the same clean-clone run.
+The mirror slice computes its sum from its own carry-bar, so in the states where an input moves both `SN` and `CON` (the propagate states of the other two inputs), `SN` comes as late as the load on `CON` makes it. The function table marks this with `related {SN CON}`, and each such run takes its grid once more at each related load, with `SN` at the point's load and `CON` at the related load. These `SN` timing groups carry `related_output_pin : "CON"`, and their delay and slew tables have `related_out_total_output_net_capacitance` as a third index, so that a timer reads them at the load on each net. Their internal energy keeps two indices, taken from the run's own grid. OpenSTA 3.1.0 reads these groups without a warning, but its delay calculation takes the load on `CON` as 0. In OpenSTA or OpenROAD a mirror sum in a propagate state therefore comes out as if `CON` drove nothing, whatever it drives: 152.2 ps at `tt` for a 96.6 ps input slew and 5 fF on `SN` (unit test `sumload/sta/sum_follows_con_load`), where ngspice gives 189.5 ps with `CON` at the next slice's `CI` and 965 ps with `CON` at 0.3 pF (`sum_load` in the clean-clone `.ci/run` of the commit "Mend what the review of the sum load change found"). Add that margin to such paths until your timer reads the related load (`signoff/pending`, row `sta:related_output_load`). The other `SN` groups and the `CON` groups have two indices, because there `CON` holds or `SN` does not read it. Between these five loads the tables hold every `SN` delay within 2.81% (`tt`) and 2.79% (`ss`), and every slew within 2.3%, against a characteriser run outside CI whose loads on `CON` were the load index and its midpoints, 13 in all. The delay rises more steeply at light loads on `CON` than at heavy ones, so a table read between its points comes out early. In `benches/sum_load.tcl` every delay from the tables lay 1.2% to 3.5% below ngspice in the clean-clone `.ci/run` of the commit "Mend what the review of the sum load change found".
 
 Each run's whole grid runs in one ngspice process, with one thread, in its own folder under `build/char/CORNER/CELL/`, and each point changes the input's ramp, the loads and the side state with `alter`, so that the netlist is parsed once. `make liberty WORKERS=N` sets the number of processes that run at once (by default the machine's number of cores, from `nproc`). A deck that ngspice rejects, a measure that is missing or not a number, a missing point or an output that has not settled to within 10% of its rail stops the run, and the message names the deck.
 
